@@ -12,7 +12,7 @@
 # contact's share of each MIM unit, in percent.
 array set ::laiclamp_trigger_size {
     timer_segments      4
-    timer_segment_l     27.78
+    timer_segment_l     28.35
     timer_mim_side      15.32
     timer_mim_columns   2
     timer_mim_rows      2
@@ -33,7 +33,8 @@ array set ::laiclamp_trigger_size {
 
     rail_w              2.0
     output_w            2.0
-    driver_room_w       10.0
+    driver_room_w       4.0
+    damping_l           5.06
 }
 
 #------------------------------------------------------------------------------
@@ -88,6 +89,12 @@ proc laiclamp_trigger::port_rect {name layer x1 y1 x2 y2} {
     port make
     port $name class inout
     port $name use [expr {$name in {VDD VSS} ? "power" : "signal"}]
+}
+
+# Plain label on an inner net, for probes
+proc laiclamp_trigger::label_rect {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
 }
 
 # Outline of the selection in um, whatever units the session shows
@@ -362,9 +369,9 @@ proc draw_laiclamp_timer {} {
 #------------------------------------------------------------------------------
 
 # inv1 on the left (P1 over the stacked N1), inv2 in the middle (P2 over N2),
-# free room on the right for a damping element on T1.  RC enters on the
-# left; T1 and T2 run out to the right edge on wide metal3 through a channel
-# between the PMOS and NMOS rows.
+# the T2 damping resistor on the right.  RC enters on the left; T1 and T2I
+# run right on wide metal3 through a channel between the PMOS and NMOS rows,
+# and T2 leaves the resistor low on the right edge.
 proc draw_laiclamp_driver {} {
     upvar #0 ::laiclamp_trigger_size size
     set cell laiclamp_driver
@@ -492,24 +499,58 @@ proc draw_laiclamp_driver {} {
     laiclamp_trigger::port_rect T1 metal3 [expr {$width - 1.0}] $t1_y1 $width $t1_y2
 
     #--------------------------------------------------------------------------
-    # T2: inv2 drains, right edge
+    # T2: inv2 drains, damping resistor, right edge
     #--------------------------------------------------------------------------
+
+    # The resistor stands upright right of inv2, its top end under the T2I
+    # run and its bottom end joined to the T2 port low on the right edge.
+    namespace upvar ::laiclamp_trigger margin margin res_ring_x res_ring_x \
+        res_ring_y res_ring_y res_pad res_pad
+    set length $size(damping_l)
+    set res_x  [expr {$t2_x2 + 1.4}]
+    set res_cy [expr {($t2_y1 + $t2_y2) / 2.0 - $length / 2.0 - 1.6}]
+    set res_y  [expr {$res_cy - $length / 2.0 - $res_ring_y - $margin}]
+    laiclamp_trigger::place sky130_fd_pr__res_high_po_0p35 ${cell}_damping \
+        $res_x $res_y [expr {2 * ($res_ring_x + $margin)}] \
+        [expr {$length + 2 * ($res_ring_y + $margin)}] \
+        [list l $length nx 1 guard 1 viagb 100]
+    set res_cx [expr {$res_x + $margin + $res_ring_x}]
+    set pad_out [expr {$length / 2.0 + [lindex $res_pad 1]}]
+    set top_via_y    [expr {$res_cy + $pad_out - 0.75}]
+    set bottom_via_y [expr {$res_cy - $pad_out + 0.15}]
 
     lassign [dict get $p2 bands T2] p2_y1 p2_y2
     lassign [dict get $n2 bands T2] n2_y1 n2_y2
     laiclamp_trigger::rect metal2 [dict get $p2 last] $p2_y1 $t2_x2 $p2_y2
     laiclamp_trigger::rect metal2 [dict get $n2 last] $n2_y1 $t2_x2 $n2_y2
     laiclamp_trigger::rect metal2 $t2_x1 $n2_y1 $t2_x2 $p2_y2
-    laiclamp_trigger::rect metal3 $t2_x1 $t2_y1 $width $t2_y2
+    laiclamp_trigger::rect metal3 $t2_x1 $t2_y1 [expr {$res_cx + 0.5}] $t2_y2
     laiclamp_trigger::via via2 [expr {$t2_x1 + 0.2}] [expr {$t2_y1 + 0.2}] \
         [expr {$t2_x2 - 0.2}] [expr {$t2_y2 - 0.2}]
-    laiclamp_trigger::port_rect T2 metal3 [expr {$width - 1.0}] $t2_y1 $width $t2_y2
+    laiclamp_trigger::label_rect T2I metal3 $t2_x1 $t2_y1 [expr {$res_cx + 0.5}] $t2_y2
+    foreach kind {via1 via2} {
+        laiclamp_trigger::via $kind [expr {$res_cx - 0.15}] $top_via_y \
+            [expr {$res_cx + 0.15}] [expr {$top_via_y + 0.6}]
+    }
 
-    set room_x [expr {$t2_x2 + 0.4}]
+    # Guard ring to the VSS strap
+    set tie_y [expr {$res_cy - $length / 2.0 - $res_ring_y}]
+    laiclamp_trigger::via via1 [expr {$res_cx - 0.2}] [expr {$tie_y - 0.13}] \
+        [expr {$res_cx + 0.2}] [expr {$tie_y + 0.13}]
+    laiclamp_trigger::rect metal2 [expr {$res_cx - 0.3}] 0 [expr {$res_cx + 0.3}] \
+        [expr {$tie_y + 0.18}]
+
+    set t2_low [expr {$bottom_via_y - 0.2}]
+    set t2_high [expr {$bottom_via_y + 0.8}]
+    laiclamp_trigger::via via1 [expr {$res_cx - 0.13}] $bottom_via_y \
+        [expr {$res_cx + 0.13}] [expr {$bottom_via_y + 0.6}]
+    laiclamp_trigger::rect metal2 [expr {$res_cx - 0.18}] $t2_low $width $t2_high
+    laiclamp_trigger::via via2 [expr {$width - 0.9}] [expr {$t2_low + 0.2}] \
+        [expr {$width - 0.1}] [expr {$t2_high - 0.2}]
+    laiclamp_trigger::port_rect T2 metal3 [expr {$width - 1.0}] $t2_low $width $t2_high
+
     return [laiclamp_trigger::report $cell [list \
-        "straps VDD and VSS on metal2 and metal3, [format %.3f $rail] um wide each" \
-        [format "room for a damping element from x = %.3f to %.3f um, free between the straps but for the T1 and T2 metal3 runs (y = %.3f to %.3f um)" \
-             $room_x $width $t1_y1 $t2_y2]]]
+        "straps VDD and VSS on metal2 and metal3, [format %.3f $rail] um wide each"]]
 }
 
 #------------------------------------------------------------------------------

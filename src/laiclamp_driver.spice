@@ -34,12 +34,21 @@ XN1B  NS1  RC  VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=10  nf=2
 
 * strong pull-down of T2 against the PMOS array's gate coupling
 * 8 fingers of 5 um, drain on 4 inner strips
-XN2   T2   T1  VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.18  W=40  nf=8
+XN2   T2I  T1  VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.18  W=40  nf=8
 + ad=6.0   pd=42.4  as=7.45   ps=52.98
 
 * only holds T2 at the rail in standby and after the timeout
 * 2 fingers of 4 um, drain on the middle strip
-XP2   T2   T1  VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.18  W=8   nf=2
+XP2   T2I  T1  VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.18  W=8   nf=2
 + ad=1.2   pd=8.6   as=2.36   ps=17.18
+
+*------------------------------------------------------------------------------
+* T2 damping
+*------------------------------------------------------------------------------
+
+* 6.0 kohm at tt with its heads, about 14 ns with the PMOS array's gate.
+* Without it inv2 and the PMOS array join the loop of inv1 and the NMOS
+* array in its linear region, and the loop rings near 1 GHz.
+XR1   T2I  T2  VSS  sky130_fd_pr__res_high_po_0p35  l=5.06
 
 .ends laiclamp_driver
