@@ -14,9 +14,4 @@ xdriver  VDD VSS RC T1 T2  laiclamp_driver
 xnclamp  VDD VSS T1        laiclamp_nclamp
 xpclamp  VDD VSS T2        laiclamp_pclamp
 
-* wire loads, estimated until drawn
-CRC  RC VSS 20f
-CT1  T1 VSS 50f
-CT2  T2 VSS 50f
-
 .ends laiclamp
