@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH   ?= tlp
 CORNER  ?= tt
 
-.PHONY: all signoff test unit sim plots sweep-arrays powered-rail clean
+.PHONY: all layout signoff test unit sim plots sweep-arrays powered-rail trip crossings clean
 
 all: signoff
 
@@ -24,12 +24,28 @@ $(VENV)/done: requirements.txt
 	touch $@
 
 #------------------------------------------------------------------------------
+# Layout
+#------------------------------------------------------------------------------
+
+# Draws the leaves and the assembled clamp into build/layout, with the rail
+# metal resistance that src/laiclamp_rail.spice must match. After a layout
+# change, copy build/layout/laiclamp_rail.spice there and commit it.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/laiclamp.gds
+
+build/layout/laiclamp.gds: layout/laiclamp.tcl
+	mkdir -p build
+	$(MAGIC) layout/laiclamp.tcl < /dev/null > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+	grep '^laiclamp ' build/layout.log
+
+#------------------------------------------------------------------------------
 # Sign-off
 #------------------------------------------------------------------------------
 
 # A configuration that ends SIGNOFF FAIL or ERROR fails the target, but
 # every configuration still runs so that the whole table is printed.
-signoff: $(VENV)/done
+signoff: $(VENV)/done layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
@@ -45,7 +61,7 @@ unit: $(VENV)/done
 
 test: unit signoff
 
-sim: $(VENV)/done
+sim: $(VENV)/done layout
 	signoff sim signoff/laiclamp.toml $(BENCH) --corner $(CORNER)
 
 #------------------------------------------------------------------------------
@@ -65,6 +81,41 @@ CORNERS := tt,ss_cold,ss_hot,ff_cold
 powered-rail: $(VENV)/done
 	signoff sim signoff/laiclamp.toml vftlp_powered --corner $(CORNERS) --at vdd=1.62,1.98
 	signoff sim signoff/laiclamp.toml glitch --corner $(CORNERS) --at vdd=1.62
+
+# Crossings of the corners, run once outside CI. Runs of one bench share a
+# run folder, so each bench gets one call with every corner. A bench that
+# fails or misses a row fails the target, but every bench still runs so
+# that the whole table is printed.
+SWEEP     := signoff/sweep/laiclamp_sweep.toml
+CROSSINGS := ff_hot_low,sf_cold_high,sf_cold_low,sf_hot_high,sf_hot_low,fs_cold_high,fs_cold_low,fs_hot_high,fs_hot_low,tt_high,tt_low,ss_cold_low,ss_hot_low,ff_cold_high,ff_hot_high
+TABLE     := $(PY) -m laiclamp.table laiclamp_sweep
+TRIP_ROWS := trip:trip_k_1v8 trip:trip_k_2v98 trip:trip_k_vdd
+
+CROSSING_ROWS := timer:timer_tau leak:leak_hot ramp:ramp_ipeak glitch:glitch_idelta \
+                 glitch:glitch_vdelta glitch:glitch_ipeak tlp:tlp_vmax vftlp:vftlp_vmax \
+                 ontime:func_ontime stability:loop_os_low stability:loop_os_high \
+                 stability:loop_os_powered stability:loop_overshoot $(TRIP_ROWS)
+
+trip: $(VENV)/done
+	@status=0; \
+	signoff sim $(SWEEP) trip -j 3 --corner $(CORNERS),$(CROSSINGS) || status=1; \
+	echo; echo "Trip fraction of inv1 by corner"; \
+	$(TABLE) $(TRIP_ROWS) --corners $(CORNERS),$(CROSSINGS) || status=1; \
+	exit $$status
+
+crossings: $(VENV)/done
+	@status=0; \
+	for bench in timer tlp vftlp ontime trip; do \
+	    signoff sim $(SWEEP) $$bench -j 3 --corner $(CROSSINGS) || status=1; \
+	done; \
+	signoff sim $(SWEEP) leak -j 3 --corner $(CROSSINGS) --at vdd=1.98 --at temp=70 || status=1; \
+	signoff sim $(SWEEP) ramp -j 3 --corner $(CROSSINGS) --at vdd=1.98 --samples 0 || status=1; \
+	for bench in glitch stability; do \
+	    signoff sim $(SWEEP) $$bench -j 3 --corner $(CROSSINGS) --at vdd=1.98 || status=1; \
+	done; \
+	echo; echo "Figures by crossing"; \
+	$(TABLE) $(CROSSING_ROWS) --corners $(CROSSINGS) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

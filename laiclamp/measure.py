@@ -22,6 +22,15 @@ TAU_SETTLE     = 5.0      # time constants of data after the timer step
 RAIL_ARMED     = 1.0      # V, rail level that starts the on-time
 TRIGGER_HIGH   = 0.9      # of the rail, T1 counted as on
 STRESS_TOP     = 0.99     # of the source top, stress counted as held
+# T1 drifts with a bend for some 100 ns after the timeout, and a step moves
+# the later course of the timeout, so the response is read over a short span.
+# A bend before the step of 3 % of the change grows to about 20 % of it at
+# the settled window.
+STEP_FIT       = 10e-9    # s, straight-line trend of T1 before a disturbance
+RING_SPAN      = 12e-9    # s, longest response read after a disturbance
+RING_TURN      = 0.005    # of the response's range, least reversal counted as a turn
+MIN_SWING      = 1e-4     # V, least swing of T1 after a disturbance
+TRIGGER_IDLE   = 0.1      # of the rail, T1 counted as off
 
 
 class MeasureError(Exception):
@@ -149,11 +158,6 @@ def pulse_end(time, source):
     return source_falls(time, source, STRESS_TOP)
 
 
-def flat_top_end(time, source):
-    """Where the source leaves its flat top, the end of a held stress."""
-    return source_falls(time, source, 1 - EDGE_FRACTION)
-
-
 def check_pulse_complete(time, source):
     end = pulse_end(time, source)
     top = np.max(source)
@@ -176,6 +180,25 @@ def glitch_edges(time, supply):
     if crossing(time, supply, base + EDGE_FRACTION * swing, rising=False, after=fall) is None:
         raise MeasureError("the supply does not return from the glitch")
     return rise, fall
+
+
+def disturbance(time, source):
+    """Start of the last rising edge of the source and where it leaves its top."""
+    top = float(np.max(source))
+    first = int(np.argmax(source >= top - EDGE_FRACTION * abs(top)))
+    index = first
+    while index > 0 and source[index - 1] < source[index]:
+        index -= 1
+    start, swing = time[index], top - source[index]
+    if swing <= 0:
+        raise MeasureError("the source has no rising step")
+    if start - STEP_FIT < time[0]:
+        raise MeasureError("the source is not held before its step")
+    _, before = segment(time, source, start - STEP_FIT, start)
+    if np.ptp(before) > EDGE_FRACTION * swing:
+        raise MeasureError("the source is not held before its step")
+    end = crossing(time, source, top - EDGE_FRACTION * swing, rising=False, after=time[first])
+    return start, end
 
 
 def supply_step(time, supply):
@@ -292,13 +315,67 @@ def on_time(time, rail, trigger):
     return timeout - armed
 
 
-def ring(time, source, rail, trigger):
-    _, timeout = trigger_timeout(time, rail, trigger)
-    end = flat_top_end(time, source)
-    if end <= timeout:
-        raise MeasureError("the trigger does not time out before the end of the stress")
-    _, values = segment(time, rail, timeout, end)
-    return float(np.max(np.maximum.accumulate(values) - values))
+def turning_points(wave, least):
+    """Indices of the start, the alternating extremes and the end of a wave.
+
+    A reversal counts as a turn only once the wave has come back by more
+    than least, so that sampling noise on a flat stretch makes no turns.
+    """
+    points, extreme, rising = [0], 0, None
+    for index in range(1, len(wave)):
+        if rising is None:
+            if abs(wave[index] - wave[0]) > least:
+                rising, extreme = bool(wave[index] > wave[0]), index
+        elif (wave[index] > wave[extreme]) == rising:
+            extreme = index
+        elif abs(wave[index] - wave[extreme]) > least:
+            points.append(extreme)
+            rising, extreme = not rising, index
+    if rising is not None:
+        points.append(extreme)
+    return points
+
+
+def loop_ring(time, source, rail, trigger, powered):
+    """Swing of T1 after its largest swing, over that largest swing.
+
+    For a second-order loop successive swings shrink by exp(-pi z / sqrt(1 - z^2)),
+    which is also the overshoot of its step response, and a kick that the
+    disturbance couples into T1 through the arrays' gate capacitance does not
+    change the ratio. T1's drift before the disturbance is taken out first.
+    """
+    start, end = disturbance(time, source)
+    stop = start + RING_SPAN if end is None else min(end, start + RING_SPAN)
+    if stop > time[-1]:
+        raise MeasureError("the data ends before the response to the disturbance")
+    fit = start - STEP_FIT
+
+    if powered:
+        times, idle = segment(time, trigger, fit, start)
+        supply = np.interp(times, time, rail)
+        if np.any(supply < RAIL_ARMED) or np.any(idle > TRIGGER_IDLE * supply):
+            raise MeasureError("the clamp is not idle on a powered rail before the disturbance")
+    else:
+        _, timeout = trigger_timeout(time, rail, trigger)
+        if timeout > fit:
+            raise MeasureError("the disturbance comes before the trigger times out")
+
+    times, values = segment(time, trigger, fit, start)
+    slope, offset = np.polyfit(times - start, values, 1)
+    times, values = segment(time, trigger, start, stop)
+    response = values - (offset + slope * (times - start))
+
+    # The first swing starts where the disturbance does and the last one ends
+    # where the window does, so neither can be the reference: a kick would
+    # set the first, and the slow settling of T2 the last.
+    if np.ptp(response) < MIN_SWING:
+        raise MeasureError("T1 does not follow the disturbance")
+    points = turning_points(response, RING_TURN * np.ptp(response))[1:]
+    swings = np.abs(np.diff(response[points]))
+    if len(swings) < 2:
+        return 0.0
+    largest = int(np.argmax(swings[:-1]))
+    return float(swings[largest + 1] / swings[largest])
 
 
 def timer_tau(time, supply, node):
@@ -328,6 +405,13 @@ SOURCE = "v(src)"
 T1     = "v(xdut.xclamp.t1)"
 RC     = "v(xdut.xclamp.rc)"
 
+# stability bench, one copy of the clamp for each bias point
+LOOPS = [("os_low", "a", False), ("os_high", "b", False), ("os_powered", "c", True)]
+
+
+def loop_nodes(copy):
+    return f"v(src{copy})", f"v(rail{copy})", f"v(x{copy}.xclamp.t1)"
+
 
 def leak_figures(data):
     return [("ileak", 1e9 * leakage(data["time"], data[SUPPLY], data[SENSE]))]
@@ -349,9 +433,15 @@ def glitch_figures(data):
 
 
 def ontime_figures(data):
-    time, rail, trigger = data["time"], data[RAIL], data[T1]
-    return [("t_on", 1e9 * on_time(time, rail, trigger)),
-            ("ring", 1e3 * ring(time, data[SOURCE], rail, trigger))]
+    return [("t_on", 1e9 * on_time(data["time"], data[RAIL], data[T1]))]
+
+
+def stability_figures(data):
+    figures = []
+    for name, copy, powered in LOOPS:
+        source, rail, trigger = (data[node] for node in loop_nodes(copy))
+        figures.append((name, 100 * loop_ring(data["time"], source, rail, trigger, powered)))
+    return figures + [("overshoot", max(value for _, value in figures))]
 
 
 def timer_figures(data):
@@ -365,8 +455,9 @@ BENCHES = {
     "vftlp_powered": ([SOURCE, RAIL], stress_figures),
     "ramp":   ([SUPPLY, SENSE],       ramp_figures),
     "glitch": ([SUPPLY, RAIL, SENSE], glitch_figures),
-    "ontime": ([SOURCE, RAIL, T1],    ontime_figures),
+    "ontime": ([RAIL, T1],            ontime_figures),
     "timer":  ([SUPPLY, RC],          timer_figures),
+    "stability": ([node for _, copy, _ in LOOPS for node in loop_nodes(copy)], stability_figures),
 }
 
 

@@ -35,6 +35,9 @@ array set ::laiclamp_trigger_size {
     output_w            2.0
     driver_room_w       4.0
     damping_l           5.06
+    snubber_l           4.0
+    snubber_mim_w       25
+    snubber_mim_l       17
 }
 
 #------------------------------------------------------------------------------
@@ -54,6 +57,7 @@ namespace eval laiclamp_trigger {
     variable res_ring_x    0.74                   ;# ring centre beyond the outer segment
     variable res_ring_y    2.645                  ;# ring centre beyond the segment end
     variable res_pad       {-0.055 2.05}          ;# end contact metal1 from the segment end
+    variable wide_ring_x   1.99                   ;# ring centre beyond a 2.85 um body's centre
     variable mim_end       1.86                   ;# bottom plate contact column and edges
     variable mim_space     1.2                    ;# between units
     variable mim_stub      0.6                    ;# top plate metal4 beyond the array
@@ -410,7 +414,13 @@ proc draw_laiclamp_driver {} {
     set inv2_x   [expr {$link_x2 + 0.75}]
     set t2_x1    [expr {$inv2_x + max($p2_w, $n2_w) + 0.4}]
     set t2_x2    [expr {$t2_x1 + 1.5}]
-    set width    [expr {$t2_x2 + 0.4 + $size(driver_room_w)}]
+    set room_x2  [expr {$t2_x2 + 0.4 + $size(driver_room_w)}]
+    namespace upvar ::laiclamp_trigger margin margin wide_ring_x wide_ring_x
+    set snub_x   [expr {$room_x2 + 0.3}]
+    set snub_w   [expr {2 * ($wide_ring_x + $margin)}]
+    set mim_x    [expr {$snub_x + $snub_w + 1.4}]
+    set mim_w    [expr {$size(snubber_mim_w) + 1.86}]
+    set width    [expr {$mim_x + $mim_w + 2.4}]
 
     set nrow_y   [expr {$rail + 0.3}]
     set t1_y1    [expr {$nrow_y + max($n1_h, $n2_h) + 0.4}]
@@ -486,9 +496,17 @@ proc draw_laiclamp_driver {} {
     lassign [dict get $n1 bands T1] - n1_drain
     laiclamp_trigger::rect metal2 [expr {[dict get $n1 first] - 0.2}] $n1_drain \
         [expr {[dict get $n1 last] + 0.2}] $t1_y2
-    laiclamp_trigger::rect metal3 [expr {[dict get $p1 first] - 0.2}] $t1_y1 $width $t1_y2
+    set t1_drop [expr {$snub_x + $snub_w}]
+    laiclamp_trigger::rect metal3 [expr {[dict get $p1 first] - 0.2}] $t1_y1 $t1_drop $t1_y2
     laiclamp_trigger::via via2 [dict get $p1 first] [expr {$t1_y1 + 0.2}] \
         [dict get $p1 last] [expr {$t1_y2 - 0.2}]
+
+    # Under the snubber MIM, whose bottom plate is metal3, T1 runs on metal2
+    laiclamp_trigger::via via2 [expr {$t1_drop - 0.9}] [expr {$t1_y1 + 0.2}] \
+        [expr {$t1_drop - 0.2}] [expr {$t1_y2 - 0.2}]
+    laiclamp_trigger::rect metal2 [expr {$t1_drop - 1.0}] $t1_y1 $width $t1_y2
+    laiclamp_trigger::via via2 [expr {$width - 0.9}] [expr {$t1_y1 + 0.2}] \
+        [expr {$width - 0.1}] [expr {$t1_y2 - 0.2}]
 
     laiclamp_trigger::rect metal1 $link_x1 [dict get $n2 gate_bottom] $link_x2 [dict get $p2 gate_top]
     laiclamp_trigger::rect metal2 [expr {$link_x1 - 0.1}] $t1_y1 [expr {$link_x2 + 0.1}] $t1_y2
@@ -504,7 +522,7 @@ proc draw_laiclamp_driver {} {
 
     # The resistor stands upright right of inv2, its top end under the T2I
     # run and its bottom end joined to the T2 port low on the right edge.
-    namespace upvar ::laiclamp_trigger margin margin res_ring_x res_ring_x \
+    namespace upvar ::laiclamp_trigger res_ring_x res_ring_x \
         res_ring_y res_ring_y res_pad res_pad
     set length $size(damping_l)
     set res_x  [expr {$t2_x2 + 1.4}]
@@ -548,6 +566,51 @@ proc draw_laiclamp_driver {} {
     laiclamp_trigger::via via2 [expr {$width - 0.9}] [expr {$t2_low + 0.2}] \
         [expr {$width - 0.1}] [expr {$t2_high - 0.2}]
     laiclamp_trigger::port_rect T2 metal3 [expr {$width - 1.0}] $t2_low $width $t2_high
+
+    #--------------------------------------------------------------------------
+    # T1 snubber
+    #--------------------------------------------------------------------------
+
+    # Resistor upright between the T1 run and the VDD strap, its bottom end
+    # dropped onto T1 and its top end lifted to metal4 over the MIM's top
+    # plate. The MIM's bottom plate merges into the VSS strap.
+    set length $size(snubber_l)
+    set snub_y [expr {$t1_y2 + 0.3}]
+    set snub_h [expr {$length + 2 * ($res_ring_y + $margin)}]
+    laiclamp_trigger::place sky130_fd_pr__res_high_po_2p85 ${cell}_snubber \
+        $snub_x $snub_y $snub_w $snub_h [list l $length nx 1 guard 1 viagb 100]
+    set snub_cx [expr {$snub_x + $snub_w / 2.0}]
+    set snub_cy [expr {$snub_y + $snub_h / 2.0}]
+    set pad [expr {$length / 2.0 + 0.7}]
+
+    set low [expr {$snub_cy - $pad - 0.6}]
+    laiclamp_trigger::via via1 [expr {$snub_cx - 0.3}] $low [expr {$snub_cx + 0.3}] [expr {$low + 0.6}]
+    laiclamp_trigger::rect metal2 [expr {$snub_cx - 0.35}] [expr {$t1_y1 + 0.1}] \
+        [expr {$snub_cx + 0.35}] [expr {$low + 0.65}]
+    laiclamp_trigger::via via2 [expr {$snub_cx - 0.3}] [expr {$t1_y1 + 0.2}] \
+        [expr {$snub_cx + 0.3}] [expr {$t1_y2 - 0.2}]
+
+    set high [expr {$snub_cy + $pad}]
+    foreach kind {via1 via2 via3} {
+        laiclamp_trigger::via $kind [expr {$snub_cx - 0.3}] $high [expr {$snub_cx + 0.3}] [expr {$high + 0.6}]
+    }
+    # The MIM stands 0.6 um clear of the VSS strap, so that its metal4 keeps
+    # its spacing to the plates that the level above lays on the strap.
+    set mim_y [expr {$rail + 0.6}]
+    laiclamp_trigger::place sky130_fd_pr__cap_mim_m3_1 ${cell}_snubber_mim $mim_x $mim_y \
+        $mim_w [expr {$size(snubber_mim_l) + 0.4}] \
+        [list w $size(snubber_mim_w) l $size(snubber_mim_l) nx 1 ny 1]
+    set mim_top [expr {$mim_y + $size(snubber_mim_l) + 0.4}]
+    laiclamp_trigger::rect metal4 [expr {$snub_cx - 0.45}] [expr {$mim_top - 2.5}] \
+        [expr {$mim_x + 3.0}] [expr {$high + 0.75}]
+    laiclamp_trigger::rect metal3 $mim_x 0 [expr {$mim_x + $mim_w}] $mim_top
+    laiclamp_trigger::label_rect TZ metal4 [expr {$snub_cx - 0.45}] [expr {$high - 0.15}] \
+        [expr {$snub_cx + 0.45}] [expr {$high + 0.75}]
+
+    # Guard ring to the VSS strap on metal1, past the T1 and T2 runs
+    set tie_y [expr {$snub_cy - $length / 2.0 - $res_ring_y}]
+    laiclamp_trigger::rect metal1 [expr {$snub_x + 0.5}] 0.2 [expr {$snub_x + 1.1}] [expr {$tie_y + 0.13}]
+    laiclamp_trigger::via via1 [expr {$snub_x + 0.5}] 0.5 [expr {$snub_x + 1.1}] 1.5
 
     return [laiclamp_trigger::report $cell [list \
         "straps VDD and VSS on metal2 and metal3, [format %.3f $rail] um wide each"]]

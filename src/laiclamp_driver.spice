@@ -51,4 +51,15 @@ XP2   T2I  T1  VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.18  W=8   nf=2
 * array in its linear region, and the loop rings near 1 GHz.
 XR1   T2I  T2  VSS  sky130_fd_pr__res_high_po_0p35  l=5.06
 
+*------------------------------------------------------------------------------
+* T1 snubber
+*------------------------------------------------------------------------------
+
+* 0.6 kohm and 0.87 pF from T1 to VSS, a zero near 300 MHz below the loop's
+* crossover. It carries no current in standby or at a timeout's end, so it
+* moves neither the leakage nor the trip point, and it takes 5 to 10 % off
+* the turn-on under VF-TLP.
+XR2   T1   TZ  VSS  sky130_fd_pr__res_high_po_2p85  l=4.0
+XC1   TZ   VSS      sky130_fd_pr__cap_mim_m3_1      w=25   l=17
+
 .ends laiclamp_driver

@@ -249,7 +249,7 @@ def test_glitch_fails_when_supply_does_not_return():
 
 
 #------------------------------------------------------------------------------
-# On-time and ring
+# On-time
 #------------------------------------------------------------------------------
 
 SOURCE_ONTIME = [(0, 0), (10 * NS, 29), (510 * NS, 29), (520 * NS, 0), (560 * NS, 0)]
@@ -257,14 +257,12 @@ ARMED = 10 * NS / 3.5
 TIMEOUT = 152.5 * NS
 
 
-def ontime_case(first=-40e-3, second=-25e-3, trigger_fall=175 * NS):
-    """Rail overshoots, settles at 2.5 V, climbs to 3.0 V and dips twice before the stress ends.
+def ontime_case(trigger_fall=175 * NS):
+    """Rail overshoots, settles at 2.5 V and climbs to 3.0 V before the stress ends.
 
     T1 stays low for the first 5 ns, follows the rail from 6 ns and falls from 150 ns.
     """
     rail = [(0, 0), (10 * NS, 3.5), (20 * NS, 2.5), (200 * NS, 2.5), (250 * NS, 3.0),
-            (299 * NS, 3.0), (300 * NS, 3.0 + first), (301 * NS, 3.0),
-            (399 * NS, 3.0), (400 * NS, 3.0 + second), (401 * NS, 3.0),
             (512 * NS, 3.0), (520 * NS, 0), (560 * NS, 0)]
     trigger = [(0, 0), (5 * NS, 0), (6 * NS, 2.1), (10 * NS, 3.5), (20 * NS, 2.5),
                (150 * NS, 2.5), (trigger_fall, 0), (560 * NS, 0)]
@@ -307,29 +305,188 @@ def test_on_time_fails_when_rail_stays_low():
         measure.on_time(time, 0.2 * rail, 0.2 * trigger)
 
 
-@pytest.mark.parametrize("first, second", [(-40e-3, -25e-3), (-25e-3, -40e-3)])
-def test_ring_takes_largest_fall_after_timeout(first, second):
-    time, source, rail, trigger = ontime_case(first, second)
-    assert measure.ring(time, source, rail, trigger) == pytest.approx(40e-3, rel=1e-9)
+#------------------------------------------------------------------------------
+# Loop ring
+#------------------------------------------------------------------------------
+
+STEP_AT = 150 * NS
+STEP_END = 170 * NS
+STEP_GRID = np.arange(0, STEP_END, 10e-12)
+RING_HZ = 1e9
 
 
-def test_ring_of_rising_rail_is_zero():
-    time, source, rail, trigger = ontime_case(0.0, 0.0)
-    assert measure.ring(time, source, rail, trigger) == pytest.approx(0.0, abs=1e-12)
+def second_order(elapsed, damping):
+    """Unit step response of a second-order loop, zero before the step."""
+    omega = 2 * math.pi * RING_HZ
+    elapsed = np.clip(elapsed, 0, None)
+    ringing = omega * math.sqrt(1 - damping ** 2)
+    return 1 - np.exp(-damping * omega * elapsed) * (
+        np.cos(ringing * elapsed) + damping / math.sqrt(1 - damping ** 2) * np.sin(ringing * elapsed))
 
 
-def test_ring_ends_where_source_leaves_flat_top():
-    time, source, rail, trigger = ontime_case(0.0, 0.0)
-    falling = (time > 510 * NS) & (time < 520 * NS)
-    rail = np.where(falling, 3.0 - 0.3 * (time - 510 * NS) / NS, rail)
-    assert measure.ring(time, source, rail, trigger) < 5e-3
+def overshoot_percent(damping):
+    return 100 * math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2))
 
 
-def test_ring_fails_when_timeout_after_stress():
-    time, source, rail, _ = ontime_case()
-    trigger = np.where(time < 515 * NS, rail, 0.0)
-    with pytest.raises(MeasureError, match="does not time out"):
-        measure.ring(time, source, rail, trigger)
+def held_case(response, drift=1e6, fall_at=40 * NS, step=1.0):
+    """Stress held on an unpowered rail, T1 timed out and drifting, source stepped at STEP_AT."""
+    source = [(0, 0), (10 * NS, 16.5), (STEP_AT, 16.5), (STEP_AT + 0.2 * NS, 16.5 + step),
+              (STEP_END, 16.5 + step)]
+    rail = [(0, 0), (10 * NS, 2.0), (STEP_END, 2.4)]
+    trigger = [(0, 0), (10 * NS, 2.0), (fall_at, 2.0 + 0.4 * (fall_at - 10 * NS) / (160 * NS)),
+               (fall_at + 40 * NS, 1.0), (STEP_END, 1.0 + drift * (STEP_END - fall_at - 40 * NS))]
+    time, source, rail, trigger = sample(STEP_GRID, source, rail, trigger)
+    return time, source, rail, trigger + response(time - STEP_AT)
+
+
+def powered_case(response):
+    """Rail held at 1.98 V with T1 low, then a 5 ns pulse at STEP_AT."""
+    source = [(0, 0), (STEP_AT, 0), (STEP_AT + 0.2 * NS, 16.5), (STEP_AT + 5.2 * NS, 16.5),
+              (STEP_AT + 5.4 * NS, 0), (STEP_END, 0)]
+    rail = [(0, 0), (20 * NS, 1.98), (STEP_AT, 1.98), (STEP_AT + 0.5 * NS, 3.4),
+            (STEP_AT + 5.2 * NS, 3.4), (STEP_AT + 6 * NS, 1.98), (STEP_END, 1.98)]
+    time, source, rail = sample(STEP_GRID, source, rail)
+    elapsed = time - STEP_AT
+    trigger = np.where(elapsed < 5.3 * NS, response(elapsed), 0.0)
+    return time, source, rail, trigger
+
+
+def kick(elapsed, damping, height):
+    """Impulse response of the same loop, as a coupled kick into T1 leaves it."""
+    omega = 2 * math.pi * RING_HZ
+    elapsed = np.clip(elapsed, 0, None)
+    ringing = omega * math.sqrt(1 - damping ** 2)
+    return height * np.exp(-damping * omega * elapsed) * np.sin(ringing * elapsed)
+
+
+@pytest.mark.parametrize("damping", [0.2, 0.6])
+@pytest.mark.parametrize("change", [20e-3, -20e-3])
+@pytest.mark.parametrize("drift", [2e6, -2e6])
+def test_loop_ring_of_held_stress(damping, change, drift):
+    case = held_case(lambda elapsed: change * second_order(elapsed, damping), drift)
+    assert 100 * measure.loop_ring(*case, powered=False) == pytest.approx(
+        overshoot_percent(damping), abs=0.3)
+
+
+def test_loop_ring_known_values():
+    assert overshoot_percent(0.2) == pytest.approx(52.7, abs=0.05)
+    assert overshoot_percent(0.6) == pytest.approx(9.5, abs=0.05)
+
+
+@pytest.mark.parametrize("damping", [0.2, 0.6])
+def test_loop_ring_of_powered_pulse(damping):
+    case = powered_case(lambda elapsed: 0.9 * second_order(elapsed, damping))
+    assert 100 * measure.loop_ring(*case, powered=True) == pytest.approx(
+        overshoot_percent(damping), abs=0.3)
+
+
+@pytest.mark.parametrize("damping", [0.2, 0.5])
+def test_loop_ring_ignores_height_of_coupled_kick(damping):
+    """A kick four times the step, as the gate coupling gives, leaves the ratio alone."""
+    def response(elapsed):
+        return 10e-3 * second_order(elapsed, damping) + kick(elapsed, damping, 40e-3)
+    case = held_case(response)
+    assert 100 * measure.loop_ring(*case, powered=False) == pytest.approx(
+        overshoot_percent(damping), abs=0.5)
+
+
+@pytest.mark.parametrize("damping", [0.2, 0.4])
+def test_loop_ring_of_powered_pulse_with_slow_settling(damping):
+    """T1 rings, then sinks slowly by more than its ring as the PMOS array takes over."""
+    def response(elapsed):
+        settling = 0.8 * np.clip(elapsed - 2 * NS, 0, 3 * NS) / (3 * NS)
+        return 1.6 * second_order(elapsed, damping) - settling
+    case = powered_case(response)
+    assert 100 * measure.loop_ring(*case, powered=True) == pytest.approx(
+        overshoot_percent(damping), abs=2.0)
+
+
+def test_loop_ring_of_lasting_ring():
+    case = powered_case(lambda elapsed: 0.9 * second_order(elapsed, 0.05))
+    assert 100 * measure.loop_ring(*case, powered=True) == pytest.approx(
+        overshoot_percent(0.05), abs=1.0)
+
+
+def test_loop_ring_of_sustained_ring_is_whole():
+    case = held_case(lambda elapsed: 20e-3 * second_order(elapsed, 0.0))
+    assert measure.loop_ring(*case, powered=False) == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("tau", [0.3 * NS, 10 * NS])
+def test_loop_ring_of_overdamped_loop_is_zero(tau):
+    def response(elapsed):
+        elapsed = np.clip(elapsed, 0, None)
+        return 20e-3 * (1 - np.exp(-elapsed / tau))
+    case = held_case(response)
+    assert measure.loop_ring(*case, powered=False) == pytest.approx(0.0, abs=1e-4)
+
+
+def test_loop_ring_fails_before_timeout():
+    case = held_case(lambda elapsed: 20e-3 * second_order(elapsed, 0.2), fall_at=140 * NS)
+    with pytest.raises(MeasureError, match="before the trigger times out"):
+        measure.loop_ring(*case, powered=False)
+
+
+def test_loop_ring_fails_without_response():
+    case = held_case(lambda elapsed: 0 * elapsed)
+    with pytest.raises(MeasureError, match="does not follow"):
+        measure.loop_ring(*case, powered=False)
+
+
+def test_loop_ring_fails_without_step():
+    time, source, rail, trigger = held_case(lambda elapsed: 0 * elapsed, step=0.0)
+    with pytest.raises(MeasureError, match="not held"):
+        measure.loop_ring(time, source, rail, trigger, powered=False)
+    with pytest.raises(MeasureError, match="no rising step"):
+        measure.loop_ring(time, 0 * source, rail, trigger, powered=False)
+
+
+def test_loop_ring_fails_on_step_during_rise():
+    time, _, rail, trigger = held_case(lambda elapsed: 20e-3 * second_order(elapsed, 0.2))
+    source = np.interp(time, [0, STEP_AT - 2 * NS, STEP_AT + 0.2 * NS, STEP_END], [0, 16.5, 17.5, 17.5])
+    with pytest.raises(MeasureError, match="not held"):
+        measure.loop_ring(time, source, rail, trigger, powered=False)
+
+
+def test_loop_ring_fails_on_short_run():
+    time, source, rail, trigger = held_case(lambda elapsed: 20e-3 * second_order(elapsed, 0.2))
+    keep = time <= STEP_AT + 4 * NS
+    with pytest.raises(MeasureError, match="data ends"):
+        measure.loop_ring(time[keep], source[keep], rail[keep], trigger[keep], powered=False)
+
+
+def test_loop_ring_fails_when_clamp_not_idle():
+    time, source, rail, trigger = powered_case(lambda elapsed: 0.9 * second_order(elapsed, 0.2))
+    with pytest.raises(MeasureError, match="not idle"):
+        measure.loop_ring(time, source, rail, trigger + 0.5, powered=True)
+
+
+def test_turning_points_skip_small_reversals():
+    wave = np.array([0.0, 1.0, 0.99, 1.0, 0.2, 0.21, 0.6, 0.59])
+    assert measure.turning_points(wave, 0.05) == [0, 1, 4, 6]
+
+
+def stability_data(dampings):
+    cases = {}
+    for (_, copy, powered), damping in zip(measure.LOOPS, dampings):
+        if powered:
+            cases[copy] = powered_case(lambda elapsed: 0.9 * second_order(elapsed, damping))
+        else:
+            cases[copy] = held_case(lambda elapsed: 20e-3 * second_order(elapsed, damping))
+    time = np.unique(np.round(np.concatenate([case[0] for case in cases.values()]), 15))
+    data = {"time": time}
+    for copy, case in cases.items():
+        for node, wave in zip(measure.loop_nodes(copy), case[1:]):
+            data[node] = np.interp(time, case[0], wave)
+    return data
+
+
+@pytest.mark.parametrize("dampings", [(0.2, 0.4, 0.6), (0.6, 0.2, 0.4), (0.4, 0.6, 0.2)])
+def test_stability_figures_take_worst(dampings):
+    values = dict(measure.stability_figures(stability_data(dampings)))
+    for (name, _, _), damping in zip(measure.LOOPS, dampings):
+        assert values[name] == pytest.approx(overshoot_percent(damping), abs=0.3)
+    assert values["overshoot"] == pytest.approx(overshoot_percent(0.2), abs=0.3)
 
 
 #------------------------------------------------------------------------------
@@ -383,8 +540,8 @@ def test_cli_ontime():
     result = run_cli("ontime", CASES / "ontime_small.dat")
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
+    assert list(values) == ["t_on"]
     assert values["t_on"] == pytest.approx((TIMEOUT - ARMED) / NS, rel=1e-5)
-    assert values["ring"] == pytest.approx(40, rel=1e-5)
 
 
 def test_cli_glitch():
@@ -394,6 +551,42 @@ def test_cli_glitch():
     assert values["idelta"] == pytest.approx(45, rel=1e-4)
     assert values["vdelta"] == pytest.approx(4.7, rel=1e-5)
     assert values["ipeak"] == pytest.approx(0.8, rel=1e-5)
+
+
+def stability_file(path, columns):
+    data = stability_data((0.2, 0.4, 0.6))
+    header = ["time", *columns]
+    return write(path, header, *(data[name] for name in header))
+
+
+def test_cli_stability(tmp_path):
+    names = measure.BENCHES["stability"][0]
+    result = run_cli("stability", stability_file(tmp_path / "stability.dat", names))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert list(values) == ["os_low", "os_high", "os_powered", "overshoot"]
+    assert values["os_low"] == pytest.approx(52.7, abs=0.3)
+    assert values["os_high"] == pytest.approx(25.4, abs=0.3)
+    assert values["os_powered"] == pytest.approx(9.5, abs=0.3)
+    assert values["overshoot"] == pytest.approx(52.7, abs=0.3)
+
+
+def test_cli_stability_fails_on_missing_copy(tmp_path):
+    names = [name for name in measure.BENCHES["stability"][0] if name != "v(xc.xclamp.t1)"]
+    result = run_cli("stability", stability_file(tmp_path / "stability.dat", names))
+    assert result.returncode != 0
+    assert "v(xc.xclamp.t1)" in result.stderr
+    assert result.stdout == ""
+
+
+def test_cli_stability_fails_on_garbled_value(tmp_path):
+    path = stability_file(tmp_path / "stability.dat", measure.BENCHES["stability"][0])
+    lines = path.read_text().splitlines()
+    lines[5000] = lines[5000].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    result = run_cli("stability", path)
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
 
 
 def test_cli_fails_on_missing_node():

@@ -1,0 +1,84 @@
+laiclamp stability bench
+*==============================================================================
+* stability.sp   step response of the regulation loop
+*==============================================================================
+
+.include ../src/laiclamp_metal.spice
+.include ../src/laiclamp.spice
+
+* A and B hold their stress for 320 ns before their step, well past the
+* timeout at every corner. The pulse of C comes 10 ns after that step,
+* because edges that share a breakpoint stop the run at small time steps.
+.param tstep  = 4u
+.param thold  = 320n
+.param tstart = {tstep-thold}
+.param tpulse = {tstep+10n}
+
+*------------------------------------------------------------------------------
+* A, regulating near 0.26 A, +1 V source step
+*------------------------------------------------------------------------------
+
+VSRCA  srca  0     pwl(0 0  {tstart} 0  {tstart+10n} 16.5  {tstep} 16.5  {tstep+0.2n} 17.5)
+RSRCA  srca  raila 50
+
+RDECA   raila  deca   0.5
+CDECA   deca   0      100p
+RLOADA  raila  0      10k
+
+VSENSEA  raila  vddpa  0
+XA       vddpa  0      laiclamp_metal
+
+*------------------------------------------------------------------------------
+* B, regulating near 0.52 A, +1 V source step
+*------------------------------------------------------------------------------
+
+VSRCB  srcb  0     pwl(0 0  {tstart} 0  {tstart+10n} 29  {tstep} 29  {tstep+0.2n} 30)
+RSRCB  srcb  railb 50
+
+RDECB   railb  decb   0.5
+CDECB   decb   0      100p
+RLOADB  railb  0      10k
+
+VSENSEB  railb  vddpb  0
+XB       vddpb  0      laiclamp_metal
+
+*------------------------------------------------------------------------------
+* C, rail held at the supply, VF-TLP edge held 15 ns
+*------------------------------------------------------------------------------
+
+* The supply ramps in 2 us, so that the run stays short while RC trails the
+* rail by well under the trip margin, and settles for 2 us.
+VSUPC  supc  0     pwl(0 0  2u {vdd})
+RSUPC  supc  suplc 1
+LSUPC  suplc railc 100n
+
+* The VF-TLP's 16.5 V and 0.2 ns edge, held 10 ns longer than its flat top
+* because T1 settles only some 7 ns after the edge. The idle source's 50 ohm
+* holds the rail 2 % below the supply, as in the powered VF-TLP bench.
+VSRCC  srcc  0     pwl(0 0  {tpulse} 0  {tpulse+0.2n} 16.5  {tpulse+15.2n} 16.5  {tpulse+15.4n} 0)
+RSRCC  srcc  railc 50
+
+RDECC   railc  decc   0.5
+CDECC   decc   0      100p
+RLOADC  railc  0      10k
+
+VSENSEC  railc  vddpc  0
+XC       vddpc  0      laiclamp_metal
+
+*------------------------------------------------------------------------------
+* transient
+*------------------------------------------------------------------------------
+
+.control
+set num_threads=1
+save v(srca) v(raila) v(xa.xclamp.t1) v(srcb) v(railb) v(xb.xclamp.t1) v(srcc) v(railc) v(xc.xclamp.t1)
+tran 0.1n 4.03u 0 0.1n
+set wr_singlescale
+set wr_vecnames
+
+* Steps near the edges fall below the 0.1 ps that nine digits resolve at 4 us.
+set numdgt=15
+wrdata stability.dat v(srca) v(raila) v(xa.xclamp.t1) v(srcb) v(railb) v(xb.xclamp.t1) v(srcc) v(railc) v(xc.xclamp.t1)
+.endc
+
+.end
