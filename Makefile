@@ -68,8 +68,10 @@ sim: $(VENV)/done layout
 # Datasheet plots and design sweeps
 #------------------------------------------------------------------------------
 
-plots: $(VENV)/done
+plots: $(VENV)/done layout
 	$(PY) doc/plots/plot_waveforms.py
+	$(PY) doc/plots/plot_waveforms.py --bench vftlp --corner ss_cold
+	klayout -zz -r doc/plots/plot_layout.py
 
 sweep-arrays: $(VENV)/done
 	$(PY) bench/sweep/arrays_l.py
@@ -106,12 +108,12 @@ trip: $(VENV)/done
 crossings: $(VENV)/done
 	@status=0; \
 	for bench in timer tlp vftlp ontime trip; do \
-	    signoff sim $(SWEEP) $$bench -j 3 --corner $(CROSSINGS) || status=1; \
+	    signoff sim $(SWEEP) $$bench -j 3 --corner $(CROSSINGS) --samples 0 || status=1; \
 	done; \
 	signoff sim $(SWEEP) leak -j 3 --corner $(CROSSINGS) --at vdd=1.98 --at temp=70 || status=1; \
 	signoff sim $(SWEEP) ramp -j 3 --corner $(CROSSINGS) --at vdd=1.98 --samples 0 || status=1; \
 	for bench in glitch stability; do \
-	    signoff sim $(SWEEP) $$bench -j 3 --corner $(CROSSINGS) --at vdd=1.98 || status=1; \
+	    signoff sim $(SWEEP) $$bench -j 3 --corner $(CROSSINGS) --at vdd=1.98 --samples 0 || status=1; \
 	done; \
 	echo; echo "Figures by crossing"; \
 	$(TABLE) $(CROSSING_ROWS) --corners $(CROSSINGS) || status=1; \

@@ -9,7 +9,7 @@ laiclamp stability bench
 * A and B hold their stress for 320 ns before their step, well past the
 * timeout at every corner. The pulse of C comes 10 ns after that step,
 * because edges that share a breakpoint stop the run at small time steps.
-.param tstep  = 4u
+.param tstep  = 330n
 .param thold  = 320n
 .param tstart = {tstep-thold}
 .param tpulse = {tstep+10n}
@@ -46,9 +46,10 @@ XB       vddpb  0      laiclamp_metal
 * C, rail held at the supply, VF-TLP edge held 15 ns
 *------------------------------------------------------------------------------
 
-* The supply ramps in 2 us, so that the run stays short while RC trails the
-* rail by well under the trip margin, and settles for 2 us.
-VSUPC  supc  0     pwl(0 0  2u {vdd})
+* The supply stands at {vdd} from the operating point on, so that the run
+* needs no power-up ramp. The measure checks that the clamp idles before the
+* pulse, which a failed operating point would not give.
+VSUPC  supc  0     {vdd}
 RSUPC  supc  suplc 1
 LSUPC  suplc railc 100n
 
@@ -72,11 +73,11 @@ XC       vddpc  0      laiclamp_metal
 .control
 set num_threads=1
 save v(srca) v(raila) v(xa.xclamp.t1) v(srcb) v(railb) v(xb.xclamp.t1) v(srcc) v(railc) v(xc.xclamp.t1)
-tran 0.1n 4.03u 0 0.1n
+tran 0.1n 360n 0 0.1n
 set wr_singlescale
 set wr_vecnames
 
-* Steps near the edges fall below the 0.1 ps that nine digits resolve at 4 us.
+* Steps near the edges are finer than nine digits of the time resolve.
 set numdgt=15
 wrdata stability.dat v(srca) v(raila) v(xa.xclamp.t1) v(srcb) v(railb) v(xb.xclamp.t1) v(srcc) v(railc) v(xc.xclamp.t1)
 .endc

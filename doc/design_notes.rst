@@ -6,15 +6,19 @@
 laiclamp design notes
 =======================
 
-Every figure in these notes comes from the schematic (the kit's SPICE models,
-no layout), with the run that made it named beside it. Sign-off figures are
-those of ``signoff run signoff/laiclamp.toml`` as ``make test`` runs it.
+Every figure in these notes names the run that made it and says whether it
+comes from the schematic (the kit's SPICE models, no layout), from the
+extracted leaves joined as in the schematic of the top level
+(``signoff/laiclamp.toml`` now that the leaves are drawn), or from the whole
+extracted clamp (``signoff/laiclamp_top.toml``). Extraction gives capacitance
+only, and the rail metal resistance computed by the layout script is added by
+``laiclamp_metal`` in every bench.
 
-1. First-cut sizes
-==================
+1. Sizes
+========
 
-The first cut holds the sizes below. The reason for each size is also given
-beside the device in its subcircuit.
+The clamp holds the sizes below, as drawn. The reason for each size is also
+given beside the device in its subcircuit.
 
 .. list-table::
    :header-rows: 1
@@ -24,11 +28,11 @@ beside the device in its subcircuit.
      - Device
      - Size
    * - laiclamp_timer
-     - res_high_po_0p35
-     - l = 114 um, 114.4 kohm at tt
+     - res_high_po_0p35, four segments in series
+     - l = 28.35 um each, 116.7 kohm at tt with the segments' heads
    * - laiclamp_timer
-     - cap_mim_m3_1
-     - 30.8 um x 30.8 um, 1.90 pF at tt
+     - cap_mim_m3_1, 2 x 2 units
+     - 15.32 um x 15.32 um each, 1.92 pF at tt
    * - laiclamp_driver
      - inv1 PMOS, pfet_01v8
      - 80 um in 16 fingers, L = 0.18 um
@@ -41,11 +45,17 @@ beside the device in its subcircuit.
    * - laiclamp_driver
      - inv2 PMOS, pfet_01v8
      - 8 um in 2 fingers, L = 0.18 um
+   * - laiclamp_driver
+     - T2 damping, res_high_po_0p35
+     - l = 5.06 um, 6.0 kohm at tt
+   * - laiclamp_driver
+     - T1 snubber, res_high_po_2p85 and cap_mim_m3_1
+     - l = 4.0 um, 0.60 kohm; 25 um x 17 um, 0.87 pF
    * - laiclamp_nclamp
-     - nfet_01v8
+     - nfet_01v8, 8 units of nf = 8
      - 640 um in 64 fingers of 10 um, L = 0.15 um
    * - laiclamp_pclamp
-     - pfet_01v8
+     - pfet_01v8, 10 units of nf = 8
      - 800 um in 80 fingers of 10 um, L = 0.17 um
 
 2. Array channel length
@@ -135,14 +145,22 @@ array alone carries the VF-TLP current until the PMOS array joins.
 3. Timer and driver
 ===================
 
-The trip fraction of inv1 is printed by ``bench/sweep/trip.sp`` (driver alone,
-tt, 27 C, RC swept on a fixed rail, trip where T1 crosses half the rail):
-k = 0.501 at 1.8 V and 0.586 at 2.98 V. With signoff's compatibility mode
-(``ngbehavior=hsa``) the same deck gives 0.504 and 0.584.
+The trip fraction k of inv1 is printed by the trip bench (``bench/trip.sp``,
+the driver alone on fixed rails of 1.8 V, 2.98 V and the corner's supply, RC
+swept, trip where T1 crosses half the rail), which ``make trip`` runs through
+the sign-off at every corner and crossing (section 7). At tt it gives
+k = 0.504 at 1.8 V and 0.584 at 2.98 V. k is lowest at sf, 0 C (0.455 at
+1.8 V), which sets the shortest on-time, and highest at fs, 70 C (0.625 at
+2.98 V), which sets the glitch margin against RC near 0.67 of the rail at the
+end of the glitch's edge. The passives do not enter k. Over 20 mismatch
+samples k spreads by a standard deviation of 0.001 at sf_cold_low and at
+ff_hot_high (run of the first version of ``make trip``, schematic).
 
 The time constant is the timer bench's ``tau``: the time for RC to cover
 63.2 % of a 50 mV supply step on the powered clamp. The following table gives
-the trigger figures of the sign-off run at the four corners.
+the trigger figures of the sign-off run (``make signoff``,
+``signoff/laiclamp.toml``, extracted leaves) at the four corners and the two
+corners of the project.
 
 .. list-table::
    :header-rows: 1
@@ -152,21 +170,39 @@ the trigger figures of the sign-off run at the four corners.
      - ss_cold
      - ss_hot
      - ff_cold
+     - sf_cold_low
+     - fs_hot_high
    * - tau (ns)
-     - 225.7
-     - 274.1
-     - 284.1
-     - 174.6
+     - 232.8
+     - 284.0
+     - 294.2
+     - 179.4
+     - not run
+     - not run
    * - t_on (ns)
-     - 161.4
-     - 191.2
-     - 218.1
-     - 115.7
+     - 169.6
+     - 201.8
+     - 231.1
+     - 120.6
+     - 110.6
+     - 256.0
    * - glitch ipeak (mA)
-     - 0.79
-     - 0.39
-     - 0.94
-     - 0.79
+     - 0.84
+     - 0.44
+     - 0.98
+     - 0.84
+     - 0.32
+     - 1.77
+   * - loop ring (%)
+     - 12.4
+     - 16.9
+     - 15.2
+     - 0.0
+     - not run
+     - not run
+
+Over 20 mismatch samples the on-time at sf_cold_low lies between 109.9 and
+111.9 ns, and the glitch current at fs_hot_high between 1.76 and 1.80 mA.
 
 4. Design failures
 ==================
@@ -214,47 +250,159 @@ ringing there and must not damp the ring figure.
 The first ring measure ended its window where the source fell to 99 % of its
 top. The rail rises steadily after the timeout at every corner, so the whole
 figure (about 2.7 mV) came from the first 0.1 ns of the source's fall. The
-window now ends where the source leaves its flat top by 0.1 % of its top, and
-a test holds a rail that falls only with the source to under 5 mV. The ring
-figure now reads 0.22 to 0.25 mV over the four corners.
+window was moved to where the source leaves its flat top. The figure then read
+0.22 to 0.25 mV at every corner and crossing, because the rail climbs faster
+after the timeout than any ring that it looked for, so it could not fail. It
+was removed, and the loop is judged by the stability bench (section 4.5).
 
-4.5 Regulation loop rings on a powered rail (open)
---------------------------------------------------
+4.5 Clamp loop rings near 1 GHz
+-------------------------------
 
-On a rail already held at the supply (``make powered-rail``, section 6) the
-VF-TLP pulse meets inv1 with RC at the supply, so inv1 works in its linear
-region from the start. The loop of inv1, the NMOS array and the rail impedance
-then rings near 1 GHz through the whole pulse, by 0.2 to 0.33 V peak to peak
-at tt, ss_cold and ss_hot and by 16 to 34 mV at ff_cold. The peak reaches
-3.68 V at ss_cold from 1.98 V. No row of the specification covers a powered
-rail, and nothing is changed yet. A fix would damp the loop, for example with
-series resistance in the gate feed of T1 or a slower inv1 in its linear
-region, and must keep the unpowered VF-TLP turn-on. The powered-rail limit
-goes into the datasheet.
+After a timeout under a sustained stress, and at once on a rail that is
+already powered, inv1 works in its linear region and forms a loop with the
+NMOS array and the rail. The stability bench (``bench/stability.sp``)
+disturbs that loop at three bias points with one copy of the clamp each: a
++1 V, 0.2 ns source step after a timeout at 16.5 V and at 29 V behind
+50 ohm, and the VF-TLP edge on a rail held at 1.98 V. Its figure is the
+ratio of the swing of T1 after its largest swing to that swing, which for a
+second-order loop equals the overshoot of its step response (20 % for a
+damping ratio of 0.46, near 48 degrees of phase margin). In the first cut
+that ratio reached 80 % at tt on the schematic, with T1 ringing for some
+ten cycles at ss_cold, and the peak on a rail held at 1.98 V reached 3.68 V
+at ss_cold.
+
+The waveforms showed two causes. With T1 near 1 V, inv2 sits in its linear
+region and the PMOS array joins the loop through T2 with two more poles, and
+inv1 with the NMOS array alone has a damping ratio near 0.3. The attempts
+below were run on the schematic with ideal elements at tt, ss_cold and
+ss_hot (``signoff sim`` of a copy of the clamp, worst ratio of the three bias
+points).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Change
+     - Worst ratio
+     - Note
+   * - none (first cut)
+     - 80 %
+     - tt, 16.5 V after the timeout
+   * - 0.5 to 2 pF from the rail to T1
+     - 57 %
+     - powered rail, ss_cold
+   * - inv2 PMOS 2 um instead of 8 um
+     - 63 %
+     - powered rail, ss_cold
+   * - 2 to 12 kohm in series with T2
+     - 30 to 35 %
+     - ss_hot after the timeout
+   * - as above with inv1 twice as wide
+     - 31 %
+     - ss_hot after the timeout
+   * - 6 kohm on T2 and 0.3 to 1 kohm with 0.5 to 3 pF from T1 to VSS
+     - 7 to 33 %
+     - best near 0.5 kohm and 1 pF
+
+The fix taken is a 6 kohm resistor between inv2 and the PMOS array's gate,
+which holds T2 back by some 14 ns so that the PMOS array stays out of the fast
+loop, and a snubber of 0.6 kohm and 0.87 pF from T1 to VSS in the driver,
+which puts a zero near 300 MHz below the loop's crossover. The snubber carries
+no current at rest and none once T1 has settled, so it moves neither the
+leakage, nor the trip point, nor the on-time. It costs the unpowered VF-TLP
+turn-on 0.05 to 0.1 V, and the later PMOS array costs the TLP peak about
+0.2 V (2.40 V at ss_hot on the extracted clamp). The worst ratio is then
+12.7 % on the schematic and 16.9 % on the whole extracted clamp, both at
+ss_cold. A 5 ps maximum step gave the same waveforms as the bench's 0.1 ns
+in the first cut, so the ring is not numerical.
+
+4.6 MIM wider than the generator allows
+---------------------------------------
+
+The first cut held one 30.8 um MIM, which the kit's Magic generator would cut
+to its 30 um limit, 5 % less C, with a warning only, and netgen compares a
+MIM's sides to 1 %. The MIM is now a 2 x 2 array of 15.32 um units. The
+resistor is drawn as four segments, and each adds its head resistance of
+0.96 kohm in simulation, so the schematic holds the four segments as drawn.
+The layout script checks every generator device's outline against the size
+it asked for and stops on a difference.
+
+4.7 On-time at sf, 0 C, low passives
+------------------------------------
+
+inv1 trips lowest at sf and the timer is shortest with low passives cold, so
+the on-time is shortest there, not at ff_cold. With the drawn MIM and
+segments at the first cut's R it read 104.6 ns on the schematic. The
+segments grew by 2 % to 28.35 um, which gives 106.6 ns on the schematic and
+puts tau at ss_hot at 288.6 ns. That corner is now a corner of
+``signoff/laiclamp.toml``, so every locked row runs there, and the row
+``ontime_mismatch`` holds the on-time over 20 mismatch samples.
+
+4.8 Step overshoot read the coupled kick
+----------------------------------------
+
+The stability bench first printed the overshoot of T1 over its change across
+the source step. A +1 V step moves T1 by only 4 to 20 mV, while the rail's
+step couples 35 to 80 mV into T1 through the gate-drain capacitance of the
+NMOS array at once, so the figure read 110 to 1400 % on a loop whose ring
+decayed in two cycles. The measure now reads the ratio of successive swings,
+leaves out the swing that starts at the disturbance and the one that ends
+the window, and is tested with a kick four times the step.
+
+4.9 MIM contact counted as wiring capacitance
+---------------------------------------------
+
+Magic counts the metal4 of a MIM's top plate contact over its bottom plate as
+wiring capacitance on top of the MIM model, about 21 fF a unit at full cover,
+which made the extracted timer 5 % slower than the schematic. The timer's
+units are drawn with the top plate contact over 20 % of each unit, which
+leaves about 36 fF (+1.9 %). The snubber MIM keeps full cover, since a few
+percent more C there does no harm.
+
+4.10 Resistor layer lost on a second GDS write
+----------------------------------------------
+
+Magic 8.3.629 leaves out the layer that marks res_high_po (RPM) when a cell
+that holds the resistor is written to GDS a second time in one session, and
+LVS then sees a generic poly resistor. The layout script runs a DRC check of
+each cell before it writes it, which restores the layer.
+
+4.11 Timer window at hot crossings with high passives (open)
+------------------------------------------------------------
+
+At the crossings with 70 C and high passives the timer's tau passes the 300 ns
+top of the project's window (section 7). The window stands for the
+specification's power-up ramp, and the ramp row is met there with a
+hundredfold margin, while a shorter timer would take the on-time at
+sf_cold_low below about 104 ns. The timer is left as it is and the crossing
+stays on the pending list.
 
 5. Waveforms
 ============
 
-The waveforms of the rail, RC, T1, T2 and the clamp current were read at tt
-from the sign-off benches (``signoff sim``, schematic), and the ramp at
-ss_hot.
+The waveforms of the rail, RC, T1, T2 and the clamp current were read at tt.
+The TLP and VF-TLP readings are from the whole extracted clamp
+(``signoff run signoff/laiclamp_top.toml``), the others from the first cut's
+schematic, whose trigger behaves the same at those points.
 
-TLP (tlp bench, plot in ``doc/plots/tlp_tt.png``)
-   The rail passes 1 V at 1.9 ns, T1 is within 90 % of it by 2.5 ns, and the
-   NMOS array takes the current as the source rises. T2 is lifted to 1.0 V
-   (0.8 of the rail) at 2.2 ns by the PMOS array's gate coupling, then pulled
-   below 0.1 V by inv2 at 2.5 ns, so the PMOS array joins after the NMOS
-   array. T2 then sits at 54 mV. The rail holds
-   at 2.07 V through the flat top with 0.54 A in the clamp, while RC charges
-   to 0.82 V. After the pulse T1 is left at about 0.47 V on the discharged
-   rail and decays through the junctions, which has no effect on the next
-   power-up.
+TLP (tlp bench, extracted clamp)
+   The rail passes 1 V at 2.0 ns, and T1 follows it within 0.3 V from 2.5 ns,
+   so the NMOS array takes the current as the source rises. T2 is lifted to
+   1.1 V by the PMOS array's gate coupling, and then falls slowly behind its
+   6 kohm damping resistor, to 0.8 V at 5 ns and below 0.1 V at 20 ns, so the
+   PMOS array joins about 15 ns after the NMOS array. The rail peaks at
+   2.24 V at 10.3 ns, the end of the source's rise, while the NMOS array
+   carries most of the 0.52 A, and settles at 2.00 V with 0.54 A in the clamp
+   once the PMOS array has joined. RC charges to 0.79 V by the end of the
+   pulse. As the rail collapses, T2 is pulled to -0.9 V by coupling through
+   the PMOS array for a few nanoseconds, which stresses no oxide.
 
-VF-TLP (vftlp bench)
-   The rail passes 1 V at 0.37 ns, peaks at 1.63 V at 0.68 ns and settles at
-   1.57 V with 0.30 A in the clamp. T1 reaches 90 % of the rail at 0.70 ns.
-   T2 is lifted to 1.16 V (0.78 of the rail) at 0.54 ns and pulled below
-   0.1 V at 0.75 ns.
+VF-TLP (vftlp bench, extracted clamp)
+   The rail passes 1 V at 0.37 ns and T1 reaches 1.38 V at 0.7 ns, against
+   1.73 V on the rail. The rail peaks at 1.79 V at 1.09 ns and settles at
+   1.69 V with 0.30 A in the clamp. T2 is lifted to 1.39 V at 0.7 ns and only
+   falls to 0.6 V by the end of the 5 ns pulse, so the NMOS array carries
+   the pulse nearly alone, as the plan intends.
 
 On-time (ontime bench)
    The rail holds at 2.07 V until about 150 ns. T1 then leaves the rail at
@@ -318,3 +466,303 @@ corners. The following table gives the result of that run.
 From 1.98 V the VF-TLP peak passes 3.6 V at ss_cold and ss_hot, and the loop
 rings (section 4.5). The glitch from 1.62 V does not fire the clamp at any of
 the four corners.
+
+7. Corners and crossings
+========================
+
+Each short bench of the clamp ran once at the crossings that the
+specification's ranges allow, outside CI, with ``make crossings``
+(``signoff/sweep/laiclamp_sweep.toml``, extracted leaves joined as in the
+schematic of the top level). The crossings run at 1.62 V but for tt at 1.8 V
+and ff, 0 C, high passives at 1.98 V; the rows with a supply of their own set
+it, and the stress benches start unpowered. The following table gives the
+figures of that run, worst of the bench where a bench prints more than one
+(hot leakage at 1.98 V and 70 C; ramp and glitch at 1.98 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - tau (ns)
+     - t_on (ns)
+     - TLP (V)
+     - VF-TLP (V)
+     - hot leak (nA)
+     - ramp (uA)
+     - glitch (mA)
+     - idelta (nA)
+     - ring (%)
+   * - ff_hot_low
+     - 185.9
+     - 142.9
+     - 2.17
+     - 1.72
+     - 364
+     - 0.95
+     - 1.52
+     - 0.13
+     - 4.5
+   * - sf_cold_high
+     - 293.4
+     - 188.2
+     - 2.22
+     - 1.79
+     - 8
+     - 0.75
+     - 0.37
+     - 3.02
+     - 15.9
+   * - sf_cold_low
+     - 173.3
+     - 110.6
+     - 2.17
+     - 1.81
+     - 8
+     - 0.67
+     - 0.32
+     - 0.08
+     - 6.0
+   * - sf_hot_high
+     - 303.9
+     - 217.4
+     - 2.30
+     - 1.79
+     - 8
+     - 0.76
+     - 0.87
+     - 3.54
+     - 14.6
+   * - sf_hot_low
+     - 179.6
+     - 127.8
+     - 2.24
+     - 1.80
+     - 8
+     - 0.67
+     - 0.78
+     - 0.10
+     - 12.2
+   * - fs_cold_high
+     - 293.4
+     - 224.2
+     - 2.26
+     - 1.79
+     - 126
+     - 0.83
+     - 1.06
+     - 2.99
+     - 15.0
+   * - fs_cold_low
+     - 173.3
+     - 131.9
+     - 2.19
+     - 1.79
+     - 126
+     - 0.74
+     - 0.94
+     - 0.08
+     - 20.6
+   * - fs_hot_high
+     - 303.9
+     - 256.0
+     - 2.33
+     - 1.85
+     - 126
+     - 0.83
+     - 1.77
+     - 3.55
+     - 12.1
+   * - fs_hot_low
+     - 179.6
+     - 150.7
+     - 2.26
+     - 1.84
+     - 126
+     - 0.73
+     - 1.63
+     - 0.10
+     - 12.1
+   * - tt_high
+     - 297.1
+     - 217.2
+     - 2.27
+     - 1.79
+     - 25
+     - 0.79
+     - 0.88
+     - 3.18
+     - 14.8
+   * - tt_low
+     - 175.5
+     - 127.7
+     - 2.21
+     - 1.79
+     - 25
+     - 0.69
+     - 0.79
+     - 0.08
+     - 16.7
+   * - ss_cold_low
+     - 167.7
+     - 118.7
+     - 2.26
+     - 1.87
+     - 4
+     - 0.69
+     - 0.38
+     - 0.06
+     - 16.5
+   * - ss_hot_low
+     - 173.8
+     - 136.0
+     - 2.34
+     - 1.90
+     - 4
+     - 0.71
+     - 0.88
+     - 0.08
+     - 17.8
+   * - ff_cold_high
+     - 303.5
+     - 205.1
+     - 2.09
+     - 1.62
+     - 364
+     - 0.77
+     - 0.95
+     - 3.52
+     - 13.5
+   * - ff_hot_high
+     - 314.3
+     - 243.0
+     - 2.23
+     - 1.72
+     - 364
+     - 1.05
+     - 1.66
+     - 4.13
+     - 10.8
+
+Every row of the specification is met at every crossing. Two rows of the
+project are missed and stand on the pending list. The timer's tau passes its
+300 ns window at 70 C with high passives (section 4.11). The loop ring reads
+20.6 % at fs, 0 C, low passives, after the timeout at 16.5 V, against 14.8 %
+there on the schematic and 16.9 % at worst at the four sign-off corners on the
+whole extracted clamp. The shortest on-time, 110.6 ns at sf_cold_low, is kept
+as a corner of the sign-off, and the highest glitch current, 1.77 mA at
+fs_hot_high, too, each with a row over 20 mismatch samples.
+
+``make trip`` runs the trip bench at the sign-off corners and every crossing.
+The following table gives its figures at each process and temperature; the
+passives do not move them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - k at 1.8 V
+     - k at 2.98 V
+     - k at the corner's supply
+   * - tt
+     - 0.504
+     - 0.584
+     - 0.504
+   * - ss_cold
+     - 0.483
+     - 0.567
+     - 0.478
+   * - ss_hot
+     - 0.523
+     - 0.597
+     - 0.517
+   * - ff_cold
+     - 0.489
+     - 0.569
+     - 0.500
+   * - sf_cold_low
+     - 0.455
+     - 0.549
+     - 0.445
+   * - sf_hot_low
+     - 0.496
+     - 0.581
+     - 0.486
+   * - fs_cold_low
+     - 0.521
+     - 0.594
+     - 0.516
+   * - fs_hot_low
+     - 0.563
+     - 0.625
+     - 0.558
+   * - ff_hot_low
+     - 0.539
+     - 0.614
+     - 0.530
+
+8. Layout
+=========
+
+``layout/laiclamp.tcl`` draws the four leaves and the assembled clamp in Magic
+from the kit's device generators, and ``make layout`` runs it into
+``build/layout``. The figures below are those that the script printed in the
+run of ``make layout`` for this design. The arrays are rows of equal units of
+nf = 8 with 10 um fingers, each gate fed from both ends by metal2 straps from
+one gate bus, and drain and source columns of equal length on metal1 and
+metal2 that drop into metal3 and metal4 rails over the whole row. The NMOS
+array sits in a p-tap ring on VSS. The PMOS array sits in an n-tap ring on
+VDD inside its n-well and, in the top cell, in a second p-tap ring on VSS, so
+that both rings lie between the arrays.
+
+The following table gives the leaves' outlines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+   * - laiclamp_timer
+     - 42.36 x 38.77
+     - 1642
+   * - laiclamp_driver
+     - 59.68 x 24.09
+     - 1438
+   * - laiclamp_nclamp
+     - 39.08 x 14.95
+     - 584
+   * - laiclamp_pclamp
+     - 48.23 x 15.10
+     - 728
+   * - laiclamp
+     - 156.20 x 38.95
+     - 6084
+
+The timer sits at the left, the driver beside it, and the arrays at the right,
+the PMOS array below the NMOS array, so that T1 and T2 run some 5 um on 2 um
+metal3 and metal2 from the driver's right edge to the arrays' gate ports. VDD
+and VSS are 3.2 um metal5 stripes along the top and the bottom of the cell,
+with five comb fingers of each net over the arrays, which land on their
+metal4 rails through 18 via4 arrays of eight cuts. The cell is 84 um2 over the
+6000 um2 of the architecture's budget, which the T1 snubber's MIM costs.
+
+The script computes the rail metal resistance from the drawn widths and
+lengths with the typical sheet and via resistances of the kit's Magic
+extraction rules: each array's stress current is shared equally by the comb
+fingers that land on its rail, and the drop at the farthest landing, through
+the finger's metal5, its via4 and the rail, is divided by the whole current.
+The stripes are taken as the pins and fed along their length. The result is
+0.023 ohm on VDD and 0.043 ohm on VSS, against 0.1 ohm each in the
+architecture's budget, and is written to ``src/laiclamp_rail.spice``, which
+every bench includes through ``laiclamp_metal``. The narrowest rail is the
+NMOS array's metal3 and metal4 band, 14.35 um of metal in all, which gives
+27.6 um of rail width per ampere of the 0.52 A stress current. A stripe fed
+from one end only would add about 1 ohm, so the stripes must be strapped to
+the chip's grid along their length.
+
+Each leaf has a configuration of kind analog with one row on the block alone
+(timer tau, T1 rise of the driver into the arrays, on-current of each array),
+and ``signoff/laiclamp_top.toml`` runs every row that the specification
+requires extracted, with ``glitch_ipeak`` and ``loop_overshoot``, on the
+whole extracted clamp. ``doc/plots/layout.png`` shows the clamp.
+

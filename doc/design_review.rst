@@ -18,10 +18,14 @@ into the plan and the test or run that now covers it. A case covered by a part
 that is not built yet names that part, which stands in the pending list of the
 sign-off (``signoff/pending``) until it is built.
 
+Findings 10 to 12 come from a second review, of the first cut as landed, which
+read its netlists, benches and measures and reran single benches at crossings
+outside the four sign-off corners.
+
 2. Findings
 ===========
 
-The following table lists every case that held for the plan.
+The following table lists every case that held for the plan or the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -56,8 +60,9 @@ The following table lists every case that held for the plan.
        drawn, estimated wire loads on RC, T1 and T2. The rail resistance sits
        one level up in ``laiclamp_metal``. Once drawn, ``laiclamp`` gets an
        analog configuration of its own.
-     - The analog configuration of the assembled clamp (DRC, LVS, extraction
-       and its rows) and the layout fault, both pending with the layout.
+     - ``signoff/laiclamp_top.toml`` (DRC, LVS and extraction of the drawn
+       clamp, and its rows), and the layout fault ``open_gate_feed``, which
+       fails LVS of the NMOS array.
    * - 3
      - Under a sustained stress the timed-out trigger and the NMOS array form
        a regulation loop that holds T1 above half the rail long after the
@@ -65,12 +70,10 @@ The following table lists every case that held for the plan.
        1.58 tau, so a timer of half the planned tau reads 126 ns and passes.
      - medium
      - ``t_on`` ends where T1 falls below 0.9 of the rail. The stress is held
-       for 500 ns. The loop is the clamp's one feedback path, so the ontime
-       bench also prints ``ring``, the largest fall of the rail after the
-       timeout.
-     - Row ``func_ontime`` with this measure at every corner, the
-       known-answer tests of the ``t_on`` and ``ring`` measures, and row
-       ``ontime_ring`` (at most 50 mV) at every corner.
+       for 500 ns. The loop that forms after the timeout is judged by the
+       stability bench (finding 11).
+     - Row ``func_ontime`` with this measure at every corner and the
+       known-answer tests of the ``t_on`` measure.
    * - 4
      - The 10 kohm core load holds the glitch bench's rail 0.198 mV below the
        supply. Against a 10 mV limit the sign-off reads 0.0198 as a figure
@@ -89,7 +92,8 @@ The following table lists every case that held for the plan.
      - low
      - The NMOS array alone carries the whole source current (about 0.26 A)
        with the rail at or below 3.4 V by 1.2 ns at ss_cold. The PMOS array
-       is taken to join two inverter delays later.
+       is taken to join two inverter delays later, and later still behind
+       the T2 damping resistor of finding 11.
      - Row ``vftlp_vmax`` at every corner. The T1 and T2 waveforms under the
        VF-TLP pulse were read at tt (laiclamp design notes, section 5). The
        datasheet plot at ss_cold is pending with the datasheet.
@@ -134,5 +138,41 @@ The following table lists every case that held for the plan.
      - The analog configuration of the assembled clamp runs every row that
        the specification requires extracted (hot leakage, TLP, VF-TLP, ramp,
        both glitch rows) at its locked corners and conditions, together with
-       ``glitch_ipeak``.
-     - Pending with the layout of the assembled clamp.
+       ``glitch_ipeak`` and ``loop_overshoot``.
+     - ``signoff/laiclamp_top.toml``, on the whole extracted clamp.
+   * - 10
+     - The timer's 30.8 um MIM is wider than the kit generator's 30 um, so it
+       would be drawn 5 % small and fail LVS. With a 30 um cap the on-time at
+       sf, 0 C, low passives falls to 101.2 ns, and to 99.8 ns over
+       mismatch. A resistor drawn in segments adds the head resistance of
+       each segment in simulation only.
+     - serious
+     - The MIM is a 2 x 2 array of 15.32 um units and the resistor four
+       segments of 28.35 um, both written in the schematic as drawn. R grows
+       by 2 %, which moves the on-time at that corner to 106.6 ns on the
+       schematic and keeps tau at ss_hot below 300 ns.
+     - Row ``ontime_mismatch`` (20 samples at sf_cold_low), the corner
+       sf_cold_low for every locked row, and the leaf configuration of the
+       timer (DRC, LVS, tau).
+   * - 11
+     - The ring figure of the ontime bench cannot fail, because the rail
+       climbs faster than any ring that it looks for. A source step after the
+       timeout rings T1 near 1 GHz with a damping ratio near 0.2, and near
+       0.05 on a rail held at 1.98 V.
+     - serious
+     - A stability bench disturbs the regulating clamp at three bias points
+       and prints the ratio of successive swings of T1, which equals the step
+       overshoot of a second-order loop. A 6 kohm resistor on T2 keeps inv2
+       and the PMOS array out of the fast loop, and a 0.6 kohm, 0.87 pF
+       snubber from T1 to VSS damps the loop of inv1 and the NMOS array.
+     - Row ``loop_overshoot`` (at most 20 %) at every corner, on the
+       schematic in ``signoff/laiclamp.toml`` and on the extracted clamp in
+       ``signoff/laiclamp_top.toml``, and row ``vftlp_vmax``.
+   * - 12
+     - The trip-fraction sweep named the kit by an absolute path and ran at
+       tt alone, while the trip fraction is lowest at sf and highest at fs
+       and ff, hot, at 2.98 V.
+     - low
+     - The trip bench runs through the sign-off at every corner and
+       crossing.
+     - ``make trip``, recorded in the laiclamp design notes, section 7.

@@ -101,13 +101,19 @@ proc laiclamp_trigger::label_rect {name layer x1 y1 x2 y2} {
     label $name c $layer
 }
 
-# Outline of the selection in um, whatever units the session shows
-proc laiclamp_trigger::selected {} {
+# Coordinates that a Magic command returns, in um whatever units the
+# session shows
+proc laiclamp_trigger::in_um {args} {
     set style [lindex [units] 0]
     units default
-    set outline [select bbox]
+    set values [{*}$args]
     units $style
-    return [lmap value $outline {expr {[magic::i2u $value]}}]
+    return [lmap value $values {expr {[magic::i2u $value]}}]
+}
+
+# Outline of the selection in um
+proc laiclamp_trigger::selected {} {
+    return [in_um select bbox]
 }
 
 # Generator device with its outline's lower left corner at (x, y).  Stops
@@ -897,11 +903,7 @@ proc laiclamp_top::rect {layer x1 y1 x2 y2} {
 
 # Current box in um
 proc laiclamp_top::box_um {} {
-    set style [lindex [units] 0]
-    units default
-    set values [box values]
-    units $style
-    return [lmap value $values {expr {[magic::i2u $value]}}]
+    return [laiclamp_trigger::in_um box values]
 }
 
 # A label's rectangle in the leaf, in the leaf's own um

@@ -7,7 +7,8 @@
 laiclamp is a low-leakage RC-triggered power-rail ESD clamp for the 1.8 V core
 domain of SKY130, delivered as a hard IP cell. It sits between VDD and VSS,
 draws about 1 nA at 1.8 V and 27 C in normal operation, and holds the rail
-near 2.1 V while it shunts a 0.5 A, 100 ns stress.
+near 2.0 V while it shunts a 0.5 A, 100 ns stress. The cell is drawn, 156 um
+by 39 um, with VDD and VSS on metal5.
 
 The trigger is the dual-polarity trigger of the low-leakage fast turn-on SCR
 clamp (Ker, Lin, Wu and Wang, *ESD Protection Design with Low-Leakage
@@ -41,72 +42,98 @@ nets.
 A fast rise of VDD leaves RC low, so T1 goes to the rail and T2 to VSS, and
 both arrays conduct until RC charges past the trip point of inv1 (about
 0.5 of the rail). In normal operation RC sits at VDD, T1 at VSS and T2 at VDD,
-and both arrays are off.
+and both arrays are off. A 6 kohm resistor between inv2 and T2 and a
+0.6 kohm, 0.87 pF snubber from T1 to VSS damp the loop that inv1 and the NMOS
+array form with the rail once the trigger times out under a long stress.
 
 | Cell | Ports | Contents |
 |---|---|---|
-| laiclamp_timer | VDD VSS RC | res_high_po_0p35, 114.4 kohm, and cap_mim_m3_1, 1.90 pF |
-| laiclamp_driver | VDD VSS RC T1 T2 | inv1 (RC to T1) and inv2 (T1 to T2) |
-| laiclamp_nclamp | VDD VSS T1 | nfet_01v8, 640 um, L = 0.15 um |
-| laiclamp_pclamp | VDD VSS T2 | pfet_01v8, 800 um, L = 0.17 um |
-| laiclamp | VDD VSS | the four leaves and estimated wire loads on RC, T1 and T2 |
-| laiclamp_metal | VDD VSS | laiclamp behind its rail metal resistance (estimated until drawn) |
+| laiclamp_timer | VDD VSS RC | res_high_po_0p35 in four segments, 116.7 kohm, and cap_mim_m3_1 in four units, 1.92 pF |
+| laiclamp_driver | VDD VSS RC T1 T2 | inv1 (RC to T1), inv2 (T1 to T2), the T2 damping resistor and the T1 snubber |
+| laiclamp_nclamp | VDD VSS T1 | nfet_01v8, 640 um in 8 units, L = 0.15 um |
+| laiclamp_pclamp | VDD VSS T2 | pfet_01v8, 800 um in 10 units, L = 0.17 um |
+| laiclamp | VDD VSS | the four leaves |
+| laiclamp_metal | VDD VSS | laiclamp behind its rail metal resistance, computed from the layout |
 
 ## 2. Results
 
-Every figure below is the worst over the specification's corners (tt, ss_cold,
-ss_hot, ff_cold) from `signoff run signoff/laiclamp.toml`, as `make test` runs
-it. All of them come from the schematic. No layout is drawn yet, so the rows
-that the specification requires on the extracted layout are met on the
-schematic only.
+Every figure below is the worst over the sign-off corners from `make test`.
+Rows that the specification requires on the extracted layout come from the
+whole extracted clamp (`signoff/laiclamp_top.toml`, tt, ss_cold, ss_hot,
+ff_cold). The others come from `signoff/laiclamp.toml`, which simulates the
+extracted leaves joined as in the schematic of the top level, at those four
+corners and at the project's corners sf_cold_low (sf, 0 C, low passives) and
+fs_hot_high (fs, 70 C, high passives). Extraction gives capacitance only, and
+every bench adds the rail metal resistance that the layout script computes.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Leakage, 1.8 V, 27 C, tt | at most 50 nA | 0.71 nA | tt |
-| Leakage, 1.98 V, 70 C | at most 5 uA | 359 nA | ff_cold |
-| Rail during the TLP pulse | at most 3.6 V | 2.19 V | ss_hot |
-| Rail peak under the VF-TLP pulse | at most 3.6 V | 1.70 V | ss_cold |
-| Peak clamp current, 10 us ramp to 1.98 V | at most 100 uA | 0.71 uA | ss_hot |
-| Same, 20 mismatch samples | at most 100 uA | 0.71 uA | ss_hot |
-| Clamp current 2 us after the 1 V glitch, from its steady value | at most 100 nA | 2.5 nA | ss_hot |
-| Rail 2 us after the 1 V glitch, from the supply | at most 10 mV | 0.20 mV | every corner |
-| Highest clamp current during the 1 V glitch | at most 5 mA | 0.94 mA | ss_hot |
-| Trigger on-time under a sustained stress | at least 100 ns | 115.7 ns | ff_cold |
-| Fall of the rail after the timeout | at most 50 mV | 0.25 mV | ss_hot |
-| Timer time constant | 150 to 300 ns | 174.6 to 284.1 ns | ff_cold, ss_hot |
-| Model against transistors, TLP peak | at most 10 % | not built | |
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Leakage, 1.8 V, 27 C, tt | at most 50 nA | 1.01 nA | tt | extracted leaves |
+| Leakage, 1.98 V, 70 C | at most 5 uA | 364 nA | ff_cold | whole extracted clamp |
+| Rail during the TLP pulse | at most 3.6 V | 2.40 V | ss_hot | whole extracted clamp |
+| Rail peak under the VF-TLP pulse | at most 3.6 V | 1.90 V | ss_hot | whole extracted clamp |
+| Peak clamp current, 10 us ramp to 1.98 V | at most 100 uA | 0.81 uA | ss_hot | whole extracted clamp |
+| Same, 20 mismatch samples at ss_hot | at most 100 uA | 0.79 uA | ss_hot | extracted leaves |
+| Clamp current 2 us after the 1 V glitch, from its steady value | at most 100 nA | 3.1 nA | ss_hot | whole extracted clamp |
+| Rail 2 us after the 1 V glitch, from the supply | at most 10 mV | 0.20 mV | every corner | whole extracted clamp |
+| Rail during the TLP pulse, whole clamp at tt | at most 3.6 V | 2.24 V | tt | extracted leaves |
+| Trigger on-time under a sustained stress | at least 100 ns | 110.6 ns | sf_cold_low | extracted leaves |
+| Same, 20 mismatch samples at sf_cold_low | at least 100 ns | 109.9 ns | sf_cold_low | extracted leaves |
+| Highest clamp current during the 1 V glitch | at most 5 mA | 0.97 mA | ss_hot | whole extracted clamp |
+| Same, at the project's corners and 20 mismatch samples at fs_hot_high | at most 5 mA | 1.80 mA | fs_hot_high | extracted leaves |
+| Ring of the clamp loop, as a step overshoot | at most 20 % | 16.9 % | ss_cold | whole extracted clamp |
+| Timer time constant | 150 to 300 ns | 179.4 to 294.2 ns | ff_cold, ss_hot | extracted leaves |
+| Model against transistors, TLP peak | at most 10 % | not built | | |
 
-Both stretch rows are met: 2.19 V against 3.0 V under the TLP pulse, and
-0.71 nA against 20 nA of leakage at tt. Open items, such as the model, the
-layout and the datasheet, are listed in `signoff/pending`, which CI prints.
-The laiclamp design notes hold the sizing runs, the design failures met so
-far and the behaviour on a powered rail.
+Both stretch rows are met: 2.40 V against 3.0 V under the TLP pulse, and
+1.01 nA against 20 nA of leakage at tt. Each leaf's own row is met at the four
+corners on its extraction: timer tau alone 174.9 to 289.3 ns (146 to 294 ns),
+T1 rise into the arrays 0.44 ns (at most 1 ns), and 0.63 A and 0.31 A of
+NMOS and PMOS array current at 3 V (at least 0.35 A and 0.2 A).
+
+The drawn clamp is 156.2 um by 38.95 um, 6084 um2. The rail metal from the
+metal5 pins to the farthest array finger is 0.023 ohm on VDD and 0.043 ohm on
+VSS, and the narrowest rail holds 27.6 um of metal width per ampere of the
+0.52 A stress current. Open items, such as the model and the datasheet, and
+two misses at corner crossings outside the sign-off corners are listed in
+`signoff/pending`, which CI prints. The laiclamp design notes hold the sizing
+runs, the crossings, the design failures met so far and the layout.
 
 ## 3. Usage
 
-The two commands below set up their own Python environment in `build/venv`
-from `requirements.txt` on first use.
+The commands below set up their own Python environment in `build/venv` from
+`requirements.txt` on first use, and draw the layout into `build/layout`
+first where they need it.
 
 | Command | Does |
 |---|---|
-| `make` | runs `signoff run` on each configuration in `signoff/`, then prints the specification table and the pending list |
+| `make` | draws the layout, runs `signoff run` on each configuration in `signoff/`, then prints each specification table and the pending list |
 | `make test` | runs the unit tests of the measures, then the same sign-off; this is what CI runs |
+| `make layout` | draws the leaves and the assembled clamp, and prints the area and the rail metal |
 
 While designing, `make sim BENCH=tlp CORNER=tt` runs one bench at one corner.
-`make sweep-arrays` runs the channel-length sweep of the arrays, `make
-powered-rail` the stresses on a powered rail, and `make plots` redraws the
-waveform plots in `doc/plots/`.
+Runs too long for CI are make targets whose results are recorded in the
+laiclamp design notes: `make crossings` (the short benches at the corner
+crossings), `make trip` (the trip fraction of inv1 at every corner and
+crossing), `make sweep-arrays` (the channel-length sweep of the arrays) and
+`make powered-rail` (stresses on a powered rail). `make plots` redraws the
+plots in `doc/plots/`. After a layout change, copy
+`build/layout/laiclamp_rail.spice` over `src/laiclamp_rail.spice`, which the
+sign-off holds equal to a fresh build.
 
 ## 4. Required tools
 
 The project needs the tools below on the machine. `.ci/run` installs the
-Debian packages that are missing.
+Debian packages that are missing and stops with a message where a tool of
+the machine image is missing.
 
 | Tool | Use |
 |---|---|
 | signoff | the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list |
 | ngspice (45) | every simulation |
-| SKY130 PDK (sky130A under `$PDK_ROOT`) | device models |
+| Magic (8.3) and netgen | layout, extraction and LVS, through the kit's device generators |
+| KLayout | the kit's DRC deck, and the layout plot |
+| SKY130 PDK (sky130A under `$PDK_ROOT`) | device models, generators and rule decks |
 | Python 3 with venv | measures, tests and plots (numpy, matplotlib and pytest from `requirements.txt`) |
 | GNU make, patch, git | build and the planted faults |
 
@@ -116,9 +143,10 @@ The sources are laid out as follows.
 
 | Folder | Contents |
 |---|---|
-| `src/` | one SPICE subcircuit a block, the top level and the rail metal wrapper |
+| `src/` | one SPICE subcircuit a block, the top level, the rail metal wrapper and the rail resistance that the layout script writes |
+| `layout/` | the Magic script that draws the leaves and the clamp |
 | `bench/` | one ngspice testbench a bench of the sign-off, and design sweeps in `bench/sweep/` |
-| `laiclamp/` | Python measures that turn bench waveforms into figures |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `laiclamp/` | Python measures that turn bench waveforms into figures, and the table of the crossings |
+| `signoff/` | the sign-off configurations (the whole clamp on extracted leaves, each leaf, and the whole extracted clamp), the locked limits, the pending list, shared corners in `include/` and the crossings in `sweep/` |
 | `tests/` | unit tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | design review, design notes and plots |
