@@ -310,8 +310,9 @@ loop, and a snubber of 0.6 kohm and 0.87 pF from T1 to VSS in the driver,
 which puts a zero near 300 MHz below the loop's crossover. The snubber carries
 no current at rest and none once T1 has settled, so it moves neither the
 leakage, nor the trip point, nor the on-time. It costs the unpowered VF-TLP
-turn-on 0.05 to 0.1 V, and the later PMOS array costs the TLP peak about
-0.2 V (2.40 V at ss_hot on the extracted clamp). The worst ratio is then
+turn-on 0.05 to 0.1 V and the VF-TLP on a rail held at 1.98 V 0.08 to
+0.09 V (section 6), and the later PMOS array costs the TLP peak about 0.2 V
+(2.40 V at ss_hot on the extracted clamp). The worst ratio is then
 12.7 % on the schematic and 16.9 % on the whole extracted clamp, both at
 ss_cold. A 5 ps maximum step gave the same waveforms as the bench's 0.1 ns
 in the first cut, so the ring is not numerical.
@@ -432,7 +433,9 @@ Ramp (ramp bench, read at ss_hot, 1.98 V)
 
 ``make powered-rail`` runs the VF-TLP pulse on a rail held at 1.62 V and at
 1.98 V behind 1 ohm and 100 nH, and the 1 V glitch from 1.62 V, at the four
-corners. The following table gives the result of that run.
+corners (``signoff/laiclamp.toml``, extracted leaves, with the T2 damping
+resistor and the T1 snubber). The following table gives the result of that
+run.
 
 .. list-table::
    :header-rows: 1
@@ -443,29 +446,34 @@ corners. The following table gives the result of that run.
      - Glitch from 1.62 V, ipeak (mA)
      - Glitch from 1.62 V, idelta (nA)
    * - tt
-     - 3.210
-     - 3.578
-     - 0.71
-     - 0.58
+     - 3.295
+     - 3.669
+     - 0.76
+     - 0.74
    * - ss_cold
-     - 3.303
-     - 3.678
-     - 0.34
-     - 2.06
+     - 3.388
+     - 3.769
+     - 0.40
+     - 2.56
    * - ss_hot
-     - 3.232
-     - 3.605
-     - 0.84
-     - 2.47
+     - 3.323
+     - 3.700
+     - 0.89
+     - 3.03
    * - ff_cold
-     - 3.157
-     - 3.525
-     - 0.69
-     - 0.07
+     - 3.232
+     - 3.606
+     - 0.75
+     - 0.10
 
-From 1.98 V the VF-TLP peak passes 3.6 V at ss_cold and ss_hot, and the loop
-rings (section 4.5). The glitch from 1.62 V does not fire the clamp at any of
-the four corners.
+On a powered rail inv1 cannot switch until the rail reaches the supply over
+its trip fraction, so the peak is set by the turn-on and not by the loop,
+which now settles within a cycle. From 1.98 V the peak passes 3.6 V at every
+corner, by 6 to 170 mV. The first cut's run gave 3.53 to 3.68 V there, and
+the T1 snubber, which slows T1's first rise, costs 0.08 to 0.09 V. From
+1.62 V the peak stays at or below 3.39 V. No row of the specification covers
+a powered rail, and the datasheet will state this limit. The glitch from
+1.62 V does not fire the clamp at any of the four corners.
 
 7. Corners and crossings
 ========================
