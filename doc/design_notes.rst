@@ -482,8 +482,9 @@ Each short bench of the clamp ran once at the crossings that the
 specification's ranges allow, outside CI, with ``make crossings``
 (``signoff/sweep/laiclamp_sweep.toml``, extracted leaves joined as in the
 schematic of the top level). The crossings run at 1.62 V but for tt at 1.8 V
-and ff, 0 C, high passives at 1.98 V; the rows with a supply of their own set
-it, and the stress benches start unpowered. The following table gives the
+and ff, 0 C, high passives and fs, 70 C, high passives (a sign-off corner of
+the project) at 1.98 V. The rows with a supply of their own set it, and the
+stress benches start unpowered. The following table gives the
 figures of that run, worst of the bench where a bench prints more than one
 (hot leakage at 1.98 V and 70 C; ramp and glitch at 1.98 V).
 

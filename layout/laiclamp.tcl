@@ -652,14 +652,8 @@ proc laiclamp_trigger::report {cell {notes {}}} {
 
 namespace eval laiclamp_arrays {}
 
-# Coordinates in um, snapped to the 5 nm grid
 proc laiclamp_arrays::rect {layer x1 y1 x2 y2} {
-    set coords {}
-    foreach value [list $x1 $y1 $x2 $y2] {
-        lappend coords [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-    }
-    box values {*}$coords
-    paint $layer
+    laiclamp_trigger::rect $layer $x1 $y1 $x2 $y2
 }
 
 proc laiclamp_arrays::port_rect {name layer x1 y1 x2 y2} {

@@ -147,6 +147,6 @@ The sources are laid out as follows.
 | `layout/` | the Magic script that draws the leaves and the clamp |
 | `bench/` | one ngspice testbench a bench of the sign-off, and design sweeps in `bench/sweep/` |
 | `laiclamp/` | Python measures that turn bench waveforms into figures, and the table of the crossings |
-| `signoff/` | the sign-off configurations (the whole clamp on extracted leaves, each leaf, and the whole extracted clamp), the locked limits, the pending list, shared corners in `include/` and the crossings in `sweep/` |
+| `signoff/` | the sign-off configurations (the whole clamp on extracted leaves, each leaf, and the whole extracted clamp), the locked limits, the pending list, the shared corners and benches in `include/` and the crossings in `sweep/` |
 | `tests/` | unit tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | design review, design notes and plots |
