@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH   ?= tlp
 CORNER  ?= tt
 
-.PHONY: all layout signoff test unit sim plots sweep-arrays powered-rail trip crossings clean
+.PHONY: all layout signoff test unit sim plots sweep-arrays powered-rail trip crossings model-runs model-records clean
 
 all: signoff
 
@@ -118,6 +118,24 @@ crossings: $(VENV)/done
 	echo; echo "Figures by crossing"; \
 	$(TABLE) $(CROSSING_ROWS) --corners $(CROSSINGS) || status=1; \
 	exit $$status
+
+# The model's long records: I-V to 1 A, leakage from 0 to 70 C, peak current
+# against the power-up ramp time and against glitch size and supply, each
+# beside the transistor runs it is compared with. model-runs fits the model
+# at every corner; model-records prints the tables and writes the plots.
+MODEL_CORNERS := $(CORNERS),sf_cold_low,fs_hot_high
+
+model-runs: $(VENV)/done layout
+	@status=0; \
+	signoff sim signoff/laiclamp.toml model -j 3 --corner $(MODEL_CORNERS) || status=1; \
+	signoff sim signoff/laiclamp.toml tlp_iv -j 3 --corner $(MODEL_CORNERS) || status=1; \
+	signoff sim signoff/laiclamp.toml leak -j 3 --corner $(MODEL_CORNERS) --at vdd=1.98 --at temp=70 || status=1; \
+	signoff sim signoff/laiclamp.toml ramp -j 3 --corner $(MODEL_CORNERS) --at vdd=1.98 --samples 0 || status=1; \
+	signoff sim signoff/laiclamp.toml glitch -j 3 --corner $(MODEL_CORNERS) --at vdd=1.62,1.98 --samples 0 || status=1; \
+	exit $$status
+
+model-records: model-runs
+	$(PY) -m laiclamp.records --plots --corners $(MODEL_CORNERS)
 
 clean:
 	rm -rf build

@@ -1,0 +1,244 @@
+#==============================================================================
+# fit.py   model parameters from block simulations
+#==============================================================================
+
+import math
+import re
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from laiclamp import model
+from laiclamp.model import Array, Clamp, Leakage, Trigger
+
+
+class FitError(Exception):
+    pass
+
+
+IV_FLOOR      = 1e-6    # A, least current of a point in the array fit
+IV_GATE       = 0.6     # V, least gate voltage of a point in the array fit
+IV_DRAIN      = 0.05    # V, least drain voltage of a point in the array fit
+PULLUP_T1     = 0.1     # of the rail, highest T1 of a point in the pull-up fit
+PULLUP_FLOOR  = 1e-7    # A, least current of a point in the pull-up fit
+LEAK_FLOOR    = 1e-15   # A, a leakage below it at every point is rounding
+TRIP_SPAN     = (0.05, 0.95)   # of the rail, T1 points in the logistic fit
+FIT_TOLERANCE = 1e-10
+
+
+def finite(name, *values):
+    for value in values:
+        if not np.all(np.isfinite(np.asarray(value, dtype=float))):
+            raise FitError(f"{name}: the fit gave a value that is not finite")
+
+
+#------------------------------------------------------------------------------
+# Clamp arrays
+#------------------------------------------------------------------------------
+
+def fit_law(name, gate, drain, current, held_vdsat=None):
+    """Alpha-power law through (Vgs, Vds, Id) points, least squares in the
+    logarithm of the current, with the saturation voltage held if given."""
+    def array(values):
+        values = list(values)
+        if held_vdsat is not None:
+            values.insert(4, held_vdsat)
+        return Array(*values)
+
+    def residual(values):
+        return np.log(model.array_current(array(values), gate, drain) + 1e-30) - np.log(current)
+
+    start = [float(np.max(current)), 0.5, 1.3, 0.05, 0.8, 0.05, 0.1]
+    lower = [1e-6, 0.0, 0.5, 0.01, 0.05, 0.0, 0.0]
+    upper = [1e3, 1.5, 3.0, 0.3, 5.0, 0.5, 10.0]
+    if held_vdsat is not None:
+        del start[4], lower[4], upper[4]
+    result = least_squares(residual, start, bounds=(lower, upper), xtol=FIT_TOLERANCE, ftol=FIT_TOLERANCE)
+    if not result.success:
+        raise FitError(f"{name}: {result.message}")
+    finite(name, result.x)
+    return array(map(float, result.x)), float(np.sqrt(np.mean(result.fun ** 2)))
+
+
+def fit_array(name, table):
+    """Alpha-power law of a clamp array from its gate and drain sweep. Points
+    below 0.6 V of gate are left out, because the law's smooth overdrive
+    cannot follow the subthreshold slope and the on-current together."""
+    vg, vd, current = (np.asarray(table[key], dtype=float) for key in ("vg", "vd", "id"))
+    if current.shape != (vg.size, vd.size):
+        raise FitError(f"{name}: current table is {current.shape}, not {vg.size} x {vd.size}")
+    gate, drain = np.meshgrid(vg, vd, indexing="ij")
+    chosen = (current > IV_FLOOR) & (gate >= IV_GATE) & (drain >= IV_DRAIN)
+    if np.count_nonzero(chosen) < 20:
+        raise FitError(f"{name}: only {np.count_nonzero(chosen)} points above {IV_FLOOR} A")
+    return fit_law(name, gate[chosen], drain[chosen], current[chosen])
+
+
+def fit_pullup(name, curves):
+    """Alpha-power law of inv1's PMOS from the driver's supply current where
+    T1 is held low, Vsg = V - RC and Vsd = V - T1. Those points are all in
+    saturation, so the saturation voltage is not seen and is held at 1."""
+    gate, drain, current = [], [], []
+    for rail, curve in curves:
+        rc, t1, supply = (np.asarray(curve[key], dtype=float) for key in ("rc", "t1", "i"))
+        chosen = (t1 < PULLUP_T1 * rail) & (supply > PULLUP_FLOOR)
+        gate.append(rail - rc[chosen])
+        drain.append(rail - t1[chosen])
+        current.append(supply[chosen])
+    gate, drain, current = (np.concatenate(values) for values in (gate, drain, current))
+    if gate.size < 20:
+        raise FitError(f"{name}: only {gate.size} points with T1 low and the pull-up on")
+    return fit_law(name, gate, drain, current, held_vdsat=1.0)
+
+
+#------------------------------------------------------------------------------
+# Leakage
+#------------------------------------------------------------------------------
+
+def fit_leakage(name, table):
+    """ln I = ln I0 + (V - 1.8)/Vl + (T - 27)/Tl, least squares.
+
+    A block with no DC path (the timer) reads zero to rounding at every
+    point, and gets a zero law."""
+    vdd, temp, current = (np.asarray(table[key], dtype=float) for key in ("vdd", "temp", "i"))
+    if current.shape != (vdd.size, temp.size):
+        raise FitError(f"{name}: leakage table is {current.shape}, not {vdd.size} x {temp.size}")
+    if vdd.size < 2 or temp.size < 2:
+        raise FitError(f"{name}: leakage needs two supplies and two temperatures")
+    if np.all(np.abs(current) < LEAK_FLOOR):
+        return Leakage(0.0, 1.0, 1.0)
+    if np.any(current <= 0):
+        raise FitError(f"{name}: leakage is not positive at every point")
+
+    supply, heat = np.meshgrid(vdd, temp, indexing="ij")
+    design = np.column_stack([np.ones(supply.size),
+                              (supply.ravel() - model.REFERENCE_VOLTS),
+                              (heat.ravel() - model.REFERENCE_TEMP)])
+    (log_current, per_volt, per_kelvin), *_ = np.linalg.lstsq(design, np.log(current.ravel()), rcond=None)
+    if per_volt == 0 or per_kelvin <= 0:
+        raise FitError(f"{name}: leakage does not grow with temperature")
+    finite(name, log_current, per_volt, per_kelvin)
+    return Leakage(float(math.exp(log_current)), float(1 / per_volt), float(1 / per_kelvin))
+
+
+#------------------------------------------------------------------------------
+# Trigger
+#------------------------------------------------------------------------------
+
+def fit_trip(name, curve, rail):
+    """Trip fraction k where T1 crosses half the rail, and the width w of
+    T1/V = 1/(1 + exp((x - k)/w)) from the straight line of ln(V/T1 - 1) against x."""
+    rc, t1 = (np.asarray(curve[key], dtype=float) for key in ("rc", "t1"))
+    if rc.size < 10 or np.any(np.diff(rc) <= 0):
+        raise FitError(f"{name}: RC sweep is short or not increasing")
+    if rc[0] > 0 or rc[-1] < rail * 0.999:
+        raise FitError(f"{name}: RC sweep does not span 0 to {rail} V")
+    share = t1 / rail
+    below = np.nonzero(share < 0.5)[0]
+    if share[0] < 0.9 or share[-1] > 0.1 or below.size == 0 or below[0] == 0:
+        raise FitError(f"{name}: T1 does not fall from the rail to VSS")
+    index = below[0]
+    fraction = rc / rail
+    trip = float(np.interp(0.5, [share[index], share[index - 1]], [fraction[index], fraction[index - 1]]))
+
+    chosen = (share > TRIP_SPAN[0]) & (share < TRIP_SPAN[1])
+    if np.count_nonzero(chosen) < 4:
+        raise FitError(f"{name}: fewer than four points on the edge of T1")
+    slope, _ = np.polyfit(fraction[chosen], np.log(1 / share[chosen] - 1), 1)
+    if slope <= 0:
+        raise FitError(f"{name}: T1 does not fall as RC rises")
+    return trip, float(1 / slope)
+
+
+def lag_response(time, target, tau, start):
+    """y' = (u - y)/tau, stepped exactly with u straight between samples"""
+    output = np.empty_like(target)
+    output[0] = start
+    for index in range(1, time.size):
+        step = time[index] - time[index - 1]
+        decay = math.exp(-step / tau)
+        # exact for a straight u over the step
+        ramp = (target[index] - target[index - 1]) / step
+        output[index] = (target[index] - ramp * tau) + (output[index - 1] - target[index - 1] + ramp * tau) * decay
+    return output
+
+
+def coupled_response(time, rail, target, couple, tau, start):
+    """y' = c V' + (u - y)/tau: the lag of c V + z, where z' = (u - c V - z)/tau"""
+    return couple * rail + lag_response(time, target - couple * rail, tau, start - couple * rail[0])
+
+
+def fit_turn_on(name, wave):
+    """T1 delay, and T2's coupling and delay, from the driver's turn-on with RC held at VSS:
+    T1' = (V - T1)/t1, T2' = c2 V' + (V - T1 - T2)/t2."""
+    time, rail, t1, t2 = (np.asarray(wave[key], dtype=float) for key in ("time", "rail", "t1", "t2"))
+    if time.size < 20 or np.any(np.diff(time) <= 0):
+        raise FitError(f"{name}: turn-on wave is short or its time not increasing")
+    if rail[-1] - rail[0] < 1.0:
+        raise FitError(f"{name}: the rail does not rise in the turn-on wave")
+
+    def t1_residual(values):
+        return lag_response(time, rail, values[0], t1[0]) - t1
+
+    first = least_squares(t1_residual, [1e-10], bounds=([1e-13], [1e-7]), x_scale=[1e-10], xtol=FIT_TOLERANCE)
+    if not first.success:
+        raise FitError(f"{name}: T1 delay: {first.message}")
+
+    def t2_residual(values):
+        couple, tau = values
+        return coupled_response(time, rail, rail - t1, couple, tau, t2[0]) - t2
+
+    second = least_squares(t2_residual, [0.5, 1e-8], bounds=([0.0, 1e-12], [1.0, 1e-6]),
+                           x_scale=[0.1, 1e-8], xtol=FIT_TOLERANCE)
+    if not second.success:
+        raise FitError(f"{name}: T2 delay: {second.message}")
+    finite(name, first.x, second.x)
+    return float(first.x[0]), float(second.x[0]), float(second.x[1])
+
+
+#------------------------------------------------------------------------------
+# Rail metal
+#------------------------------------------------------------------------------
+
+def rail_resistance(text):
+    """VDD plus VSS rail metal from the generated rail file"""
+    values = dict(re.findall(r"(?m)^\.param\s+(rail_v(?:dd|ss)_ohm)\s*=\s*([0-9.eE+-]+)\s*$", text))
+    if set(values) != {"rail_vdd_ohm", "rail_vss_ohm"}:
+        raise FitError("rail file lacks rail_vdd_ohm or rail_vss_ohm")
+    return sum(float(value) for value in values.values())
+
+
+#------------------------------------------------------------------------------
+# Whole clamp
+#------------------------------------------------------------------------------
+
+def fit_clamp(raw, rail_ohm):
+    """Every parameter of the model from one corner's block simulations.
+    Returns the clamp and the fit residuals, by name."""
+    needed = ["nclamp_iv", "pclamp_iv", "trip_1v8", "trip_2v98", "turn_on", "timer_r", "timer_c", "gate_c",
+              "couple_c", "nclamp_c", "pclamp_c", "driver_c",
+              *(f"{name}_leak" for name in ("timer", "driver", "nclamp", "pclamp"))]
+    if missing := [name for name in needed if name not in raw]:
+        raise FitError(f"block results lack {', '.join(missing)}")
+
+    residuals = {}
+    arrays = {}
+    for name in ("nclamp", "pclamp"):
+        arrays[name], residuals[f"{name}_rms_log"] = fit_array(name, raw[f"{name}_iv"])
+
+    pullup, residuals["pullup_rms_log"] = fit_pullup("inv1 pull-up", [(rail, raw[key]) for rail, key in
+                                                                    zip(model.TRIP_RAILS, ("trip_1v8", "trip_2v98"))])
+    trips = [fit_trip(f"trip at {rail} V", raw[key], rail)
+             for rail, key in zip(model.TRIP_RAILS, ("trip_1v8", "trip_2v98"))]
+    t1_delay, t2_couple, t2_delay = fit_turn_on("turn-on", raw["turn_on"])
+    for name in ("timer_r", "timer_c", "gate_c", "couple_c", "nclamp_c", "pclamp_c", "driver_c"):
+        if not (math.isfinite(raw[name]) and raw[name] > 0):
+            raise FitError(f"{name} is {raw[name]}, not a positive number")
+
+    trigger = Trigger(r=raw["timer_r"], c=raw["timer_c"], c_gate=raw["gate_c"], c_couple=raw["couple_c"],
+                      trip=tuple(trip for trip, _ in trips), width=tuple(width for _, width in trips),
+                      t1_delay=t1_delay, t2_delay=t2_delay, t2_couple=t2_couple)
+    leakage = {name: fit_leakage(name, raw[f"{name}_leak"]) for name in ("timer", "driver", "nclamp", "pclamp")}
+    clamp = Clamp(nclamp=arrays["nclamp"], pclamp=arrays["pclamp"], pullup=pullup, trigger=trigger, leakage=leakage,
+                  c_rail=raw["nclamp_c"] + raw["pclamp_c"] + raw["driver_c"], rail_ohm=rail_ohm)
+    return clamp, residuals

@@ -1,0 +1,114 @@
+#==============================================================================
+# model_bench.py   model fitted at one corner, against the TLP bench
+#==============================================================================
+
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+from laiclamp import blocks, fit, measure, model
+
+
+ROOT = Path(__file__).resolve().parent.parent
+TLP_DECK = ROOT / "bench" / "tlp.sp"
+TOP_FILES = [ROOT / "src" / "laiclamp_rail.spice", ROOT / "src" / "laiclamp_metal.spice", ROOT / "src" / "laiclamp.spice"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+#------------------------------------------------------------------------------
+# Transistor TLP run
+#------------------------------------------------------------------------------
+
+def without_includes(text):
+    return "\n".join(line for line in text.split("\n") if not re.match(r"(?i)\s*\.include\b", line))
+
+
+def tlp_deck(header, netlist):
+    """bench/tlp.sp on the corner's leaves, the top level and rail metal taken from src/"""
+    title, _, body = TLP_DECK.read_text().partition("\n")
+    top = "\n".join(without_includes(path.read_text()) for path in TOP_FILES)
+    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', top, without_includes(body)])
+
+
+def transistor_tlp_peak(header, netlist, folder, temp):
+    deck = folder / "tlp.sp"
+    deck.write_text(tlp_deck(header, netlist))
+    blocks.run_ngspice("tlp", deck, ["tlp.dat"], folder)
+    ran = blocks.analysis_temperatures(folder / "tlp.log")
+    if not ran or any(abs(value - temp) > 0.01 for value in ran):
+        raise BenchError(f"the TLP run was at {ran} C, not at the corner's {temp} C")
+    data = measure.read_wrdata(folder / "tlp.dat", [measure.SOURCE, measure.RAIL])
+    (_, peak), = measure.stress_figures(data)
+    return peak
+
+
+#------------------------------------------------------------------------------
+# Figures
+#------------------------------------------------------------------------------
+
+def parameter_lines(clamp, residuals):
+    trigger = clamp.trigger
+    lines = [("timer_r", trigger.r), ("timer_c", trigger.c), ("gate_c", trigger.c_gate),
+             ("couple_c", trigger.c_couple), ("tau_ns", 1e9 * model.time_constant(trigger)),
+             ("trip_1v8", trigger.trip[0]), ("width_1v8", trigger.width[0]),
+             ("trip_2v98", trigger.trip[1]), ("width_2v98", trigger.width[1]),
+             ("t1_delay_ns", 1e9 * trigger.t1_delay), ("t2_delay_ns", 1e9 * trigger.t2_delay),
+             ("t2_couple", trigger.t2_couple), ("c_rail", clamp.c_rail), ("rail_ohm", clamp.rail_ohm)]
+    for name in ("nclamp", "pclamp", "pullup"):
+        array = getattr(clamp, name)
+        lines += [(f"{name}_{field}", getattr(array, field)) for field in ("beta", "vt", "alpha", "slope", "vdsat", "dibl", "theta")]
+        lines.append((f"{name}_rms_log", residuals[f"{name}_rms_log"]))
+    for name, law in clamp.leakage.items():
+        lines += [(f"{name}_leak_na", 1e9 * law.current), (f"{name}_leak_volts", law.volts),
+                  (f"{name}_leak_kelvin", law.kelvin)]
+    return lines
+
+
+def run(header, netlist, folder, vdd, temp):
+    started = time.monotonic()
+    folder = Path(folder).resolve()
+    raw = blocks.simulate_blocks(header, netlist, folder, vdd, temp)
+    clamp, residuals = fit.fit_clamp(raw, fit.rail_resistance((ROOT / "src" / "laiclamp_rail.spice").read_text()))
+    (folder / "params.json").write_text(model.to_json(clamp) + "\n")
+    lines = parameter_lines(clamp, residuals)
+
+    predicted = model.tlp_peak(clamp)
+    simulated = transistor_tlp_peak(header, netlist, folder, temp)
+    lines += [("vmax_model", predicted), ("vmax_transistor", simulated),
+              ("tlp_error", model.error_percent(predicted, simulated)),
+              ("t_on", 1e9 * model.on_time(clamp)),
+              ("leak_model_na", 1e9 * float(model.leakage(clamp, vdd, temp))),
+              ("ramp_ipeak_model_ua", 1e6 * model.ramp_peak_current(clamp, 10e-6, 1.98, temp)),
+              ("glitch_ipeak_model_ma", 1e3 * model.glitch_peak_current(clamp, 1.0, 1.98, temp)),
+              ("bench_seconds", time.monotonic() - started)]
+    return lines
+
+
+def main():
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        lines = run(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), folder,
+                    float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP")))
+    except (BenchError, blocks.BlockError, fit.FitError, model.ModelError, measure.MeasureError,
+            OSError, ValueError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

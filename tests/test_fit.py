@@ -1,0 +1,183 @@
+#==============================================================================
+# test_fit.py   known-answer tests of the model fits
+#==============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from laiclamp import fit, model
+from laiclamp.fit import FitError
+from laiclamp.model import Array, Leakage
+
+
+NS = 1e-9
+ARRAY = Array(beta=0.12, vt=0.55, alpha=1.35, slope=0.06, vdsat=0.9, dibl=0.05, theta=0.3)
+
+
+def iv_table(array):
+    vg = np.arange(0.4, 3.61, 0.2)
+    vd = np.arange(0.0, 3.61, 0.05)
+    gate, drain = np.meshgrid(vg, vd, indexing="ij")
+    return {"vg": vg, "vd": vd, "id": model.array_current(array, gate, drain)}
+
+
+def trip_curve(rail, trip, width):
+    rc = np.linspace(0, rail, 2001)
+    return {"rc": rc, "t1": rail / (1 + np.exp((rc / rail - trip) / width))}
+
+
+#------------------------------------------------------------------------------
+# Arrays
+#------------------------------------------------------------------------------
+
+def test_array_fit_recovers_parameters():
+    table = iv_table(ARRAY)
+    fitted, rms = fit.fit_array("n", table)
+    assert rms < 1e-3
+    assert fitted.vt == pytest.approx(ARRAY.vt, abs=0.01)
+    assert fitted.alpha == pytest.approx(ARRAY.alpha, rel=0.01)
+    assert fitted.vdsat == pytest.approx(ARRAY.vdsat, rel=0.02)
+    assert model.array_current(fitted, 2.4, 2.4) == pytest.approx(model.array_current(ARRAY, 2.4, 2.4), rel=1e-3)
+
+
+def test_array_fit_wrong_shape_fails():
+    table = iv_table(ARRAY)
+    table["id"] = table["id"][:, :-1]
+    with pytest.raises(FitError):
+        fit.fit_array("n", table)
+
+
+def test_array_fit_without_current_fails():
+    table = iv_table(ARRAY)
+    table["id"] = np.zeros_like(table["id"])
+    with pytest.raises(FitError):
+        fit.fit_array("n", table)
+
+
+def test_pullup_fit_recovers_law():
+    pullup = Array(beta=0.05, vt=0.6, alpha=1.4, slope=0.05, vdsat=1.0, dibl=0.03, theta=0.2)
+    curves = []
+    for rail in model.TRIP_RAILS:
+        curve = trip_curve(rail, 0.5, 0.01)
+        curve["i"] = model.array_current(pullup, rail - curve["rc"], rail - curve["t1"])
+        curves.append((rail, curve))
+    fitted, rms = fit.fit_pullup("inv1", curves)
+    assert rms < 1e-2
+    for rail in model.TRIP_RAILS:
+        assert model.array_current(fitted, 1.0, rail) == pytest.approx(model.array_current(pullup, 1.0, rail), rel=1e-2)
+
+
+def test_pullup_fit_without_current_fails():
+    curve = trip_curve(1.8, 0.5, 0.01)
+    curve["i"] = np.zeros_like(curve["rc"])
+    with pytest.raises(FitError):
+        fit.fit_pullup("inv1", [(1.8, curve)])
+
+
+#------------------------------------------------------------------------------
+# Leakage
+#------------------------------------------------------------------------------
+
+def leak_table(law):
+    vdd, temp = np.array([1.62, 1.8, 1.98]), np.array([0.0, 27.0, 70.0])
+    supply, heat = np.meshgrid(vdd, temp, indexing="ij")
+    return {"vdd": vdd, "temp": temp, "i": model.block_leakage(law, supply, heat)}
+
+
+def test_leakage_fit_recovers_law():
+    law = Leakage(current=2e-9, volts=0.25, kelvin=14.0)
+    fitted = fit.fit_leakage("n", leak_table(law))
+    assert fitted.current == pytest.approx(2e-9, rel=1e-6)
+    assert fitted.volts == pytest.approx(0.25, rel=1e-6)
+    assert fitted.kelvin == pytest.approx(14.0, rel=1e-6)
+
+
+def test_leakage_fit_of_a_block_without_dc_path():
+    table = leak_table(Leakage(1e-9, 0.2, 10.0))
+    table["i"] = np.zeros_like(table["i"])
+    assert fit.fit_leakage("timer", table).current == 0
+    table["i"][0, 0], table["i"][2, 2] = 1e-18, -1e-18
+    assert fit.fit_leakage("timer", table).current == 0
+
+
+def test_leakage_fit_negative_fails():
+    table = leak_table(Leakage(1e-9, 0.2, 10.0))
+    table["i"][1, 1] = -1e-12
+    with pytest.raises(FitError):
+        fit.fit_leakage("n", table)
+
+
+def test_leakage_falling_with_temperature_fails():
+    table = leak_table(Leakage(1e-9, 0.2, -10.0))
+    with pytest.raises(FitError):
+        fit.fit_leakage("n", table)
+
+
+#------------------------------------------------------------------------------
+# Trigger
+#------------------------------------------------------------------------------
+
+def test_trip_fit_recovers_logistic():
+    trip, width = fit.fit_trip("t", trip_curve(1.8, 0.48, 0.015), 1.8)
+    assert trip == pytest.approx(0.48, abs=1e-4)
+    assert width == pytest.approx(0.015, rel=1e-3)
+
+
+def test_trip_fit_of_a_rising_output_fails():
+    curve = trip_curve(1.8, 0.48, 0.015)
+    curve["t1"] = curve["t1"][::-1]
+    with pytest.raises(FitError):
+        fit.fit_trip("t", curve, 1.8)
+
+
+def test_trip_fit_of_a_short_sweep_fails():
+    curve = trip_curve(1.8, 0.48, 0.015)
+    short = {key: values[:1200] for key, values in curve.items()}
+    with pytest.raises(FitError):
+        fit.fit_trip("t", short, 1.8)
+
+
+def test_lag_response_of_a_ramp():
+    # a first-order lag trails a ramp of slope a by a tau
+    time = np.linspace(0, 20 * NS, 401)
+    output = fit.lag_response(time, 1e8 * time, 1 * NS, 0.0)
+    assert output[-1] == pytest.approx(1e8 * (20 * NS - 1 * NS), rel=1e-6)
+
+
+def test_turn_on_fit_recovers_delays():
+    time = np.linspace(0, 60 * NS, 1201)
+    rail = np.interp(time, [0, 10 * NS, 60 * NS], [0, 2.4, 2.4])
+    t1 = fit.lag_response(time, rail, 0.2 * NS, 0.0)
+    t2 = fit.coupled_response(time, rail, rail - t1, 0.7, 12 * NS, 0.0)
+    t1_delay, couple, t2_delay = fit.fit_turn_on("on", {"time": time, "rail": rail, "t1": t1, "t2": t2})
+    assert t1_delay == pytest.approx(0.2 * NS, rel=1e-3)
+    assert couple == pytest.approx(0.7, rel=1e-3)
+    assert t2_delay == pytest.approx(12 * NS, rel=1e-3)
+
+
+def test_turn_on_without_rise_fails():
+    time = np.linspace(0, 60 * NS, 100)
+    flat = np.zeros_like(time)
+    with pytest.raises(FitError):
+        fit.fit_turn_on("on", {"time": time, "rail": flat, "t1": flat, "t2": flat})
+
+
+#------------------------------------------------------------------------------
+# Rail metal
+#------------------------------------------------------------------------------
+
+def test_rail_resistance_sums_both_rails():
+    text = ".param rail_vdd_ohm = 0.0230\n.param rail_vss_ohm = 0.0425\n"
+    assert fit.rail_resistance(text) == pytest.approx(0.0655)
+
+
+def test_rail_resistance_missing_rail_fails():
+    with pytest.raises(FitError):
+        fit.rail_resistance(".param rail_vdd_ohm = 0.0230\n")
+
+
+def test_fit_clamp_missing_block_fails():
+    with pytest.raises(FitError):
+        fit.fit_clamp({"nclamp_iv": iv_table(ARRAY)}, 0.05)

@@ -1,0 +1,232 @@
+#==============================================================================
+# test_model.py   known-answer tests of the behavioural model
+#==============================================================================
+
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from laiclamp import model
+from laiclamp.model import Array, Clamp, Leakage, ModelError, Trigger
+
+
+NS = 1e-9
+
+# square law with a sharp threshold, 0.1 A at 1 V of overdrive
+SQUARE = Array(beta=0.1, vt=0.5, alpha=2.0, slope=1e-3, vdsat=1.0, dibl=0.0, theta=0.0)
+# an array that carries nothing
+OFF = Array(beta=1e-15, vt=10.0, alpha=2.0, slope=1e-3, vdsat=1.0, dibl=0.0, theta=0.0)
+
+TRIGGER = Trigger(r=100e3, c=1e-12, c_gate=0.0, c_couple=0.0, trip=(0.5, 0.5), width=(1e-4, 1e-4),
+                  t1_delay=0.1 * NS, t2_delay=1 * NS, t2_couple=0.0)
+
+
+def clamp(nclamp=SQUARE, pclamp=OFF, pullup=OFF, trigger=TRIGGER, rail_ohm=0.0, c_rail=0.0, leakage=None):
+    return Clamp(nclamp=nclamp, pclamp=pclamp, pullup=pullup, trigger=trigger, c_rail=c_rail, rail_ohm=rail_ohm,
+                 leakage=leakage or {"nclamp": Leakage(1e-9, 0.2, 10.0)})
+
+
+#------------------------------------------------------------------------------
+# Leakage
+#------------------------------------------------------------------------------
+
+def test_leakage_law_at_known_point():
+    law = Leakage(current=1e-9, volts=0.2, kelvin=10.0)
+    assert model.block_leakage(law, 1.8, 27) == pytest.approx(1e-9)
+    assert model.block_leakage(law, 2.0, 37) == pytest.approx(1e-9 * math.e ** 2)
+    assert model.block_leakage(law, 1.8, 17) == pytest.approx(1e-9 / math.e)
+
+
+def test_leakage_sums_blocks():
+    laws = {"a": Leakage(1e-9, 0.2, 10.0), "b": Leakage(3e-9, 0.2, 10.0)}
+    assert model.leakage(clamp(leakage=laws), 1.8, 27) == pytest.approx(4e-9)
+
+
+#------------------------------------------------------------------------------
+# Arrays
+#------------------------------------------------------------------------------
+
+def test_alpha_power_saturation():
+    assert model.array_current(SQUARE, 1.5, 3.0) == pytest.approx(0.1, rel=1e-3)
+    assert model.array_current(SQUARE, 2.5, 3.0) == pytest.approx(0.4, rel=1e-3)
+
+
+def test_alpha_power_index():
+    linear = dataclasses.replace(SQUARE, alpha=1.0)
+    assert model.array_current(linear, 2.5, 3.0) == pytest.approx(0.2, rel=1e-3)
+
+
+def test_alpha_power_dibl_and_mobility():
+    # 0.1 V/V of DIBL at 3 V lowers Vt by 0.3 V; theta = 1 halves Idsat at 1 V
+    dibl = dataclasses.replace(SQUARE, dibl=0.1)
+    assert model.array_current(dibl, 1.2, 3.0) == pytest.approx(0.1, rel=1e-3)
+    mobility = dataclasses.replace(SQUARE, theta=1.0)
+    assert model.array_current(mobility, 1.5, 3.0) == pytest.approx(0.05, rel=1e-3)
+
+
+def test_alpha_power_linear_region():
+    # Vdsat = 1 V at 1 V of overdrive, so half of it gives 3/4 of Idsat
+    assert model.array_current(SQUARE, 1.5, 0.5) == pytest.approx(0.075, rel=1e-3)
+    assert model.array_current(SQUARE, 1.5, 0.0) == 0
+
+
+def test_alpha_power_below_threshold_and_reversed():
+    assert model.array_current(SQUARE, 0.3, 3.0) < 1e-12
+    assert model.array_current(SQUARE, 1.5, -1.0) == 0
+
+
+def test_clamp_iv_without_metal_is_the_arrays():
+    both = clamp(pclamp=SQUARE)
+    assert model.clamp_iv(both, 1.5)[0] == pytest.approx(0.2, rel=1e-3)
+
+
+def test_clamp_iv_rail_metal_drop():
+    metal = clamp(rail_ohm=1.0)
+    current = model.clamp_iv(metal, 2.0)[0]
+    core = 2.0 - current
+    assert current == pytest.approx(0.1 * (core - 0.5) ** 2, rel=1e-4)
+    assert current < model.clamp_iv(clamp(), 2.0)[0]
+
+
+def test_driver_crowbar():
+    # RC 1 V below a 2 V rail with T1 held low: 0.5 V of overdrive
+    assert model.driver_current(clamp(pullup=SQUARE), 2.0, 1.0, 0.0) == pytest.approx(0.025, rel=1e-3)
+    assert model.driver_current(clamp(pullup=SQUARE), 2.0, 2.0, 0.0) < 1e-12
+    assert model.driver_current(clamp(pullup=SQUARE), 2.0, 0.0, 2.0) == 0
+
+
+#------------------------------------------------------------------------------
+# Trigger
+#------------------------------------------------------------------------------
+
+def test_time_constant_counts_gate():
+    trigger = dataclasses.replace(TRIGGER, c_gate=1e-12)
+    assert model.time_constant(trigger) == pytest.approx(200 * NS)
+
+
+def test_trip_fraction_between_rails():
+    trigger = dataclasses.replace(TRIGGER, trip=(0.5, 0.6))
+    assert model.trip_fraction(trigger, 1.8) == pytest.approx(0.5)
+    assert model.trip_fraction(trigger, 2.98) == pytest.approx(0.6)
+    assert model.trip_fraction(trigger, 2.39) == pytest.approx(0.55)
+
+
+def test_inverter_output_polarity():
+    trigger = dataclasses.replace(TRIGGER, width=(0.02, 0.02))
+    assert model.inverter_output(trigger, 0.0, 1.8) == pytest.approx(1.8, rel=1e-5)
+    assert model.inverter_output(trigger, 0.9, 1.8) == pytest.approx(0.9)
+    assert model.inverter_output(trigger, 1.8, 1.8) < 1e-9
+
+
+def test_on_time_is_rc_crossing():
+    # RC crosses half the rail after tau ln 2, tau = 100 ns
+    assert model.on_time(clamp()) == pytest.approx(100 * NS * math.log(2) + 0.1 * NS, rel=1e-3)
+
+
+def test_on_time_release_below_trip():
+    # T1 leaves 0.9 of the rail at x = k - w ln 9
+    trigger = dataclasses.replace(TRIGGER, width=(0.05, 0.05))
+    release = 0.5 - 0.05 * math.log(9)
+    expected = 100 * NS * math.log(1 / (1 - release)) + 0.1 * NS
+    assert model.on_time(clamp(trigger=trigger)) == pytest.approx(expected, rel=1e-3)
+
+
+def test_on_time_without_room_fails():
+    trigger = dataclasses.replace(TRIGGER, trip=(0.0, 0.0))
+    with pytest.raises(ModelError):
+        model.on_time(clamp(trigger=trigger))
+
+
+#------------------------------------------------------------------------------
+# Stress
+#------------------------------------------------------------------------------
+
+def test_stress_without_clamp_is_the_divider():
+    flat = model.stress(clamp(nclamp=OFF), stop=120 * NS)
+    top = 29 * model.LOAD_OHM / (model.LOAD_OHM + model.SOURCE_OHM)
+    assert np.max(flat["rail"]) == pytest.approx(top, rel=1e-3)
+
+
+def test_stress_flat_top_meets_static_balance():
+    slow = dataclasses.replace(TRIGGER, r=1e9)
+    held = clamp(trigger=slow)
+    response = model.stress(held, stop=110 * NS)
+    index = np.searchsorted(response["time"], 100 * NS)
+    assert response["rail"][index] == pytest.approx(model.stress_rail(held, 29.0), abs=2e-3)
+    assert response["current"][index] == pytest.approx((29 - response["rail"][index]) / 50, rel=1e-2)
+
+
+#------------------------------------------------------------------------------
+# False triggering
+#------------------------------------------------------------------------------
+
+def test_ramp_current_of_capacitance():
+    # slope 0.198 V/us on 10 pF of rail plus the 1 pF timer
+    quiet = clamp(nclamp=OFF, c_rail=10e-12, leakage={"none": Leakage(0.0, 1.0, 1.0)})
+    peak = model.ramp_peak_current(quiet, 10e-6, 1.98, 27)
+    assert peak == pytest.approx(11e-12 * 1.98 / 10e-6, rel=2e-2)
+
+
+def test_glitch_current_of_capacitance():
+    # 1 V in 10 ns on 10 pF, timer held off by a huge resistor
+    quiet = clamp(nclamp=OFF, c_rail=10e-12, trigger=dataclasses.replace(TRIGGER, r=1e12),
+                  leakage={"none": Leakage(0.0, 1.0, 1.0)})
+    assert model.glitch_peak_current(quiet, 1.0, 1.98, 27) == pytest.approx(1e-3, rel=2e-2)
+
+
+def test_glitch_crowbar_of_inv1():
+    # RC held at its standby level by a huge resistor, so on a 1 V glitch the
+    # pull-up sees 1 V of gate and carries 0.1 A x (0.5 V)^2
+    held = dataclasses.replace(TRIGGER, r=1e12, trip=(0.3, 0.3), width=(0.02, 0.02))
+    peak = model.glitch_peak_current(clamp(nclamp=OFF, pullup=SQUARE, trigger=held), 1.0, 1.98, 27)
+    assert peak == pytest.approx(0.025, rel=2e-2)
+
+
+def test_glitch_fires_a_low_trip():
+    # a trip fraction under the rail's share at the glitch fires the NMOS array
+    low = dataclasses.replace(TRIGGER, trip=(0.9, 0.9), width=(0.02, 0.02))
+    high = dataclasses.replace(TRIGGER, trip=(0.3, 0.3), width=(0.02, 0.02))
+    fired = model.glitch_peak_current(clamp(trigger=low), 1.0, 1.98, 27)
+    quiet = model.glitch_peak_current(clamp(trigger=high), 1.0, 1.98, 27)
+    assert fired > 0.1
+    assert quiet < 1e-3
+
+
+#------------------------------------------------------------------------------
+# Figures
+#------------------------------------------------------------------------------
+
+def test_error_percent():
+    assert model.error_percent(2.2, 2.0) == pytest.approx(10.0)
+    assert model.error_percent(1.8, 2.0) == pytest.approx(10.0)
+    with pytest.raises(ModelError):
+        model.error_percent(float("nan"), 2.0)
+
+
+def test_worst_both_orders():
+    pairs = [(1.0, "a"), (3.0, "b"), (2.0, "c")]
+    assert model.worst(pairs) == (3.0, "b")
+    assert model.worst(reversed(pairs)) == (3.0, "b")
+    assert model.worst(pairs, lowest=True) == (1.0, "a")
+    assert model.worst(reversed(pairs), lowest=True) == (1.0, "a")
+
+
+def test_worst_rejects_empty_and_nan():
+    with pytest.raises(ModelError):
+        model.worst([])
+    with pytest.raises(ModelError):
+        model.worst([(float("nan"), "a")])
+
+
+def test_parameters_round_trip():
+    original = clamp()
+    assert model.from_json(model.to_json(original)) == original
+
+
+def test_garbled_parameters_fail():
+    with pytest.raises(ModelError):
+        model.from_json("{not json")
+    with pytest.raises(ModelError):
+        model.from_json('{"nclamp": {}}')
