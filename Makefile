@@ -122,16 +122,23 @@ crossings: $(VENV)/done
 # The model's long records: I-V to 1 A, leakage from 0 to 70 C, peak current
 # against the power-up ramp time and against glitch size and supply, each
 # beside the transistor runs it is compared with. model-runs fits the model
-# at every corner; model-records prints the tables and writes the plots.
+# at every corner and runs those transistor benches; model-records prints
+# the tables and writes the plots. The fast ramps and large glitches miss
+# the rows of their benches on purpose, and signoff sim exits 1 for a missed
+# row as for a failed run, so only its exit 2 fails here. A failed run then
+# leaves a figure that model-records cannot read, and that fails.
 MODEL_CORNERS := $(CORNERS),sf_cold_low,fs_hot_high
+RAMP_TIMES    := 10u,3.16u,1u,316n
+GLITCH_STEPS  := 1,1.25,1.5
+SIM_RECORD     = || [ $$? -eq 1 ] || status=1
 
 model-runs: $(VENV)/done layout
 	@status=0; \
 	signoff sim signoff/laiclamp.toml model -j 3 --corner $(MODEL_CORNERS) || status=1; \
-	signoff sim signoff/laiclamp.toml tlp_iv -j 3 --corner $(MODEL_CORNERS) || status=1; \
-	signoff sim signoff/laiclamp.toml leak -j 3 --corner $(MODEL_CORNERS) --at vdd=1.98 --at temp=70 || status=1; \
-	signoff sim signoff/laiclamp.toml ramp -j 3 --corner $(MODEL_CORNERS) --at vdd=1.98 --samples 0 || status=1; \
-	signoff sim signoff/laiclamp.toml glitch -j 3 --corner $(MODEL_CORNERS) --at vdd=1.62,1.98 --samples 0 || status=1; \
+	signoff sim $(SWEEP) tlp_iv -j 3 --corner $(MODEL_CORNERS) || status=1; \
+	signoff sim signoff/laiclamp.toml leak -j 3 --corner $(MODEL_CORNERS) --at vdd=1.98 --at temp=70 $(SIM_RECORD); \
+	signoff sim signoff/laiclamp.toml ramp -j 3 --corner $(MODEL_CORNERS) --at vdd=1.98 --at ramp_time=$(RAMP_TIMES) --samples 0 $(SIM_RECORD); \
+	signoff sim signoff/laiclamp.toml glitch -j 3 --corner $(MODEL_CORNERS) --at vdd=1.62,1.98 --at glitch_volts=$(GLITCH_STEPS) --samples 0 $(SIM_RECORD); \
 	exit $$status
 
 model-records: model-runs

@@ -6,8 +6,10 @@ laiclamp glitch bench
 .include ../src/laiclamp_metal.spice
 .include ../src/laiclamp.spice
 
-* supply, ramped and held, then 1 V up for 100 ns
-VSUP  sup  0     pwl(0 0  10u {vdd}  30u {vdd}  30.01u {vdd+1}  30.11u {vdd+1}  30.12u {vdd})
+* supply, ramped and held, then 1 V up for 100 ns; make model-records also
+* runs larger glitches
+.param glitch_volts = 1
+VSUP  sup  0     pwl(0 0  10u {vdd}  30u {vdd}  30.01u {vdd+glitch_volts}  30.11u {vdd+glitch_volts}  30.12u {vdd})
 RSUP  sup  rail  1
 
 * rail load

@@ -6,8 +6,9 @@ laiclamp ramp bench
 .include ../src/laiclamp_metal.spice
 .include ../src/laiclamp.spice
 
-* supply, ramped in 10 us and held
-VSUP  sup  0     pwl(0 0  10u {vdd})
+* supply, ramped and held; make model-records also runs shorter ramps
+.param ramp_time = 10u
+VSUP  sup  0     pwl(0 0  {ramp_time} {vdd})
 RSUP  sup  rail  1
 
 * rail load

@@ -47,9 +47,11 @@ The following table lists every case that held for the plan or the first cut.
      - inv1 trips near 0.55 of a 1.8 V rail (P to N near 5), which keeps the
        trip fraction below about 0.62 at 2.98 V. The glitch bench prints
        ipeak, the highest clamp current during the glitch.
-     - Row ``glitch_ipeak`` (at most 5 mA) at every corner. The model's
-       glitch prediction and its fit of the trip fraction at 1.8 V and
-       2.98 V come with the model (pending).
+     - Row ``glitch_ipeak`` (at most 5 mA) at every corner. The model fits
+       inv1's transfer curve at 1.8 V and 2.98 V at every corner, and
+       ``make model-records`` compares its glitch current with the
+       transistors' for steps of 1 to 1.5 V (laiclamp design notes,
+       section 9).
    * - 2
      - A top level that holds ideal rail resistors fails LVS once drawn, and
        without a layout key the drawn T1 and T2 routes, rail straps and
@@ -95,8 +97,9 @@ The following table lists every case that held for the plan or the first cut.
        is taken to join two inverter delays later, and later still behind
        the T2 damping resistor of finding 11.
      - Row ``vftlp_vmax`` at every corner. The T1 and T2 waveforms under the
-       VF-TLP pulse were read at tt (laiclamp design notes, section 5). The
-       datasheet plot at ss_cold is pending with the datasheet.
+       VF-TLP pulse were read at tt (laiclamp design notes, section 5) and
+       are plotted at ss_cold in the datasheet. The model delays the PMOS
+       array by T2's fitted coupling and fall.
    * - 6
      - The gate of inv1 adds 0.13 to 0.25 pF on RC. With the MIM at 2.24 pF
        at ss_hot the time constant reaches 298 to 319 ns, at or past the top
@@ -113,7 +116,8 @@ The following table lists every case that held for the plan or the first cut.
      - low
      - The model bench prints its own on-time, held by a row of the project
        at 100 ns, and the fault names that row.
-     - The model, its on-time row and the second circuit fault, all pending.
+     - Row ``model_ontime`` (model.t_on, at least 100 ns) at every corner,
+       and the fault ``short_timer_resistor``, which fails it.
    * - 8
      - With the rail already at 1.98 V, inv1 cannot switch until the rail
        reaches 1.98 V / k, near 3.2 to 3.6 V, and a VF-TLP pulse carries the
@@ -125,8 +129,8 @@ The following table lists every case that held for the plan or the first cut.
        targets whose results are recorded, and the datasheet states the
        powered-rail limit.
      - ``make powered-rail``, recorded in the laiclamp design notes,
-       section 6. The datasheet
-       statement is pending with the datasheet.
+       section 6, and the powered-rail limit in the laiclamp datasheet,
+       section 8.
    * - 9
      - Once drawn, the rows required on the extracted clamp would run on
        extracted leaves joined by ideal wires, except the TLP row on the

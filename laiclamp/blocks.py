@@ -18,7 +18,8 @@ ROOT   = Path(__file__).resolve().parent.parent
 BODIES = ROOT / "bench" / "model"
 
 NGSPICE_SECONDS   = 600        # s, time-out of one ngspice run
-AC_HERTZ          = 10e6       # Hz, frequency of every capacitance run
+AC_HERTZ          = 10e6       # Hz, frequency of the driver and array capacitance runs
+TIMER_HERTZ       = 100e6      # Hz, frequency of the timer's capacitance run
 SUSCEPTANCE_RATIO = 10         # least wC over the conductance at RC
 VOLT_TOLERANCE    = 1e-6       # V, a held voltage against its set value
 SPAN_TOLERANCE    = 1e-3       # of a step, ends of a sweep against their set values
@@ -274,10 +275,10 @@ def check_sweep(values, start, stop, step, path, what):
         raise BlockError(f"{path}: {what} steps by more than {step:g}")
 
 
-def susceptance_to_farads(values, names, path):
+def susceptance_to_farads(values, names, path, wanted=AC_HERTZ):
     hertz = values["hertz"]
-    if abs(hertz - AC_HERTZ) > 1e-6 * AC_HERTZ:
-        raise BlockError(f"{path}: AC run at {hertz:g} Hz, not {AC_HERTZ:g} Hz")
+    if abs(hertz - wanted) > 1e-6 * wanted:
+        raise BlockError(f"{path}: AC run at {hertz:g} Hz, not {wanted:g} Hz")
     farads = {name: values[name] / (2 * math.pi * hertz) for name in names}
     for name, value in farads.items():
         if value <= 0:
@@ -297,7 +298,7 @@ def timer_data(path, vdd):
     if values["susceptance"] < SUSCEPTANCE_RATIO * values["conductance"]:
         raise BlockError(f"{path}: susceptance at RC is less than {SUSCEPTANCE_RATIO} times "
                          f"its conductance")
-    farads = susceptance_to_farads(values, ["susceptance"], path)
+    farads = susceptance_to_farads(values, ["susceptance"], path, TIMER_HERTZ)
     return {"timer_r": values["supply"] / values["current"], "timer_c": farads["susceptance"]}
 
 
@@ -334,9 +335,10 @@ def transient_data(path, names, stop):
 
 
 def turn_on_data(path):
-    table = transient_data(path, ["v(rail)", "v(t1)", "v(t2)"], TURN_ON_STOP)
+    table = transient_data(path, ["v(rail)", "v(rc)", "v(t1)", "v(t2)"], TURN_ON_STOP)
     check_level(table["v(rail)"][-1], TURN_ON_TOP, path, "the rail at the end")
-    return {"time": table["time"], "rail": table["v(rail)"],
+    check_level(table["v(rc)"][-1], TURN_ON_TOP, path, "RC at the end")
+    return {"time": table["time"], "rail": table["v(rail)"], "rc": table["v(rc)"],
             "t1": table["v(t1)"], "t2": table["v(t2)"]}
 
 
@@ -477,11 +479,16 @@ def first(condition, what):
     return int(np.argmax(condition))
 
 
+def moving_trip(off):
+    """RC/V where T1 first falls below half the rail as RC ramps"""
+    timeout = first(off["t1"] < off["rail"] / 2, "T1 below half the rail")
+    return off["rc"][timeout] / off["rail"][timeout]
+
+
 def summary(data):
-    on, off = data["turn_on"], data["turn_off"]
+    on = data["turn_on"]
     armed = first(on["rail"] >= 1.0, "the rail at 1 V")
     high = first((on["time"] >= on["time"][armed]) & (on["t1"] >= 0.9 * on["rail"]), "T1 at 0.9 of the rail")
-    timeout = first(off["t1"] < off["rail"] / 2, "T1 below half the rail")
 
     gate = first(np.isclose(data["nclamp_iv"]["vg"], 2.4), "a gate at 2.4 V")
     drain = first(np.isclose(data["nclamp_iv"]["vd"], 2.4), "a drain at 2.4 V")
@@ -501,7 +508,7 @@ def summary(data):
         ("pclamp_c",        data["pclamp_c"] * 1e15,                             "fF"),
         ("trip_1v8",        trip_fraction(data["trip_1v8"], 1.8),                "of the rail"),
         ("trip_2v98",       trip_fraction(data["trip_2v98"], 2.98),              "of the rail"),
-        ("trip_ramp",       off["rc"][timeout] / TURN_OFF_RAIL,                  "of the rail"),
+        ("trip_ramp",       moving_trip(data["turn_off"]),                       "of the rail"),
         ("t1_rise",         (on["time"][high] - on["time"][armed]) * 1e9,        "ns"),
         ("t2_peak",         np.max(on["t2"]),                                    "V"),
         ("nclamp_id_2v4",   data["nclamp_iv"]["id"][gate, drain],                "A"),

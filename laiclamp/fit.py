@@ -22,7 +22,9 @@ IV_DRAIN      = 0.05    # V, least drain voltage of a point in the array fit
 PULLUP_T1     = 0.1     # of the rail, highest T1 of a point in the pull-up fit
 PULLUP_FLOOR  = 1e-7    # A, least current of a point in the pull-up fit
 LEAK_FLOOR    = 1e-15   # A, a leakage below it at every point is rounding
-TRIP_SPAN     = (0.05, 0.95)   # of the rail, T1 points in the logistic fit
+TRANSFER_ENDS  = (0.001, 0.999)  # of the rail, T1 at the ends of the transfer curve
+TRANSFER_STEP  = 0.002           # of the rail, RC step of the transfer curve
+TRANSFER_NOISE = 1e-6            # of the rail, least rise of T1 counted
 FIT_TOLERANCE = 1e-10
 
 
@@ -126,28 +128,34 @@ def fit_leakage(name, table):
 #------------------------------------------------------------------------------
 
 def fit_trip(name, curve, rail):
-    """Trip fraction k where T1 crosses half the rail, and the width w of
-    T1/V = 1/(1 + exp((x - k)/w)) from the straight line of ln(V/T1 - 1) against x."""
+    """Trip fraction k where T1 crosses half the rail, and the transfer curve
+    T1/V against x = RC/V from T1 at 0.999 of the rail to 0.001, on steps of
+    0.002 in x."""
     rc, t1 = (np.asarray(curve[key], dtype=float) for key in ("rc", "t1"))
     if rc.size < 10 or np.any(np.diff(rc) <= 0):
         raise FitError(f"{name}: RC sweep is short or not increasing")
     if rc[0] > 0 or rc[-1] < rail * 0.999:
         raise FitError(f"{name}: RC sweep does not span 0 to {rail} V")
     share = t1 / rail
-    below = np.nonzero(share < 0.5)[0]
-    if share[0] < 0.9 or share[-1] > 0.1 or below.size == 0 or below[0] == 0:
+    if share[0] <= TRANSFER_ENDS[1] or share[-1] >= TRANSFER_ENDS[0]:
         raise FitError(f"{name}: T1 does not fall from the rail to VSS")
-    index = below[0]
+    if np.any(np.diff(share) > TRANSFER_NOISE):
+        raise FitError(f"{name}: T1 rises somewhere as RC rises")
     fraction = rc / rail
-    trip = float(np.interp(0.5, [share[index], share[index - 1]], [fraction[index], fraction[index - 1]]))
 
-    chosen = (share > TRIP_SPAN[0]) & (share < TRIP_SPAN[1])
-    if np.count_nonzero(chosen) < 4:
-        raise FitError(f"{name}: fewer than four points on the edge of T1")
-    slope, _ = np.polyfit(fraction[chosen], np.log(1 / share[chosen] - 1), 1)
-    if slope <= 0:
-        raise FitError(f"{name}: T1 does not fall as RC rises")
-    return trip, float(1 / slope)
+    # the curve is flat at its ends, so each crossing is taken from the far side
+    def crossing(level):
+        index = int(np.argmax(share < level))
+        return float(np.interp(level, [share[index], share[index - 1]], [fraction[index], fraction[index - 1]]))
+
+    trip = crossing(0.5)
+    start, stop = crossing(TRANSFER_ENDS[1]), crossing(TRANSFER_ENDS[0])
+    grid = np.arange(start, stop + TRANSFER_STEP, TRANSFER_STEP)
+    if grid.size < 4:
+        raise FitError(f"{name}: the edge of T1 is narrower than {4 * TRANSFER_STEP} of the rail")
+    transfer = np.interp(grid, fraction, share)
+    transfer[0], transfer[-1] = 1.0, 0.0
+    return trip, (tuple(map(float, grid)), tuple(map(float, transfer)))
 
 
 def lag_response(time, target, tau, start):
@@ -168,32 +176,54 @@ def coupled_response(time, rail, target, couple, tau, start):
     return couple * rail + lag_response(time, target - couple * rail, tau, start - couple * rail[0])
 
 
-def fit_turn_on(name, wave):
-    """T1 delay, and T2's coupling and delay, from the driver's turn-on with RC held at VSS:
-    T1' = (V - T1)/t1, T2' = c2 V' + (V - T1 - T2)/t2."""
-    time, rail, t1, t2 = (np.asarray(wave[key], dtype=float) for key in ("time", "rail", "t1", "t2"))
+def driven_response(time, target, conductance, node, start):
+    """y' = (u - y) G / C, stepped with G and u held at each step's end"""
+    output = np.empty_like(target)
+    output[0] = start
+    for index in range(1, time.size):
+        decay = math.exp(-(time[index] - time[index - 1]) * conductance[index] / node)
+        output[index] = target[index] + (output[index - 1] - target[index]) * decay
+    return output
+
+
+def fit_turn_on(name, wave, pullup):
+    """T1's node capacitance and fall, and T2's coupling and delay, from the
+    driver's turn-on with RC at VSS and then stepped to the rail:
+    C1 T1' = (V - T1) Ipu(V, V)/V while RC is low, T1' = -T1/t1f once RC is
+    high, T2' = c2 V' + (V - T1 - T2)/t2 while RC is low."""
+    time, rail, rc, t1, t2 = (np.asarray(wave[key], dtype=float) for key in ("time", "rail", "rc", "t1", "t2"))
     if time.size < 20 or np.any(np.diff(time) <= 0):
         raise FitError(f"{name}: turn-on wave is short or its time not increasing")
     if rail[-1] - rail[0] < 1.0:
         raise FitError(f"{name}: the rail does not rise in the turn-on wave")
+    high = rc > rail / 2
+    if not high[-1] or high[0] or np.count_nonzero(~high) < 10 or np.count_nonzero(high) < 10:
+        raise FitError(f"{name}: RC does not step from VSS to the rail within the wave")
+    step = int(np.argmax(high))
+    rising, falling = slice(0, step), slice(step, None)
 
-    def t1_residual(values):
-        return lag_response(time, rail, values[0], t1[0]) - t1
+    drive = model.array_current(pullup, rail, rail) / np.maximum(rail, 1e-6)
 
-    first = least_squares(t1_residual, [1e-10], bounds=([1e-13], [1e-7]), x_scale=[1e-10], xtol=FIT_TOLERANCE)
-    if not first.success:
-        raise FitError(f"{name}: T1 delay: {first.message}")
+    def node_residual(values):
+        return driven_response(time[rising], rail[rising], drive[rising], values[0], t1[0]) - t1[rising]
+
+    def fall_residual(values):
+        return lag_response(time[falling], np.zeros(time[falling].size), values[0], t1[step]) - t1[falling]
 
     def t2_residual(values):
         couple, tau = values
-        return coupled_response(time, rail, rail - t1, couple, tau, t2[0]) - t2
+        return coupled_response(time[rising], rail[rising], rail[rising] - t1[rising], couple, tau, t2[0]) - t2[rising]
 
-    second = least_squares(t2_residual, [0.5, 1e-8], bounds=([0.0, 1e-12], [1.0, 1e-6]),
-                           x_scale=[0.1, 1e-8], xtol=FIT_TOLERANCE)
-    if not second.success:
-        raise FitError(f"{name}: T2 delay: {second.message}")
-    finite(name, first.x, second.x)
-    return float(first.x[0]), float(second.x[0]), float(second.x[1])
+    fits = [least_squares(node_residual, [1e-12], bounds=([1e-15], [1e-9]), x_scale=[1e-12], xtol=FIT_TOLERANCE),
+            least_squares(fall_residual, [1e-10], bounds=([1e-13], [1e-7]), x_scale=[1e-10], xtol=FIT_TOLERANCE),
+            least_squares(t2_residual, [0.5, 1e-8], bounds=([0.0, 1e-12], [1.0, 1e-6]),
+                          x_scale=[0.1, 1e-8], xtol=FIT_TOLERANCE)]
+    for what, result in zip(("T1 node", "T1 fall", "T2 delay"), fits):
+        if not result.success:
+            raise FitError(f"{name}: {what}: {result.message}")
+        finite(name, result.x)
+    (node,), (fall,), (couple, delay) = (result.x for result in fits)
+    return float(node), float(fall), float(couple), float(delay)
 
 
 #------------------------------------------------------------------------------
@@ -230,14 +260,14 @@ def fit_clamp(raw, rail_ohm):
                                                                     zip(model.TRIP_RAILS, ("trip_1v8", "trip_2v98"))])
     trips = [fit_trip(f"trip at {rail} V", raw[key], rail)
              for rail, key in zip(model.TRIP_RAILS, ("trip_1v8", "trip_2v98"))]
-    t1_delay, t2_couple, t2_delay = fit_turn_on("turn-on", raw["turn_on"])
+    t1_node, t1_fall, t2_couple, t2_delay = fit_turn_on("turn-on", raw["turn_on"], pullup)
     for name in ("timer_r", "timer_c", "gate_c", "couple_c", "nclamp_c", "pclamp_c", "driver_c"):
         if not (math.isfinite(raw[name]) and raw[name] > 0):
             raise FitError(f"{name} is {raw[name]}, not a positive number")
 
     trigger = Trigger(r=raw["timer_r"], c=raw["timer_c"], c_gate=raw["gate_c"], c_couple=raw["couple_c"],
-                      trip=tuple(trip for trip, _ in trips), width=tuple(width for _, width in trips),
-                      t1_delay=t1_delay, t2_delay=t2_delay, t2_couple=t2_couple)
+                      trip=tuple(trip for trip, _ in trips), transfer=tuple(curve for _, curve in trips),
+                      t1_node=t1_node, t1_fall=t1_fall, t2_delay=t2_delay, t2_couple=t2_couple)
     leakage = {name: fit_leakage(name, raw[f"{name}_leak"]) for name in ("timer", "driver", "nclamp", "pclamp")}
     clamp = Clamp(nclamp=arrays["nclamp"], pclamp=arrays["pclamp"], pullup=pullup, trigger=trigger, leakage=leakage,
                   c_rail=raw["nclamp_c"] + raw["pclamp_c"] + raw["driver_c"], rail_ohm=rail_ohm)

@@ -68,8 +68,9 @@ class Trigger:
     c_gate:     float    # F, inv1's gate at RC with the trigger on
     c_couple:   float    # F, inv1's gate from RC to VDD in standby
     trip:       tuple    # fraction of the rail at 1.8 V and 2.98 V
-    width:      tuple    # fraction of the rail, logistic width of inv1
-    t1_delay:   float    # s, inv1 into the NMOS array gate
+    transfer:   tuple    # inv1's T1/V against RC/V at 1.8 V and 2.98 V
+    t1_node:    float    # F, T1's node: NMOS array gate, snubber and inv2
+    t1_fall:    float    # s, T1's fall through inv1's pull-down
     t2_delay:   float    # s, inv2 and its damping into the PMOS array gate
     t2_couple:  float    # share of the rail's rise coupled onto T2
 
@@ -97,7 +98,8 @@ def from_json(text):
                      pullup=Array(**data["pullup"]),
                      trigger=Trigger(**{**data["trigger"],
                                         "trip": tuple(data["trigger"]["trip"]),
-                                        "width": tuple(data["trigger"]["width"])}),
+                                        "transfer": tuple((tuple(x), tuple(share)) for x, share in
+                                                          data["trigger"]["transfer"])}),
                      leakage={name: Leakage(**law) for name, law in data["leakage"].items()},
                      c_rail=data["c_rail"], rail_ohm=data["rail_ohm"])
     except (ValueError, KeyError, TypeError) as error:
@@ -136,12 +138,26 @@ def array_current(array, vgs, vds):
     Vdsat = kv Vov^(alpha/2)
     Id    = Idsat (2 - Vds/Vdsat) Vds/Vdsat  below Vdsat, Idsat above
     """
+    if isinstance(vgs, float) and isinstance(vds, float):
+        return point_current(array, vgs, vds)
     vds = np.asarray(vds, dtype=float)
     vov = overdrive(array, vgs, vds)
     saturated = array.beta * vov ** array.alpha / (1 + array.theta * vov)
     knee = array.vdsat * vov ** (array.alpha / 2)
     # far below threshold the overdrive underflows to zero, and so does Idsat
     ratio = np.clip(np.divide(vds, knee, out=np.ones(np.broadcast(vds, knee).shape), where=knee > 1e-12), 0.0, 1.0)
+    return saturated * (2 - ratio) * ratio
+
+
+def point_current(array, vgs, vds):
+    """array_current at one point, in plain floats, for the transient solver"""
+    exponent = (vgs - array.vt + array.dibl * max(vds, 0.0)) / array.slope
+    vov = array.slope * (exponent + math.log1p(math.exp(-exponent)) if exponent > 0 else math.log1p(math.exp(exponent)))
+    if vov <= 0.0:
+        return 0.0
+    saturated = array.beta * vov ** array.alpha / (1 + array.theta * vov)
+    knee = array.vdsat * vov ** (array.alpha / 2)
+    ratio = min(max(vds / knee, 0.0), 1.0) if knee > 1e-12 else 1.0
     return saturated * (2 - ratio) * ratio
 
 
@@ -159,6 +175,15 @@ def driver_current(clamp, core, rc, t1):
 def supply_current(clamp, core, rc, t1, t2):
     """I = In(T1, V) + Ip(V - T2, V) + Ipu(V - RC, V - T1)"""
     return arrays_current(clamp, core, t1, t2) + driver_current(clamp, core, rc, t1)
+
+
+def conduction(clamp, core, rc, t1, t2):
+    """I = I(V, RC, T1, T2) - I(V, V, 0, V), the current above standby.
+    The laws are fitted in strong inversion, so their own current in the off
+    state is left to the leakage laws."""
+    standby = supply_current(clamp, core, core, 0.0, core)
+    excess = supply_current(clamp, core, rc, t1, t2) - standby
+    return max(excess, 0.0) if isinstance(excess, float) else np.maximum(excess, 0.0)
 
 
 def core_voltage(clamp, rail, current_of_core):
@@ -195,22 +220,32 @@ def trip_fraction(trigger, rail):
     return np.clip(k_low + (k_high - k_low) * (np.asarray(rail) - low) / (high - low), 0.0, 1.0)
 
 
-def trip_width(trigger, rail):
-    """w(V), straight through the fits at 1.8 V and 2.98 V, held positive"""
-    (low, high), (w_low, w_high) = TRIP_RAILS, trigger.width
-    return np.maximum(w_low + (w_high - w_low) * (np.asarray(rail) - low) / (high - low), 1e-4)
+def rail_share(rail):
+    """a = (V - 1.8 V) / (2.98 V - 1.8 V), held within 0 and 1"""
+    low, high = TRIP_RAILS
+    return np.clip((np.asarray(rail, dtype=float) - low) / (high - low), 0.0, 1.0)
 
 
 def inverter_output(trigger, rc, rail):
-    """T1 = V / (1 + exp((RC/V - k(V)) / w(V)))"""
+    """T1 = V [(1 - a) s1(x - k(V) + k1) + a s2(x - k(V) + k2)],  x = RC/V
+
+    s1 and s2 are inv1's transfer curves measured at 1.8 V and 2.98 V, each
+    moved along x to the trip fraction of the rail V."""
     rail = np.maximum(np.asarray(rail, dtype=float), 1e-6)
-    exponent = np.clip((np.asarray(rc) / rail - trip_fraction(trigger, rail)) / trip_width(trigger, rail), -60, 60)
-    return rail / (1 + np.exp(exponent))
+    fraction = np.asarray(rc) / rail
+    shift = fraction - trip_fraction(trigger, rail)
+    shares = [np.interp(shift + trip, x, share) for trip, (x, share) in zip(trigger.trip, trigger.transfer)]
+    weight = rail_share(rail)
+    return rail * ((1 - weight) * shares[0] + weight * shares[1])
 
 
 def release_fraction(trigger, rail):
-    """x = k(V) - w(V) ln(1/0.9 - 1)^-1, where T1 leaves 0.9 of the rail"""
-    return trip_fraction(trigger, rail) - trip_width(trigger, rail) * math.log(TRIGGER_HIGH / (1 - TRIGGER_HIGH))
+    """x = k(V) + (1 - a)(x1 - k1) + a (x2 - k2), where x1 and x2 are the
+    points of the measured curves at which T1 leaves 0.9 of the rail"""
+    offsets = [np.interp(TRIGGER_HIGH, share[::-1], x[::-1]) - trip
+               for trip, (x, share) in zip(trigger.trip, trigger.transfer)]
+    weight = rail_share(rail)
+    return trip_fraction(trigger, rail) + (1 - weight) * offsets[0] + weight * offsets[1]
 
 
 def stress_rail(clamp, volts):
@@ -222,7 +257,7 @@ def stress_rail(clamp, volts):
 
 
 def on_time(clamp, volts=TLP_VOLTS):
-    """t_on = tau ln((1 - gamma) / (1 - x(V))) + t1, V the rail under the stress.
+    """t_on = tau ln((1 - gamma) / (1 - x(V))) + t1f, V the rail under the stress.
 
     RC steps to gamma V with the rail, then charges toward V, and T1 leaves
     0.9 of the rail where RC reaches x(V) V.
@@ -232,7 +267,7 @@ def on_time(clamp, volts=TLP_VOLTS):
     release = float(release_fraction(trigger, rail))
     if not coupling(trigger) < release < 1:
         raise ModelError(f"release fraction {release:.3f} leaves no on-time")
-    return time_constant(trigger) * math.log((1 - coupling(trigger)) / (1 - release)) + trigger.t1_delay
+    return time_constant(trigger) * math.log((1 - coupling(trigger)) / (1 - release)) + trigger.t1_fall
 
 
 #------------------------------------------------------------------------------
@@ -244,59 +279,81 @@ def pulse(time, top, rise, width):
     return top * np.interp(time, [0, rise, rise + width, 2 * rise + width], [0, 1, 1, 0])
 
 
+def pullup_conductance(clamp, core, rc):
+    """G = Ipu(V - RC, V) / V, inv1's drive of T1 at the rail V"""
+    return float(array_current(clamp.pullup, float(core - rc), float(core))) / max(float(core), 1e-6)
+
+
 def trigger_rates(clamp, core, rail_rate, rc, t1, t2):
     """dRC/dt = (V - RC)/tau + gamma dV/dt
-    dT1/dt = (T1(RC, V) - T1) / t1
+    dT1/dt = (T1(RC, V) - T1) G / C1 rising, (T1(RC, V) - T1) / t1f falling
     dT2/dt = c2 dV/dt + (V - T1 - T2) / t2"""
     trigger = clamp.trigger
     rc_rate = (core - rc) / time_constant(trigger) + coupling(trigger) * rail_rate
-    t1_rate = (inverter_output(trigger, rc, core) - t1) / trigger.t1_delay
+    target = float(inverter_output(trigger, rc, core))
+    if target > t1:
+        t1_rate = (target - t1) * pullup_conductance(clamp, core, rc) / trigger.t1_node
+    else:
+        t1_rate = (target - t1) / trigger.t1_fall
     t2_rate = trigger.t2_couple * rail_rate + (core - t1 - t2) / trigger.t2_delay
     return rc_rate, t1_rate, t2_rate
 
 
-def stress(clamp, volts=TLP_VOLTS, rise=TLP_RISE, width=TLP_WIDTH, stop=TLP_STOP):
-    """Rail under a stress from 50 ohm on an unpowered rail, with 100 pF + 0.5 ohm and 10 kohm.
+def rail_transient(clamp, source, source_ohm, stop, edges, start, max_step):
+    """Rail fed from a source through its resistance, with 100 pF + 0.5 ohm and 10 kohm.
 
-    At the rail:  (Vs - V)/Rs = (V - Vd)/Rd + V/Rl + I,  V = Vc + Rm I,  I = I(Vc, RC, T1, T2)
+    At the rail:  (Vs - V)/Rs = (V - Vd)/Rd + V/Rl + I
+    Clamp:        I = conduction at Vc + (V - RC)/R + Cr dVd/dt,  V = Vc + Rm I
     Decoupling:   dVd/dt = (V - Vd) / (Rd Cd)
-    Returns time, rail, core, RC, T1, T2 and the clamp current.
+
+    The rail follows the decoupling within a few ps, so the clamp's own
+    capacitance and the coupling terms take the decoupling node's slope.
+    `source` gives the source voltage at a time, `start` the decoupling, RC,
+    T1 and T2 at time 0. Returns the nodes and the clamp current.
     """
+    trigger = clamp.trigger
+
     def rail_of(time, decap, rc, t1, t2):
-        source = float(pulse(time, volts, rise, width))
+        volts = float(source(time))
 
         def currents(core):
-            clamp_current = float(supply_current(clamp, core, min(rc, core), min(t1, core), min(t2, core)))
-            rail = core + clamp.rail_ohm * clamp_current
-            return rail, clamp_current
+            conducted = float(conduction(clamp, core, min(rc, core), min(t1, core), min(t2, core)))
+            rail = core + clamp.rail_ohm * conducted
+            charging = clamp.c_rail * (rail - decap) / (DECAP_OHM * DECAP_F)
+            return rail, conducted + (rail - rc) / trigger.r + charging
 
         def excess(core):
             rail, clamp_current = currents(core)
-            return (source - rail) / SOURCE_OHM - (rail - decap) / DECAP_OHM - rail / LOAD_OHM - clamp_current
+            return (volts - rail) / source_ohm - (rail - decap) / DECAP_OHM - rail / LOAD_OHM - clamp_current
 
-        core = brentq(excess, min(decap, 0.0) - 1e-9, max(source, decap, 1e-9), xtol=1e-9)
+        low, high = min(decap, rc, volts, 0.0) - 1.0, max(volts, decap, rc, 1e-9) + 1.0
+        core = brentq(excess, low, high, xtol=1e-9)
         return (*currents(core), core)
 
     def rates(time, state):
         decap, rc, t1, t2 = state
         rail, _, core = rail_of(time, decap, rc, t1, t2)
         decap_rate = (rail - decap) / (DECAP_OHM * DECAP_F)
-        # The rail follows the decoupling within a few ps, so its slope is
-        # taken as the decoupling node's for the coupling terms.
         return [decap_rate, *trigger_rates(clamp, core, decap_rate, rc, t1, t2)]
 
-    edges = [0, rise, rise + width, 2 * rise + width, stop]
-    solution = solve_ivp(rates, (0, stop), [0.0, 0.0, 0.0, 0.0], method="LSODA",
-                         max_step=rise / 50, rtol=1e-6, atol=1e-9, dense_output=False,
-                         t_eval=np.unique(np.clip(np.concatenate([np.linspace(0, stop, 3001), edges]), 0, stop)))
+    times = np.unique(np.clip(np.concatenate([np.linspace(0, stop, 3001), edges]), 0, stop))
+    solution = solve_ivp(rates, (0, stop), list(start), method="LSODA", max_step=max_step,
+                         rtol=1e-6, atol=1e-9, t_eval=times)
     if not solution.success:
-        raise ModelError(f"stress transient failed: {solution.message}")
+        raise ModelError(f"rail transient failed: {solution.message}")
 
     time = solution.t
     decap, rc, t1, t2 = solution.y
     nodes = np.array([rail_of(*point) for point in zip(time, decap, rc, t1, t2)])
     return {"time": time, "rail": nodes[:, 0], "current": nodes[:, 1], "core": nodes[:, 2],
             "rc": rc, "t1": t1, "t2": t2}
+
+
+def stress(clamp, volts=TLP_VOLTS, rise=TLP_RISE, width=TLP_WIDTH, stop=TLP_STOP):
+    """Stress from 50 ohm on an unpowered rail"""
+    edges = [0, rise, rise + width, 2 * rise + width, stop]
+    return rail_transient(clamp, lambda time: pulse(time, volts, rise, width), SOURCE_OHM, stop, edges,
+                          (0.0, 0.0, 0.0, 0.0), rise / 50)
 
 
 def tlp_peak(clamp):
@@ -308,46 +365,24 @@ def tlp_peak(clamp):
 # False triggering
 #------------------------------------------------------------------------------
 
-def supply_response(clamp, time, supply, start_rc, start_t1, start_t2):
-    """Clamp current under a supply forced through the given waveform:
-    I = C dV/dt + (V - RC)/R + In(T1, V) + Ip(V - T2, V) + Ipu(V - RC, V - T1)"""
-    trigger = clamp.trigger
-    slope = np.gradient(supply, time)
-
-    def rates(now, state):
-        rail = float(np.interp(now, time, supply))
-        rail_rate = float(np.interp(now, time, slope))
-        return list(trigger_rates(clamp, rail, rail_rate, *state))
-
-    steps = np.diff(time)
-    solution = solve_ivp(rates, (time[0], time[-1]), [start_rc, start_t1, start_t2], method="LSODA",
-                         t_eval=time, max_step=max(float(np.min(steps[steps > 0])), 1e-12) * 4,
-                         rtol=1e-6, atol=1e-9)
-    if not solution.success:
-        raise ModelError(f"supply transient failed: {solution.message}")
-
-    rc, t1, t2 = solution.y
-    t1, t2 = np.minimum(t1, supply), np.clip(t2, 0, supply)
-    current = (clamp.c_rail * slope + (supply - rc) / trigger.r
-               + supply_current(clamp, supply, rc, t1, t2))
-    return {"time": time, "rail": supply, "rc": rc, "t1": t1, "t2": t2, "current": current}
+def ramp_peak_current(clamp, ramp_time, vdd, temp):
+    """Highest clamp current while the supply ramps from 0 to vdd in
+    ramp_time through 1 ohm, leakage included"""
+    stop = 2 * ramp_time
+    response = rail_transient(clamp, lambda time: vdd * min(time / ramp_time, 1.0), SUPPLY_OHM, stop,
+                              [ramp_time], (0.0, 0.0, 0.0, 0.0), ramp_time / 200)
+    return float(np.max(response["current"] + leakage(clamp, response["rail"], temp)))
 
 
-def ramp_peak_current(clamp, ramp_time, vdd, temp, points=4000):
-    """Highest clamp current on a power-up ramp from 0 to vdd in ramp_time"""
-    time = np.linspace(0, ramp_time * 1.5, points)
-    supply = vdd * np.clip(time / ramp_time, 0, 1)
-    response = supply_response(clamp, time, supply, 0.0, 0.0, 0.0)
-    return float(np.max(response["current"] + leakage(clamp, supply, temp)))
-
-
-def glitch_peak_current(clamp, step, vdd, temp, points=4000):
-    """Highest clamp current while the supply steps from vdd by `step` in 10 ns, for 100 ns"""
+def glitch_peak_current(clamp, step, vdd, temp):
+    """Highest clamp current while the supply steps from vdd by `step` in
+    10 ns for 100 ns, through 1 ohm, leakage included"""
     stop = 2 * GLITCH_RISE + GLITCH_WIDTH + 500e-9
-    time = np.linspace(0, stop, points)
-    supply = vdd + pulse(time, step, GLITCH_RISE, GLITCH_WIDTH)
-    response = supply_response(clamp, time, supply, vdd, 0.0, vdd)
-    return float(np.max(np.abs(response["current"]) + leakage(clamp, supply, temp)))
+    edges = [0, GLITCH_RISE, GLITCH_RISE + GLITCH_WIDTH, 2 * GLITCH_RISE + GLITCH_WIDTH]
+    powered = vdd * LOAD_OHM / (LOAD_OHM + SUPPLY_OHM)
+    response = rail_transient(clamp, lambda time: vdd + pulse(time, step, GLITCH_RISE, GLITCH_WIDTH), SUPPLY_OHM,
+                              stop, edges, (powered, powered, 0.0, powered), GLITCH_RISE / 50)
+    return float(np.max(response["current"] + leakage(clamp, response["rail"], temp)))
 
 
 #------------------------------------------------------------------------------

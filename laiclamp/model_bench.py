@@ -62,9 +62,9 @@ def parameter_lines(clamp, residuals):
     trigger = clamp.trigger
     lines = [("timer_r", trigger.r), ("timer_c", trigger.c), ("gate_c", trigger.c_gate),
              ("couple_c", trigger.c_couple), ("tau_ns", 1e9 * model.time_constant(trigger)),
-             ("trip_1v8", trigger.trip[0]), ("width_1v8", trigger.width[0]),
-             ("trip_2v98", trigger.trip[1]), ("width_2v98", trigger.width[1]),
-             ("t1_delay_ns", 1e9 * trigger.t1_delay), ("t2_delay_ns", 1e9 * trigger.t2_delay),
+             ("trip_1v8", trigger.trip[0]), ("release_1v8", float(model.release_fraction(trigger, 1.8))),
+             ("trip_2v98", trigger.trip[1]), ("release_2v98", float(model.release_fraction(trigger, 2.98))),
+             ("t1_node", trigger.t1_node), ("t1_fall_ns", 1e9 * trigger.t1_fall), ("t2_delay_ns", 1e9 * trigger.t2_delay),
              ("t2_couple", trigger.t2_couple), ("c_rail", clamp.c_rail), ("rail_ohm", clamp.rail_ohm)]
     for name in ("nclamp", "pclamp", "pullup"):
         array = getattr(clamp, name)
@@ -83,6 +83,10 @@ def run(header, netlist, folder, vdd, temp):
     clamp, residuals = fit.fit_clamp(raw, fit.rail_resistance((ROOT / "src" / "laiclamp_rail.spice").read_text()))
     (folder / "params.json").write_text(model.to_json(clamp) + "\n")
     lines = parameter_lines(clamp, residuals)
+    # check only: the trip fraction read from a slow RC ramp on a 2.2 V rail
+    rail = float(raw["turn_off"]["rail"][-1])
+    lines += [("trip_ramp_sim", float(blocks.moving_trip(raw["turn_off"]))),
+              ("trip_ramp_model", float(model.trip_fraction(clamp.trigger, rail)))]
 
     predicted = model.tlp_peak(clamp)
     simulated = transistor_tlp_peak(header, netlist, folder, temp)

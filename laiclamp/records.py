@@ -26,6 +26,8 @@ LEAK_TEMPS     = np.arange(0, 71, 10)                 # C
 RAMP_TIMES     = np.logspace(-7, -4, 13)              # s
 GLITCH_STEPS   = [0.25, 0.5, 0.75, 1.0, 1.25, 1.5]    # V
 GLITCH_SUPPLY  = [1.62, 1.8, 1.98]                    # V
+RAMP_RUNS      = [(10e-6, "10u"), (3.16e-6, "3.16u"), (1e-6, "1u"), (316e-9, "316n")]   # transistor runs
+GLITCH_RUNS    = [1.0, 1.25, 1.5]                                   # V, transistor runs
 
 
 class RecordError(Exception):
@@ -90,7 +92,7 @@ def voltage_at(clamp, current):
 
 
 def transistor_iv(corner):
-    log = run_folder("laiclamp", "tlp_iv", corner) / "run.log"
+    log = run_folder("laiclamp_sweep", "tlp_iv", corner) / "run.log"
     return [(figure(log, f"v_{volts}"), figure(log, f"i_{volts}")) for volts in IV_PULSES]
 
 
@@ -147,7 +149,7 @@ def leakage_record(corners):
 
     compared = []
     for corner in corners:
-        log = run_folder("laiclamp", "leak", f"{corner}_temp_70_vdd_1.98") / "post.log"
+        log = run_folder("laiclamp", "leak", f"{corner}_temp_70.0_vdd_1.98") / "post.log"
         transistor = figure(log, "ileak")
         predicted = 1e9 * float(model.leakage(fitted(corner), 1.98, 70))
         compared.append([corner, f"{transistor:.3g}", f"{predicted:.3g}", f"{100 * (predicted - transistor) / transistor:+.1f}"])
@@ -165,7 +167,7 @@ def leakage_plot(corners, path):
     temps = np.linspace(0, 70, 71)
     for number, corner in enumerate(corners):
         axis.semilogy(temps, 1e9 * model.leakage(fitted(corner), 1.98, temps), color=f"C{number}", label=corner)
-        log = run_folder("laiclamp", "leak", f"{corner}_temp_70_vdd_1.98") / "post.log"
+        log = run_folder("laiclamp", "leak", f"{corner}_temp_70.0_vdd_1.98") / "post.log"
         axis.semilogy([70], [figure(log, "ileak")], "o", color=f"C{number}", markerfacecolor="none")
     axis.set_xlabel("temperature, C")
     axis.set_ylabel("leakage at 1.98 V, nA")
@@ -191,12 +193,14 @@ def ramp_record(corners):
 
     compared = []
     for corner in corners:
-        log = run_folder("laiclamp", "ramp", f"{corner}_vdd_1.98") / "post.log"
-        transistor = figure(log, "ipeak")
-        predicted = 1e6 * model.ramp_peak_current(fitted(corner), 10e-6, 1.98, corner_temperature(corner))
-        compared.append([corner, f"{transistor:.3g}", f"{predicted:.3g}", f"{100 * (predicted - transistor) / transistor:+.1f}"])
-    lines.append(table("Peak current on the 10 us ramp: transistors (ramp bench) against the model",
-                       ["corner", "transistor, uA", "model, uA", "difference, %"], compared))
+        for ramp, tag in RAMP_RUNS:
+            log = run_folder("laiclamp", "ramp", f"{corner}_ramp_time_{tag}_vdd_1.98") / "post.log"
+            transistor = figure(log, "ipeak")
+            predicted = 1e6 * model.ramp_peak_current(fitted(corner), ramp, 1.98, corner_temperature(corner))
+            compared.append([corner, duration(ramp), f"{transistor:.3g}", f"{predicted:.3g}",
+                             f"{100 * (predicted - transistor) / transistor:+.1f}"])
+    lines.append(table("Peak current on a ramp to 1.98 V: transistors (ramp bench) against the model",
+                       ["corner", "ramp", "transistor, uA", "model, uA", "difference, %"], compared))
     return "\n".join(lines)
 
 
@@ -211,12 +215,13 @@ def ramp_plot(corners, path):
         clamp, temp = fitted(corner), corner_temperature(corner)
         axis.loglog(1e6 * ramps, [1e6 * model.ramp_peak_current(clamp, ramp, 1.98, temp) for ramp in ramps],
                     color=f"C{number}", label=corner)
-        log = run_folder("laiclamp", "ramp", f"{corner}_vdd_1.98") / "post.log"
-        axis.loglog([10], [figure(log, "ipeak")], "o", color=f"C{number}", markerfacecolor="none")
+        points = [(1e6 * ramp, figure(run_folder("laiclamp", "ramp", f"{corner}_ramp_time_{tag}_vdd_1.98") / "post.log", "ipeak"))
+                  for ramp, tag in RAMP_RUNS]
+        axis.loglog(*zip(*points), "o", color=f"C{number}", markerfacecolor="none")
     axis.axhline(100, color="black", linewidth=0.8, linestyle="--")
     axis.set_xlabel("ramp time from 0 to 1.98 V, us")
     axis.set_ylabel("peak clamp current, uA")
-    axis.set_title("Power-up ramp: model (lines), extracted leaves at 10 us (circles)")
+    axis.set_title("Power-up ramp: model (lines), extracted leaves (circles)")
     axis.grid(True, which="both", linewidth=0.4)
     axis.legend(fontsize="small")
     figure_.tight_layout()
@@ -237,13 +242,14 @@ def glitch_record(corners):
     compared = []
     for corner in corners:
         for supply in (1.62, 1.98):
-            log = run_folder("laiclamp", "glitch", f"{corner}_vdd_{supply}") / "post.log"
-            transistor = figure(log, "ipeak")
-            predicted = 1e3 * model.glitch_peak_current(fitted(corner), 1.0, supply, corner_temperature(corner))
-            compared.append([corner, f"{supply}", f"{transistor:.3g}", f"{predicted:.3g}",
-                             f"{100 * (predicted - transistor) / transistor:+.1f}"])
-    lines.append(table("Peak current during the 1 V glitch: transistors (glitch bench) against the model",
-                       ["corner", "from, V", "transistor, mA", "model, mA", "difference, %"], compared))
+            for step in GLITCH_RUNS:
+                log = run_folder("laiclamp", "glitch", f"{corner}_glitch_volts_{step}_vdd_{supply}") / "post.log"
+                transistor = figure(log, "ipeak")
+                predicted = 1e3 * model.glitch_peak_current(fitted(corner), step, supply, corner_temperature(corner))
+                compared.append([corner, f"{supply}", f"{step:g}", f"{transistor:.3g}", f"{predicted:.3g}",
+                                 f"{100 * (predicted - transistor) / transistor:+.1f}"])
+    lines.append(table("Peak current during a glitch: transistors (glitch bench) against the model",
+                       ["corner", "from, V", "step, V", "transistor, mA", "model, mA", "difference, %"], compared))
     return "\n".join(lines)
 
 
@@ -274,14 +280,15 @@ PLOTTERS = {"iv": (iv_plot, "iv.png"), "leakage": (leakage_plot, "leakage_temper
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m laiclamp.records",
                                      description="Print the model's long records and write their plots.")
-    parser.add_argument("records", nargs="*", default=sorted(RECORDS), choices=sorted(RECORDS))
+    parser.add_argument("records", nargs="*", choices=[[], *sorted(RECORDS)], help="default: every record")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--plots", action="store_true", help="write the datasheet plots too")
     arguments = parser.parse_args(argv)
     corners = arguments.corners.split(",")
+    records = arguments.records or sorted(RECORDS)
 
     try:
-        for name in arguments.records:
+        for name in records:
             print(RECORDS[name](corners))
             if arguments.plots and name in PLOTTERS:
                 plotter, file = PLOTTERS[name]

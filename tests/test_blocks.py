@@ -184,10 +184,12 @@ def test_iv_rejects_other_grid(tmp_path):
 def test_turn_on_known_answer(tmp_path):
     time = np.linspace(0, blocks.TURN_ON_STOP, 3001)
     rail = np.clip(time / 10e-9, 0, 1) * 2.4
-    path = write_table(tmp_path / "turn_on.dat", ["time", "v(rail)", "v(t1)", "v(t2)"],
-                       time, rail, 0.9 * rail, 0.1 * rail)
+    rc = np.where(time < 40e-9, 0.0, 2.4)
+    path = write_table(tmp_path / "turn_on.dat", ["time", "v(rail)", "v(rc)", "v(t1)", "v(t2)"],
+                       time, rail, rc, 0.9 * rail, 0.1 * rail)
     data = blocks.turn_on_data(path)
-    assert list(data) == ["time", "rail", "t1", "t2"]
+    assert list(data) == ["time", "rail", "rc", "t1", "t2"]
+    assert data["rc"][0] == 0 and data["rc"][-1] == 2.4
     assert data["t1"][-1] == pytest.approx(2.16)
 
 
@@ -195,8 +197,8 @@ def test_turn_on_rejects_coarse_time_step(tmp_path):
     time = np.linspace(0, blocks.TURN_ON_STOP, 601)
     time = np.delete(time, 300)
     rail = np.clip(time / 10e-9, 0, 1) * 2.4
-    path = write_table(tmp_path / "turn_on.dat", ["time", "v(rail)", "v(t1)", "v(t2)"],
-                       time, rail, rail, rail)
+    path = write_table(tmp_path / "turn_on.dat", ["time", "v(rail)", "v(rc)", "v(t1)", "v(t2)"],
+                       time, rail, rail, rail, rail)
     with pytest.raises(BlockError, match="fewer|steps by more"):
         blocks.turn_on_data(path)
 

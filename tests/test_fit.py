@@ -120,9 +120,11 @@ def test_leakage_falling_with_temperature_fails():
 #------------------------------------------------------------------------------
 
 def test_trip_fit_recovers_logistic():
-    trip, width = fit.fit_trip("t", trip_curve(1.8, 0.48, 0.015), 1.8)
+    trip, (x, share) = fit.fit_trip("t", trip_curve(1.8, 0.48, 0.015), 1.8)
     assert trip == pytest.approx(0.48, abs=1e-4)
-    assert width == pytest.approx(0.015, rel=1e-3)
+    assert np.interp(0.48 + 0.015 * math.log(4), x, share) == pytest.approx(0.2, abs=2e-3)
+    assert np.interp(0.48 - 0.015 * math.log(9), x, share) == pytest.approx(0.9, abs=2e-3)
+    assert share[0] == 1.0 and share[-1] == 0.0
 
 
 def test_trip_fit_of_a_rising_output_fails():
@@ -146,22 +148,49 @@ def test_lag_response_of_a_ramp():
     assert output[-1] == pytest.approx(1e8 * (20 * NS - 1 * NS), rel=1e-6)
 
 
-def test_turn_on_fit_recovers_delays():
-    time = np.linspace(0, 60 * NS, 1201)
+def test_driven_response_of_a_constant_drive():
+    # G/C = 1/ns on a step: the exact first-order lag
+    time = np.linspace(0, 5 * NS, 501)
+    output = fit.driven_response(time, np.ones_like(time), np.full_like(time, 1e-3), 1e-12, 0.0)
+    assert output[-1] == pytest.approx(1 - math.exp(-5), rel=1e-6)
+
+
+def turn_on_wave(node, fall, couple, delay, pullup):
+    time = np.linspace(0, 60 * NS, 6001)
     rail = np.interp(time, [0, 10 * NS, 60 * NS], [0, 2.4, 2.4])
-    t1 = fit.lag_response(time, rail, 0.2 * NS, 0.0)
-    t2 = fit.coupled_response(time, rail, rail - t1, 0.7, 12 * NS, 0.0)
-    t1_delay, couple, t2_delay = fit.fit_turn_on("on", {"time": time, "rail": rail, "t1": t1, "t2": t2})
-    assert t1_delay == pytest.approx(0.2 * NS, rel=1e-3)
-    assert couple == pytest.approx(0.7, rel=1e-3)
-    assert t2_delay == pytest.approx(12 * NS, rel=1e-3)
+    rc = np.where(time < 40 * NS, 0.0, 2.4)
+    drive = model.array_current(pullup, rail, rail) / np.maximum(rail, 1e-6)
+    step = int(np.argmax(rc > 1.2))
+    t1 = fit.driven_response(time, rail, drive, node, 0.0)
+    t1[step:] = fit.lag_response(time[step:], np.zeros(time.size - step), fall, t1[step])
+    t2 = fit.coupled_response(time, rail, rail - t1, couple, delay, 0.0)
+    return {"time": time, "rail": rail, "rc": rc, "t1": t1, "t2": t2}
+
+
+def test_turn_on_fit_recovers_delays():
+    pullup = Array(beta=0.02, vt=0.6, alpha=1.3, slope=0.05, vdsat=1.0, dibl=0.0, theta=0.0)
+    wave = turn_on_wave(2e-12, 0.3 * NS, 0.7, 12 * NS, pullup)
+    node, fall, couple, delay = fit.fit_turn_on("on", wave, pullup)
+    assert node == pytest.approx(2e-12, rel=1e-3)
+    assert fall == pytest.approx(0.3 * NS, rel=1e-3)
+    assert couple == pytest.approx(0.7, rel=1e-2)
+    assert delay == pytest.approx(12 * NS, rel=1e-2)
+
+
+def test_turn_on_without_rc_step_fails():
+    pullup = Array(beta=0.02, vt=0.6, alpha=1.3, slope=0.05, vdsat=1.0, dibl=0.0, theta=0.0)
+    wave = turn_on_wave(2e-12, 0.3 * NS, 0.7, 12 * NS, pullup)
+    wave["rc"] = np.zeros_like(wave["rc"])
+    with pytest.raises(FitError):
+        fit.fit_turn_on("on", wave, pullup)
 
 
 def test_turn_on_without_rise_fails():
     time = np.linspace(0, 60 * NS, 100)
     flat = np.zeros_like(time)
+    wave = {"time": time, "rail": flat, "rc": flat, "t1": flat, "t2": flat}
     with pytest.raises(FitError):
-        fit.fit_turn_on("on", {"time": time, "rail": flat, "t1": flat, "t2": flat})
+        fit.fit_turn_on("on", wave, ARRAY)
 
 
 #------------------------------------------------------------------------------

@@ -18,9 +18,25 @@ NS = 1e-9
 SQUARE = Array(beta=0.1, vt=0.5, alpha=2.0, slope=1e-3, vdsat=1.0, dibl=0.0, theta=0.0)
 # an array that carries nothing
 OFF = Array(beta=1e-15, vt=10.0, alpha=2.0, slope=1e-3, vdsat=1.0, dibl=0.0, theta=0.0)
+# a pull-up that drives T1 within a ps and is off below 0.8 V of gate
+STRONG = Array(beta=1.0, vt=0.8, alpha=1.0, slope=1e-3, vdsat=1.0, dibl=0.0, theta=0.0)
 
-TRIGGER = Trigger(r=100e3, c=1e-12, c_gate=0.0, c_couple=0.0, trip=(0.5, 0.5), width=(1e-4, 1e-4),
-                  t1_delay=0.1 * NS, t2_delay=1 * NS, t2_couple=0.0)
+def logistic(trip, width):
+    """Transfer curve T1/V = 1 / (1 + exp((x - k) / w)), as fit.fit_trip gives it"""
+    x = np.arange(trip - 12 * width, trip + 12 * width, width / 50)
+    share = 1 / (1 + np.exp((x - trip) / width))
+    share[0], share[-1] = 1.0, 0.0
+    return tuple(map(float, x)), tuple(map(float, share))
+
+
+def trigger(trip=(0.5, 0.5), width=1e-4, **changes):
+    transfer = tuple(logistic(fraction, width) for fraction in trip)
+    return dataclasses.replace(TRIGGER, trip=trip, transfer=transfer, **changes)
+
+
+TRIGGER = Trigger(r=100e3, c=1e-12, c_gate=0.0, c_couple=0.0, trip=(0.5, 0.5),
+                  transfer=(logistic(0.5, 1e-4), logistic(0.5, 1e-4)),
+                  t1_node=1e-12, t1_fall=0.1 * NS, t2_delay=1 * NS, t2_couple=0.0)
 
 
 def clamp(nclamp=SQUARE, pclamp=OFF, pullup=OFF, trigger=TRIGGER, rail_ohm=0.0, c_rail=0.0, leakage=None):
@@ -72,6 +88,13 @@ def test_alpha_power_linear_region():
     assert model.array_current(SQUARE, 1.5, 0.0) == 0
 
 
+def test_point_form_equals_array_form():
+    law = Array(beta=0.3, vt=0.7, alpha=1.4, slope=0.08, vdsat=0.9, dibl=0.06, theta=0.5)
+    for vgs, vds in [(0.2, 1.8), (0.9, 0.1), (1.5, 0.6), (2.4, 2.4), (3.0, -0.2)]:
+        vector = model.array_current(law, np.array([vgs]), np.array([vds]))[0]
+        assert model.array_current(law, vgs, vds) == pytest.approx(vector, rel=1e-12, abs=1e-30)
+
+
 def test_alpha_power_below_threshold_and_reversed():
     assert model.array_current(SQUARE, 0.3, 3.0) < 1e-12
     assert model.array_current(SQUARE, 1.5, -1.0) == 0
@@ -107,36 +130,44 @@ def test_time_constant_counts_gate():
 
 
 def test_trip_fraction_between_rails():
-    trigger = dataclasses.replace(TRIGGER, trip=(0.5, 0.6))
-    assert model.trip_fraction(trigger, 1.8) == pytest.approx(0.5)
-    assert model.trip_fraction(trigger, 2.98) == pytest.approx(0.6)
-    assert model.trip_fraction(trigger, 2.39) == pytest.approx(0.55)
+    shifted = trigger(trip=(0.5, 0.6))
+    assert model.trip_fraction(shifted, 1.8) == pytest.approx(0.5)
+    assert model.trip_fraction(shifted, 2.98) == pytest.approx(0.6)
+    assert model.trip_fraction(shifted, 2.39) == pytest.approx(0.55)
 
 
 def test_inverter_output_polarity():
-    trigger = dataclasses.replace(TRIGGER, width=(0.02, 0.02))
-    assert model.inverter_output(trigger, 0.0, 1.8) == pytest.approx(1.8, rel=1e-5)
-    assert model.inverter_output(trigger, 0.9, 1.8) == pytest.approx(0.9)
-    assert model.inverter_output(trigger, 1.8, 1.8) < 1e-9
+    soft = trigger(width=0.02)
+    assert model.inverter_output(soft, 0.0, 1.8) == pytest.approx(1.8)
+    assert model.inverter_output(soft, 0.9, 1.8) == pytest.approx(0.9, rel=1e-3)
+    assert model.inverter_output(soft, 1.8, 1.8) == 0
+
+
+def test_inverter_output_moves_with_trip():
+    # k from 0.5 at 1.8 V to 0.6 at 2.98 V: at 2.39 V, T1 crosses half the
+    # rail where RC/V = 0.55, halfway between the curves' own crossings
+    moved = trigger(trip=(0.5, 0.6), width=0.01)
+    assert model.inverter_output(moved, 0.55 * 2.39, 2.39) == pytest.approx(2.39 / 2, rel=1e-3)
+    assert model.inverter_output(moved, 0.52 * 2.39, 2.39) > 0.9 * 2.39
 
 
 def test_on_time_is_rc_crossing():
     # RC crosses half the rail after tau ln 2, tau = 100 ns
     assert model.on_time(clamp()) == pytest.approx(100 * NS * math.log(2) + 0.1 * NS, rel=1e-3)
+    slow_fall = dataclasses.replace(TRIGGER, t1_fall=10 * NS)
+    assert model.on_time(clamp(trigger=slow_fall)) == pytest.approx(100 * NS * math.log(2) + 10 * NS, rel=1e-3)
 
 
 def test_on_time_release_below_trip():
     # T1 leaves 0.9 of the rail at x = k - w ln 9
-    trigger = dataclasses.replace(TRIGGER, width=(0.05, 0.05))
     release = 0.5 - 0.05 * math.log(9)
     expected = 100 * NS * math.log(1 / (1 - release)) + 0.1 * NS
-    assert model.on_time(clamp(trigger=trigger)) == pytest.approx(expected, rel=1e-3)
+    assert model.on_time(clamp(trigger=trigger(width=0.05))) == pytest.approx(expected, rel=1e-3)
 
 
 def test_on_time_without_room_fails():
-    trigger = dataclasses.replace(TRIGGER, trip=(0.0, 0.0))
     with pytest.raises(ModelError):
-        model.on_time(clamp(trigger=trigger))
+        model.on_time(clamp(trigger=trigger(trip=(0.0, 0.0))))
 
 
 #------------------------------------------------------------------------------
@@ -151,7 +182,7 @@ def test_stress_without_clamp_is_the_divider():
 
 def test_stress_flat_top_meets_static_balance():
     slow = dataclasses.replace(TRIGGER, r=1e9)
-    held = clamp(trigger=slow)
+    held = clamp(pullup=STRONG, trigger=slow)
     response = model.stress(held, stop=110 * NS)
     index = np.searchsorted(response["time"], 100 * NS)
     assert response["rail"][index] == pytest.approx(model.stress_rail(held, 29.0), abs=2e-3)
@@ -178,20 +209,39 @@ def test_glitch_current_of_capacitance():
 
 def test_glitch_crowbar_of_inv1():
     # RC held at its standby level by a huge resistor, so on a 1 V glitch the
-    # pull-up sees 1 V of gate and carries 0.1 A x (0.5 V)^2
-    held = dataclasses.replace(TRIGGER, r=1e12, trip=(0.3, 0.3), width=(0.02, 0.02))
+    # pull-up sees about 1 V of gate and carries 0.1 A (V - RC - 0.5 V)^2,
+    # less the drop of the rail across the supply's 1 ohm
+    held = trigger(trip=(0.3, 0.3), width=0.02, r=1e12)
     peak = model.glitch_peak_current(clamp(nclamp=OFF, pullup=SQUARE, trigger=held), 1.0, 1.98, 27)
-    assert peak == pytest.approx(0.025, rel=2e-2)
+    divider = model.LOAD_OHM / (model.LOAD_OHM + model.SUPPLY_OHM)
+    current = 0.0
+    for _ in range(50):
+        rail = 2.98 * divider - current * model.SUPPLY_OHM * divider
+        current = 0.1 * (rail - 1.98 * divider - 0.5) ** 2
+    assert current == pytest.approx(0.0227, abs=1e-4)
+    assert peak == pytest.approx(current, rel=2e-2)
 
 
 def test_glitch_fires_a_low_trip():
-    # a trip fraction under the rail's share at the glitch fires the NMOS array
-    low = dataclasses.replace(TRIGGER, trip=(0.9, 0.9), width=(0.02, 0.02))
-    high = dataclasses.replace(TRIGGER, trip=(0.3, 0.3), width=(0.02, 0.02))
-    fired = model.glitch_peak_current(clamp(trigger=low), 1.0, 1.98, 27)
-    quiet = model.glitch_peak_current(clamp(trigger=high), 1.0, 1.98, 27)
+    # RC held at standby. A trip fraction above the rail's share at the
+    # glitch fires the NMOS array. Below it, T1 stays low, and only the
+    # pull-up's crowbar at 1 V of gate flows: 0.1 A x (0.2 V)^2 = 4 mA.
+    pullup = dataclasses.replace(SQUARE, vt=0.8)
+    low = trigger(trip=(0.9, 0.9), width=0.02, r=1e12)
+    high = trigger(trip=(0.3, 0.3), width=0.02, r=1e12)
+    fired = model.glitch_peak_current(clamp(pullup=pullup, trigger=low), 1.0, 1.98, 27)
+    quiet = model.glitch_peak_current(clamp(pullup=pullup, trigger=high), 1.0, 1.98, 27)
     assert fired > 0.1
-    assert quiet < 1e-3
+    assert quiet == pytest.approx(4e-3, rel=0.1)
+
+
+def test_t1_rise_limited_by_pullup():
+    # with no pull-up drive T1 cannot rise, and the stress meets no clamp
+    weak = model.stress(clamp(pullup=OFF), stop=120 * NS)
+    strong = model.stress(clamp(pullup=STRONG), stop=120 * NS)
+    assert np.max(weak["t1"]) < 1e-6
+    assert np.max(weak["rail"]) > 20
+    assert np.max(strong["rail"]) < 5
 
 
 #------------------------------------------------------------------------------

@@ -18,9 +18,10 @@ let supply = v(sup)
 let current = -i(vsup)
 print supply current > timer.out
 
-* admittance into RC with the supply at AC ground. At 10 MHz wC is some
-* 14 times 1/R, so the MIM, not the resistor, sets the imaginary part.
-ac lin 1 10meg 10meg
+* admittance into RC with the supply at AC ground. At 100 MHz wC is some
+* 140 times 1/R, and still 17 times with a tenth of the resistance, so the
+* MIM, not the resistor, sets the imaginary part.
+ac lin 1 100meg 100meg
 let hertz = real(frequency)
 let conductance = -real(i(vrc))
 let susceptance = -imag(i(vrc))
