@@ -47,7 +47,7 @@ given beside the device in its subcircuit.
      - 8 um in 2 fingers, L = 0.18 um
    * - laiclamp_driver
      - T2 damping, res_high_po_0p35
-     - l = 5.06 um, 6.0 kohm at tt
+     - l = 7.2 um, 8.1 kohm at tt
    * - laiclamp_driver
      - T1 snubber, res_high_po_2p85 and cap_mim_m3_1
      - l = 4.0 um, 0.60 kohm; 25 um x 17 um, 0.87 pF
@@ -180,12 +180,12 @@ corners of the project.
      - not run
      - not run
    * - t_on (ns)
-     - 169.6
-     - 201.8
-     - 231.1
-     - 120.6
-     - 110.6
-     - 256.0
+     - 169.3
+     - 201.6
+     - 230.7
+     - 120.3
+     - 110.4
+     - 255.5
    * - glitch ipeak (mA)
      - 0.84
      - 0.44
@@ -194,15 +194,15 @@ corners of the project.
      - 0.32
      - 1.77
    * - loop ring (%)
-     - 12.4
-     - 16.9
-     - 15.2
+     - 12.9
+     - 17.1
+     - 15.4
      - 0.0
-     - not run
-     - not run
+     - 0.0
+     - 12.3
 
-Over 20 mismatch samples the on-time at sf_cold_low lies between 109.9 and
-111.9 ns, and the glitch current at fs_hot_high between 1.76 and 1.80 mA.
+Over 20 mismatch samples the on-time at sf_cold_low lies between 109.7 and
+111.7 ns, and the glitch current at fs_hot_high between 1.76 and 1.80 mA.
 
 4. Design failures
 ==================
@@ -304,9 +304,9 @@ points).
      - 7 to 33 %
      - best near 0.5 kohm and 1 pF
 
-The fix taken is a 6 kohm resistor between inv2 and the PMOS array's gate,
-which holds T2 back by some 14 ns so that the PMOS array stays out of the fast
-loop, and a snubber of 0.6 kohm and 0.87 pF from T1 to VSS in the driver,
+The fix taken is a 6 kohm resistor between inv2 and the PMOS array's gate
+(8.1 kohm since section 4.12), which holds T2 back by some 14 ns so that the
+PMOS array stays out of the fast loop, and a snubber of 0.6 kohm and 0.87 pF from T1 to VSS in the driver,
 which puts a zero near 300 MHz below the loop's crossover. The snubber carries
 no current at rest and none once T1 has settled, so it moves neither the
 leakage, nor the trip point, nor the on-time. It costs the unpowered VF-TLP
@@ -314,7 +314,7 @@ turn-on 0.05 to 0.1 V and the VF-TLP on a rail held at 1.98 V 0.08 to
 0.09 V (section 6), and the later PMOS array costs the TLP peak about 0.2 V
 (2.40 V at ss_hot on the extracted clamp). The worst ratio is then
 12.7 % on the schematic and 16.9 % on the whole extracted clamp, both at
-ss_cold. A 5 ps maximum step gave the same waveforms as the bench's 0.1 ns
+ss_cold. Section 4.12 gives these figures with the 8.1 kohm resistor. A 5 ps maximum step gave the same waveforms as the bench's 0.1 ns
 in the first cut, so the ring is not numerical.
 
 4.6 MIM wider than the generator allows
@@ -378,6 +378,81 @@ hundredfold margin, while a shorter timer would take the on-time at
 sf_cold_low below about 104 ns. The timer is left as it is and the crossing
 stays on the pending list.
 
+4.12 Loop ring at fs, 0 C, low passives
+---------------------------------------
+
+The crossings' run read the loop ring as 20.6 % at fs, 0 C, low passives, all
+of it after the timeout at 16.5 V. The other two bias points read 0 % there.
+The same bench on the schematic (``signoff sim`` with ``--schematic``) read
+18.7 %. The extracted netlists of the leaves were then simulated at that
+crossing with one part of the extraction or one device changed at a time.
+The following table gives the ring after the timeout at 16.5 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Extracted leaves
+     - Ring (%)
+   * - as drawn
+     - 20.6
+   * - drawn devices, no wiring capacitance
+     - 20.2
+   * - without the NMOS array's T1 to VSS wiring (45 fF)
+     - 18.9
+   * - without the driver's T1 to VSS wiring (21 fF)
+     - 19.8
+   * - without the T1 to VDD wiring of the NMOS array (22 fF) or the driver (19 fF)
+     - 20.1 and 20.2
+   * - without the PMOS array's T2 to VDD wiring (55 fF)
+     - 23.1
+   * - with the damping resistor at l = 3.5, 6.5, 7.5 and 10 um
+     - 31.8, 12.2, 8.0 and 3.8
+   * - with the snubber MIM at 30 um x 30 um, at l = 4 and 2 um
+     - 15.5 and 14.6
+   * - with the inv1 PMOS at L = 0.25 um
+     - 17.6
+
+The drawn devices, as extracted, add 1.5 points, and the T1 wiring to VSS
+adds most of the rest. Capacitance on T2 lowers the ring, and the damping
+resistor moves it far more than either. With low passives the resistor
+falls to 5.1 kohm, and inv2, which sits in its linear region with T1 near
+1 V, then passes enough of T1's swing to T2 near 1 GHz that the PMOS array
+adds a lagging path to the loop. A larger snubber MIM would grow the driver,
+and a weaker inv1 pull-up gains less.
+
+The damping resistor was raised to l = 7.2 um (8.1 kohm at tt), the longest
+that fits below the T2I run in the driver's outline, so the cells keep their
+size. The T2 port now sits 0.3 um above the driver's VSS strap, and the top
+cell's T2 stub grows upward from it. The following table compares the rows
+that the change moves, on the extracted leaves for the crossings and on the
+whole extracted clamp for the four corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 6.0 kohm
+     - 8.1 kohm
+   * - ring at fs_cold_low (%)
+     - 20.6
+     - 9.2
+   * - worst ring of the crossings (%)
+     - 20.6
+     - 16.1 (sf_cold_high)
+   * - worst ring of the four corners (%)
+     - 16.9
+     - 17.1 (ss_cold)
+   * - TLP peak (V)
+     - 2.40
+     - 2.47 (ss_hot)
+   * - on-time at sf_cold_low (ns)
+     - 110.6
+     - 110.4
+
+With high passives the ring rises by 0.2 to 0.4 points. The VF-TLP peak, unpowered and on a powered rail,
+and the glitch figures are unchanged to the digits of their tables.
+
 5. Waveforms
 ============
 
@@ -389,20 +464,21 @@ schematic, whose trigger behaves the same at those points.
 TLP (tlp bench, extracted clamp)
    The rail passes 1 V at 2.0 ns, and T1 follows it within 0.3 V from 2.5 ns,
    so the NMOS array takes the current as the source rises. T2 is lifted to
-   1.1 V by the PMOS array's gate coupling, and then falls slowly behind its
-   6 kohm damping resistor, to 0.8 V at 5 ns and below 0.1 V at 20 ns, so the
-   PMOS array joins about 15 ns after the NMOS array. The rail peaks at
-   2.24 V at 10.3 ns, the end of the source's rise, while the NMOS array
-   carries most of the 0.52 A, and settles at 2.00 V with 0.54 A in the clamp
-   once the PMOS array has joined. RC charges to 0.79 V by the end of the
-   pulse. As the rail collapses, T2 is pulled to -0.9 V by coupling through
-   the PMOS array for a few nanoseconds, which stresses no oxide.
+   1.1 V by the PMOS array's gate coupling while the source rises, and then
+   falls slowly behind its 8.1 kohm damping resistor, to 0.8 V at 11.5 ns and
+   below 0.1 V at 25 ns, so the PMOS array joins about 20 ns after the NMOS
+   array. The rail peaks at 2.31 V at 10.3 ns, the end of the source's rise,
+   while the NMOS array carries most of the 0.52 A, and settles at 2.00 V
+   with 0.54 A in the clamp once the PMOS array has joined. RC charges to
+   0.79 V by the end of the pulse. As the rail collapses, T2 is pulled to
+   -1.0 V by coupling through the PMOS array for a few nanoseconds, which
+   stresses no oxide.
 
 VF-TLP (vftlp bench, extracted clamp)
    The rail passes 1 V at 0.37 ns and T1 reaches 1.38 V at 0.7 ns, against
    1.73 V on the rail. The rail peaks at 1.79 V at 1.09 ns and settles at
-   1.69 V with 0.30 A in the clamp. T2 is lifted to 1.39 V at 0.7 ns and only
-   falls to 0.6 V by the end of the 5 ns pulse, so the NMOS array carries
+   1.69 V with 0.30 A in the clamp. T2 is lifted to 1.40 V at 0.7 ns and only
+   falls to 0.72 V by the end of the 5 ns pulse, so the NMOS array carries
    the pulse nearly alone, as the plan intends.
 
 On-time (ontime bench)
@@ -486,7 +562,10 @@ and ff, 0 C, high passives and fs, 70 C, high passives (a sign-off corner of
 the project) at 1.98 V. The rows with a supply of their own set it, and the
 stress benches start unpowered. The following table gives the
 figures of that run, worst of the bench where a bench prints more than one
-(hot leakage at 1.98 V and 70 C; ramp and glitch at 1.98 V).
+(hot leakage at 1.98 V and 70 C; ramp and glitch at 1.98 V). The on-time,
+TLP and ring columns were run again with the 8.1 kohm damping resistor of
+section 4.12. The other benches gave the same figures with it at the
+sign-off corners.
 
 .. list-table::
    :header-rows: 1
@@ -503,161 +582,161 @@ figures of that run, worst of the bench where a bench prints more than one
      - ring (%)
    * - ff_hot_low
      - 185.9
-     - 142.9
-     - 2.17
+     - 142.6
+     - 2.24
      - 1.72
      - 364
      - 0.95
      - 1.52
      - 0.13
-     - 4.5
+     - 1.7
    * - sf_cold_high
      - 293.4
-     - 188.2
-     - 2.22
+     - 188.0
+     - 2.28
      - 1.79
      - 8
      - 0.75
      - 0.37
      - 3.02
-     - 15.9
+     - 16.1
    * - sf_cold_low
      - 173.3
-     - 110.6
-     - 2.17
+     - 110.4
+     - 2.23
      - 1.81
      - 8
      - 0.67
      - 0.32
      - 0.08
-     - 6.0
+     - 0.0
    * - sf_hot_high
      - 303.9
-     - 217.4
-     - 2.30
+     - 217.1
+     - 2.37
      - 1.79
      - 8
      - 0.76
      - 0.87
      - 3.54
-     - 14.6
+     - 14.8
    * - sf_hot_low
      - 179.6
-     - 127.8
-     - 2.24
+     - 127.5
+     - 2.31
      - 1.80
      - 8
      - 0.67
      - 0.78
      - 0.10
-     - 12.2
+     - 2.3
    * - fs_cold_high
      - 293.4
-     - 224.2
-     - 2.26
+     - 223.9
+     - 2.32
      - 1.79
      - 126
      - 0.83
      - 1.06
      - 2.99
-     - 15.0
+     - 15.2
    * - fs_cold_low
      - 173.3
-     - 131.9
-     - 2.19
+     - 131.7
+     - 2.26
      - 1.79
      - 126
      - 0.74
      - 0.94
      - 0.08
-     - 20.6
+     - 9.2
    * - fs_hot_high
      - 303.9
-     - 256.0
-     - 2.33
+     - 255.5
+     - 2.41
      - 1.85
      - 126
      - 0.83
      - 1.77
      - 3.55
-     - 12.1
+     - 12.3
    * - fs_hot_low
      - 179.6
-     - 150.7
-     - 2.26
+     - 150.4
+     - 2.34
      - 1.84
      - 126
      - 0.73
      - 1.63
      - 0.10
-     - 12.1
+     - 5.5
    * - tt_high
      - 297.1
-     - 217.2
-     - 2.27
+     - 216.9
+     - 2.34
      - 1.79
      - 25
      - 0.79
      - 0.88
      - 3.18
-     - 14.8
+     - 15.1
    * - tt_low
      - 175.5
-     - 127.7
-     - 2.21
+     - 127.5
+     - 2.28
      - 1.79
      - 25
      - 0.69
      - 0.79
      - 0.08
-     - 16.7
+     - 6.2
    * - ss_cold_low
      - 167.7
-     - 118.7
-     - 2.26
+     - 118.5
+     - 2.32
      - 1.87
      - 4
      - 0.69
      - 0.38
      - 0.06
-     - 16.5
+     - 7.0
    * - ss_hot_low
      - 173.8
-     - 136.0
-     - 2.34
+     - 135.7
+     - 2.41
      - 1.90
      - 4
      - 0.71
      - 0.88
      - 0.08
-     - 17.8
+     - 5.9
    * - ff_cold_high
      - 303.5
-     - 205.1
-     - 2.09
+     - 204.8
+     - 2.14
      - 1.62
      - 364
      - 0.77
      - 0.95
      - 3.52
-     - 13.5
+     - 13.9
    * - ff_hot_high
      - 314.3
-     - 243.0
-     - 2.23
+     - 242.5
+     - 2.30
      - 1.72
      - 364
      - 1.05
      - 1.66
      - 4.13
-     - 10.8
+     - 11.0
 
-Every row of the specification is met at every crossing. Two rows of the
-project are missed and stand on the pending list. The timer's tau passes its
-300 ns window at 70 C with high passives (section 4.11). The loop ring reads
-20.6 % at fs, 0 C, low passives, after the timeout at 16.5 V, against 14.8 %
-there on the schematic and 16.9 % at worst at the four sign-off corners on the
-whole extracted clamp. The shortest on-time, 110.6 ns at sf_cold_low, is kept
+Every row of the specification is met at every crossing. One row of the
+project is missed and stands on the pending list. The timer's tau passes its
+300 ns window at 70 C with high passives (section 4.11). The loop ring, which
+read 20.6 % at fs, 0 C, low passives with the first 6.0 kohm damping
+resistor, now reads 16.1 % at worst, at sf, 0 C, high passives (section
+4.12). The shortest on-time, 110.4 ns at sf_cold_low, is kept
 as a corner of the sign-off, and the highest glitch current, 1.77 mA at
 fs_hot_high, too, each with a row over 20 mismatch samples.
 

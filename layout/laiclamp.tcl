@@ -34,7 +34,7 @@ array set ::laiclamp_trigger_size {
     rail_w              2.0
     output_w            2.0
     driver_room_w       4.0
-    damping_l           5.06
+    damping_l           7.2
     snubber_l           4.0
     snubber_mim_w       25
     snubber_mim_l       17
@@ -1093,14 +1093,14 @@ proc draw_laiclamp {} {
 
     # metal3 from the driver's right edge along a short column, then metal2
     # into the array's gate port.  Both columns share one track, so T1 must
-    # leave the driver above T2.
+    # leave the driver above T2.  A stub grows up from its port only, since
+    # the T2 port sits one spacing above the driver's VSS strap.
     set columns {}
     foreach {name array} {T1 nclamp T2 pclamp} {
         lassign $pin(driver,$name) port_x1 port_y1 - port_y2
         lassign $pin($array,$name) gate_x1a gate_y1 gate_x2a gate_y2
-        set port_c [expr {($port_y1 + $port_y2) / 2.0}]
-        set stub_y1 [expr {min($port_y1, $port_c - $wide / 2.0)}]
-        set stub_y2 [expr {max($port_y2, $port_c + $wide / 2.0)}]
+        set stub_y1 $port_y1
+        set stub_y2 [expr {max($port_y2, $port_y1 + $wide)}]
         set centre [expr {($gate_y1 + $gate_y2) / 2.0}]
         set bus_y1 [expr {$centre - $wide / 2.0}]
         set bus_y2 [expr {$centre + $wide / 2.0}]

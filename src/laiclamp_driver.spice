@@ -46,10 +46,13 @@ XP2   T2I  T1  VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.18  W=8   nf=2
 * T2 damping
 *------------------------------------------------------------------------------
 
-* 6.0 kohm at tt with its heads, about 14 ns with the PMOS array's gate.
+* 8.1 kohm at tt with its heads, about 19 ns with the PMOS array's gate.
 * Without it inv2 and the PMOS array join the loop of inv1 and the NMOS
-* array in its linear region, and the loop rings near 1 GHz.
-XR1   T2I  T2  VSS  sky130_fd_pr__res_high_po_0p35  l=5.06
+* array in its linear region, and the loop rings near 1 GHz. At 6.0 kohm
+* enough of inv2's swing still reached T2 near 1 GHz with low passives,
+* and with the extracted T1 wiring the ring after a timeout read 20.6 % at
+* fs, 0 C. 7.2 um is the longest that fits below the T2I run as drawn.
+XR1   T2I  T2  VSS  sky130_fd_pr__res_high_po_0p35  l=7.2
 
 *------------------------------------------------------------------------------
 * T1 snubber

@@ -42,7 +42,7 @@ nets.
 A fast rise of VDD leaves RC low, so T1 goes to the rail and T2 to VSS, and
 both arrays conduct until RC charges past the trip point of inv1 (about
 0.5 of the rail). In normal operation RC sits at VDD, T1 at VSS and T2 at VDD,
-and both arrays are off. A 6 kohm resistor between inv2 and T2 and a
+and both arrays are off. An 8.1 kohm resistor between inv2 and T2 and a
 0.6 kohm, 0.87 pF snubber from T1 to VSS damp the loop that inv1 and the NMOS
 array form with the rail once the trigger times out under a long stress.
 
@@ -70,22 +70,22 @@ every bench adds the rail metal resistance that the layout script computes.
 |---|---|---|---|---|
 | Leakage, 1.8 V, 27 C, tt | at most 50 nA | 1.01 nA | tt | extracted leaves |
 | Leakage, 1.98 V, 70 C | at most 5 uA | 364 nA | ff_cold | whole extracted clamp |
-| Rail during the TLP pulse | at most 3.6 V | 2.40 V | ss_hot | whole extracted clamp |
+| Rail during the TLP pulse | at most 3.6 V | 2.47 V | ss_hot | whole extracted clamp |
 | Rail peak under the VF-TLP pulse | at most 3.6 V | 1.90 V | ss_hot | whole extracted clamp |
 | Peak clamp current, 10 us ramp to 1.98 V | at most 100 uA | 0.81 uA | ss_hot | whole extracted clamp |
 | Same, 20 mismatch samples at ss_hot | at most 100 uA | 0.79 uA | ss_hot | extracted leaves |
 | Clamp current 2 us after the 1 V glitch, from its steady value | at most 100 nA | 3.1 nA | ss_hot | whole extracted clamp |
 | Rail 2 us after the 1 V glitch, from the supply | at most 10 mV | 0.20 mV | every corner | whole extracted clamp |
-| Rail during the TLP pulse, whole clamp at tt | at most 3.6 V | 2.24 V | tt | extracted leaves |
-| Trigger on-time under a sustained stress | at least 100 ns | 110.6 ns | sf_cold_low | extracted leaves |
-| Same, 20 mismatch samples at sf_cold_low | at least 100 ns | 109.9 ns | sf_cold_low | extracted leaves |
+| Rail during the TLP pulse, whole clamp at tt | at most 3.6 V | 2.31 V | tt | extracted leaves |
+| Trigger on-time under a sustained stress | at least 100 ns | 110.4 ns | sf_cold_low | extracted leaves |
+| Same, 20 mismatch samples at sf_cold_low | at least 100 ns | 109.7 ns | sf_cold_low | extracted leaves |
 | Highest clamp current during the 1 V glitch | at most 5 mA | 0.97 mA | ss_hot | whole extracted clamp |
 | Same, at the project's corners and 20 mismatch samples at fs_hot_high | at most 5 mA | 1.80 mA | fs_hot_high | extracted leaves |
-| Ring of the clamp loop, as a step overshoot | at most 20 % | 16.9 % | ss_cold | whole extracted clamp |
+| Ring of the clamp loop, as a step overshoot | at most 20 % | 17.1 % | ss_cold | whole extracted clamp |
 | Timer time constant | 150 to 300 ns | 179.4 to 294.2 ns | ff_cold, ss_hot | extracted leaves |
 | Model against transistors, TLP peak | at most 10 % | not built | | |
 
-Both stretch rows are met: 2.40 V against 3.0 V under the TLP pulse, and
+Both stretch rows are met: 2.47 V against 3.0 V under the TLP pulse, and
 1.01 nA against 20 nA of leakage at tt. Each leaf's own row is met at the four
 corners on its extraction: timer tau alone 174.9 to 289.3 ns (146 to 294 ns),
 T1 rise into the arrays 0.44 ns (at most 1 ns), and 0.63 A and 0.31 A of
@@ -95,7 +95,7 @@ The drawn clamp is 156.2 um by 38.95 um, 6084 um2. The rail metal from the
 metal5 pins to the farthest array finger is 0.023 ohm on VDD and 0.043 ohm on
 VSS, and the narrowest rail holds 27.6 um of metal width per ampere of the
 0.52 A stress current. Open items, such as the model and the datasheet, and
-two misses at corner crossings outside the sign-off corners are listed in
+one miss at corner crossings outside the sign-off corners are listed in
 `signoff/pending`, which CI prints. The laiclamp design notes hold the sizing
 runs, the crossings, the design failures met so far and the layout.
 
