@@ -453,6 +453,73 @@ whole extracted clamp for the four corners.
 With high passives the ring rises by 0.2 to 0.4 points. The VF-TLP peak, unpowered and on a powered rail,
 and the glitch figures are unchanged to the digits of their tables.
 
+4.13 Array law without DIBL or mobility loss
+--------------------------------------------
+
+The first model fitted each array with the plain alpha-power law and a
+channel-length term, over every point above 1 uA. The fit put the
+channel-length term at its bound of 1/V and still missed the array current
+with gate and drain together by 15 to 25 % (NMOS at tt, 1.4 to 3.4 V), because
+the extracted 0.15 um devices lose threshold with drain voltage and mobility
+with overdrive. The model's TLP peak then read 4.4 to 8.1 % above the
+transistors' (model bench, six corners). The law now lowers the threshold by
+eta Vds and divides the current by 1 + theta Vov, and is fitted from 0.6 V of
+gate, where the smooth overdrive still follows the subthreshold slope. The
+grid is then met within about 2 to 10 % and the TLP error fell to 1.6 to
+2.8 %.
+
+4.14 Glitch current without inv1's crowbar
+------------------------------------------
+
+The model first counted only the arrays and the blocks' capacitance during
+the 1 V glitch, and gave 0.14 mA at tt against 0.84 mA from the transistors
+(glitch bench). A probe run of the extracted leaves at tt showed the arrays
+carrying about 0.05 mA, and the rest flowing through inv1: RC lags the
+rail by some 0.9 V at the end of the edge, so inv1's 80 um pull-up conducts
+while its pull-down holds T1 low. The model now holds inv1's pull-up as an
+alpha-power law, fitted from the driver's supply current where T1 is low in
+the trip sweeps, and the glitch current at 1 V agrees within 0 to 14 %
+(section 9).
+
+4.15 Logistic trip curve, forced rail and an unlimited T1
+---------------------------------------------------------
+
+Three simplifications put the model's false triggering far from the
+transistors near the point where the clamp fires. A logistic fitted to
+inv1's transfer curve has shorter tails than the measured one at 2.98 V, so
+at 1.25 V of glitch from 1.98 V at tt the model read 34.6 mA against 2.89 mA.
+A rail forced to the supply ignored the 1 ohm behind it, so a fired clamp at
+1.5 V read 769 mA against 128 mA. And T1 followed its static target with one
+fixed delay, so on a 316 ns ramp at sf_cold_low the model fired at 50 mA where
+the transistors draw 84 uA, because at a rail near 1 V inv1's pull-up cannot
+charge the NMOS array's gate. The model now reads inv1's transfer curves as
+measured, runs the stress, ramp and glitch through one rail transient with
+the source's resistance and the decoupling, and lets T1 rise at the rate
+inv1's pull-up charges its node, with the node capacitance fitted from the
+turn-on run and a fall delay from an RC step. The TLP error fell to 0.1 to
+0.6 %, and the remaining false-triggering differences are those of
+section 9.
+
+4.16 Standby current of the fitted laws
+---------------------------------------
+
+The array and pull-up laws are fitted in strong inversion, and their own
+current with the gates off (0.4 uA at fs_hot_high) came on top of the
+leakage laws, so the 10 us ramp read 1.29 uA against 0.83 uA from the
+transistors. The model now counts conduction only above the laws' value in
+standby, and leaves the standby current to the leakage laws.
+
+4.17 Timer capacitance unread with a short resistor
+---------------------------------------------------
+
+The timer deck first read C at 10 MHz and refused a result where wC was less
+than ten times 1/R, to keep the resistor out of the imaginary part. With the
+resistor shortened tenfold (the planted fault ``short_timer_resistor``) the
+ratio fell to 1.7, the model bench failed at every corner, and signoff's
+fault check found no row that went from pass to fail. The deck now reads C at
+100 MHz, where the ratio is about 140 as drawn and 17 with the fault, and the
+fault is caught by ``model_ontime``.
+
 5. Waveforms
 ============
 
