@@ -28,8 +28,8 @@ given beside the device in its subcircuit.
      - Device
      - Size
    * - laiclamp_timer
-     - res_high_po_0p35, four segments in series
-     - l = 28.35 um each, 116.7 kohm at tt with the segments' heads
+     - res_high_po_1p41, 17 segments in series
+     - l = 27.1 um each, 110.8 kohm at tt with the segments' heads
    * - laiclamp_timer
      - cap_mim_m3_1, 2 x 2 units
      - 15.32 um x 15.32 um each, 1.92 pF at tt
@@ -158,9 +158,10 @@ ff_hot_high (run of the first version of ``make trip``, schematic).
 
 The time constant is the timer bench's ``tau``: the time for RC to cover
 63.2 % of a 50 mV supply step on the powered clamp. The following table gives
-the trigger figures of the sign-off run (``make signoff``,
-``signoff/laiclamp.toml``, extracted leaves) at the four corners and the two
-corners of the project.
+the trigger figures of ``signoff/laiclamp.toml`` (extracted leaves) at the
+four corners and the two corners of the project. The rows of tau and the loop
+ring do not run at the project's corners, so those two figures come from the
+crossing run of section 7.
 
 .. list-table::
    :header-rows: 1
@@ -173,36 +174,36 @@ corners of the project.
      - sf_cold_low
      - fs_hot_high
    * - tau (ns)
-     - 232.8
+     - 227.0
      - 284.0
-     - 294.2
-     - 179.4
-     - not run
-     - not run
+     - 294.1
+     - 170.4
+     - 169.0
+     - 296.4
    * - t_on (ns)
-     - 169.6
-     - 201.8
-     - 231.1
-     - 120.6
-     - 110.6
-     - 256.0
+     - 166.1
+     - 202.8
+     - 231.8
+     - 115.2
+     - 108.5
+     - 250.2
    * - glitch ipeak (mA)
-     - 0.84
-     - 0.44
-     - 0.98
-     - 0.84
-     - 0.32
-     - 1.77
+     - 0.88
+     - 0.47
+     - 1.01
+     - 0.87
+     - 0.34
+     - 1.82
    * - loop ring (%)
-     - 12.4
+     - 12.6
      - 16.9
      - 15.2
      - 0.0
-     - not run
-     - not run
+     - 4.9
+     - 12.5
 
-Over 20 mismatch samples the on-time at sf_cold_low lies between 109.9 and
-111.9 ns, and the glitch current at fs_hot_high between 1.76 and 1.80 mA.
+Over 20 mismatch samples the on-time at sf_cold_low lies between 108.1 and
+109.1 ns, and the glitch current at fs_hot_high between 1.81 and 1.84 mA.
 
 4. Design failures
 ==================
@@ -323,8 +324,8 @@ in the first cut, so the ring is not numerical.
 The first cut held one 30.8 um MIM, which the kit's Magic generator would cut
 to its 30 um limit, 5 % less C, with a warning only, and netgen compares a
 MIM's sides to 1 %. The MIM is now a 2 x 2 array of 15.32 um units. The
-resistor is drawn as four segments, and each adds its head resistance of
-0.96 kohm in simulation, so the schematic holds the four segments as drawn.
+resistor is drawn in segments, and each adds its head resistance in
+simulation, so the schematic holds the segments as drawn.
 The layout script checks every generator device's outline against the size
 it asked for and stops on a difference.
 
@@ -368,15 +369,63 @@ that holds the resistor is written to GDS a second time in one session, and
 LVS then sees a generic poly resistor. The layout script runs a DRC check of
 each cell before it writes it, which restores the layer.
 
-4.11 Timer window at hot crossings with high passives (open)
-------------------------------------------------------------
+4.11 Timer window at hot crossings with high passives
+-----------------------------------------------------
 
-At the crossings with 70 C and high passives the timer's tau passes the 300 ns
-top of the project's window (section 7). The window stands for the
-specification's power-up ramp, and the ramp row is met there with a
-hundredfold margin, while a shorter timer would take the on-time at
-sf_cold_low below about 104 ns. The timer is left as it is and the crossing
-stays on the pending list.
+With the resistor in four segments of 0.35 um by 28.35 um, the timer's tau
+passed the 300 ns top of the project's window at the crossings with 70 C and
+high passives: 314.3 ns at ff_hot_high, 303.9 ns at sf_hot_high and
+fs_hot_high, and 303.5 ns at ff_cold_high. Tau at ff_hot_high was 1.81 times
+that at sf_cold_low, so a shorter timer would have taken the model's on-time
+there (103.9 ns) below 100 ns.
+
+Part of that spread came from the MOS corner and not from the passives. The
+kit's models narrow the res_high_po body by 11 nm at ff and widen it by 11 nm
+at ss (the poly CD of the MOS corner), which moves R by 3.3 to 3.5 % at
+0.35 um, so tau at ff_hot_high stood 10 ns above sf_hot_high. The timer now
+holds 17 segments of 1.41 um by 27.1 um (110.8 kohm at tt), where the same CD
+moves R by 0.8 %, and tau at ff_hot_high is 1.77 times that at sf_cold_low.
+The rest of the spread is the passive corners and the resistor's temperature
+coefficient. Every other resistor of the kit but res_xhigh_po, which is not
+used (kit notes), has a larger temperature coefficient (0.8e-3/K and more).
+
+The following table compares the two timers on the extracted leaves
+(``signoff/sweep/laiclamp_sweep.toml`` for tau, ``signoff/laiclamp.toml`` for
+the on-times, the model's on-time from the model bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 4 x 0.35 um by 28.35 um
+     - 17 x 1.41 um by 27.1 um
+   * - tau at ff_hot_high (ns)
+     - 314.3
+     - 298.7
+   * - tau at sf_hot_high and fs_hot_high (ns)
+     - 303.9
+     - 296.4
+   * - tau at sf_cold_low (ns)
+     - 173.3
+     - 169.0
+   * - t_on at sf_cold_low (ns)
+     - 110.6
+     - 108.5
+   * - t_on at sf_cold_low, lowest of 20 mismatch samples (ns)
+     - 109.9
+     - 108.1
+   * - model t_on at sf_cold_low (ns)
+     - 103.9
+     - 100.6
+   * - timer width (um)
+     - 42.36
+     - 71.17
+
+The margins are small at both ends, 1.3 ns below 300 ns for tau and 0.6 ns
+above 100 ns for the model's on-time. The model lost 0.8 ns against the
+transistor bench in the change, because it counts the wider body's
+capacitance to the substrate in the timer's C (1.756 pF against 1.722 pF at
+sf_cold_low). The wide segments make the clamp 28.8 um wider (section 8).
 
 5. Waveforms
 ============
@@ -446,30 +495,30 @@ run.
      - Glitch from 1.62 V, ipeak (mA)
      - Glitch from 1.62 V, idelta (nA)
    * - tt
-     - 3.295
-     - 3.669
-     - 0.76
-     - 0.74
+     - 3.292
+     - 3.666
+     - 0.79
+     - 0.61
    * - ss_cold
-     - 3.388
-     - 3.769
-     - 0.40
-     - 2.56
+     - 3.386
+     - 3.767
+     - 0.42
+     - 2.54
    * - ss_hot
-     - 3.323
-     - 3.700
-     - 0.89
-     - 3.03
+     - 3.321
+     - 3.698
+     - 0.93
+     - 3.00
    * - ff_cold
-     - 3.232
-     - 3.606
-     - 0.75
-     - 0.10
+     - 3.228
+     - 3.603
+     - 0.78
+     - 0.06
 
 On a powered rail inv1 cannot switch until the rail reaches the supply over
 its trip fraction, so the peak is set by the turn-on and not by the loop,
 which now settles within a cycle. From 1.98 V the peak passes 3.6 V at every
-corner, by 6 to 170 mV. The first cut's run gave 3.53 to 3.68 V there, and
+corner, by 3 to 167 mV. The first cut's run gave 3.53 to 3.68 V there, and
 the T1 snubber, which slows T1's first rise, costs 0.08 to 0.09 V. From
 1.62 V the peak stays at or below 3.39 V. No row of the specification covers
 a powered rail, and the datasheet will state this limit. The glitch from
@@ -502,163 +551,163 @@ figures of that run, worst of the bench where a bench prints more than one
      - idelta (nA)
      - ring (%)
    * - ff_hot_low
-     - 185.9
-     - 142.9
+     - 176.5
+     - 136.2
      - 2.17
      - 1.72
      - 364
-     - 0.95
-     - 1.52
-     - 0.13
-     - 4.5
+     - 0.97
+     - 1.56
+     - 0.09
+     - 8.6
    * - sf_cold_high
-     - 293.4
-     - 188.2
+     - 286.2
+     - 184.7
      - 2.22
-     - 1.79
+     - 1.78
      - 8
-     - 0.75
-     - 0.37
-     - 3.02
-     - 15.9
+     - 0.78
+     - 0.39
+     - 2.65
+     - 15.6
    * - sf_cold_low
-     - 173.3
-     - 110.6
+     - 169.0
+     - 108.5
      - 2.17
-     - 1.81
+     - 1.80
      - 8
-     - 0.67
-     - 0.32
-     - 0.08
-     - 6.0
+     - 0.68
+     - 0.34
+     - 0.06
+     - 4.9
    * - sf_hot_high
-     - 303.9
-     - 217.4
+     - 296.4
+     - 212.9
      - 2.30
      - 1.79
      - 8
-     - 0.76
-     - 0.87
-     - 3.54
-     - 14.6
+     - 0.79
+     - 0.91
+     - 3.13
+     - 14.8
    * - sf_hot_low
-     - 179.6
-     - 127.8
+     - 175.1
+     - 125.2
      - 2.24
      - 1.80
      - 8
-     - 0.67
-     - 0.78
-     - 0.10
-     - 12.2
+     - 0.68
+     - 0.82
+     - 0.08
+     - 12.7
    * - fs_cold_high
-     - 293.4
-     - 224.2
+     - 286.2
+     - 219.5
      - 2.26
      - 1.79
      - 126
-     - 0.83
-     - 1.06
-     - 2.99
-     - 15.0
+     - 0.85
+     - 1.10
+     - 2.63
+     - 15.2
    * - fs_cold_low
-     - 173.3
-     - 131.9
+     - 169.0
+     - 129.2
      - 2.19
      - 1.79
      - 126
-     - 0.74
-     - 0.94
-     - 0.08
-     - 20.6
+     - 0.76
+     - 0.98
+     - 0.06
+     - 19.7
    * - fs_hot_high
-     - 303.9
-     - 256.0
+     - 296.4
+     - 250.2
      - 2.33
      - 1.85
      - 126
-     - 0.83
-     - 1.77
-     - 3.55
-     - 12.1
+     - 0.85
+     - 1.82
+     - 3.14
+     - 12.5
    * - fs_hot_low
-     - 179.6
-     - 150.7
+     - 175.1
+     - 147.3
      - 2.26
      - 1.84
      - 126
-     - 0.73
-     - 1.63
-     - 0.10
-     - 12.1
+     - 0.74
+     - 1.68
+     - 0.08
+     - 16.5
    * - tt_high
-     - 297.1
-     - 217.2
+     - 289.7
+     - 212.7
      - 2.27
      - 1.79
      - 25
-     - 0.79
-     - 0.88
-     - 3.18
-     - 14.8
+     - 0.81
+     - 0.92
+     - 2.80
+     - 15.1
    * - tt_low
-     - 175.5
-     - 127.7
+     - 171.1
+     - 125.1
      - 2.21
      - 1.79
      - 25
-     - 0.69
-     - 0.79
-     - 0.08
+     - 0.71
+     - 0.82
+     - 0.07
      - 16.7
    * - ss_cold_low
      - 167.7
-     - 118.7
+     - 119.3
      - 2.26
      - 1.87
      - 4
-     - 0.69
-     - 0.38
+     - 0.71
+     - 0.41
      - 0.06
-     - 16.5
+     - 16.9
    * - ss_hot_low
-     - 173.8
-     - 136.0
+     - 173.7
+     - 136.4
      - 2.34
      - 1.90
      - 4
-     - 0.71
-     - 0.88
+     - 0.72
+     - 0.91
      - 0.08
      - 17.8
    * - ff_cold_high
-     - 303.5
-     - 205.1
+     - 288.4
+     - 195.9
      - 2.09
      - 1.62
      - 364
-     - 0.77
-     - 0.95
-     - 3.52
-     - 13.5
+     - 0.79
+     - 0.99
+     - 2.74
+     - 13.9
    * - ff_hot_high
-     - 314.3
-     - 243.0
+     - 298.7
+     - 231.6
      - 2.23
      - 1.72
      - 364
-     - 1.05
-     - 1.66
-     - 4.13
-     - 10.8
+     - 1.08
+     - 1.71
+     - 3.26
+     - 11.6
 
-Every row of the specification is met at every crossing. Two rows of the
-project are missed and stand on the pending list. The timer's tau passes its
-300 ns window at 70 C with high passives (section 4.11). The loop ring reads
-20.6 % at fs, 0 C, low passives, after the timeout at 16.5 V, against 14.8 %
-there on the schematic and 16.9 % at worst at the four sign-off corners on the
-whole extracted clamp. The shortest on-time, 110.6 ns at sf_cold_low, is kept
-as a corner of the sign-off, and the highest glitch current, 1.77 mA at
+Every row of the specification and of the project is met at every crossing.
+The timer's tau is highest at ff_hot_high, 298.7 ns (section 4.11). The loop
+ring is highest at fs, 0 C, low passives, after the timeout at 16.5 V, where
+it reads 19.7 %, against 16.9 % at worst at the four sign-off corners on the
+whole extracted clamp. It read 20.6 % there with the first timer, so it stays
+close to its limit. The shortest on-time, 108.5 ns at sf_cold_low, is kept as
+a corner of the sign-off, and the highest glitch current, 1.82 mA at
 fs_hot_high, too, each with a row over 20 mismatch samples.
 
 ``make trip`` runs the trip bench at the sign-off corners and every crossing.
@@ -732,8 +781,8 @@ The following table gives the leaves' outlines.
      - Size (um)
      - Area (um2)
    * - laiclamp_timer
-     - 42.36 x 38.77
-     - 1642
+     - 71.17 x 38.44
+     - 2736
    * - laiclamp_driver
      - 59.68 x 24.09
      - 1438
@@ -744,16 +793,17 @@ The following table gives the leaves' outlines.
      - 48.23 x 15.10
      - 728
    * - laiclamp
-     - 156.20 x 38.95
-     - 6084
+     - 185.01 x 38.95
+     - 7206
 
 The timer sits at the left, the driver beside it, and the arrays at the right,
 the PMOS array below the NMOS array, so that T1 and T2 run some 5 um on 2 um
 metal3 and metal2 from the driver's right edge to the arrays' gate ports. VDD
 and VSS are 3.2 um metal5 stripes along the top and the bottom of the cell,
 with five comb fingers of each net over the arrays, which land on their
-metal4 rails through 18 via4 arrays of eight cuts. The cell is 84 um2 over the
-6000 um2 of the architecture's budget, which the T1 snubber's MIM costs.
+metal4 rails through 18 via4 arrays of eight cuts. The cell is 1206 um2 over
+the 6000 um2 of the architecture's budget. The T1 snubber's MIM costs 84 um2
+of this, and the timer's 1.41 um resistor segments (section 4.11) the rest.
 
 The script computes the rail metal resistance from the drawn widths and
 lengths with the typical sheet and via resistances of the kit's Magic

@@ -11,8 +11,9 @@
 # widths being totals over the fingers; timer_mim_cover is the top plate
 # contact's share of each MIM unit, in percent.
 array set ::laiclamp_trigger_size {
-    timer_segments      4
-    timer_segment_l     28.35
+    timer_segments      17
+    timer_segment_w     1.41
+    timer_segment_l     27.1
     timer_mim_side      15.32
     timer_mim_columns   2
     timer_mim_rows      2
@@ -53,11 +54,10 @@ namespace eval laiclamp_trigger {
     variable mos_ring_x    0.57                   ;# ring centre beyond the outer strip
     variable mos_ring_y    {nfet 0.785 pfet 0.83} ;# ring centre beyond the finger end
     variable mos_gate_y    {nfet 0.275 pfet 0.32} ;# gate contact beyond the finger end
-    variable res_pitch     0.83                   ;# segment pitch
-    variable res_ring_x    0.74                   ;# ring centre beyond the outer segment
+    variable res_space     0.48                   ;# between segments
+    variable res_ring_x    0.565                  ;# ring centre beyond the outer segment's edge
     variable res_ring_y    2.645                  ;# ring centre beyond the segment end
     variable res_pad       {-0.055 2.05}          ;# end contact metal1 from the segment end
-    variable wide_ring_x   1.99                   ;# ring centre beyond a 2.85 um body's centre
     variable mim_end       1.86                   ;# bottom plate contact column and edges
     variable mim_space     1.2                    ;# between units
     variable mim_stub      0.6                    ;# top plate metal4 beyond the array
@@ -114,6 +114,11 @@ proc laiclamp_trigger::in_um {args} {
 # Outline of the selection in um
 proc laiclamp_trigger::selected {} {
     return [in_um select bbox]
+}
+
+# Generator name of a res_high_po segment of width w
+proc laiclamp_trigger::res_device {w} {
+    return sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
 }
 
 # Generator device with its outline's lower left corner at (x, y).  Stops
@@ -229,7 +234,7 @@ proc laiclamp_trigger::mos {type instance x y w l nf tie gate_x bands} {
 # down to RC at the right edge.
 proc draw_laiclamp_timer {} {
     upvar #0 ::laiclamp_trigger_size size
-    namespace upvar ::laiclamp_trigger margin margin res_pitch res_pitch \
+    namespace upvar ::laiclamp_trigger margin margin res_space res_space \
         res_ring_x res_ring_x res_ring_y res_ring_y res_pad res_pad \
         mim_end mim_end mim_space mim_space mim_stub mim_stub
     set cell laiclamp_timer
@@ -242,14 +247,16 @@ proc draw_laiclamp_timer {} {
 
     set segments $size(timer_segments)
     set length   $size(timer_segment_l)
+    set res_w    $size(timer_segment_w)
+    set res_pitch [expr {$res_w + $res_space}]
     if {$segments < 2} {
         error "the timer resistor needs two segments or more, since its ends leave from different segments"
     }
-    set ring_x [expr {($segments - 1) * $res_pitch / 2.0 + $res_ring_x}]
+    set ring_x [expr {($segments - 1) * $res_pitch / 2.0 + $res_w / 2.0 + $res_ring_x}]
     set ring_y [expr {$length / 2.0 + $res_ring_y}]
     set res_x 0.2
     set res_y [expr {$rail + 0.3}]
-    lassign [laiclamp_trigger::place sky130_fd_pr__res_high_po_0p35 ${cell}_res \
+    lassign [laiclamp_trigger::place [laiclamp_trigger::res_device $res_w] ${cell}_res \
                  $res_x $res_y [expr {2 * ($ring_x + $margin)}] \
                  [expr {2 * ($ring_y + $margin)}] \
                  [list l $length nx $segments guard 1 viagb 100]] \
@@ -421,9 +428,9 @@ proc draw_laiclamp_driver {} {
     set t2_x1    [expr {$inv2_x + max($p2_w, $n2_w) + 0.4}]
     set t2_x2    [expr {$t2_x1 + 1.5}]
     set room_x2  [expr {$t2_x2 + 0.4 + $size(driver_room_w)}]
-    namespace upvar ::laiclamp_trigger margin margin wide_ring_x wide_ring_x
+    namespace upvar ::laiclamp_trigger margin margin res_ring_x res_ring_x
     set snub_x   [expr {$room_x2 + 0.3}]
-    set snub_w   [expr {2 * ($wide_ring_x + $margin)}]
+    set snub_w   [expr {2 * (2.85 / 2.0 + $res_ring_x + $margin)}]
     set mim_x    [expr {$snub_x + $snub_w + 1.4}]
     set mim_w    [expr {$size(snubber_mim_w) + 1.86}]
     set width    [expr {$mim_x + $mim_w + 2.4}]
@@ -535,10 +542,10 @@ proc draw_laiclamp_driver {} {
     set res_cy [expr {($t2_y1 + $t2_y2) / 2.0 - $length / 2.0 - 1.6}]
     set res_y  [expr {$res_cy - $length / 2.0 - $res_ring_y - $margin}]
     laiclamp_trigger::place sky130_fd_pr__res_high_po_0p35 ${cell}_damping \
-        $res_x $res_y [expr {2 * ($res_ring_x + $margin)}] \
+        $res_x $res_y [expr {2 * (0.35 / 2.0 + $res_ring_x + $margin)}] \
         [expr {$length + 2 * ($res_ring_y + $margin)}] \
         [list l $length nx 1 guard 1 viagb 100]
-    set res_cx [expr {$res_x + $margin + $res_ring_x}]
+    set res_cx [expr {$res_x + $margin + 0.35 / 2.0 + $res_ring_x}]
     set pad_out [expr {$length / 2.0 + [lindex $res_pad 1]}]
     set top_via_y    [expr {$res_cy + $pad_out - 0.75}]
     set bottom_via_y [expr {$res_cy - $pad_out + 0.15}]

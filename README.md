@@ -7,7 +7,7 @@
 laiclamp is a low-leakage RC-triggered power-rail ESD clamp for the 1.8 V core
 domain of SKY130, delivered as a hard IP cell. It sits between VDD and VSS,
 draws about 1 nA at 1.8 V and 27 C in normal operation, and holds the rail
-near 2.0 V while it shunts a 0.5 A, 100 ns stress. The cell is drawn, 156 um
+near 2.0 V while it shunts a 0.5 A, 100 ns stress. The cell is drawn, 185 um
 by 39 um, with VDD and VSS on metal5.
 
 The trigger is the dual-polarity trigger of the low-leakage fast turn-on SCR
@@ -48,7 +48,7 @@ array form with the rail once the trigger times out under a long stress.
 
 | Cell | Ports | Contents |
 |---|---|---|
-| laiclamp_timer | VDD VSS RC | res_high_po_0p35 in four segments, 116.7 kohm, and cap_mim_m3_1 in four units, 1.92 pF |
+| laiclamp_timer | VDD VSS RC | res_high_po_1p41 in 17 segments, 110.8 kohm, and cap_mim_m3_1 in four units, 1.92 pF |
 | laiclamp_driver | VDD VSS RC T1 T2 | inv1 (RC to T1), inv2 (T1 to T2), the T2 damping resistor and the T1 snubber |
 | laiclamp_nclamp | VDD VSS T1 | nfet_01v8, 640 um in 8 units, L = 0.15 um |
 | laiclamp_pclamp | VDD VSS T2 | pfet_01v8, 800 um in 10 units, L = 0.17 um |
@@ -72,32 +72,32 @@ every bench adds the rail metal resistance that the layout script computes.
 | Leakage, 1.98 V, 70 C | at most 5 uA | 364 nA | ff_cold | whole extracted clamp |
 | Rail during the TLP pulse | at most 3.6 V | 2.40 V | ss_hot | whole extracted clamp |
 | Rail peak under the VF-TLP pulse | at most 3.6 V | 1.90 V | ss_hot | whole extracted clamp |
-| Peak clamp current, 10 us ramp to 1.98 V | at most 100 uA | 0.81 uA | ss_hot | whole extracted clamp |
-| Same, 20 mismatch samples at ss_hot | at most 100 uA | 0.79 uA | ss_hot | extracted leaves |
-| Clamp current 2 us after the 1 V glitch, from its steady value | at most 100 nA | 3.1 nA | ss_hot | whole extracted clamp |
+| Peak clamp current, 10 us ramp to 1.98 V | at most 100 uA | 0.83 uA | ss_hot | whole extracted clamp |
+| Same, 20 mismatch samples at ss_hot | at most 100 uA | 0.82 uA | ss_hot | extracted leaves |
+| Clamp current 2 us after the 1 V glitch, from its steady value | at most 100 nA | 3.0 nA | ss_hot | whole extracted clamp |
 | Rail 2 us after the 1 V glitch, from the supply | at most 10 mV | 0.20 mV | every corner | whole extracted clamp |
 | Rail during the TLP pulse, whole clamp at tt | at most 3.6 V | 2.24 V | tt | extracted leaves |
-| Trigger on-time under a sustained stress | at least 100 ns | 110.6 ns | sf_cold_low | extracted leaves |
-| Same, 20 mismatch samples at sf_cold_low | at least 100 ns | 109.9 ns | sf_cold_low | extracted leaves |
-| Highest clamp current during the 1 V glitch | at most 5 mA | 0.97 mA | ss_hot | whole extracted clamp |
-| Same, at the project's corners and 20 mismatch samples at fs_hot_high | at most 5 mA | 1.80 mA | fs_hot_high | extracted leaves |
+| Trigger on-time under a sustained stress | at least 100 ns | 108.5 ns | sf_cold_low | extracted leaves |
+| Same, 20 mismatch samples at sf_cold_low | at least 100 ns | 108.1 ns | sf_cold_low | extracted leaves |
+| Highest clamp current during the 1 V glitch | at most 5 mA | 1.01 mA | ss_hot | whole extracted clamp |
+| Same, at the project's corners and 20 mismatch samples at fs_hot_high | at most 5 mA | 1.84 mA | fs_hot_high | extracted leaves |
 | Ring of the clamp loop, as a step overshoot | at most 20 % | 16.9 % | ss_cold | whole extracted clamp |
-| Timer time constant | 150 to 300 ns | 179.4 to 294.2 ns | ff_cold, ss_hot | extracted leaves |
+| Timer time constant | 150 to 300 ns | 170.4 to 294.1 ns | ff_cold, ss_hot | extracted leaves |
 | Model against transistors, TLP peak | at most 10 % | not built | | |
 
 Both stretch rows are met: 2.40 V against 3.0 V under the TLP pulse, and
 1.01 nA against 20 nA of leakage at tt. Each leaf's own row is met at the four
-corners on its extraction: timer tau alone 174.9 to 289.3 ns (146 to 294 ns),
+corners on its extraction: timer tau alone 166.2 to 289.3 ns (146 to 294 ns),
 T1 rise into the arrays 0.44 ns (at most 1 ns), and 0.63 A and 0.31 A of
 NMOS and PMOS array current at 3 V (at least 0.35 A and 0.2 A).
 
-The drawn clamp is 156.2 um by 38.95 um, 6084 um2. The rail metal from the
+The drawn clamp is 185.0 um by 38.95 um, 7206 um2. The rail metal from the
 metal5 pins to the farthest array finger is 0.023 ohm on VDD and 0.043 ohm on
 VSS, and the narrowest rail holds 27.6 um of metal width per ampere of the
-0.52 A stress current. Open items, such as the model and the datasheet, and
-two misses at corner crossings outside the sign-off corners are listed in
-`signoff/pending`, which CI prints. The laiclamp design notes hold the sizing
-runs, the crossings, the design failures met so far and the layout.
+0.52 A stress current. Open items, such as the model and the datasheet, are
+listed in `signoff/pending`, which CI prints. The laiclamp design notes hold
+the sizing runs, the crossings, the design failures met so far and the
+layout.
 
 ## 3. Usage
 
