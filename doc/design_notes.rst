@@ -148,18 +148,20 @@ array alone carries the VF-TLP current until the PMOS array joins.
 The trip fraction k of inv1 is printed by the trip bench (``bench/trip.sp``,
 the driver alone on fixed rails of 1.8 V, 2.98 V and the corner's supply, RC
 swept, trip where T1 crosses half the rail), which ``make trip`` runs through
-the sign-off at every corner and crossing (section 7). At tt it gives
-k = 0.504 at 1.8 V and 0.584 at 2.98 V. k is lowest at sf, 0 C (0.455 at
-1.8 V), which sets the shortest on-time, and highest at fs, 70 C (0.625 at
-2.98 V), which sets the glitch margin against RC near 0.67 of the rail at the
-end of the glitch's edge. The passives do not enter k. Over 20 mismatch
-samples k spreads by a standard deviation of 0.001 at sf_cold_low and at
-ff_hot_high (run of the first version of ``make trip``, schematic).
+the sign-off at every corner and crossing (section 7). At tt the run on the
+present design gives k = 0.504 at 1.8 V and 0.584 at 2.98 V. k is lowest at
+sf, 0 C (0.455 at 1.8 V), which sets the shortest on-time, and highest at
+fs, 70 C (0.625 at 2.98 V), which sets the glitch margin against RC near 0.67
+of the rail at the end of the glitch's edge. The passives do not enter k.
+Over 20 mismatch samples k spreads by a standard deviation of 0.001 at
+sf_cold_low and at ff_hot_high (run of the first version of ``make trip``,
+schematic).
 
 The time constant is the timer bench's ``tau``: the time for RC to cover
 63.2 % of a 50 mV supply step on the powered clamp. The following table gives
-the trigger figures of ``signoff/laiclamp.toml`` (extracted leaves) at the
-four corners and the two corners of the project. The rows of tau and the loop
+the trigger figures of the present design at the four corners and the two
+corners of the project, from the sign-off run of ``make test``
+(``signoff/laiclamp.toml``, extracted leaves). The rows of tau and the loop
 ring do not run at the project's corners, so those two figures come from the
 crossing run of section 7.
 
@@ -174,19 +176,19 @@ crossing run of section 7.
      - sf_cold_low
      - fs_hot_high
    * - tau (ns)
-     - 227.0
+     - 226.9
      - 284.0
      - 294.1
      - 170.4
      - 169.0
      - 296.4
    * - t_on (ns)
-     - 166.1
-     - 202.8
-     - 231.8
-     - 115.2
-     - 108.5
-     - 250.2
+     - 165.8
+     - 202.6
+     - 231.5
+     - 114.9
+     - 108.3
+     - 249.8
    * - glitch ipeak (mA)
      - 0.88
      - 0.47
@@ -195,15 +197,16 @@ crossing run of section 7.
      - 0.34
      - 1.82
    * - loop ring (%)
-     - 12.6
-     - 16.9
-     - 15.2
+     - 13.4
+     - 17.1
+     - 15.3
      - 0.0
-     - 4.9
-     - 12.5
+     - 0.0
+     - 12.7
 
-Over 20 mismatch samples the on-time at sf_cold_low lies between 108.1 and
-109.1 ns, and the glitch current at fs_hot_high between 1.81 and 1.84 mA.
+Over 20 mismatch samples in the same run, the on-time at sf_cold_low lies
+between 107.9 and 108.9 ns, the glitch current at fs_hot_high between 1.80
+and 1.84 mA, and the ramp current at ss_hot between 0.81 and 0.82 uA.
 
 4. Design failures
 ==================
@@ -324,8 +327,8 @@ in the first cut, so the ring is not numerical.
 The first cut held one 30.8 um MIM, which the kit's Magic generator would cut
 to its 30 um limit, 5 % less C, with a warning only, and netgen compares a
 MIM's sides to 1 %. The MIM is now a 2 x 2 array of 15.32 um units. The
-resistor is drawn in segments, and each adds its head resistance in
-simulation, so the schematic holds the segments as drawn.
+timer resistor is drawn in 17 segments (section 4.11), and each adds its head
+resistance in simulation, so the schematic holds the segments as drawn.
 The layout script checks every generator device's outline against the size
 it asked for and stops on a difference.
 
@@ -389,16 +392,20 @@ The rest of the spread is the passive corners and the resistor's temperature
 coefficient. Every other resistor of the kit but res_xhigh_po, which is not
 used (kit notes), has a larger temperature coefficient (0.8e-3/K and more).
 
-The following table compares the two timers on the extracted leaves
-(``signoff/sweep/laiclamp_sweep.toml`` for tau, ``signoff/laiclamp.toml`` for
-the on-times, the model's on-time from the model bench).
+The following table compares the two timers on the extracted leaves. The
+first column was measured with the first timer and the
+6.0 kohm damping resistor. The second column is the present design, which also
+holds the 8.1 kohm damping resistor of section 4.12. In that column tau comes
+from the crossing run of section 7, the on-times and the model's on-time
+(row ``model_ontime``) from the sign-off run of ``make test``, and the width
+from the latest ``make layout``.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - 4 x 0.35 um by 28.35 um
-     - 17 x 1.41 um by 27.1 um
+     - 4 x 0.35 um by 28.35 um, 6.0 kohm
+     - 17 x 1.41 um by 27.1 um, 8.1 kohm (present design)
    * - tau at ff_hot_high (ns)
      - 314.3
      - 298.7
@@ -410,22 +417,27 @@ the on-times, the model's on-time from the model bench).
      - 169.0
    * - t_on at sf_cold_low (ns)
      - 110.6
-     - 108.5
+     - 108.3
    * - t_on at sf_cold_low, lowest of 20 mismatch samples (ns)
      - 109.9
-     - 108.1
+     - 107.9
    * - model t_on at sf_cold_low (ns)
      - 103.9
-     - 100.6
+     - 101.2
    * - timer width (um)
      - 42.36
      - 71.17
 
-The margins are small at both ends, 1.3 ns below 300 ns for tau and 0.6 ns
-above 100 ns for the model's on-time. The model lost 0.8 ns against the
-transistor bench in the change, because it counts the wider body's
-capacitance to the substrate in the timer's C (1.756 pF against 1.722 pF at
-sf_cold_low). The wide segments make the clamp 28.8 um wider (section 8).
+The margins are small at both ends, 1.3 ns below 300 ns for tau and 1.2 ns
+above 100 ns for the model's on-time. Of the 2.3 ns that the on-time at
+sf_cold_low lost, the timer accounts for 2.1 ns and the damping resistor for
+0.2 ns (section 4.12). The model's on-time in the first column was read
+before the model changes of sections 4.14 to 4.17, so the two model figures
+differ by more than the timer. The model counts the wider body's capacitance
+to the substrate in the timer's C, which reads 1.752 pF at sf_cold_low in the
+present design's sign-off run. With the 10 MHz deck of
+section 4.17, it read 1.756 pF with the new timer and 1.722 pF with the
+first. The wide segments make the clamp 28.8 um wider (section 8).
 
 4.12 Loop ring at fs, 0 C, low passives
 ---------------------------------------
@@ -475,20 +487,23 @@ that fits below the T2I run in the driver's outline, so the cells keep their
 size. The T2 port now sits 0.3 um above the driver's VSS strap, and the top
 cell's T2 stub grows upward from it. The following table compares the rows
 that the change moves, on the extracted leaves for the crossings and on the
-whole extracted clamp for the four corners.
+whole extracted clamp for the four corners. The 6.0 kohm column was measured
+with the first timer. The 8.1 kohm column is the present
+design, with the timer of section 4.11, from the crossing run of section 7
+and the sign-off run of ``make test``.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - 6.0 kohm
-     - 8.1 kohm
+     - 8.1 kohm (present design)
    * - ring at fs_cold_low (%)
      - 20.6
-     - 9.2
+     - 9.0
    * - worst ring of the crossings (%)
      - 20.6
-     - 16.1 (sf_cold_high)
+     - 15.8 (sf_cold_high)
    * - worst ring of the four corners (%)
      - 16.9
      - 17.1 (ss_cold)
@@ -497,10 +512,24 @@ whole extracted clamp for the four corners.
      - 2.47 (ss_hot)
    * - on-time at sf_cold_low (ns)
      - 110.6
-     - 110.4
+     - 108.3
 
-With high passives the ring rises by 0.2 to 0.4 points. The VF-TLP peak, unpowered and on a powered rail,
-and the glitch figures are unchanged to the digits of their tables.
+The ring at fs_cold_low read 9.2 % with the new resistor and
+the first timer, and 19.7 % with the new timer and the 6.0 kohm resistor, so
+the resistor, not the timer, brings it down. Against the first design the
+ring falls by 4.5 to 11.7 points at every crossing with low passives. With
+high passives it moves by at most 1.1 points (a rise at ff_hot_high), and on
+the powered bias point it rises by 1.7 to 4.4 points, which stays below the
+worst of the three bias points at every crossing. The TLP peak rises by 0.05 to 0.08 V at every
+crossing, because the PMOS array joins later. The VF-TLP peak moves by less
+than 4 mV, unpowered and on a powered rail. The glitch current rises by 0.02
+to 0.05 mA and the ramp current by about 0.02 uA. The crossing run of the
+new timer alone gave the glitch and ramp figures of the present design to the
+digits of the table of section 7, but for 0.91 against 0.92 mA at
+ss_hot_low, so both rises come from the timer (section 4.11). The TLP peak
+did not move with the timer alone. The on-time loses 0.2 ns to the
+resistor, as measured with the first timer (110.6 against 110.4 ns), and the rest
+of its change is the timer's.
 
 4.13 Array law without DIBL or mobility loss
 --------------------------------------------
@@ -572,10 +601,13 @@ fault is caught by ``model_ontime``.
 5. Waveforms
 ============
 
-The waveforms of the rail, RC, T1, T2 and the clamp current were read at tt.
-The TLP and VF-TLP readings are from the whole extracted clamp
-(``signoff run signoff/laiclamp_top.toml``), the others from the first cut's
-schematic, whose trigger behaves the same at those points.
+The waveforms below were read on the present design from the data that the
+sign-off run of ``make test`` saved, at tt except for the ramp. The on-time
+reading is from the extracted leaves (``signoff/laiclamp.toml``) and the
+others are from the whole extracted clamp (``signoff/laiclamp_top.toml``).
+The stress benches save the rail, the clamp current, RC, T1 and T2, the
+on-time bench the rail and T1, and the glitch and ramp benches the supply,
+the rail and the clamp current.
 
 TLP (tlp bench, extracted clamp)
    The rail passes 1 V at 2.0 ns, and T1 follows it within 0.3 V from 2.5 ns,
@@ -586,48 +618,54 @@ TLP (tlp bench, extracted clamp)
    array. The rail peaks at 2.31 V at 10.3 ns, the end of the source's rise,
    while the NMOS array carries most of the 0.52 A, and settles at 2.00 V
    with 0.54 A in the clamp once the PMOS array has joined. RC charges to
-   0.79 V by the end of the pulse. As the rail collapses, T2 is pulled to
+   0.80 V by the end of the pulse. As the rail collapses, T2 is pulled to
    -1.0 V by coupling through the PMOS array for a few nanoseconds, which
    stresses no oxide.
 
 VF-TLP (vftlp bench, extracted clamp)
    The rail passes 1 V at 0.37 ns and T1 reaches 1.38 V at 0.7 ns, against
-   1.73 V on the rail. The rail peaks at 1.79 V at 1.09 ns and settles at
-   1.69 V with 0.30 A in the clamp. T2 is lifted to 1.40 V at 0.7 ns and only
-   falls to 0.72 V by the end of the 5 ns pulse, so the NMOS array carries
-   the pulse nearly alone, as the plan intends.
+   1.73 V on the rail. The rail peaks at 1.79 V at 1.09 ns and falls back to
+   1.71 V by the end of the flat top, with 0.30 A in the clamp. T2 is lifted
+   to 1.40 V at 0.7 ns and only falls to 0.73 V by the end of the 5 ns pulse,
+   so the NMOS array carries the pulse nearly alone, as the plan intends.
 
-On-time (ontime bench)
-   The rail holds at 2.07 V until about 150 ns. T1 then leaves the rail at
-   161 ns and settles near 1.06 V, while the rail climbs smoothly at about
-   6.5 mV/ns to 4.3 V at 500 ns. The regulation loop after the timeout does
-   not ring. Note that a stress held this long takes the rail past 3.6 V after
-   about 390 ns, outside the specification's 100 ns TLP pulse and outside the
-   range in which the MOS models are valid.
+On-time (ontime bench, extracted leaves)
+   The rail settles at 2.00 V by 50 ns and holds there while T1 follows it.
+   T1 starts to drop away from the rail near 140 ns and falls below 0.9 of
+   the rail at 168 ns, an on-time of 165.8 ns from the rail's crossing of
+   1 V. It then settles near 1.04 V, while the rail climbs smoothly at about
+   6.5 mV/ns to 4.26 V at 500 ns. The regulation loop after the timeout does
+   not ring. Note that a stress held this long takes the rail past 3.6 V
+   after about 400 ns, outside the specification's 100 ns TLP pulse and
+   outside the range in which the MOS models are valid.
 
-Glitch (glitch bench, 1.98 V)
-   The clamp current peaks at 0.79 mA during the 10 ns rising edge, which is
-   the charging current of the timer and the gate capacitance, and decays
-   within the 100 ns flat top. T1 stays low, so the clamp does not fire. In
-   the window 2 to 3 us after the falling edge the current is 0.58 nA below
-   its steady mean, and the rail sits 0.198 mV below the supply, which is the
-   10 kohm load's drop across the 1 ohm supply resistance.
+Glitch (glitch bench, 1.98 V, extracted clamp)
+   The clamp current peaks at 0.87 mA at the end of the 10 ns rising edge,
+   which is the charging current of the timer and the gate capacitance, and
+   falls to 0.02 mA by the end of the 100 ns flat top, so the clamp does not
+   fire. In the window 2 to 3 us after the falling edge the current stays
+   within 0.63 nA of its steady mean, and the rail sits 0.198 mV below the
+   supply, which is the 10 kohm load's drop across the 1 ohm supply
+   resistance.
 
-Ramp (ramp bench, read at ss_hot, 1.98 V)
-   The clamp current during the 10 us ramp is the 0.58 uA charging current of
-   the timer and the gate capacitance, with one bump to 0.71 uA near 3 us,
-   where the rail is near 0.6 V. It falls to the leakage within about 2 us of
-   the end of the ramp. The run saved no driver node, so the bump is read
-   from the current alone, and it is far from a false trigger.
+Ramp (ramp bench, read at ss_hot, 1.98 V, extracted clamp)
+   The clamp current during the 10 us ramp is the charging current of the
+   timer and the gate capacitance, about 0.75 uA, with one bump to 0.83 uA
+   near 3.1 us, where the rail is near 0.6 V. It falls to the 4 nA leakage
+   within about 2 us of the end of the ramp. The run saves no driver node, so
+   the bump is read from the current alone, and it is far from a false
+   trigger.
 
 6. Recorded runs outside the sign-off
 =====================================
 
 ``make powered-rail`` runs the VF-TLP pulse on a rail held at 1.62 V and at
 1.98 V behind 1 ohm and 100 nH, and the 1 V glitch from 1.62 V, at the four
-corners (``signoff/laiclamp.toml``, extracted leaves, with the T2 damping
-resistor and the T1 snubber). The following table gives the result of that
-run.
+corners (``signoff/laiclamp.toml``, extracted leaves). The following table
+gives the run of its two commands on the present design, with the 8.1 kohm
+T2 damping resistor, the T1 snubber and the timer of section 4.11. The
+glitch was written to its own run folder (``--out``), because the target's
+default folder for it is shared with the model's glitch runs.
 
 .. list-table::
    :header-rows: 1
@@ -639,7 +677,7 @@ run.
      - Glitch from 1.62 V, idelta (nA)
    * - tt
      - 3.292
-     - 3.666
+     - 3.667
      - 0.79
      - 0.61
    * - ss_cold
@@ -664,8 +702,10 @@ which now settles within a cycle. From 1.98 V the peak passes 3.6 V at every
 corner, by 3 to 167 mV. The first cut's run gave 3.53 to 3.68 V there, and
 the T1 snubber, which slows T1's first rise, costs 0.08 to 0.09 V. From
 1.62 V the peak stays at or below 3.39 V. No row of the specification covers
-a powered rail, and the datasheet will state this limit. The glitch from
-1.62 V does not fire the clamp at any of the four corners.
+a powered rail, so no row is missed, but from 1.98 V the peak is above the
+3.6 V of the unpowered VF-TLP row at all four corners, and the laiclamp
+datasheet states this limit (section 8). The glitch from 1.62 V does not fire the clamp at any of
+the four corners.
 
 7. Corners and crossings
 ========================
@@ -676,12 +716,11 @@ specification's ranges allow, outside CI, with ``make crossings``
 schematic of the top level). The crossings run at 1.62 V but for tt at 1.8 V
 and ff, 0 C, high passives and fs, 70 C, high passives (a sign-off corner of
 the project) at 1.98 V. The rows with a supply of their own set it, and the
-stress benches start unpowered. The following table gives the
-figures of that run, worst of the bench where a bench prints more than one
-(hot leakage at 1.98 V and 70 C; ramp and glitch at 1.98 V). The on-time,
-TLP and ring columns were run again with the 8.1 kohm damping resistor of
-section 4.12. The other benches gave the same figures with it at the
-sign-off corners.
+stress benches start unpowered. The following table gives the figures of
+that run on the present design, with the timer of section 4.11 and the
+8.1 kohm damping resistor of section 4.12, worst of the bench where a bench
+prints more than one (hot leakage at 1.98 V and 70 C, ramp and glitch at
+1.98 V).
 
 .. list-table::
    :header-rows: 1
@@ -698,167 +737,174 @@ sign-off corners.
      - ring (%)
    * - ff_hot_low
      - 176.5
-     - 136.2
-     - 2.17
+     - 135.9
+     - 2.24
      - 1.72
      - 364
      - 0.97
      - 1.56
      - 0.09
-     - 8.6
+     - 0.0
    * - sf_cold_high
      - 286.2
-     - 184.7
-     - 2.22
+     - 184.5
+     - 2.28
      - 1.78
      - 8
      - 0.78
      - 0.39
      - 2.65
-     - 15.6
+     - 15.8
    * - sf_cold_low
      - 169.0
-     - 108.5
-     - 2.17
+     - 108.3
+     - 2.23
      - 1.80
      - 8
      - 0.68
      - 0.34
      - 0.06
-     - 4.9
+     - 0.0
    * - sf_hot_high
      - 296.4
-     - 212.9
-     - 2.30
+     - 212.6
+     - 2.37
      - 1.79
      - 8
      - 0.79
      - 0.91
      - 3.13
-     - 14.8
+     - 15.0
    * - sf_hot_low
      - 175.1
-     - 125.2
-     - 2.24
+     - 124.9
+     - 2.31
      - 1.80
      - 8
      - 0.68
      - 0.82
      - 0.08
-     - 12.7
+     - 3.1
    * - fs_cold_high
      - 286.2
-     - 219.5
-     - 2.26
+     - 219.2
+     - 2.32
      - 1.79
      - 126
      - 0.85
      - 1.10
      - 2.63
-     - 15.2
+     - 15.4
    * - fs_cold_low
      - 169.0
-     - 129.2
-     - 2.19
+     - 128.9
+     - 2.26
      - 1.79
      - 126
      - 0.76
      - 0.98
      - 0.06
-     - 19.7
+     - 9.0
    * - fs_hot_high
      - 296.4
-     - 250.2
-     - 2.33
+     - 249.8
+     - 2.41
      - 1.85
      - 126
      - 0.85
      - 1.82
      - 3.14
-     - 12.5
+     - 12.7
    * - fs_hot_low
      - 175.1
-     - 147.3
-     - 2.26
+     - 147.0
+     - 2.34
      - 1.84
      - 126
      - 0.74
      - 1.68
      - 0.08
-     - 16.5
+     - 3.3
    * - tt_high
      - 289.7
-     - 212.7
-     - 2.27
+     - 212.4
+     - 2.34
      - 1.79
      - 25
      - 0.81
      - 0.92
      - 2.80
-     - 15.1
+     - 15.4
    * - tt_low
      - 171.1
-     - 125.1
-     - 2.21
+     - 124.9
+     - 2.28
      - 1.79
      - 25
      - 0.71
      - 0.82
      - 0.07
-     - 16.7
+     - 6.4
    * - ss_cold_low
      - 167.7
-     - 119.3
-     - 2.26
+     - 119.1
+     - 2.32
      - 1.87
      - 4
      - 0.71
      - 0.41
      - 0.06
-     - 16.9
+     - 7.3
    * - ss_hot_low
      - 173.7
-     - 136.4
-     - 2.34
+     - 136.2
+     - 2.41
      - 1.90
      - 4
      - 0.72
-     - 0.91
+     - 0.92
      - 0.08
-     - 5.9
+     - 6.1
    * - ff_cold_high
      - 288.4
-     - 195.9
-     - 2.09
+     - 195.6
+     - 2.14
      - 1.62
      - 364
      - 0.79
      - 0.99
      - 2.74
-     - 13.9
+     - 14.3
    * - ff_hot_high
      - 298.7
-     - 231.6
-     - 2.23
+     - 231.1
+     - 2.30
      - 1.72
      - 364
      - 1.08
      - 1.71
      - 3.26
-     - 11.6
+     - 11.9
 
 Every row of the specification and of the project is met at every crossing.
-The timer's tau is highest at ff_hot_high, 298.7 ns (section 4.11). The loop
-ring is highest at fs, 0 C, low passives, after the timeout at 16.5 V, where
-it reads 19.7 %, against 16.9 % at worst at the four sign-off corners on the
-whole extracted clamp. It read 20.6 % there with the first timer, so it stays
-close to its limit. The shortest on-time, 108.5 ns at sf_cold_low, is kept as
-a corner of the sign-off, and the highest glitch current, 1.82 mA at
-fs_hot_high, too, each with a row over 20 mismatch samples.
+The run prints ``leak_typ`` and ``leak_typ_stretch`` as missed at seven and
+nine crossings, because it forces these rows of the typical corner at 27 C
+onto the crossings at 70 C. They are met in the sign-off. The timer's tau
+lies between 167.7 ns (ss_cold_low) and 298.7 ns (ff_hot_high), 1.3 ns below
+the top of its window (section 4.11). The loop ring is highest at sf, 0 C,
+high passives, 15.8 % after the timeout at 29 V, against 17.1 % at worst at
+the four sign-off corners on the whole extracted clamp. At fs, 0 C, low
+passives it reads 9.0 % (section 4.12). The TLP peak is highest at
+fs_hot_high (2.41 V) and the VF-TLP peak at ss_hot_low (1.90 V). The
+shortest on-time, 108.3 ns at sf_cold_low, is kept as a corner of the
+sign-off, and the highest glitch current, 1.82 mA at fs_hot_high, too, each
+with a row over 20 mismatch samples.
 
 ``make trip`` runs the trip bench at the sign-off corners and every crossing.
-The following table gives its figures at each process and temperature; the
-passives do not move them.
+The following table gives the figures of its run on the present design at
+each process and temperature. The passives do not move them, and the column
+at the corner's supply differs between fs_hot_low and fs_hot_high only
+because fs_hot_high runs at 1.98 V.
 
 .. list-table::
    :header-rows: 1
@@ -899,6 +945,10 @@ passives do not move them.
      - 0.563
      - 0.625
      - 0.558
+   * - fs_hot_high
+     - 0.563
+     - 0.625
+     - 0.570
    * - ff_hot_low
      - 0.539
      - 0.614
@@ -910,13 +960,14 @@ passives do not move them.
 ``layout/laiclamp.tcl`` draws the four leaves and the assembled clamp in Magic
 from the kit's device generators, and ``make layout`` runs it into
 ``build/layout``. The figures below are those that the script printed in the
-run of ``make layout`` for this design. The arrays are rows of equal units of
-nf = 8 with 10 um fingers, each gate fed from both ends by metal2 straps from
-one gate bus, and drain and source columns of equal length on metal1 and
-metal2 that drop into metal3 and metal4 rails over the whole row. The NMOS
-array sits in a p-tap ring on VSS. The PMOS array sits in an n-tap ring on
-VDD inside its n-well and, in the top cell, in a second p-tap ring on VSS, so
-that both rings lie between the arrays.
+latest run of ``make layout``, made by ``make test`` on the present design.
+The arrays are rows of equal units of nf = 8 with 10 um fingers, each gate
+fed from both ends by metal2 straps from one gate bus, and drain and source
+columns of equal length on metal1 and metal2 that drop into metal3 and
+metal4 rails over the whole row. The NMOS array sits in a p-tap ring on VSS.
+The PMOS array sits in an n-tap ring on VDD inside its n-well and, in the
+top cell, in a second p-tap ring on VSS, so that both rings lie between the
+arrays.
 
 The following table gives the leaves' outlines.
 
@@ -965,9 +1016,349 @@ NMOS array's metal3 and metal4 band, 14.35 um of metal in all, which gives
 from one end only would add about 1 ohm, so the stripes must be strapped to
 the chip's grid along their length.
 
-Each leaf has a configuration of kind analog with one row on the block alone
-(timer tau, T1 rise of the driver into the arrays, on-current of each array),
-and ``signoff/laiclamp_top.toml`` runs every row that the specification
-requires extracted, with ``glitch_ipeak`` and ``loop_overshoot``, on the
-whole extracted clamp. ``doc/plots/layout.png`` shows the clamp.
+Each leaf has a configuration of kind analog with one row on the block
+alone, and ``signoff/laiclamp_top.toml`` runs every row that the
+specification requires extracted, with ``glitch_ipeak`` and
+``loop_overshoot``, on the whole extracted clamp. The following table gives
+the leaf rows of the sign-off run of ``make test`` on the present design over
+the four corners. Every one is met.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Row
+     - Least
+     - Greatest
+   * - laiclamp_timer
+     - tau of the timer alone (ns)
+     - 166.2 (ff_cold)
+     - 289.3 (ss_hot)
+   * - laiclamp_driver
+     - T1 rise under VF-TLP into the arrays (ns)
+     - 0.41 (ff_cold)
+     - 0.44 (ss_cold)
+   * - laiclamp_nclamp
+     - drain current at 3.0 V, gate on (A)
+     - 0.634 (ss_hot)
+     - 0.712 (ff_cold)
+   * - laiclamp_pclamp
+     - source current at 3.0 V, gate on (A)
+     - 0.314 (ss_hot)
+     - 0.385 (ff_cold)
+
+``doc/plots/layout.png`` shows the clamp.
+
+9. Behavioural model
+====================
+
+``laiclamp/model.py`` holds the clamp as a handful of equations, one
+function a quantity with its equation beside it. ``laiclamp/fit.py`` takes
+every parameter from block simulations that the command bench ``model`` runs
+at the corner it is given (``laiclamp/blocks.py``, decks in ``bench/model/``),
+through signoff's header and the extracted leaves. No parameter is typed in
+from another run, and nothing is shared between corners. The bench writes
+the fitted parameters to ``params.json`` and prints each of them in its log.
+The following table gives the equations and where each parameter comes from.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Quantity
+     - Equation
+     - Parameters and block run
+   * - Leakage
+     - sum of the blocks' I0 exp((V - 1.8 V)/Vl) exp((T - 27 C)/Tl)
+     - each block at 1.62, 1.8 and 1.98 V and 0, 27 and 70 C, off (``leak.sp``)
+   * - Each array
+     - alpha-power law, Idsat = beta Vov^alpha / (1 + theta Vov),
+       Vdsat = kv Vov^(alpha/2), Vov smoothed below Vt, Vt lowered by
+       eta Vds
+     - gate 0.6 to 3.6 V and drain 0.05 to 3.6 V on a 0.2 V by 0.05 V grid
+       (``nclamp_iv.sp``, ``pclamp_iv.sp``)
+   * - inv1 pull-up
+     - the same law at Vsg = V - RC, Vsd = V - T1
+     - driver supply current with T1 held low (``trip.sp``)
+   * - Rail metal
+     - V = Vc + Rm I
+     - ``src/laiclamp_rail.spice``, written by the layout script
+   * - Timer
+     - tau = R (C + Cg), RC steps by Cc/(C + Cg) of a rail step
+     - R from DC, C at 100 MHz (``timer.sp``), Cg and Cc at 10 MHz
+       (``driver_ac.sp``)
+   * - Trip
+     - T1/V from inv1's transfer curves at 1.8 V and 2.98 V, moved along
+       RC/V to k(V), which is straight between the two trip fractions
+     - DC sweeps of RC (``trip.sp``)
+   * - T1 and T2
+     - T1 follows its target with t1; T2 takes c2 of the rail's slope and
+       falls toward V - T1 with t2
+     - driver with both arrays under a 10 ns rail edge to 2.4 V
+       (``turn_on.sp``)
+   * - Clamp current
+     - conduction above its standby value, plus (V - RC)/R, plus the
+       blocks' standby capacitance Cr times the rail's slope
+     - Cr at 10 MHz (``arrays_ac.sp``, ``driver_ac.sp``)
+   * - On-time
+     - tau ln((1 - Cc/(C + Cg)) / (1 - x(V))) + t1, x(V) where T1 leaves
+       0.9 of the rail V under a sustained 29 V, 50 ohm stress
+     - the above
+   * - Stress, ramp and glitch
+     - one rail transient, source through its resistance into the rail
+       with 100 pF + 0.5 ohm and 10 kohm, integrated with LSODA
+     - the above
+
+The model bench then runs ``bench/tlp.sp`` on the same leaves, with the top
+level and the rail metal from ``src/``, and prints model.tlp_error, the
+difference of the predicted peak from the transistors' in percent, and
+model.t_on. ``bench/model/turn_off.sp`` is run and read too, as a check of
+the trip fraction against a moving RC, and no parameter is taken from it.
+
+The following table gives the model against the transistors at each corner,
+from ``make test`` (``signoff/laiclamp.toml``, bench ``model`` beside the
+benches ``tlp``, ``ontime`` and ``timer`` on the same extracted leaves).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - TLP peak, model (V)
+     - TLP peak, transistors (V)
+     - model.tlp_error (%)
+     - model.t_on (ns)
+     - ontime.t_on (ns)
+     - model tau (ns)
+     - timer.tau (ns)
+   * - tt
+     - 2.326
+     - 2.310
+     - 0.70
+     - 156.7
+     - 165.8
+     - 237.4
+     - 226.9
+   * - ss_cold
+     - 2.396
+     - 2.381
+     - 0.62
+     - 188.6
+     - 202.6
+     - 295.2
+     - 284.0
+   * - ss_hot
+     - 2.485
+     - 2.475
+     - 0.42
+     - 218.2
+     - 231.5
+     - 305.8
+     - 294.1
+   * - ff_cold
+     - 2.101
+     - 2.090
+     - 0.50
+     - 109.6
+     - 114.9
+     - 179.7
+     - 170.4
+   * - sf_cold_low
+     - 2.239
+     - 2.228
+     - 0.52
+     - 101.2
+     - 108.3
+     - 178.1
+     - not run
+   * - fs_hot_high
+     - 2.424
+     - 2.410
+     - 0.54
+     - 239.1
+     - 249.8
+     - 308.4
+     - not run
+
+The model's TLP peak lies within 0.8 % of the transistors' at every corner.
+Its on-time reads 4 to 7 % short of the transistors', with 1.2 ns of margin
+to the 100 ns row at sf_cold_low. Two causes were read from the bench's own
+log. The model's tau counts inv1's gate as measured with RC at VSS, where
+inv1's PMOS is on, which is 4 to 6 % above the timer bench's tau, and the
+trip fraction read from a slow RC ramp on a 2.2 V rail (turn_off.sp) lies
+0.012 to 0.022 above the model's DC trip fraction at that rail, so the
+transistors release later than the model. The bench takes 27 to 37 s a
+corner on one thread.
+
+The planted fault ``short_timer_resistor`` takes the model's on-time to
+14.3 to 33.1 ns (``make test``, signoff's fault check), and fails
+``model_ontime`` at every corner.
+
+9.1 Records
+-----------
+
+``make model-records`` fits the model at the four locked corners and the
+project's two, runs the transistor benches that it is compared with, prints
+the tables below and writes ``doc/plots/iv.png``,
+``doc/plots/leakage_temperature.png`` and ``doc/plots/ramp_time.png``. The
+figures are those of its run on the design as drawn now. Its transistor runs
+are all on the extracted leaves joined as in the schematic of the top level:
+``tlp_iv`` (TLP pulses of 5 to 55 V, rail and clamp current averaged over 80
+to 100 ns), ``leak`` at 1.98 V and 70 C, ``ramp`` at 10, 3.16 and 1 us and
+316 ns, and ``glitch`` of 1, 1.25 and 1.5 V from 1.62 V and 1.98 V. The fast
+ramps and large glitches miss their benches' rows on purpose.
+
+The fired clamp's I-V, with T1 at the rail and T2 at VSS, reads as follows
+in the model.
+
+::
+
+   ===========  =====  ======  =====  ======  =====
+   corner       0.1 A  0.25 A  0.5 A  0.75 A  1 A
+   ===========  =====  ======  =====  ======  =====
+   tt           1.083  1.406   1.919  2.459   3.044
+   ss_cold      1.149  1.486   1.999  2.522   3.076
+   ss_hot       1.127  1.490   2.051  2.627   3.238
+   ff_cold      0.987  1.245   1.711  2.262   2.906
+   sf_cold_low  1.071  1.393   1.891  2.425   3.017
+   fs_hot_high  1.081  1.418   1.951  2.506   3.100
+   ===========  =====  ======  =====  ======  =====
+
+Against the 36 transistor points of ``tlp_iv`` the model's rail voltage
+differs by -3.8 to +2.6 %, the largest at ff_cold (-3.8 % at 0.18 and
+0.37 A, +2.6 % at 1.04 A). The clamp carries 1 A at 2.94 to 3.28 V on
+the transistors.
+
+The model's leakage at 1.98 V from 0 to 70 C reads as follows.
+
+::
+
+   ===========  =====  =====  =====  =====  ====  ====  ====  ====
+   corner       0 C    10 C   20 C   30 C   40 C  50 C  60 C  70 C
+   ===========  =====  =====  =====  =====  ====  ====  ====  ====
+   tt           0.243  0.484  0.967  1.93   3.86  7.7   15.4  30.8
+   ss_cold      0.23   0.344  0.516  0.782  1.2   1.86  2.93  4.72
+   ss_hot       0.23   0.344  0.516  0.782  1.2   1.86  2.93  4.72
+   ff_cold      2.08   4.47   9.59   20.6   44.2  94.8  203   437
+   sf_cold_low  0.22   0.371  0.626  1.06   1.82  3.12  5.41  9.44
+   fs_hot_high  0.69   1.49   3.21   6.92   14.9  32.2  69.3  149
+   ===========  =====  =====  =====  =====  ====  ====  ====  ====
+
+At 70 C the model reads 17 to 22 % above the leak bench (25.1 nA at tt,
+364 nA at ff_cold on the transistors). The leakage bends away from a pure
+exponential between 0 and 70 C, and the law fitted through 0, 27 and 70 C
+overshoots at its end. The leak bench also runs at ngspice's default gmin,
+the model's leakage deck at 1e-15 S.
+
+The peak clamp current against the power-up ramp time to 1.98 V reads as
+follows in the model.
+
+::
+
+   ===========  ========  ========  ========  ========  ====  =======  =======  =======  =====  =======  =======  =======  ======
+   corner       100 ns    178 ns    316 ns    562 ns    1 us  1.78 us  3.16 us  5.62 us  10 us  17.8 us  31.6 us  56.2 us  100 us
+   ===========  ========  ========  ========  ========  ====  =======  =======  =======  =====  =======  =======  =======  ======
+   tt           3.56e+05  3.55e+05  2.57e+05  54.2      7.15  3.78     2.11     1.19     0.678  0.382    0.222    0.126    0.0712
+   ss_cold      3.3e+05   3.3e+05   3.13e+05  69.8      7.41  4.06     2.3      1.3      0.734  0.409    0.239    0.13     0.0795
+   ss_hot       3.24e+05  3.24e+05  3.18e+05  9.91e+04  15.8  4.3      2.31     1.3      0.729  0.422    0.246    0.149    0.0791
+   ff_cold      4.21e+05  4.05e+05  3.25e+04  13.7      6.16  3.45     1.94     1.1      0.618  0.355    0.207    0.129    0.0666
+   sf_cold_low  3.62e+05  3.12e+05  81.8      11.1      6.17  3.48     1.96     1.11     0.637  0.353    0.207    0.112    0.066
+   fs_hot_high  3.5e+05   3.5e+05   3.46e+05  2.01e+05  662   5.81     2.61     1.47     0.889  0.561    0.391    0.279    0.23
+   ===========  ========  ========  ========  ========  ====  =======  =======  =======  =====  =======  =======  =======  ======
+
+The transistors were run at four of those ramp times, as the following table
+gives.
+
+::
+
+   ===========  =======  ==============  =========  =============
+   corner       ramp     transistor, uA  model, uA  difference, %
+   ===========  =======  ==============  =========  =============
+   tt           10 us    0.758           0.678      -10.5
+   tt           3.16 us  2.5             2.13       -15.1
+   tt           1 us     7.3             7.15       -2.0
+   tt           316 ns   2.61e+05        2.58e+05   -1.4
+   ss_cold      10 us    0.803           0.734      -8.6
+   ss_cold      3.16 us  2.73            2.28       -16.5
+   ss_cold      1 us     7.68            7.41       -3.6
+   ss_cold      316 ns   3.18e+05        3.13e+05   -1.3
+   ss_hot       10 us    0.815           0.729      -10.6
+   ss_hot       3.16 us  2.48            2.31       -6.8
+   ss_hot       1 us     14.7            15.8       +7.1
+   ss_hot       316 ns   3.16e+05        3.18e+05   +0.6
+   ff_cold      10 us    0.693           0.618      -10.8
+   ff_cold      3.16 us  2.25            1.94       -13.8
+   ff_cold      1 us     6.89            6.16       -10.6
+   ff_cold      316 ns   5.2e+04         3.29e+04   -36.7
+   sf_cold_low  10 us    0.684           0.637      -6.9
+   sf_cold_low  3.16 us  2.18            1.96       -10.1
+   sf_cold_low  1 us     7.47            6.17       -17.4
+   sf_cold_low  316 ns   72.9            82.3       +12.8
+   fs_hot_high  10 us    0.849           0.889      +4.7
+   fs_hot_high  3.16 us  2.58            2.6        +0.5
+   fs_hot_high  1 us     3.47e+04        662        -98.1
+   fs_hot_high  316 ns   3.42e+05        3.46e+05   +1.4
+   ===========  =======  ==============  =========  =============
+
+On the transistors a ramp of 3.16 us or slower draws at most 2.7 uA at
+every corner, and a ramp of 1 us at most 14.7 uA, except at fs_hot_high,
+where it fires the clamp (34.7 mA). A 316 ns ramp fires the clamp at every
+corner but sf_cold_low. The model follows within 17 % away from the point
+where the clamp fires, and misses that point at fs_hot_high, where it reads
+0.66 mA for the 1 us ramp against 34.7 mA, so the model is not a safe bound
+near it.
+
+The peak clamp current during a 100 ns glitch, against its size and the
+supply it starts from, was run on the transistors and the model as follows.
+
+::
+
+   ===========  =======  =======  ==============  =========  =============
+   corner       from, V  step, V  transistor, mA  model, mA  difference, %
+   ===========  =======  =======  ==============  =========  =============
+   tt           1.62     1        0.792           0.84       +6.1
+   tt           1.62     1.25     7.8             16.2       +107.7
+   tt           1.62     1.5      200             205        +2.6
+   tt           1.98     1        0.878           0.937      +6.8
+   tt           1.98     1.25     3.03            3.02       -0.5
+   tt           1.98     1.5      134             149        +11.8
+   ss_cold      1.62     1        0.42            0.424      +0.8
+   ss_cold      1.62     1.25     1.96            2.03       +3.7
+   ss_cold      1.62     1.5      153             157        +2.8
+   ss_cold      1.98     1        0.468           0.478      +2.2
+   ss_cold      1.98     1.25     2.13            2.17       +1.8
+   ss_cold      1.98     1.5      73.4            99.2       +35.1
+   ss_hot       1.62     1        0.929           0.983      +5.8
+   ss_hot       1.62     1.25     41              58.7       +43.1
+   ss_hot       1.62     1.5      246             247        +0.0
+   ss_hot       1.98     1        1.01            1.08       +6.8
+   ss_hot       1.98     1.25     6.51            9.97       +53.3
+   ss_hot       1.98     1.5      184             185        +0.2
+   ff_cold      1.62     1        0.779           0.838      +7.5
+   ff_cold      1.62     1.25     2.85            2.83       -0.9
+   ff_cold      1.62     1.5      148             166        +12.0
+   ff_cold      1.98     1        0.872           0.95       +8.9
+   ff_cold      1.98     1.25     3.08            2.99       -2.9
+   ff_cold      1.98     1.5      93.8            110        +16.9
+   sf_cold_low  1.62     1        0.303           0.303      -0.0
+   sf_cold_low  1.62     1.25     1.65            1.75       +6.1
+   sf_cold_low  1.62     1.5      69.2            91.3       +31.8
+   sf_cold_low  1.98     1        0.339           0.344      +1.4
+   sf_cold_low  1.98     1.25     1.8             1.88       +4.9
+   sf_cold_low  1.98     1.5      22.9            45.8       +99.8
+   fs_hot_high  1.62     1        1.67            1.88       +12.3
+   fs_hot_high  1.62     1.25     141             145        +2.6
+   fs_hot_high  1.62     1.5      336             331        -1.4
+   fs_hot_high  1.98     1        1.82            2.04       +12.1
+   fs_hot_high  1.98     1.25     65.9            82         +24.4
+   fs_hot_high  1.98     1.5      279             267        -4.3
+   ===========  =======  =======  ==============  =========  =============
+
+The 1 V glitch of the specification draws at most 1.82 mA (fs_hot_high, from
+1.98 V) on the transistors, and the model reads 0 to 12 % above. A 1.25 V
+glitch draws more than the 5 mA of the project's glitch row from 1.62 V at
+tt, ss_hot and fs_hot_high (7.8, 41 and 141 mA) and from 1.98 V at ss_hot
+and fs_hot_high (6.5 and 65.9 mA), and a 1.5 V glitch fires the clamp at
+every corner (22.9 to 336 mA). Near the point where the clamp fires the model reads up to
+twice the transistors' current (7.8 against 16.2 mA at tt, 1.25 V from
+1.62 V), and elsewhere within 35 %. The model's full tables for the three
+supplies are printed by ``make model-records``.

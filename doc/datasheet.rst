@@ -1,0 +1,486 @@
+.. ============================================================================
+.. datasheet.rst   laiclamp power-rail ESD clamp, datasheet
+.. ============================================================================
+
+====================
+laiclamp datasheet
+====================
+
+1. Description
+==============
+
+laiclamp is a power-rail ESD clamp for the 1.8 V core domain of SKY130,
+delivered as a hard IP cell. It is placed between VDD and VSS, one cell per
+supply pad group and close to the pads. An R-C timer triggers the clamp on
+the fast edge of a stress and leaves it off at the slow edges of normal
+operation, so the cell draws only leakage while the chip runs: 1.01 nA at
+1.8 V, 27 C, tt, and at most 364 nA at 1.98 V, 70 C. Under a 0.54 A, 100 ns
+stress on an unpowered rail it holds the rail at 2.48 V or below. The cell is
+185.0 um by 38.95 um, with VDD and VSS on metal5.
+
+2. Pins
+=======
+
+The cell has two pins and no signal or enable pin.
+
+====  ======  ================================  ==================================
+Pin   Layer   Drawn as                          Connects to
+====  ======  ================================  ==================================
+VDD   metal5  3.2 um stripe along the top       core supply rail of the domain,
+                                                strapped to the chip's VDD grid
+                                                along the stripe's length
+VSS   metal5  3.2 um stripe along the bottom    core ground rail of the domain,
+                                                strapped to the chip's VSS grid
+                                                along the stripe's length
+====  ======  ================================  ==================================
+
+3. Trigger and clamp arrays
+===========================
+
+The trigger is the dual-polarity trigger of the low-leakage fast turn-on SCR
+clamp (*ESD Protection Design with Low-Leakage Consideration for Silicon Chips
+of IoT Applications*, Ker, Lin, Wu and Wang, section III). An R-C timer and two
+inverters produce a rising trigger T1 and a falling trigger T2. When a stress
+lifts VDD fast, the timer's sense node RC lags near VSS, inv1 drives T1 to the
+rail and inv2 drives T2 to VSS. Both stay there until RC charges past the trip
+point of inv1, a fraction k near 0.5 of the rail. In normal operation RC sits
+at VDD, T1 at VSS and T2 at VDD.
+
+In the reference, T1 and T2 drive gates embedded in an SCR, whose induced
+N-type and P-type channels trigger the SCR's regenerative path. The kit has
+no SCR model, so ngspice cannot show that path. Here T1 drives an NMOS array
+and T2 a PMOS array, and the channels of the arrays carry the whole stress
+current themselves. The cell contains the blocks below.
+
+===============  ==================================================
+Block            Contents
+===============  ==================================================
+laiclamp_timer   res_high_po_1p41, 17 segments, 110.8 kohm, and
+                 cap_mim_m3_1, 2 x 2 units, 1.92 pF (tt)
+laiclamp_driver  inv1 (RC to T1, 80 um PMOS over two stacked NMOS),
+                 inv2 (T1 to T2), 8.1 kohm T2 damping resistor,
+                 0.6 kohm and 0.87 pF snubber from T1 to VSS
+laiclamp_nclamp  nfet_01v8, 640 um in 64 fingers, L = 0.15 um
+laiclamp_pclamp  pfet_01v8, 800 um in 80 fingers, L = 0.17 um
+===============  ==================================================
+
+On an unpowered rail the NMOS array takes the stress within a nanosecond
+(T1 reaches 0.9 of the rail 0.44 ns after the rail crosses 1 V, worst at
+ss_cold). The PMOS array's gate coupling to its well lifts T2 to some 1.1 V,
+and the 8.1 kohm damping resistor holds it back, so the PMOS array joins
+later: under the TLP pulse at tt, T2 falls below 0.1 V 25 ns into the pulse.
+Figure 1 shows the turn-on under the VF-TLP pulse, in which the NMOS array
+carries nearly the whole 5 ns pulse, and Figure 2 the TLP pulse.
+
+.. figure:: plots/vftlp_ss_cold.png
+   :width: 80%
+
+   Figure 1. Rail, RC, T1, T2 and clamp current under the VF-TLP pulse on an
+   unpowered rail at ss_cold. Whole extracted clamp, made by
+   ``doc/plots/plot_waveforms.py`` through ``make plots``, which runs the
+   vftlp bench of ``signoff/laiclamp_top.toml`` with ``signoff sim``.
+
+.. figure:: plots/tlp_tt.png
+   :width: 80%
+
+   Figure 2. Rail, RC, T1, T2 and clamp current under the TLP pulse on an
+   unpowered rail at tt. Whole extracted clamp, made by
+   ``doc/plots/plot_waveforms.py`` through ``make plots``, which runs the
+   tlp bench of ``signoff/laiclamp_top.toml`` with ``signoff sim``.
+
+The port has two costs. The first is area. The two arrays' leaf outlines take
+1312 um2 of the 7206 um2 cell (584 um2 NMOS, 728 um2 PMOS), against 4174 um2
+for the timer and driver and 1720 um2 between the leaves in the top cell. The
+arrays carry the stress by MOS channel conduction and are sized for 0.54 A at
+about 2 V. An SCR carries the same current in a fraction of that area, as the
+reference notes for its compact layout (section I), but the reference gives
+no layout area, so no ratio is stated here.
+
+The second cost is the holding behaviour. Once triggered, an SCR latches into
+a low holding voltage, about 1.7 V (P-SCR) and 1.5 V (N-SCR) in the reference
+(section IV), and holds it as long as current flows. The MOS arrays have no
+snapback and do not latch. The clamp conducts only while T1 and T2 are
+driven, and the rail voltage follows the arrays' I-V (Figure 3): 2.0 V at
+0.54 A and 3.1 V at 1.04 A at tt, on the flat top of TLP pulses. When the
+trigger times out, 108.3 ns into a sustained stress at the earliest
+(sf_cold_low), the arrays let go and the rail climbs with the stress. The gain
+is freedom from latch-up at the supply. An SCR on this rail would need a
+holding voltage above 1.1 to 1.2 times VDD (reference, section I), 2.2 to
+2.4 V at 1.98 V, while the arrays turn off whenever T1 falls.
+
+.. figure:: plots/iv.png
+   :width: 80%
+
+   Figure 3. Clamp current against rail voltage with both arrays on, at the
+   six sign-off corners. Lines from the model fitted at each corner, circles
+   from TLP pulses of 5 to 55 V on the extracted leaves (bench ``tlp_iv``,
+   averaged over 80 to 100 ns). Made by ``laiclamp/records.py`` through
+   ``make model-records``.
+
+4. ESD ratings
+==============
+
+No HBM or CDM level is claimed. The kit's MOS models are not valid in
+snapback or junction breakdown, and they hold no thermal failure, so a
+simulation cannot show where the arrays fail. The TLP and VF-TLP rows of
+section 6 are circuit-level stresses from a 50 ohm source, judged by the rail
+voltage alone, and are not HBM or CDM levels. The HBM and CDM results of the
+reference (section IV) were measured on silicon in another process and do not
+carry over to this cell.
+
+5. Operating conditions
+=======================
+
+Every bench of the cell runs under the conditions below, which the laiclamp
+specification sets.
+
+========================  ================================================
+Parameter                 Value
+========================  ================================================
+Supply VDD                1.62 to 1.98 V, 1.8 V nominal
+Temperature               0 to 70 C
+Process and passives      tt, ss, ff, sf, fs with low and high passives
+                          (section 7)
+Rail decoupling           100 pF with 0.5 ohm in series
+Core load                 10 kohm from VDD to VSS
+Stress source             50 ohm, into an unpowered rail
+TLP pulse                 29 V, 10 ns rise, 100 ns flat top, 10 ns fall
+VF-TLP pulse              16.5 V, 0.2 ns rise, 5 ns flat top, 0.2 ns fall
+Supply source             1 ohm (ramp, glitch and leakage benches)
+Power-up ramp             0 to 1.98 V in 10 us
+Supply glitch             +1 V from 1.98 V for 100 ns, 10 ns edges
+Rail metal                the cell's own, 0.023 ohm on VDD and 0.043 ohm
+                          on VSS, added in every bench
+========================  ================================================
+
+6. Electrical characteristics
+=============================
+
+The table below gives every row of the laiclamp specification, binding and
+stretch, and the rows of the project, with the worst figure and its corner,
+from one run of ``make test``. The column "whole clamp" comes from
+``signoff/laiclamp_top.toml``, the whole extracted clamp at the four locked
+corners. The column "leaves" comes from ``signoff/laiclamp.toml``, the
+extracted leaves joined as in the schematic of the top level, at those
+corners and the project's two. Extraction gives capacitance only, and the
+rail metal resistance is added in every bench. The two model rows compare
+the model, fitted at each corner from block runs on the extracted leaves,
+with the transistors (section 10). Every figure meets its limit.
+
+=====================  =====================  ===============  ================  ==================
+Row                    Condition              Limit            Whole clamp       Leaves
+=====================  =====================  ===============  ================  ==================
+*Binding*
+leak_typ               1.8 V, 27 C, tt        at most 50 nA    not run           1.01 nA, tt
+leak_hot               1.98 V, 70 C           at most 5 uA     364 nA, ff_cold   364 nA, ff_cold
+tlp_vmax               TLP                    at most 3.6 V    2.475 V, ss_hot   2.475 V, ss_hot
+vftlp_vmax             VF-TLP                 at most 3.6 V    1.900 V, ss_hot   1.900 V, ss_hot
+ramp_ipeak             10 us ramp to 1.98 V   at most 100 uA   0.83 uA, ss_hot   0.85 uA,
+                                                                                 fs_hot_high
+glitch_idelta          2 us after glitch      at most 100 nA   3.04 nA, ss_hot   3.14 nA,
+                                                                                 fs_hot_high
+glitch_vdelta          2 us after glitch      at most 10 mV    0.198 mV, ss_hot  0.198 mV,
+                                                                                 fs_hot_high
+func_tlp_tt            TLP, tt                at most 3.6 V    not run           2.310 V, tt
+func_ontime            29 V held 500 ns       at least 100 ns  not run           108.3 ns,
+                                                                                 sf_cold_low
+ramp_mismatch          ramp, 20 samples       at most 100 uA   not run           0.818 uA, ss_hot
+model_tlp              TLP peak, model error  at most 10 %     not run           0.70 %, tt
+                                                                                 (model)
+*Stretch*
+tlp_vmax_stretch       TLP                    at most 3.0 V    2.475 V, ss_hot   2.475 V, ss_hot
+leak_typ_stretch       1.8 V, 27 C, tt        at most 20 nA    not run           1.01 nA, tt
+*Project*
+glitch_ipeak           during glitch          at most 5 mA     1.013 mA, ss_hot  1.821 mA,
+                                                                                 fs_hot_high
+glitch_ipeak_mismatch  glitch, 20 samples     at most 5 mA     not run           1.838 mA,
+                                                                                 fs_hot_high
+loop_overshoot         three bias points      at most 20 %     17.1 %, ss_cold   17.1 %, ss_cold
+timer_tau              four locked corners    150 to 300 ns    not run           170.4 ns ff_cold
+                                                                                 to 294.1 ns ss_hot
+ontime_mismatch        on-time, 20 samples    at least 100 ns  not run           107.9 ns,
+                                                                                 sf_cold_low
+model_ontime           model.t_on             at least 100 ns  not run           101.2 ns,
+                                                                                 sf_cold_low (model)
+=====================  =====================  ===============  ================  ==================
+
+Each leaf also has a row of its own, run by ``make test`` on its own
+extraction at the four locked corners (``signoff/laiclamp_timer.toml``,
+``_driver``, ``_nclamp`` and ``_pclamp``), as the following table gives.
+
+===============  ==================================  ===============  ==========================
+Leaf             Row                                 Limit            Worst
+===============  ==================================  ===============  ==========================
+laiclamp_timer   time constant of the timer alone    146 to 294 ns    166.2 ns ff_cold to
+                                                                      289.3 ns ss_hot
+laiclamp_driver  T1 rise under VF-TLP, arrays load   at most 1 ns     0.443 ns, ss_cold
+laiclamp_nclamp  drain current at 3.0 V, gate on     at least 0.35 A  0.634 A, ss_hot
+laiclamp_pclamp  source current at 3.0 V, gate on    at least 0.2 A   0.314 A, ss_hot
+===============  ==================================  ===============  ==========================
+
+Leakage doubles about every 10 C at tt, as Figure 4
+gives from the model.
+
+.. figure:: plots/leakage_temperature.png
+   :width: 80%
+
+   Figure 4. Clamp leakage at 1.98 V against temperature at the six sign-off
+   corners. Lines from the model fitted at each corner, circles from the leak
+   bench on the extracted leaves at 70 C, which the model exceeds by 17 to
+   22 %. Made by ``laiclamp/records.py`` through ``make model-records``.
+
+7. Corners, crossings and mismatch
+==================================
+
+The four locked corners of the laiclamp specification and the project's two
+corners are listed below. A row that sets its own supply or temperature
+(1.98 V for the ramp and glitch rows, 1.98 V and 70 C for leak_hot) overrides
+the corner's value.
+
+===========  =======  ======  ======  ========  =============================
+Corner       Process  VDD     Temp    Passives  Reason
+===========  =======  ======  ======  ========  =============================
+tt           tt       1.80 V  27 C    typical   locked
+ss_cold      ss       1.62 V  0 C     high      locked, slow timer
+ss_hot       ss       1.62 V  70 C    high      locked, slowest timer
+ff_cold      ff       1.98 V  0 C     low       locked, fastest timer
+sf_cold_low  sf       1.62 V  0 C     low       shortest on-time, inv1 trips
+                                                lowest
+fs_hot_high  fs       1.98 V  70 C    high      highest glitch current, inv1
+                                                trips highest
+===========  =======  ======  ======  ========  =============================
+
+``make crossings`` runs each short bench once at 15 crossings of process,
+temperature and passives outside the sign-off, on the extracted leaves
+(``signoff/sweep/laiclamp_sweep.toml``). The crossings run at 1.62 V, except
+tt at 1.8 V and ff_cold_high and fs_hot_high at 1.98 V. The following table
+gives the worst figure of each bench over the crossings.
+
+==============  ===============  =========  ======================
+Figure          Limit            Worst      Crossing
+==============  ===============  =========  ======================
+timer tau       150 to 300 ns    298.7 ns   ff_hot_high
+on-time         at least 100 ns  108.3 ns   sf_cold_low
+TLP peak        at most 3.6 V    2.41 V     fs_hot_high
+VF-TLP peak     at most 3.6 V    1.90 V     ss_hot_low
+hot leakage     at most 5 uA     364 nA     ff_hot_high
+ramp ipeak      at most 100 uA   1.08 uA    ff_hot_high
+glitch ipeak    at most 5 mA     1.82 mA    fs_hot_high
+glitch idelta   at most 100 nA   3.26 nA    ff_hot_high
+loop overshoot  at most 20 %     15.8 %     sf_cold_high
+==============  ===============  =========  ======================
+
+Every row of the specification and of the project is met at every crossing.
+The timer's tau is highest at ff_hot_high, 1.3 ns below the top of its
+window, and lowest at ss_cold_low (167.7 ns). The loop overshoot at
+fs_cold_low, which read 20.6 % with the first 6.0 kohm damping resistor,
+reads 9.0 %.
+
+The mismatch rows run 20 samples each at the corner that limits them, as the
+following table gives (``make test``).
+
+=====================  ===========  =======  =====================
+Row                    Corner       Samples  Range
+=====================  ===========  =======  =====================
+ramp_mismatch          ss_hot       20       0.812 to 0.818 uA
+ontime_mismatch        sf_cold_low  20       107.9 to 108.9 ns
+glitch_ipeak_mismatch  fs_hot_high  20       1.803 to 1.838 mA
+=====================  ===========  =======  =====================
+
+The trip fraction of inv1 spreads by a standard deviation of 0.001 over 20
+samples at sf_cold_low and at ff_hot_high (schematic, first version of
+``make trip``).
+
+8. Stress on a powered rail
+===========================
+
+A stress on a powered rail meets a trigger threshold of VDD/k. With the rail
+held at VDD, RC sits at VDD and inv1 cannot switch until the rail reaches
+VDD/k. From 1.98 V, with k between 0.567 and 0.597 near 3 V at the four locked
+corners, that is about 3.3 to 3.5 V, and a fast stress carries the rail past
+it before the arrays take the current. No row of the specification covers a
+powered rail. ``make powered-rail`` runs the VF-TLP pulse on a rail held at
+1.62 V and at 1.98 V behind 1 ohm and 100 nH, and the 1 V glitch from 1.62 V,
+on the extracted leaves (``signoff/laiclamp.toml``). The following table gives
+the result of that run.
+
+=======  ===============  ===============  ==============  ===============
+Corner   VF-TLP peak      VF-TLP peak      Glitch from     Glitch from
+         from 1.62 V      from 1.98 V      1.62 V, ipeak   1.62 V, idelta
+=======  ===============  ===============  ==============  ===============
+tt       3.292 V          3.667 V          0.79 mA         0.61 nA
+ss_cold  3.386 V          3.767 V          0.42 mA         2.54 nA
+ss_hot   3.321 V          3.698 V          0.93 mA         3.00 nA
+ff_cold  3.228 V          3.603 V          0.78 mA         0.06 nA
+=======  ===============  ===============  ==============  ===============
+
+From 1.98 V the VF-TLP peak passes 3.6 V at every corner, by 3 to 167 mV. From
+1.62 V it stays at or below 3.39 V. The glitch from 1.62 V does not fire the
+clamp at any corner. The rule for the user is that the 3.6 V figure of
+section 6 holds for a stress on an unpowered rail and, on a powered rail, for
+a supply of 1.62 V. Circuits on a domain that can take a fast stress while
+powered at up to 1.98 V must withstand 3.77 V.
+
+``make trip`` gives the trip fraction k of inv1 at each corner and crossing,
+read by the trip bench with the driver alone on fixed rails. The passives do
+not move k, and the following table gives it at each process and temperature.
+
+===========  =========  ==========  ======================
+Corner       k, 1.8 V   k, 2.98 V   k, corner's supply
+===========  =========  ==========  ======================
+tt           0.504      0.584       0.504
+ss_cold      0.483      0.567       0.478
+ss_hot       0.523      0.597       0.517
+ff_cold      0.489      0.569       0.500
+sf_cold_low  0.455      0.549       0.445
+sf_hot_low   0.496      0.581       0.486
+fs_cold_low  0.521      0.594       0.516
+fs_hot_low   0.563      0.625       0.558
+ff_hot_low   0.539      0.614       0.530
+===========  =========  ==========  ======================
+
+9. Layout
+=========
+
+The cell is drawn in Magic from the kit's device generators by ``make layout``
+and passes DRC and LVS in ``make test``, as do its four leaves. Antenna and
+density rules are not run. Its outline is 185.0 um by 38.95 um, 7206 um2,
+which is 1206 um2 over the 6000 um2 budget of the laiclamp architecture. The
+T1 snubber's MIM costs 84 um2 of that, and the timer resistor's 1.41 um
+segments the rest: the kit narrows the resistor body by 11 nm at the fast
+corner, which adds 3.5 % to R at 0.35 um and 0.8 % at 1.41 um, and that keeps
+the timer's tau under its 300 ns top at 70 C with high passives. The
+leaves' outlines are given below.
+
+===============  ===============  ==========
+Cell             Size (um)        Area (um2)
+===============  ===============  ==========
+laiclamp_timer   71.17 x 38.44    2736
+laiclamp_driver  59.68 x 24.09    1438
+laiclamp_nclamp  39.08 x 14.95    584
+laiclamp_pclamp  48.23 x 15.10    728
+laiclamp         185.01 x 38.95   7206
+===============  ===============  ==========
+
+The timer sits at the left, the driver beside it, and the arrays at the
+right, the PMOS array below the NMOS array. The NMOS array sits in a p-tap
+ring on VSS. The PMOS array sits in an n-tap ring on VDD inside its n-well and
+in a second p-tap ring on VSS, so that both rings lie between the arrays. The
+VDD and VSS stripes carry five metal5 comb fingers each over the arrays, which
+land on the arrays' metal4 rails through 18 via4 arrays. The rail metal from
+the pins to the farthest array finger is 0.023 ohm on VDD and 0.043 ohm on
+VSS, against 0.1 ohm each in the architecture's budget. The narrowest rail is
+the NMOS array's metal3 and metal4 band, 14.35 um in all, which gives 27.6 um
+of rail width per ampere of the 0.52 A stress current.
+
+.. figure:: plots/layout.png
+   :width: 100%
+
+   Figure 5. The drawn clamp: timer at the left, driver in the middle, NMOS
+   array above the PMOS array at the right. Drawn layout, not a simulation,
+   made by ``doc/plots/plot_layout.py`` in KLayout through ``make plots``
+   from the GDS that ``make layout`` writes.
+
+10. Model and its agreement
+===========================
+
+``laiclamp/model.py`` holds the clamp as a few equations, and the command
+bench ``model`` fits every parameter at the corner it runs from block
+simulations on the extracted leaves, with nothing carried between corners.
+Each array and inv1's pull-up follow an alpha-power law with a threshold
+that falls with drain voltage and a mobility that falls with overdrive. The
+timer is R times the MIM and inv1's gate, and a rail step reaches RC by the
+gate's coupling. inv1's output follows its transfer curves, measured at
+1.8 V and 2.98 V and moved along RC/V to a trip fraction that is straight
+between the two rails. T1 rises as fast as the pull-up charges its node and
+falls with a fitted delay, and T2 takes part of the rail's slope and then
+falls toward VSS behind the damping resistor. The clamp current is the
+conduction above standby plus the timer's current and the blocks' own
+capacitance, and one rail transient, the source through its resistance into
+the rail, its decoupling and load, gives the stress, the ramp and the
+glitch. Leakage is a sum of block leakages, each exponential in supply and
+temperature. The laiclamp design notes (section 9) give each equation, the
+run that fits it and the failures met on the way.
+
+The model is held to the transistors on two rows, at the six sign-off
+corners, as the following table gives (``make test``).
+
+=============================  ===============  ============================
+Row                            Limit            Worst
+=============================  ===============  ============================
+model_tlp, TLP peak error      at most 10 %     0.70 %, tt (0.42 to 0.70 %)
+model_ontime, model.t_on       at least 100 ns  101.2 ns, sf_cold_low
+=============================  ===============  ============================
+
+The model's on-time reads 4 to 7 % below the transistors' (108.3 ns at
+sf_cold_low). The records of ``make model-records`` compare the model with
+further transistor runs, as the following table gives.
+
+=========================================  ====================================
+Record                                     Model against transistors
+=========================================  ====================================
+TLP I-V, 0.08 to 1.04 A, six corners       -3.8 to +2.6 % in rail voltage
+Leakage at 1.98 V, 70 C                    17 to 22 % high
+10 us ramp to 1.98 V                       -11 to +5 %
+1 V glitch from 1.62 V and 1.98 V          0 to +12 %
+Near the point where the clamp fires       up to twice the current, and
+                                           0.66 mA against 34.7 mA for a
+                                           1 us ramp at fs_hot_high
+=========================================  ====================================
+
+The model is therefore a good predictor of the stress and of normal
+operation, and a guide, not a bound, where a ramp or glitch is near the
+point at which the clamp fires. The figures of section 11 on faster ramps
+and larger glitches come from transistor runs.
+
+11. Integration
+===============
+
+One cell is placed per supply pad group of the 1.8 V core domain, close to
+its pads. It covers stress between VDD and VSS only, and the I/O pads need
+their own diodes to the rails. The metal5 stripes must be strapped to the
+chip's VDD and VSS grid along their whole length, because a stripe fed from
+one end adds about 1 ohm.
+
+The rail metal from the pads to the cell adds to the rail voltage during a
+stress. The worst TLP peak is 2.475 V at ss_hot, which leaves 1.12 V to the
+3.6 V limit, and the clamp carries about 0.54 A under the TLP pulse. To keep
+that margin, the rail metal from the pads to the cell must stay below
+2.1 ohm for VDD and VSS together, about 1.0 ohm each. The cell's own rail
+metal is already inside the 2.475 V figure. The VF-TLP leaves 1.70 V at
+about 0.30 A, which allows more, so the TLP sets the budget. Inside the cell
+the narrowest rail holds 27.6 um of width per ampere. Current density in the
+chip's own rail metal is not checked by any run of this cell. Where a long
+rail puts a pad of the domain further than this budget from the cell,
+another cell is needed nearer that pad.
+
+The cell has no enable pin and is armed at all times, including power-up.
+The following table gives the peak clamp current on a power-up ramp to
+1.98 V, from the ramp bench on the extracted leaves at the six sign-off
+corners (``make model-records``), and Figure 6 gives the model between.
+
+============  ===================================================
+Ramp time     Peak clamp current, transistors
+============  ===================================================
+10 us         0.68 to 0.85 uA
+3.16 us       2.2 to 2.7 uA
+1 us          6.9 to 14.7 uA, but 34.7 mA at fs_hot_high (fires)
+316 ns        73 uA at sf_cold_low, 52 to 342 mA elsewhere (fires)
+============  ===================================================
+
+A supply that ramps in 3 us or more is therefore safe at every corner. The
+specification's 1 V glitch draws at most 1.82 mA (fs_hot_high). A 1.25 V
+glitch draws more than 5 mA at ss_hot and fs_hot_high and, from 1.62 V, at
+tt, up to 141 mA, and a 1.5 V glitch fires the clamp at every corner
+(section 9 of the laiclamp design notes). A stress that lasts longer than
+the on-time, 107.9 ns at the earliest over mismatch, is not covered, and on
+a powered rail the limit of section 8 applies.
+
+.. figure:: plots/ramp_time.png
+   :width: 80%
+
+   Figure 6. Peak clamp current against the time of a power-up ramp to
+   1.98 V at the six sign-off corners. Lines from the model fitted at each
+   corner, circles from the ramp bench on the extracted leaves at 10, 3.16
+   and 1 us and 316 ns. Made by ``laiclamp/records.py`` through
+   ``make model-records``.

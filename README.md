@@ -76,28 +76,36 @@ every bench adds the rail metal resistance that the layout script computes.
 | Same, 20 mismatch samples at ss_hot | at most 100 uA | 0.82 uA | ss_hot | extracted leaves |
 | Clamp current 2 us after the 1 V glitch, from its steady value | at most 100 nA | 3.0 nA | ss_hot | whole extracted clamp |
 | Rail 2 us after the 1 V glitch, from the supply | at most 10 mV | 0.20 mV | every corner | whole extracted clamp |
-| Rail during the TLP pulse, whole clamp at tt | at most 3.6 V | 2.24 V | tt | extracted leaves |
-| Trigger on-time under a sustained stress | at least 100 ns | 108.5 ns | sf_cold_low | extracted leaves |
-| Same, 20 mismatch samples at sf_cold_low | at least 100 ns | 108.1 ns | sf_cold_low | extracted leaves |
+| Rail during the TLP pulse, whole clamp at tt | at most 3.6 V | 2.31 V | tt | extracted leaves |
+| Trigger on-time under a sustained stress | at least 100 ns | 108.3 ns | sf_cold_low | extracted leaves |
+| Same, 20 mismatch samples at sf_cold_low | at least 100 ns | 107.9 ns | sf_cold_low | extracted leaves |
 | Highest clamp current during the 1 V glitch | at most 5 mA | 1.01 mA | ss_hot | whole extracted clamp |
 | Same, at the project's corners and 20 mismatch samples at fs_hot_high | at most 5 mA | 1.84 mA | fs_hot_high | extracted leaves |
-| Ring of the clamp loop, as a step overshoot | at most 20 % | 16.9 % | ss_cold | whole extracted clamp |
+| Ring of the clamp loop, as a step overshoot | at most 20 % | 17.1 % | ss_cold | whole extracted clamp |
 | Timer time constant | 150 to 300 ns | 170.4 to 294.1 ns | ff_cold, ss_hot | extracted leaves |
-| Model against transistors, TLP peak | at most 10 % | not built | | |
+| Model against transistors, TLP peak | at most 10 % | 0.70 % | tt | model, fitted from the extracted leaves |
+| Model's own on-time under a sustained stress | at least 100 ns | 101.2 ns | sf_cold_low | model, fitted from the extracted leaves |
 
 Both stretch rows are met: 2.47 V against 3.0 V under the TLP pulse, and
 1.01 nA against 20 nA of leakage at tt. Each leaf's own row is met at the four
 corners on its extraction: timer tau alone 166.2 to 289.3 ns (146 to 294 ns),
 T1 rise into the arrays 0.44 ns (at most 1 ns), and 0.63 A and 0.31 A of
-NMOS and PMOS array current at 3 V (at least 0.35 A and 0.2 A).
+NMOS and PMOS array current at 3 V (at least 0.35 A and 0.2 A). Both planted
+circuit faults and the layout fault are caught.
+
+The two model rows come from the command bench `model`, which simulates the
+timer, the driver and both arrays at the corner it is given, fits the
+behavioural model of `laiclamp/model.py` from those runs, and compares its
+TLP peak with `bench/tlp.sp` on the same extracted leaves. The laiclamp
+datasheet (`doc/datasheet.rst`) gives the cell's electrical table, its
+curves and its integration notes.
 
 The drawn clamp is 185.0 um by 38.95 um, 7206 um2. The rail metal from the
 metal5 pins to the farthest array finger is 0.023 ohm on VDD and 0.043 ohm on
 VSS, and the narrowest rail holds 27.6 um of metal width per ampere of the
-0.52 A stress current. Open items, such as the model and the datasheet, are
-listed in `signoff/pending`, which CI prints. The laiclamp design notes hold
-the sizing runs, the crossings, the design failures met so far and the
-layout.
+0.52 A stress current. `signoff/pending`, which CI prints, holds no open
+item. The laiclamp design notes hold the sizing runs, the crossings, the
+model's records, the design failures met so far and the layout.
 
 ## 3. Usage
 
@@ -116,8 +124,11 @@ Runs too long for CI are make targets whose results are recorded in the
 laiclamp design notes: `make crossings` (the short benches at the corner
 crossings), `make trip` (the trip fraction of inv1 at every corner and
 crossing), `make sweep-arrays` (the channel-length sweep of the arrays) and
-`make powered-rail` (stresses on a powered rail). `make plots` redraws the
-plots in `doc/plots/`. After a layout change, copy
+`make powered-rail` (stresses on a powered rail) and `make model-records`
+(the model's I-V, leakage against temperature and false triggering against
+ramp time and glitch size, beside the transistor runs they are compared
+with, with their datasheet plots). `make plots` redraws the waveform and
+layout plots in `doc/plots/`. After a layout change, copy
 `build/layout/laiclamp_rail.spice` over `src/laiclamp_rail.spice`, which the
 sign-off holds equal to a fresh build.
 
@@ -134,7 +145,7 @@ the machine image is missing.
 | Magic (8.3) and netgen | layout, extraction and LVS, through the kit's device generators |
 | KLayout | the kit's DRC deck, and the layout plot |
 | SKY130 PDK (sky130A under `$PDK_ROOT`) | device models, generators and rule decks |
-| Python 3 with venv | measures, tests and plots (numpy, matplotlib and pytest from `requirements.txt`) |
+| Python 3 with venv | measures, model, tests and plots (numpy, scipy, matplotlib and pytest from `requirements.txt`) |
 | GNU make, patch, git | build and the planted faults |
 
 ## 5. Repository
@@ -145,8 +156,8 @@ The sources are laid out as follows.
 |---|---|
 | `src/` | one SPICE subcircuit a block, the top level, the rail metal wrapper and the rail resistance that the layout script writes |
 | `layout/` | the Magic script that draws the leaves and the clamp |
-| `bench/` | one ngspice testbench a bench of the sign-off, and design sweeps in `bench/sweep/` |
-| `laiclamp/` | Python measures that turn bench waveforms into figures, and the table of the crossings |
+| `bench/` | one ngspice testbench a bench of the sign-off, the model's block decks in `bench/model/`, and design sweeps in `bench/sweep/` |
+| `laiclamp/` | Python measures that turn bench waveforms into figures, the behavioural model with its block runs and fits, the model's long records, and the table of the crossings |
 | `signoff/` | the sign-off configurations (the whole clamp on extracted leaves, each leaf, and the whole extracted clamp), the locked limits, the pending list, the shared corners and benches in `include/` and the crossings in `sweep/` |
 | `tests/` | unit tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | design review, design notes and plots |
+| `doc/` | datasheet, design review, design notes and plots |
