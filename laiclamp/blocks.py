@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+from laiclamp import measure
+
 
 ROOT   = Path(__file__).resolve().parent.parent
 BODIES = ROOT / "bench" / "model"
@@ -228,30 +230,9 @@ def read_values(path, names):
 def read_table(path, scale, names, least):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     try:
-        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise BlockError(f"cannot read {path}: {error.strerror}") from error
-
-    if not lines:
-        raise BlockError(f"{path} is empty")
-    header = lines[0]
-    if header[0] != scale:
-        raise BlockError(f"{path} has no header starting with '{scale}'")
-    if len(set(header)) != len(header):
-        raise BlockError(f"{path} repeats a column name")
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise BlockError(f"{path} has no column {', '.join(missing)}")
-
-    rows = lines[1:]
-    if len(rows) < least:
-        raise BlockError(f"{path} has {len(rows)} rows, fewer than {least}")
-    table = np.empty((len(rows), len(header)))
-    for count, row in enumerate(rows, start=2):
-        if len(row) != len(header):
-            raise BlockError(f"{path} line {count} has {len(row)} fields, not {len(header)}")
-        table[count - 2] = [number(field, path, f"line {count}") for field in row]
-    return {name: table[:, header.index(name)] for name in [scale, *names]}
+        return measure.read_wrdata(path, names, scale, least, increasing=False)
+    except measure.MeasureError as error:
+        raise BlockError(str(error)) from error
 
 
 #------------------------------------------------------------------------------

@@ -41,7 +41,10 @@ class MeasureError(Exception):
 # wrdata reader
 #------------------------------------------------------------------------------
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time", least=MIN_ROWS, increasing=True):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames,
+    its scale first. A nested DC sweep repeats its scale, so it passes
+    increasing=False."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -51,8 +54,8 @@ def read_wrdata(path, names):
     if not lines:
         raise MeasureError(f"{path} is empty")
     header = lines[0]
-    if header[0] != "time":
-        raise MeasureError(f"{path} has no header starting with 'time'")
+    if header[0] != scale:
+        raise MeasureError(f"{path} has no header starting with '{scale}'")
     if len(set(header)) != len(header):
         raise MeasureError(f"{path} repeats a column name")
     missing = [name for name in names if name not in header]
@@ -60,8 +63,8 @@ def read_wrdata(path, names):
         raise MeasureError(f"{path} has no column {', '.join(missing)}")
 
     rows = lines[1:]
-    if len(rows) < MIN_ROWS:
-        raise MeasureError(f"{path} has {len(rows)} rows, fewer than {MIN_ROWS}")
+    if len(rows) < least:
+        raise MeasureError(f"{path} has {len(rows)} rows, fewer than {least}")
     for number, row in enumerate(rows, start=2):
         if len(row) != len(header):
             raise MeasureError(f"{path} line {number} has {len(row)} fields, not {len(header)}")
@@ -72,9 +75,9 @@ def read_wrdata(path, names):
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path} holds a value that is not finite")
 
-    columns = {name: table[:, header.index(name)] for name in ["time", *names]}
-    if np.any(np.diff(columns["time"]) <= 0):
-        raise MeasureError(f"{path} has time not increasing")
+    columns = {name: table[:, header.index(name)] for name in [scale, *names]}
+    if increasing and np.any(np.diff(columns[scale]) <= 0):
+        raise MeasureError(f"{path} has {scale} not increasing")
     return columns
 
 

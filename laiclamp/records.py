@@ -64,6 +64,32 @@ def figure(path, name):
     return values[name]
 
 
+def transistor_leak(corner):
+    return figure(run_folder("laiclamp", "leak", f"{corner}_temp_70.0_vdd_1.98") / "post.log", "ileak")
+
+
+def transistor_ramp(corner, tag):
+    return figure(run_folder("laiclamp", "ramp", f"{corner}_ramp_time_{tag}_vdd_1.98") / "post.log", "ipeak")
+
+
+def new_plot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    return plt.subplots(figsize=(6.4, 4.4))
+
+
+def save_plot(figure_, axis, path, xlabel, ylabel, title):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.grid(True, which="both", linewidth=0.4)
+    axis.legend(fontsize="small")
+    figure_.tight_layout()
+    figure_.savefig(path, dpi=100)
+
+
 def fitted(corner):
     path = run_folder("laiclamp", "model", corner) / "params.json"
     try:
@@ -117,25 +143,16 @@ def iv_record(corners):
 
 
 def iv_plot(corners, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure_, axis = plt.subplots(figsize=(6.4, 4.4))
+    figure_, axis = new_plot()
     rails = np.linspace(0.0, 3.4, 171)
     for number, corner in enumerate(corners):
         colour = f"C{number}"
         axis.plot(rails, model.clamp_iv(fitted(corner), rails), color=colour, linewidth=1.2, label=corner)
         points = np.array(transistor_iv(corner))
         axis.plot(points[:, 0], points[:, 1], "o", color=colour, markersize=4, markerfacecolor="none")
-    axis.set_xlabel("rail voltage, V")
-    axis.set_ylabel("clamp current, A")
-    axis.set_title("Fired clamp: model (lines), extracted leaves under TLP (circles)")
     axis.set_ylim(0, 1.2)
-    axis.grid(True, linewidth=0.4)
-    axis.legend(fontsize="small")
-    figure_.tight_layout()
-    figure_.savefig(path, dpi=100)
+    save_plot(figure_, axis, path, "rail voltage, V", "clamp current, A",
+              "Fired clamp: model (lines), extracted leaves under TLP (circles)")
 
 
 #------------------------------------------------------------------------------
@@ -149,8 +166,7 @@ def leakage_record(corners):
 
     compared = []
     for corner in corners:
-        log = run_folder("laiclamp", "leak", f"{corner}_temp_70.0_vdd_1.98") / "post.log"
-        transistor = figure(log, "ileak")
+        transistor = transistor_leak(corner)
         predicted = 1e9 * float(model.leakage(fitted(corner), 1.98, 70))
         compared.append([corner, f"{transistor:.3g}", f"{predicted:.3g}", f"{100 * (predicted - transistor) / transistor:+.1f}"])
     lines.append(table("Leakage at 1.98 V, 70 C: transistors (leak bench) against the model",
@@ -159,23 +175,13 @@ def leakage_record(corners):
 
 
 def leakage_plot(corners, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure_, axis = plt.subplots(figsize=(6.4, 4.4))
+    figure_, axis = new_plot()
     temps = np.linspace(0, 70, 71)
     for number, corner in enumerate(corners):
         axis.semilogy(temps, 1e9 * model.leakage(fitted(corner), 1.98, temps), color=f"C{number}", label=corner)
-        log = run_folder("laiclamp", "leak", f"{corner}_temp_70.0_vdd_1.98") / "post.log"
-        axis.semilogy([70], [figure(log, "ileak")], "o", color=f"C{number}", markerfacecolor="none")
-    axis.set_xlabel("temperature, C")
-    axis.set_ylabel("leakage at 1.98 V, nA")
-    axis.set_title("Leakage: model (lines), extracted leaves at 70 C (circles)")
-    axis.grid(True, which="both", linewidth=0.4)
-    axis.legend(fontsize="small")
-    figure_.tight_layout()
-    figure_.savefig(path, dpi=100)
+        axis.semilogy([70], [transistor_leak(corner)], "o", color=f"C{number}", markerfacecolor="none")
+    save_plot(figure_, axis, path, "temperature, C", "leakage at 1.98 V, nA",
+              "Leakage: model (lines), extracted leaves at 70 C (circles)")
 
 
 #------------------------------------------------------------------------------
@@ -194,8 +200,7 @@ def ramp_record(corners):
     compared = []
     for corner in corners:
         for ramp, tag in RAMP_RUNS:
-            log = run_folder("laiclamp", "ramp", f"{corner}_ramp_time_{tag}_vdd_1.98") / "post.log"
-            transistor = figure(log, "ipeak")
+            transistor = transistor_ramp(corner, tag)
             predicted = 1e6 * model.ramp_peak_current(fitted(corner), ramp, 1.98, corner_temperature(corner))
             compared.append([corner, duration(ramp), f"{transistor:.3g}", f"{predicted:.3g}",
                              f"{100 * (predicted - transistor) / transistor:+.1f}"])
@@ -205,27 +210,17 @@ def ramp_record(corners):
 
 
 def ramp_plot(corners, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure_, axis = plt.subplots(figsize=(6.4, 4.4))
+    figure_, axis = new_plot()
     ramps = np.logspace(-7, -4, 31)
     for number, corner in enumerate(corners):
         clamp, temp = fitted(corner), corner_temperature(corner)
         axis.loglog(1e6 * ramps, [1e6 * model.ramp_peak_current(clamp, ramp, 1.98, temp) for ramp in ramps],
                     color=f"C{number}", label=corner)
-        points = [(1e6 * ramp, figure(run_folder("laiclamp", "ramp", f"{corner}_ramp_time_{tag}_vdd_1.98") / "post.log", "ipeak"))
-                  for ramp, tag in RAMP_RUNS]
+        points = [(1e6 * ramp, transistor_ramp(corner, tag)) for ramp, tag in RAMP_RUNS]
         axis.loglog(*zip(*points), "o", color=f"C{number}", markerfacecolor="none")
     axis.axhline(100, color="black", linewidth=0.8, linestyle="--")
-    axis.set_xlabel("ramp time from 0 to 1.98 V, us")
-    axis.set_ylabel("peak clamp current, uA")
-    axis.set_title("Power-up ramp: model (lines), extracted leaves (circles)")
-    axis.grid(True, which="both", linewidth=0.4)
-    axis.legend(fontsize="small")
-    figure_.tight_layout()
-    figure_.savefig(path, dpi=100)
+    save_plot(figure_, axis, path, "ramp time from 0 to 1.98 V, us", "peak clamp current, uA",
+              "Power-up ramp: model (lines), extracted leaves (circles)")
 
 
 def glitch_record(corners):
