@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from laiclamp import measure
+from laiclamp import fit, measure
 
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -445,15 +445,6 @@ def simulate_blocks(header, netlist, folder, vdd, temp):
 # Command line
 #------------------------------------------------------------------------------
 
-def trip_fraction(sweep, rail):
-    high = sweep["t1"] >= rail / 2
-    if not high[0] or high[-1]:
-        raise BlockError(f"T1 on the {rail:g} V rail does not cross half the rail")
-    index = int(np.argmin(high))
-    rc = np.interp(rail / 2, sweep["t1"][[index, index - 1]], sweep["rc"][[index, index - 1]])
-    return rc / rail
-
-
 def first(condition, what):
     if not np.any(condition):
         raise BlockError(f"{what} is never seen")
@@ -487,8 +478,8 @@ def summary(data):
         ("driver_c",        data["driver_c"] * 1e15,                             "fF"),
         ("nclamp_c",        data["nclamp_c"] * 1e15,                             "fF"),
         ("pclamp_c",        data["pclamp_c"] * 1e15,                             "fF"),
-        ("trip_1v8",        trip_fraction(data["trip_1v8"], 1.8),                "of the rail"),
-        ("trip_2v98",       trip_fraction(data["trip_2v98"], 2.98),              "of the rail"),
+        ("trip_1v8",        fit.fit_trip("trip_1v8", data["trip_1v8"], 1.8)[0],       "of the rail"),
+        ("trip_2v98",       fit.fit_trip("trip_2v98", data["trip_2v98"], 2.98)[0],    "of the rail"),
         ("trip_ramp",       moving_trip(data["turn_off"]),                       "of the rail"),
         ("t1_rise",         (on["time"][high] - on["time"][armed]) * 1e9,        "ns"),
         ("t2_peak",         np.max(on["t2"]),                                    "V"),
@@ -519,7 +510,7 @@ def main(argv=None):
         seconds, notes = run_decks(arguments.header, arguments.netlist, arguments.dir)
         data = collect(arguments.dir, arguments.vdd, arguments.temp)
         figures = summary(data)
-    except BlockError as error:
+    except (BlockError, fit.FitError) as error:
         print(f"blocks: {error}", file=sys.stderr)
         return 1
 

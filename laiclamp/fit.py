@@ -256,10 +256,9 @@ def fit_clamp(raw, rail_ohm):
     for name in ("nclamp", "pclamp"):
         arrays[name], residuals[f"{name}_rms_log"] = fit_array(name, raw[f"{name}_iv"])
 
-    pullup, residuals["pullup_rms_log"] = fit_pullup("inv1 pull-up", [(rail, raw[key]) for rail, key in
-                                                                    zip(model.TRIP_RAILS, ("trip_1v8", "trip_2v98"))])
-    trips = [fit_trip(f"trip at {rail} V", raw[key], rail)
-             for rail, key in zip(model.TRIP_RAILS, ("trip_1v8", "trip_2v98"))]
+    sweeps = [(rail, raw[key]) for rail, key in zip(model.TRIP_RAILS, ("trip_1v8", "trip_2v98"))]
+    pullup, residuals["pullup_rms_log"] = fit_pullup("inv1 pull-up", sweeps)
+    trips = [fit_trip(f"trip at {rail} V", sweep, rail) for rail, sweep in sweeps]
     t1_node, t1_fall, t2_couple, t2_delay = fit_turn_on("turn-on", raw["turn_on"], pullup)
     for name in ("timer_r", "timer_c", "gate_c", "couple_c", "nclamp_c", "pclamp_c", "driver_c"):
         if not (math.isfinite(raw[name]) and raw[name] > 0):

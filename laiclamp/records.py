@@ -130,7 +130,7 @@ def iv_record(corners):
         for volts, current in transistor_iv(corner):
             if current > 0.05:
                 compared.append((corner, volts, current, voltage_at(clamp, current)))
-    worst = max(compared, key=lambda row: abs(row[3] - row[1]))
+    _, worst = model.worst((abs(row[3] - row[1]) / row[1], row) for row in compared)
     lines = [table("Rail voltage (V) of the fired clamp at each current, model",
                    ["corner", *(f"{current:g} A" for current in IV_CURRENTS)], rows)]
     lines.append(table("TLP I-V points of the transistors (tlp_iv, flat top 80 to 100 ns) against the model",
