@@ -8,8 +8,9 @@
 
 # The schematics of laiclamp_timer and laiclamp_driver hold the same devices,
 # so a change here is made there too.  Lengths and widths are in um, MOS
-# widths being totals over the fingers; timer_mim_cover is the top plate
-# contact's share of each MIM unit, in percent.
+# widths being totals over the fingers; the driver's MOS are {w l nf}, and
+# inv1_n is each device of the stacked pair.  timer_mim_cover is the top
+# plate contact's share of each MIM unit, in percent.
 array set ::laiclamp_trigger_size {
     timer_segments      17
     timer_segment_w     1.41
@@ -19,23 +20,26 @@ array set ::laiclamp_trigger_size {
     timer_mim_rows      2
     timer_mim_cover     20
 
-    inv1_p_w            80
-    inv1_p_nf           16
-    inv1_p_l            0.18
-    inv1_n_w            10
-    inv1_n_nf           2
-    inv1_n_l            0.15
-    inv2_n_w            40
-    inv2_n_nf           8
-    inv2_n_l            0.18
-    inv2_p_w            8
-    inv2_p_nf           2
-    inv2_p_l            0.18
+    inv1_p              {80    0.18  16}
+    inv1_n              {10    0.15  2}
+    hold_p              {20    0.18  4}
+    invs_p              {1     0.18  1}
+    invs_n              {8     0.18  2}
+    buf1_p              {1     0.18  1}
+    buf1_n              {2     0.18  1}
+    buf2_p              {8     0.18  2}
+    buf2_n              {2     0.18  1}
+    invu_p              {6     0.18  2}
+    invu_n              {0.42  2     1}
+    reset_p             {8     0.18  2}
+    set_n               {40    0.18  8}
+    keep1_p             {1     0.18  1}
+    keep1_n             {1     0.18  1}
+    keep2_p             {0.42  1     1}
+    keep2_n             {0.42  1     1}
 
     rail_w              2.0
     output_w            2.0
-    driver_room_w       4.0
-    damping_l           7.2
     snubber_l           4.0
     snubber_mim_w       25
     snubber_mim_l       17
@@ -143,12 +147,18 @@ proc laiclamp_trigger::place {device instance x y width height parameters} {
 # MOS with gate bars and source-drain bands
 #------------------------------------------------------------------------------
 
+# Finger pitch of a generator MOS; a single finger has no contact between
+# gates to keep apart, so it takes no 0.48 um floor
+proc laiclamp_trigger::mos_pitch {l nf} {
+    return [expr {$nf == 1 ? $l + 0.29 : max(0.48, $l + 0.29)}]
+}
+
 # Width and height of a generator MOS with its guard ring
 proc laiclamp_trigger::mos_size {type w l nf} {
     variable margin
     variable mos_ring_x
     variable mos_ring_y
-    set pitch [expr {max(0.48, $l + 0.29)}]
+    set pitch [mos_pitch $l $nf]
     set finger [expr {double($w) / $nf}]
     return [list [expr {$nf * $pitch + 2 * ($mos_ring_x + $margin)}] \
                  [expr {$finger + 2 * ([dict get $mos_ring_y $type] + $margin)}]]
@@ -171,7 +181,7 @@ proc laiclamp_trigger::mos {type instance x y w l nf tie gate_x bands} {
     set outline [place sky130_fd_pr__${type}_01v8 $instance $x $y $width $height \
                      [list w $finger l $l nf $nf guard 1 $via_side 100]]
 
-    set pitch [expr {max(0.48, $l + 0.29)}]
+    set pitch [mos_pitch $l $nf]
     set ring_x [expr {$nf * $pitch / 2.0 + $mos_ring_x}]
     set ring_y [expr {$finger / 2.0 + [dict get $mos_ring_y $type]}]
     set cx [expr {$x + $margin + $ring_x}]
@@ -195,7 +205,7 @@ proc laiclamp_trigger::mos {type instance x y w l nf tie gate_x bands} {
     set count [llength $bands]
     set low  [expr {$cy - $finger / 2.0 + 0.15}]
     set high [expr {$cy + $finger / 2.0 - 0.15}]
-    set band_h [expr {($high - $low - ($count - 1) * 0.4) / $count}]
+    set band_h [expr {$count ? ($high - $low - ($count - 1) * 0.4) / $count : 0.0}]
     set band_y {}
     set top $high
     foreach band $bands {
@@ -219,9 +229,76 @@ proc laiclamp_trigger::mos {type instance x y w l nf tie gate_x bands} {
     via via1 $first [expr {$tie_y - 0.13}] $last [expr {$tie_y + 0.13}]
 
     return [dict create outline $outline cx $cx cy $cy first $first last $last \
-                tie_y $tie_y bands $band_y \
+                strips $strips finger $finger tie_y $tie_y bands $band_y \
                 gate_top [expr {$cy + $gate_y + 0.115}] \
                 gate_bottom [expr {$cy - $gate_y - 0.115}]]
+}
+
+# Metal1 and via1 at one end of strip k, with metal2 from there to reach
+proc laiclamp_trigger::pin {device k end reach} {
+    set xs   [lindex [dict get $device strips] $k]
+    set half [expr {[dict get $device finger] / 2.0}]
+    set cy   [dict get $device cy]
+    set y1 [expr {$end eq "top" ? $cy + $half - 0.26 : $cy - $half}]
+    set y2 [expr {$y1 + 0.26}]
+    via via1 [expr {$xs - 0.13}] $y1 [expr {$xs + 0.13}] $y2
+    rect metal2 [expr {$xs - 0.13}] [expr {min($y1, $reach)}] \
+        [expr {$xs + 0.13}] [expr {max($y2, $reach)}]
+}
+
+# One device of a driver column, tied on its rail's side.  Source strips go
+# to the rail at rail_y and drain strips to reach, on metal2 bands where the
+# fingers hold two, otherwise from a via at each end of the single finger,
+# source at the rail end and drain at the other.  The returned dict gains
+# out, the x range of the drain metal2.
+proc laiclamp_trigger::leg {type instance x y spec gate_x reach rail_y} {
+    lassign $spec w l nf
+    set finger [expr {double($w) / $nf}]
+    set rail_end [expr {$type eq "pfet" ? "top" : "bottom"}]
+    if {$finger >= 1.5} {
+        if {$type eq "pfet"} {
+            set bands {{RAIL even} {OUT odd}}
+        } else {
+            set bands {{OUT odd} {RAIL even}}
+        }
+        set device [mos $type $instance $x $y $w $l $nf $rail_end $gate_x $bands]
+        set x1 [expr {[dict get $device first] - 0.2}]
+        set x2 [expr {[dict get $device last] + 0.2}]
+        lassign [dict get $device bands RAIL] rail_y1 rail_y2
+        lassign [dict get $device bands OUT] out_y1 out_y2
+        if {$type eq "pfet"} {
+            rect metal2 $x1 $rail_y2 $x2 $rail_y
+            rect metal2 $x1 $reach $x2 $out_y1
+        } else {
+            rect metal2 $x1 $rail_y $x2 $rail_y1
+            rect metal2 $x1 $out_y2 $x2 $reach
+        }
+    } else {
+        set device [mos $type $instance $x $y $w $l $nf $rail_end $gate_x {}]
+        set out_end [expr {$rail_end eq "top" ? "bottom" : "top"}]
+        pin $device 0 $rail_end $rail_y
+        pin $device 1 $out_end $reach
+        set xs [lindex [dict get $device strips] 1]
+        set x1 [expr {$xs - 0.13}]
+        set x2 [expr {$xs + 0.13}]
+    }
+    dict set device out [list $x1 $x2]
+    return $device
+}
+
+# Gate link fed from a metal3 track: metal2 pad with via1 low and via2 high
+proc laiclamp_trigger::link_track {x1 y1 y2} {
+    set x2 [expr {$x1 + 0.4}]
+    rect metal2 [expr {$x1 - 0.1}] $y1 [expr {$x2 + 0.1}] $y2
+    via via1 [expr {$x1 + 0.07}] [expr {$y1 + 0.1}] [expr {$x2 - 0.07}] [expr {$y1 + 0.5}]
+    via via2 [expr {$x1 + 0.06}] [expr {$y2 - 0.5}] [expr {$x2 - 0.06}] [expr {$y2 - 0.1}]
+}
+
+# Gate link fed on metal2 from an output block ending at from_x
+proc laiclamp_trigger::link_stub {from_x x1 y} {
+    set x2 [expr {$x1 + 0.4}]
+    rect metal2 [expr {$from_x - 0.1}] $y [expr {$x2 + 0.1}] [expr {$y + 0.7}]
+    via via1 [expr {$x1 + 0.07}] [expr {$y + 0.1}] [expr {$x2 - 0.07}] [expr {$y + 0.6}]
 }
 
 #------------------------------------------------------------------------------
@@ -385,12 +462,16 @@ proc draw_laiclamp_timer {} {
 # laiclamp_driver
 #------------------------------------------------------------------------------
 
-# inv1 on the left (P1 over the stacked N1), inv2 in the middle (P2 over N2),
-# the T2 damping resistor on the right.  RC enters on the left; T1 and T2I
-# run right on wide metal3 through a channel between the PMOS and NMOS rows,
-# and T2 leaves the resistor low on the right edge.
+# Nine columns, each a PMOS over an NMOS with both gates on one metal1 link
+# at its left: inv1, invs and its two buffers, invu, the latch's reset over
+# its set, the two keeper inverters, and XPH alone.  Outputs cross a channel
+# between the rows on metal2; S and T2 share its lowest metal3 track, T1 and
+# RC run above them.  The T1 snubber and its MIM close the cell on the
+# right, and T1 and T2 pass under the MIM on metal2 to the right edge.
 proc draw_laiclamp_driver {} {
     upvar #0 ::laiclamp_trigger_size size
+    namespace upvar ::laiclamp_trigger margin margin res_ring_x res_ring_x \
+        res_ring_y res_ring_y
     set cell laiclamp_driver
     load $cell
     set rail $size(rail_w)
@@ -402,9 +483,89 @@ proc draw_laiclamp_driver {} {
 
     # The two stacked inv1 NMOS share one diffusion whose strips run VSS NS1
     # T1 NS1 VSS and so on, so each half of the fingers is one device.
-    set n1_nf [expr {2 * $size(inv1_n_nf)}]
-    set n1_w  [expr {2 * $size(inv1_n_w)}]
+    set columns {
+        inv1   inv1_p   inv1_n
+        invs   invs_p   invs_n
+        buf1   buf1_p   buf1_n
+        buf2   buf2_p   buf2_n
+        invu   invu_p   invu_n
+        latch  reset_p  set_n
+        keep1  keep1_p  keep1_n
+        keep2  keep2_p  keep2_n
+        hold   hold_p   -
+    }
+    foreach {column p n} $columns {
+        foreach key [list $p $n] {
+            if {$key ne "-"} {
+                set spec($key) $size($key)
+            }
+        }
+    }
+    lassign $spec(inv1_n) n1_w n1_l n1_nf
+    set spec(inv1_n) [list [expr {2 * $n1_w}] $n1_l [expr {2 * $n1_nf}]]
+
+    set p_h 0.0
+    set n_h 0.0
+    set next_link 0.45
+    foreach {column p n} $columns {
+        set link($column) $next_link
+        set x($column) [expr {$next_link + 1.15}]
+        set column_w($column) 0.0
+        foreach key [list $p $n] type {pfet nfet} {
+            if {$key eq "-"} continue
+            lassign [laiclamp_trigger::mos_size $type {*}$spec($key)] device_w device_h
+            set column_w($column) [expr {max($column_w($column), $device_w)}]
+            if {$type eq "pfet"} {
+                set p_h [expr {max($p_h, $device_h)}]
+            } else {
+                set n_h [expr {max($n_h, $device_h)}]
+            }
+        }
+        set next_link [expr {$x($column) + $column_w($column) + 0.4}]
+    }
+
+    set snub_x   [expr {$x(hold) + $column_w(hold) + 1.0}]
+    set snub_w   [expr {2 * (2.85 / 2.0 + $res_ring_x + $margin)}]
+    set mim_x    [expr {$snub_x + $snub_w + 1.4}]
+    set mim_w    [expr {$size(snubber_mim_w) + 1.86}]
+    set width    [expr {$mim_x + $mim_w + 1.4}]
+
+    set nrow_y   [expr {$rail + 0.3}]
+    set ch_y1    [expr {$nrow_y + $n_h + 0.3}]
+    set t2_y1    $ch_y1
+    set t2_y2    [expr {$t2_y1 + $wide}]
+    set t1_y1    [expr {$t2_y2 + 0.4}]
+    set t1_y2    [expr {$t1_y1 + $wide}]
+    set rc_y1    [expr {$t1_y2 + 0.4}]
+    set rc_y2    [expr {$rc_y1 + 1.2}]
+    set ch_y2    [expr {$rc_y2 + 0.3}]
+    set prow_top [expr {$ch_y2 + $p_h}]
+    set vdd_y    [expr {$prow_top + 0.3}]
+    set height   [expr {$vdd_y + $rail}]
+
+    #--------------------------------------------------------------------------
+    # Devices
+    #--------------------------------------------------------------------------
+
+    # Each output reaches the channel edge; the hold device's only as far
+    # as the T1 track
+    foreach {column p n} $columns {
+        if {$p ne "-"} {
+            lassign [laiclamp_trigger::mos_size pfet {*}$spec($p)] - device_h
+            set reach [expr {$column eq "hold" ? $t1_y1 : $ch_y2}]
+            set device($p) [laiclamp_trigger::leg pfet ${cell}_$p $x($column) \
+                                [expr {$prow_top - $device_h}] $spec($p) $link($column) \
+                                $reach $vdd_y]
+        }
+        if {$n ne "-" && $n ne "inv1_n"} {
+            set device($n) [laiclamp_trigger::leg nfet ${cell}_$n $x($column) $nrow_y \
+                                $spec($n) $link($column) $ch_y1 $rail]
+        }
+    }
+
+    # inv1 NMOS pair
     set n1_bands {}
+    lassign $spec(inv1_n) n1_w n1_l n1_nf
     foreach {net remainder} {T1 2 NS1 1 VSS 0} {
         set strips {}
         for {set k 0} {$k <= $n1_nf} {incr k} {
@@ -414,171 +575,121 @@ proc draw_laiclamp_driver {} {
         }
         lappend n1_bands [list $net $strips]
     }
-    lassign [laiclamp_trigger::mos_size pfet $size(inv1_p_w) $size(inv1_p_l) $size(inv1_p_nf)] p1_w p1_h
-    lassign [laiclamp_trigger::mos_size nfet $n1_w $size(inv1_n_l) $n1_nf] n1_wd n1_h
-    lassign [laiclamp_trigger::mos_size pfet $size(inv2_p_w) $size(inv2_p_l) $size(inv2_p_nf)] p2_w p2_h
-    lassign [laiclamp_trigger::mos_size nfet $size(inv2_n_w) $size(inv2_n_l) $size(inv2_n_nf)] n2_w n2_h
+    set n1 [laiclamp_trigger::mos nfet ${cell}_inv1_n $x(inv1) $nrow_y \
+                $n1_w $n1_l $n1_nf bottom $link(inv1) $n1_bands]
+    set n1_x1 [expr {[dict get $n1 first] - 0.2}]
+    set n1_x2 [expr {[dict get $n1 last] + 0.2}]
+    lassign [dict get $n1 bands VSS] vss_y1
+    lassign [dict get $n1 bands T1] - t1_top
+    laiclamp_trigger::rect metal2 $n1_x1 $rail $n1_x2 $vss_y1
+    laiclamp_trigger::rect metal2 $n1_x1 $t1_top $n1_x2 $ch_y1
+    dict set n1 out [list $n1_x1 $n1_x2]
+    set device(inv1_n) $n1
 
-    set rc_x1    0.45
-    set rc_x2    [expr {$rc_x1 + 0.4}]
-    set inv1_x   1.5
-    set link_x1  [expr {$inv1_x + max($p1_w, $n1_wd) + 0.4}]
-    set link_x2  [expr {$link_x1 + 0.4}]
-    set inv2_x   [expr {$link_x2 + 0.75}]
-    set t2_x1    [expr {$inv2_x + max($p2_w, $n2_w) + 0.4}]
-    set t2_x2    [expr {$t2_x1 + 1.5}]
-    set room_x2  [expr {$t2_x2 + 0.4 + $size(driver_room_w)}]
-    namespace upvar ::laiclamp_trigger margin margin res_ring_x res_ring_x
-    set snub_x   [expr {$room_x2 + 0.3}]
-    set snub_w   [expr {2 * (2.85 / 2.0 + $res_ring_x + $margin)}]
-    set mim_x    [expr {$snub_x + $snub_w + 1.4}]
-    set mim_w    [expr {$size(snubber_mim_w) + 1.86}]
-    set width    [expr {$mim_x + $mim_w + 2.4}]
-
-    set nrow_y   [expr {$rail + 0.3}]
-    set t1_y1    [expr {$nrow_y + max($n1_h, $n2_h) + 0.4}]
-    set t1_y2    [expr {$t1_y1 + $wide}]
-    set t2_y1    [expr {$t1_y2 + 0.4}]
-    set t2_y2    [expr {$t2_y1 + $wide}]
-    set prow_y   [expr {$t2_y2 + 0.4}]
-    set prow_top [expr {$prow_y + max($p1_h, $p2_h)}]
-    set vdd_y    [expr {$prow_top + 0.3}]
-    set height   [expr {$vdd_y + $rail}]
+    # One n-well over the PMOS row, since its devices sit closer than the
+    # well spacing
+    laiclamp_trigger::rect nwell $x(inv1) [expr {$prow_top - $p_h}] \
+        [expr {$x(hold) + $column_w(hold)}] $prow_top
 
     #--------------------------------------------------------------------------
-    # Devices
+    # Output blocks across the channel
     #--------------------------------------------------------------------------
 
-    set p1 [laiclamp_trigger::mos pfet ${cell}_p1 $inv1_x [expr {$prow_top - $p1_h}] \
-                $size(inv1_p_w) $size(inv1_p_l) $size(inv1_p_nf) top $rc_x1 \
-                {{VDD even} {T1 odd}}]
-    set n1 [laiclamp_trigger::mos nfet ${cell}_n1 $inv1_x $nrow_y \
-                $n1_w $size(inv1_n_l) $n1_nf bottom $rc_x1 $n1_bands]
-    set p2 [laiclamp_trigger::mos pfet ${cell}_p2 $inv2_x [expr {$prow_top - $p2_h}] \
-                $size(inv2_p_w) $size(inv2_p_l) $size(inv2_p_nf) top $link_x1 \
-                {{VDD even} {T2 odd}}]
-    set n2 [laiclamp_trigger::mos nfet ${cell}_n2 $inv2_x $nrow_y \
-                $size(inv2_n_w) $size(inv2_n_l) $size(inv2_n_nf) bottom $link_x1 \
-                {{T2 odd} {VSS even}}]
+    foreach {column p n} $columns {
+        if {$n eq "-"} continue
+        set x1 [expr {$x($column) + 0.6}]
+        set x2 [expr {$x($column) + $column_w($column) - 0.6}]
+        foreach key [list $p $n] {
+            lassign [dict get $device($key) out] out_x1 out_x2
+            set x1 [expr {min($x1, $out_x1)}]
+            set x2 [expr {max($x2, $out_x2)}]
+        }
+        set block($column) [list $x1 $x2]
+        laiclamp_trigger::rect metal2 $x1 $ch_y1 $x2 $ch_y2
+    }
 
-    # One n-well over both PMOS, since they sit closer than the well spacing
-    set p1_out [dict get $p1 outline]
-    set p2_out [dict get $p2 outline]
-    laiclamp_trigger::rect nwell [expr {[lindex $p1_out 2] - 0.3}] [lindex $p2_out 1] \
-        [expr {[lindex $p2_out 0] + 0.3}] [lindex $p2_out 3]
+    #--------------------------------------------------------------------------
+    # Gate links
+    #--------------------------------------------------------------------------
+
+    # Gates fed from the RC track
+    foreach {column p n} {inv1 inv1_p inv1_n  invs invs_p invs_n  invu invu_p invu_n} {
+        laiclamp_trigger::rect metal1 $link($column) [dict get $device($n) gate_bottom] \
+            [expr {$link($column) + 0.4}] [dict get $device($p) gate_top]
+        laiclamp_trigger::link_track $link($column) $rc_y1 $rc_y2
+    }
+
+    # Gates fed from the output of the column to the left
+    set stub_y [expr {$t1_y1 + 0.65}]
+    foreach {column from p n} {buf1 invs buf1_p buf1_n  buf2 buf1 buf2_p buf2_n
+                               keep1 latch keep1_p keep1_n  keep2 keep1 keep2_p keep2_n} {
+        laiclamp_trigger::rect metal1 $link($column) [dict get $device($n) gate_bottom] \
+            [expr {$link($column) + 0.4}] [dict get $device($p) gate_top]
+        laiclamp_trigger::link_stub [lindex $block($from) 1] $link($column) $stub_y
+    }
+    laiclamp_trigger::rect metal1 $link(hold) $stub_y [expr {$link(hold) + 0.4}] \
+        [dict get $device(hold_p) gate_top]
+    laiclamp_trigger::link_stub [lindex $block(keep2) 1] $link(hold) $stub_y
+
+    # The latch's gates are split: S from the lowest track to the set
+    # device, RB from invu to the reset device
+    laiclamp_trigger::rect metal1 $link(latch) [dict get $device(set_n) gate_bottom] \
+        [expr {$link(latch) + 0.4}] $t2_y2
+    laiclamp_trigger::link_track $link(latch) $t2_y1 $t2_y2
+    set rb_y [expr {$rc_y1 + 0.25}]
+    laiclamp_trigger::rect metal1 $link(latch) $rb_y [expr {$link(latch) + 0.4}] \
+        [dict get $device(reset_p) gate_top]
+    laiclamp_trigger::link_stub [lindex $block(invu) 1] $link(latch) $rb_y
+
+    #--------------------------------------------------------------------------
+    # Channel tracks
+    #--------------------------------------------------------------------------
+
+    set t1_drop [expr {$snub_x + $snub_w}]
+
+    laiclamp_trigger::rect metal3 0 $rc_y1 [expr {$link(invu) + 0.5}] $rc_y2
+    laiclamp_trigger::port_rect RC metal3 0 $rc_y1 1.3 $rc_y2
+
+    lassign $block(buf2) s_x1
+    laiclamp_trigger::rect metal3 $s_x1 $t2_y1 [expr {$link(latch) + 0.5}] $t2_y2
+    laiclamp_trigger::label_rect S metal3 $s_x1 $t2_y1 [expr {$link(latch) + 0.5}] $t2_y2
+
+    lassign $block(latch) t2_x1
+    laiclamp_trigger::rect metal3 $t2_x1 $t2_y1 $t1_drop $t2_y2
+    lassign $block(inv1) t1_x1
+    laiclamp_trigger::rect metal3 $t1_x1 $t1_y1 $t1_drop $t1_y2
+
+    set hold_out [dict get $device(hold_p) out]
+    foreach {column y1 y2} [list buf2 $t2_y1 $t2_y2  latch $t2_y1 $t2_y2  keep2 $t2_y1 $t2_y2 \
+                                 inv1 $t1_y1 $t1_y2] {
+        lassign $block($column) x1 x2
+        laiclamp_trigger::via via2 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] \
+            [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    }
+    lassign $hold_out x1 x2
+    laiclamp_trigger::via via2 [expr {$x1 + 0.2}] [expr {$t1_y1 + 0.2}] \
+        [expr {$x2 - 0.2}] [expr {$t1_y2 - 0.2}]
+
+    # Under the snubber MIM, whose bottom plate is metal3, T1 and T2 run on
+    # metal2 to the right edge
+    foreach {name y1 y2} [list T1 $t1_y1 $t1_y2 T2 $t2_y1 $t2_y2] {
+        laiclamp_trigger::via via2 [expr {$t1_drop - 0.9}] [expr {$y1 + 0.2}] \
+            [expr {$t1_drop - 0.2}] [expr {$y2 - 0.2}]
+        laiclamp_trigger::rect metal2 [expr {$t1_drop - 1.0}] $y1 $width $y2
+        laiclamp_trigger::via via2 [expr {$width - 0.9}] [expr {$y1 + 0.2}] \
+            [expr {$width - 0.1}] [expr {$y2 - 0.2}]
+        laiclamp_trigger::port_rect $name metal3 [expr {$width - 1.0}] $y1 $width $y2
+    }
 
     #--------------------------------------------------------------------------
     # Supplies
     #--------------------------------------------------------------------------
 
-    foreach device [list $p1 $p2] {
-        lassign [dict get $device bands VDD] - band_top
-        laiclamp_trigger::rect metal2 [expr {[dict get $device first] - 0.2}] $band_top \
-            [expr {[dict get $device last] + 0.2}] $vdd_y
-    }
-    foreach device [list $n1 $n2] {
-        lassign [dict get $device bands VSS] band_bottom
-        laiclamp_trigger::rect metal2 [expr {[dict get $device first] - 0.2}] $rail \
-            [expr {[dict get $device last] + 0.2}] $band_bottom
-    }
     foreach {net y1 y2} [list VSS 0 $rail VDD $vdd_y $height] {
         laiclamp_trigger::rect metal2 0 $y1 $width $y2
         laiclamp_trigger::via via2 0.2 [expr {$y1 + 0.3}] [expr {$width - 0.2}] [expr {$y2 - 0.3}]
         laiclamp_trigger::port_rect $net metal3 0 $y1 $width $y2
     }
-
-    #--------------------------------------------------------------------------
-    # RC to the inv1 gates
-    #--------------------------------------------------------------------------
-
-    laiclamp_trigger::rect metal1 $rc_x1 [dict get $n1 gate_bottom] $rc_x2 [dict get $p1 gate_top]
-    laiclamp_trigger::rect metal2 [expr {$rc_x1 - 0.1}] $t2_y1 1.3 $t2_y2
-    laiclamp_trigger::via via1 [expr {$rc_x1 + 0.07}] [expr {$t2_y1 + 0.2}] \
-        [expr {$rc_x2 - 0.07}] [expr {$t2_y1 + 0.8}]
-    laiclamp_trigger::via via2 [expr {$rc_x1}] [expr {$t2_y2 - 0.8}] \
-        1.2 [expr {$t2_y2 - 0.2}]
-    laiclamp_trigger::port_rect RC metal3 0 $t2_y1 1.3 $t2_y2
-
-    #--------------------------------------------------------------------------
-    # T1: inv1 drains, inv2 gates, right edge
-    #--------------------------------------------------------------------------
-
-    lassign [dict get $p1 bands T1] p1_drain
-    laiclamp_trigger::rect metal2 [expr {[dict get $p1 first] - 0.2}] $t1_y1 \
-        [expr {[dict get $p1 last] + 0.2}] $p1_drain
-    lassign [dict get $n1 bands T1] - n1_drain
-    laiclamp_trigger::rect metal2 [expr {[dict get $n1 first] - 0.2}] $n1_drain \
-        [expr {[dict get $n1 last] + 0.2}] $t1_y2
-    set t1_drop [expr {$snub_x + $snub_w}]
-    laiclamp_trigger::rect metal3 [expr {[dict get $p1 first] - 0.2}] $t1_y1 $t1_drop $t1_y2
-    laiclamp_trigger::via via2 [dict get $p1 first] [expr {$t1_y1 + 0.2}] \
-        [dict get $p1 last] [expr {$t1_y2 - 0.2}]
-
-    # Under the snubber MIM, whose bottom plate is metal3, T1 runs on metal2
-    laiclamp_trigger::via via2 [expr {$t1_drop - 0.9}] [expr {$t1_y1 + 0.2}] \
-        [expr {$t1_drop - 0.2}] [expr {$t1_y2 - 0.2}]
-    laiclamp_trigger::rect metal2 [expr {$t1_drop - 1.0}] $t1_y1 $width $t1_y2
-    laiclamp_trigger::via via2 [expr {$width - 0.9}] [expr {$t1_y1 + 0.2}] \
-        [expr {$width - 0.1}] [expr {$t1_y2 - 0.2}]
-
-    laiclamp_trigger::rect metal1 $link_x1 [dict get $n2 gate_bottom] $link_x2 [dict get $p2 gate_top]
-    laiclamp_trigger::rect metal2 [expr {$link_x1 - 0.1}] $t1_y1 [expr {$link_x2 + 0.1}] $t1_y2
-    laiclamp_trigger::via via1 [expr {$link_x1 + 0.07}] [expr {$t1_y1 + 0.2}] \
-        [expr {$link_x2 - 0.07}] [expr {$t1_y1 + 0.8}]
-    laiclamp_trigger::via via2 [expr {$link_x1 + 0.06}] [expr {$t1_y2 - 0.8}] \
-        [expr {$link_x2 - 0.06}] [expr {$t1_y2 - 0.2}]
-    laiclamp_trigger::port_rect T1 metal3 [expr {$width - 1.0}] $t1_y1 $width $t1_y2
-
-    #--------------------------------------------------------------------------
-    # T2: inv2 drains, damping resistor, right edge
-    #--------------------------------------------------------------------------
-
-    # The resistor stands upright right of inv2, its top end under the T2I
-    # run and its bottom end joined to the T2 port low on the right edge.
-    namespace upvar ::laiclamp_trigger res_ring_x res_ring_x \
-        res_ring_y res_ring_y res_pad res_pad
-    set length $size(damping_l)
-    set res_x  [expr {$t2_x2 + 1.4}]
-    set res_cy [expr {($t2_y1 + $t2_y2) / 2.0 - $length / 2.0 - 1.6}]
-    set res_y  [expr {$res_cy - $length / 2.0 - $res_ring_y - $margin}]
-    laiclamp_trigger::place sky130_fd_pr__res_high_po_0p35 ${cell}_damping \
-        $res_x $res_y [expr {2 * (0.35 / 2.0 + $res_ring_x + $margin)}] \
-        [expr {$length + 2 * ($res_ring_y + $margin)}] \
-        [list l $length nx 1 guard 1 viagb 100]
-    set res_cx [expr {$res_x + $margin + 0.35 / 2.0 + $res_ring_x}]
-    set pad_out [expr {$length / 2.0 + [lindex $res_pad 1]}]
-    set top_via_y    [expr {$res_cy + $pad_out - 0.75}]
-    set bottom_via_y [expr {$res_cy - $pad_out + 0.15}]
-
-    lassign [dict get $p2 bands T2] p2_y1 p2_y2
-    lassign [dict get $n2 bands T2] n2_y1 n2_y2
-    laiclamp_trigger::rect metal2 [dict get $p2 last] $p2_y1 $t2_x2 $p2_y2
-    laiclamp_trigger::rect metal2 [dict get $n2 last] $n2_y1 $t2_x2 $n2_y2
-    laiclamp_trigger::rect metal2 $t2_x1 $n2_y1 $t2_x2 $p2_y2
-    laiclamp_trigger::rect metal3 $t2_x1 $t2_y1 [expr {$res_cx + 0.5}] $t2_y2
-    laiclamp_trigger::via via2 [expr {$t2_x1 + 0.2}] [expr {$t2_y1 + 0.2}] \
-        [expr {$t2_x2 - 0.2}] [expr {$t2_y2 - 0.2}]
-    laiclamp_trigger::label_rect T2I metal3 $t2_x1 $t2_y1 [expr {$res_cx + 0.5}] $t2_y2
-    foreach kind {via1 via2} {
-        laiclamp_trigger::via $kind [expr {$res_cx - 0.15}] $top_via_y \
-            [expr {$res_cx + 0.15}] [expr {$top_via_y + 0.6}]
-    }
-
-    # Guard ring to the VSS strap
-    set tie_y [expr {$res_cy - $length / 2.0 - $res_ring_y}]
-    laiclamp_trigger::via via1 [expr {$res_cx - 0.2}] [expr {$tie_y - 0.13}] \
-        [expr {$res_cx + 0.2}] [expr {$tie_y + 0.13}]
-    laiclamp_trigger::rect metal2 [expr {$res_cx - 0.3}] 0 [expr {$res_cx + 0.3}] \
-        [expr {$tie_y + 0.18}]
-
-    set t2_low [expr {$bottom_via_y - 0.2}]
-    set t2_high [expr {$bottom_via_y + 0.8}]
-    laiclamp_trigger::via via1 [expr {$res_cx - 0.13}] $bottom_via_y \
-        [expr {$res_cx + 0.13}] [expr {$bottom_via_y + 0.6}]
-    laiclamp_trigger::rect metal2 [expr {$res_cx - 0.18}] $t2_low $width $t2_high
-    laiclamp_trigger::via via2 [expr {$width - 0.9}] [expr {$t2_low + 0.2}] \
-        [expr {$width - 0.1}] [expr {$t2_high - 0.2}]
-    laiclamp_trigger::port_rect T2 metal3 [expr {$width - 1.0}] $t2_low $width $t2_high
 
     #--------------------------------------------------------------------------
     # T1 snubber
@@ -1101,7 +1212,7 @@ proc draw_laiclamp {} {
     # metal3 from the driver's right edge along a short column, then metal2
     # into the array's gate port.  Both columns share one track, so T1 must
     # leave the driver above T2.  A stub grows up from its port only, since
-    # the T2 port sits one spacing above the driver's VSS strap.
+    # the T1 port sits one spacing above the T2 port.
     set columns {}
     foreach {name array} {T1 nclamp T2 pclamp} {
         lassign $pin(driver,$name) port_x1 port_y1 - port_y2

@@ -1,5 +1,5 @@
 *==============================================================================
-* laiclamp_driver.spice   two-inverter trigger driver, T1 and T2
+* laiclamp_driver.spice   trigger driver, T1 regulator and T2 latch
 *==============================================================================
 
 * Junction areas and perimeters are those of the drawn strips, perimeters
@@ -28,31 +28,68 @@ XN1A  T1   RC  NS1  VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=10  nf=2
 XN1B  NS1  RC  VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.15  W=10  nf=2
 + ad=1.65  pd=10.66  as=3.1   ps=21.24
 
+* T1 held at the rail while T2 is latched low, so that the on-time runs to
+* the upper trip of invu instead of the trip of inv1. Its gate is the
+* latch, so it stays off and out of the loop once the latch is reset.
+* Wide enough to hold T1 above 0.9 of a 2.2 V rail against XN1A and XN1B
+* with RC at 0.7 of the rail.
+XPH   T1   T2  VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.18  W=20  nf=4
++ ad=3.0   pd=21.2  as=4.45   ps=31.78
+
 *------------------------------------------------------------------------------
-* inv2, T1 to T2
+* invs, set detector, RC to S0
 *------------------------------------------------------------------------------
 
-* strong pull-down of T2 against the PMOS array's gate coupling
+* N-strong for a low trip, 0.33 to 0.37 of a 2.2 V rail, at least 0.16
+* below inv1's there, so that the set never acts while inv1 regulates
+XPS   S0   RC  VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.18  W=1   nf=1
++ ad=0.29  pd=2.58  as=0.29  ps=2.58
+XNS   S0   RC  VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.18  W=8   nf=2
++ ad=1.2   pd=8.6   as=2.36  ps=17.18
+
+* two stages up to the set device's gate
+XPB1  S1   S0  VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.18  W=1   nf=1
++ ad=0.29  pd=2.58  as=0.29  ps=2.58
+XNB1  S1   S0  VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.18  W=2   nf=1
++ ad=0.58  pd=4.58  as=0.58  ps=4.58
+XPB2  S    S1  VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.18  W=8   nf=2
++ ad=1.2   pd=8.6   as=2.36  ps=17.18
+XNB2  S    S1  VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.18  W=2   nf=1
++ ad=0.58  pd=4.58  as=0.58  ps=4.58
+
+*------------------------------------------------------------------------------
+* invu, reset detector, RC to RB
+*------------------------------------------------------------------------------
+
+* P-strong for a high trip, 0.55 to 0.67 of a 2.2 V rail, which ends the
+* on-time past the TLP's fall at sf, 0 C, low passives
+XPU   RB   RC  VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.18  W=6   nf=2
++ ad=0.9   pd=6.6   as=1.77  ps=13.18
+XNU   RB   RC  VSS  VSS  sky130_fd_pr__nfet_01v8  L=2     W=0.42 nf=1
++ ad=0.12  pd=1.42  as=0.12  ps=1.42
+
+*------------------------------------------------------------------------------
+* T2 latch
+*------------------------------------------------------------------------------
+
+* set, strong pull-down of T2 against the PMOS array's gate coupling
 * 8 fingers of 5 um, drain on 4 inner strips
-XN2   T2I  T1  VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.18  W=40  nf=8
-+ ad=6.0   pd=42.4  as=7.45   ps=52.98
+XNSET T2   S   VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.18  W=40  nf=8
++ ad=6.0   pd=42.4  as=7.45  ps=52.98
 
-* only holds T2 at the rail in standby and after the timeout
-* 2 fingers of 4 um, drain on the middle strip
-XP2   T2I  T1  VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.18  W=8   nf=2
-+ ad=1.2   pd=8.6   as=2.36   ps=17.18
+* reset, holds T2 at the rail in standby and after the timeout
+XPRST T2   RB  VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.18  W=8   nf=2
++ ad=1.2   pd=8.6   as=2.36  ps=17.18
 
-*------------------------------------------------------------------------------
-* T2 damping
-*------------------------------------------------------------------------------
-
-* 8.1 kohm at tt with its heads, about 19 ns with the PMOS array's gate.
-* Without it inv2 and the PMOS array join the loop of inv1 and the NMOS
-* array in its linear region, and the loop rings near 1 GHz. At 6.0 kohm
-* enough of inv2's swing still reached T2 near 1 GHz with low passives,
-* and with the extracted T1 wiring the ring after a timeout read 20.6 % at
-* fs, 0 C. 7.2 um is the longest that fits below the T2I run as drawn.
-XR1   T2I  T2  VSS  sky130_fd_pr__res_high_po_0p35  l=7.2
+* keeper, weak enough for either side to overturn
+XPK1  Q    T2  VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.18  W=1   nf=1
++ ad=0.29  pd=2.58  as=0.29  ps=2.58
+XNK1  Q    T2  VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.18  W=1   nf=1
++ ad=0.29  pd=2.58  as=0.29  ps=2.58
+XPK2  T2   Q   VDD  VDD  sky130_fd_pr__pfet_01v8  L=1     W=0.42 nf=1
++ ad=0.12  pd=1.42  as=0.12  ps=1.42
+XNK2  T2   Q   VSS  VSS  sky130_fd_pr__nfet_01v8  L=1     W=0.42 nf=1
++ ad=0.12  pd=1.42  as=0.12  ps=1.42
 
 *------------------------------------------------------------------------------
 * T1 snubber
@@ -60,8 +97,7 @@ XR1   T2I  T2  VSS  sky130_fd_pr__res_high_po_0p35  l=7.2
 
 * 0.6 kohm and 0.87 pF from T1 to VSS, a zero near 300 MHz below the loop's
 * crossover. It carries no current in standby or at a timeout's end, so it
-* moves neither the leakage nor the trip point, and it takes 5 to 10 % off
-* the turn-on under VF-TLP.
+* moves neither the leakage nor the trip point.
 XR2   T1   TZ  VSS  sky130_fd_pr__res_high_po_2p85  l=4.0
 XC1   TZ   VSS      sky130_fd_pr__cap_mim_m3_1      w=25   l=17
 
