@@ -35,13 +35,13 @@ set num_threads=1
 save v(rail) v(t1) v(t2)
 tran 2p 5n 0 5p
 
-* T1 against the rail, in volts
+* T1 and T2 against the rail, in volts
 let t1_lag  = v(t1) - 0.9 * v(rail)
+let t2_lag  = v(t2) - 0.3 * v(rail)
 
-* From the rail crossing 1 V to T1 reaching 0.9 of the rail.  Measures
-* print nothing themselves, so that the log holds the figure alone.  T2 is
-* left out, because its damping resistor holds it up for longer than the
-* pulse.
+* From the rail crossing 1 V to T1 reaching 0.9 of the rail and T2 falling
+* below 0.3 of it, where the PMOS array is nearly fully on.  Measures print
+* nothing themselves, so that the log holds the figures alone.
 meas tran t_armed       when v(rail)=1 rise=1     > /dev/null
 meas tran t1_lag_armed  find t1_lag at=$&t_armed  > /dev/null
 if t1_lag_armed >= 0
@@ -51,6 +51,15 @@ else
 end
 let t1_rise_ns = 1e9 * (t_t1 - t_armed)
 echo "t1_rise = $&t1_rise_ns"
+
+meas tran t2_lag_armed  find t2_lag at=$&t_armed  > /dev/null
+if t2_lag_armed <= 0
+  let t_t2 = t_armed
+else
+  meas tran t_t2 when t2_lag=0 fall=1 from=$&t_armed > /dev/null
+end
+let t2_fall_ns = 1e9 * (t_t2 - t_armed)
+echo "t2_fall = $&t2_fall_ns"
 .endc
 
 .end

@@ -27,10 +27,16 @@ STRESS_TOP     = 0.99     # of the source top, stress counted as held
 # A bend before the step of 3 % of the change grows to about 20 % of it at
 # the settled window.
 STEP_FIT       = 10e-9    # s, straight-line trend of T1 before a disturbance
-RING_SPAN      = 12e-9    # s, longest response read after a disturbance
+RING_MEAN      = 20e-9    # s, running mean taken off a response
+RING_FLOOR     = 0.1      # of the largest swing, least swing counted in a ratio
 RING_TURN      = 0.005    # of the response's range, least reversal counted as a turn
 MIN_SWING      = 1e-4     # V, least swing of T1 after a disturbance
 TRIGGER_IDLE   = 0.1      # of the rail, T1 counted as off
+RIPPLE_MEAN    = 20e-9    # s, running mean taken off the rail
+RIPPLE_ARMED   = 0.5      # V, the clamp holds a 2.5 V source's rail near 0.9 V
+RIPPLE_SETTLE  = 50e-9    # s after the timeout, see rail_ripple
+T2_ON          = 0.3      # of the rail, T2 counted as on
+RELEASE_LEVEL  = 0.5      # of the rail, T2 counted as released
 
 
 class MeasureError(Exception):
@@ -285,19 +291,19 @@ def glitch_peak_current(time, supply, current):
     return float(np.max(values))
 
 
-def trigger_timeout(time, rail, trigger):
-    """Rail crossing RAIL_ARMED and the later fall of T1 from the rail."""
-    armed = crossing(time, rail, RAIL_ARMED, rising=True)
+def trigger_timeout(time, rail, trigger, level=RAIL_ARMED):
+    """Rail crossing level and the later fall of T1 from the rail."""
+    armed = crossing(time, rail, level, rising=True)
     if armed is None:
-        raise MeasureError(f"the rail never rises through {RAIL_ARMED:g} V")
+        raise MeasureError(f"the rail never rises through {level:g} V")
 
-    # Crossings on a rail below RAIL_ARMED are left out, because T1 and the
+    # Crossings on a rail below the level are left out, because T1 and the
     # rail meet near zero once the stress is over.
     margin = trigger - TRIGGER_HIGH * rail
 
     def powered(times):
         times = times[times >= armed]
-        return times[np.interp(times, time, rail) >= RAIL_ARMED]
+        return times[np.interp(times, time, rail) >= level]
 
     if np.interp(armed, time, margin) >= 0:
         high = armed
@@ -339,18 +345,39 @@ def turning_points(wave, least):
     return points
 
 
+def running_mean(time, wave, span):
+    """Centred running mean over span, on the samples whose span lies in the data."""
+    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (wave[1:] + wave[:-1]) / 2)))
+    inside = (time - span / 2 >= time[0]) & (time + span / 2 <= time[-1])
+    if not np.any(inside):
+        raise MeasureError(f"the data is shorter than a {span:.3g} s running mean")
+    centre = time[inside]
+    high = np.interp(centre + span / 2, time, area)
+    low = np.interp(centre - span / 2, time, area)
+    return centre, (high - low) / span
+
+
+def detrended(time, wave, start, stop, span):
+    """Wave less its centred running mean, from start to stop."""
+    times, values = segment(time, wave, max(time[0], start - span), min(time[-1], stop + span))
+    centre, average = running_mean(times, values, span)
+    keep = (centre >= start) & (centre <= stop)
+    if np.count_nonzero(keep) < MIN_ROWS:
+        raise MeasureError(f"fewer than {MIN_ROWS} samples from {start:.6g} to {stop:.6g} s")
+    return centre[keep], np.interp(centre[keep], times, values) - average[keep]
+
+
 def loop_ring(time, source, rail, trigger, powered):
-    """Swing of T1 after its largest swing, over that largest swing.
+    """Largest ratio of a swing of T1 to the swing before it, after a disturbance.
 
     For a second-order loop successive swings shrink by exp(-pi z / sqrt(1 - z^2)),
-    which is also the overshoot of its step response, and a kick that the
-    disturbance couples into T1 through the arrays' gate capacitance does not
-    change the ratio. T1's drift before the disturbance is taken out first.
+    which is also the overshoot of its step response. The whole span from the
+    disturbance to the end of the source's top is read, and swings that grow
+    give a ratio above one. The first swing is left out, because the kick that
+    the disturbance couples into T1 sets it, and the last, which the window cuts.
     """
     start, end = disturbance(time, source)
-    stop = start + RING_SPAN if end is None else min(end, start + RING_SPAN)
-    if stop > time[-1]:
-        raise MeasureError("the data ends before the response to the disturbance")
+    stop = time[-1] if end is None else end
     fit = start - STEP_FIT
 
     if powered:
@@ -363,22 +390,108 @@ def loop_ring(time, source, rail, trigger, powered):
         if timeout > fit:
             raise MeasureError("the disturbance comes before the trigger times out")
 
-    times, values = segment(time, trigger, fit, start)
-    slope, offset = np.polyfit(times - start, values, 1)
-    times, values = segment(time, trigger, start, stop)
-    response = values - (offset + slope * (times - start))
-
-    # The first swing starts where the disturbance does and the last one ends
-    # where the window does, so neither can be the reference: a kick would
-    # set the first, and the slow settling of T2 the last.
+    if stop - start < 2 * RING_MEAN:
+        raise MeasureError("the data ends before the response to the disturbance")
+    _, response = detrended(time, trigger, start, stop - RING_MEAN / 2, RING_MEAN)
     if np.ptp(response) < MIN_SWING:
         raise MeasureError("T1 does not follow the disturbance")
-    points = turning_points(response, RING_TURN * np.ptp(response))[1:]
-    swings = np.abs(np.diff(response[points]))
+    points = turning_points(response, RING_TURN * np.ptp(response))
+    swings = np.abs(np.diff(response[points]))[1:-1]
     if len(swings) < 2:
         return 0.0
-    largest = int(np.argmax(swings[:-1]))
-    return float(swings[largest + 1] / swings[largest])
+    counted = swings[:-1] >= RING_FLOOR * np.max(swings)
+    return float(np.max(np.where(counted, swings[1:] / swings[:-1], 0.0)))
+
+
+def rail_ripple(time, source, rail, trigger, latch):
+    """Largest distance of the rail from its running mean after the timeout.
+
+    The timeout is the later of T1 leaving the rail and the latch's release,
+    T2 rising through half the rail, since at low rails XPH cannot hold T1
+    above 0.9 of the rail up to the release, whose step of the rail would
+    read as ripple. After the release the rail climbs at the source's rate
+    to the level where inv1 regulates, up to 25 ns at 2.5 V, and the kink
+    where it meets that level reads as ripple for half a running mean more,
+    so the span starts RIPPLE_SETTLE after the timeout.
+    """
+    armed, timeout = trigger_timeout(time, rail, trigger, RIPPLE_ARMED)
+    release = crossing(time, latch - RELEASE_LEVEL * rail, 0.0, rising=True, after=armed)
+    if release is None:
+        raise MeasureError("T2 never rises through half the rail after the trigger")
+    end = pulse_end(time, source)
+    start, stop = max(timeout, release) + RIPPLE_SETTLE, end - RIPPLE_MEAN
+    if stop <= start:
+        raise MeasureError("the source ends before the regulated span after the timeout")
+    _, residue = detrended(time, rail, start, stop, RIPPLE_MEAN)
+    return float(np.max(np.abs(residue)))
+
+
+def t2_fall(time, rail, latch):
+    """From the rail crossing RAIL_ARMED to T2 below T2_ON of the rail."""
+    armed = crossing(time, rail, RAIL_ARMED, rising=True)
+    if armed is None:
+        raise MeasureError(f"the rail never rises through {RAIL_ARMED:g} V")
+    margin = latch - T2_ON * rail
+    if np.interp(armed, time, margin) <= 0:
+        return 0.0
+    on = crossing(time, margin, 0.0, rising=False, after=armed)
+    if on is None:
+        raise MeasureError(f"T2 never falls below {T2_ON:g} of the rail")
+    return on - armed
+
+
+def glitch_latch_low(time, supply, rail, latch):
+    """Lowest T2 as a fraction of the rail, from the glitch's rise to the window."""
+    rise, start, _ = glitch_window(time, supply)
+    times, values = segment(time, latch, rise, start)
+    return float(np.min(values / np.interp(times, time, rail)))
+
+
+#------------------------------------------------------------------------------
+# Loop gain
+#------------------------------------------------------------------------------
+
+def middlebrook(voltage_ratio, current_ratio):
+    """Loop gain from the voltage and current injection ratios Tv and Ti."""
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def loop_margins(frequency, gain):
+    """Phase margin in degrees and gain margin in dB of a complex loop gain.
+
+    The phase margin is the least over every unity crossing. The gain margin
+    is read where the phase first lags 180 degrees past the last crossing, and
+    where it never does within the data, at the highest frequency, where the
+    gain is smallest; that reading is a lower bound only while the gain falls.
+    """
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the frequency is not increasing")
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError("the loop gain is below one at the lowest frequency")
+    if magnitude[-1] >= 1:
+        raise MeasureError("the loop gain does not fall below one within the data")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > 90:
+        raise MeasureError("the loop gain is not negative feedback at the lowest frequency")
+    phase = phase - 360 * np.round(phase[0] / 360)
+
+    log_gain = np.log10(magnitude)
+    index = np.nonzero((log_gain[:-1] > 0) & (log_gain[1:] <= 0)
+                       | (log_gain[:-1] <= 0) & (log_gain[1:] > 0))[0]
+    margins = []
+    for k in index:
+        share = log_gain[k] / (log_gain[k] - log_gain[k + 1])
+        margins.append(180 + phase[k] + share * (phase[k + 1] - phase[k]))
+    last = index[-1] + 1
+
+    lag = np.nonzero(phase[last:] <= -180)[0]
+    if len(lag):
+        k = last + lag[0]
+        gain_margin = -20 * log_gain[k]
+    else:
+        gain_margin = -20 * log_gain[-1]
+    return float(min(margins)), float(gain_margin)
 
 
 def timer_tau(time, supply, node):
@@ -406,6 +519,7 @@ RAIL   = "v(rail)"
 SUPPLY = "v(sup)"
 SOURCE = "v(src)"
 T1     = "v(xdut.xclamp.t1)"
+T2     = "v(xdut.xclamp.t2)"
 RC     = "v(xdut.xclamp.rc)"
 
 # stability bench, one copy of the clamp for each bias point
@@ -432,7 +546,8 @@ def glitch_figures(data):
     time, supply = data["time"], data[SUPPLY]
     return [("idelta", 1e9 * glitch_current_delta(time, supply, data[SENSE])),
             ("vdelta", 1e3 * glitch_rail_delta(time, supply, data[RAIL])),
-            ("ipeak",  1e3 * glitch_peak_current(time, supply, data[SENSE]))]
+            ("ipeak",  1e3 * glitch_peak_current(time, supply, data[SENSE])),
+            ("t2_low", 100 * glitch_latch_low(time, supply, data[RAIL], data[T2]))]
 
 
 def ontime_figures(data):
@@ -447,6 +562,41 @@ def stability_figures(data):
     return figures + [("overshoot", max(value for _, value in figures))]
 
 
+RIPPLE_LEVELS = ["2v5", "3v", "5v", "8v", "16v5", "29v"]
+
+
+def ripple_nodes(level):
+    return (f"v(src_{level})", f"v(rail_{level})", f"v(x{level}.xclamp.t1)",
+            f"v(x{level}.xclamp.t2)")
+
+
+def ripple_figures(data):
+    figures = []
+    for level in RIPPLE_LEVELS:
+        source, rail, trigger, latch = (data[node] for node in ripple_nodes(level))
+        figures.append((f"ripple_{level}", 1e3 * rail_ripple(data["time"], source, rail, trigger, latch)))
+    return figures + [("ripple", max(value for _, value in figures))]
+
+
+# loop-gain bench, one operating point a copy
+LOOP_POINTS = ["20ma", "50ma", "100ma", "260ma", "520ma", "powered"]
+
+
+def loopgain_nodes(point):
+    return [f"tv_re_{point}", f"tv_im_{point}", f"ti_re_{point}", f"ti_im_{point}"]
+
+
+def loopgain_figures(data):
+    frequency, figures = data["frequency"], []
+    for point in LOOP_POINTS:
+        tv_re, tv_im, ti_re, ti_im = (data[name] for name in loopgain_nodes(point))
+        gain = middlebrook(tv_re + 1j * tv_im, ti_re + 1j * ti_im)
+        phase, margin = loop_margins(frequency, gain)
+        figures += [(f"pm_{point}", phase), (f"gm_{point}", margin)]
+    return figures + [("pm", min(value for name, value in figures if name.startswith("pm_"))),
+                      ("gm", min(value for name, value in figures if name.startswith("gm_")))]
+
+
 def timer_figures(data):
     return [("tau", 1e9 * timer_tau(data["time"], data[SUPPLY], data[RC]))]
 
@@ -457,10 +607,12 @@ BENCHES = {
     "vftlp":  ([SOURCE, RAIL],        stress_figures),
     "vftlp_powered": ([SOURCE, RAIL], stress_figures),
     "ramp":   ([SUPPLY, SENSE],       ramp_figures),
-    "glitch": ([SUPPLY, RAIL, SENSE], glitch_figures),
+    "glitch": ([SUPPLY, RAIL, SENSE, T2], glitch_figures),
     "ontime": ([RAIL, T1],            ontime_figures),
     "timer":  ([SUPPLY, RC],          timer_figures),
+    "ripple": ([node for level in RIPPLE_LEVELS for node in ripple_nodes(level)], ripple_figures),
     "stability": ([node for _, copy, _ in LOOPS for node in loop_nodes(copy)], stability_figures),
+    "loopgain": ([name for point in LOOP_POINTS for name in loopgain_nodes(point)], loopgain_figures),
 }
 
 
@@ -476,8 +628,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     names, figures = BENCHES[arguments.bench]
+    scale = "frequency" if arguments.bench == "loopgain" else "time"
     try:
-        results = figures(read_wrdata(arguments.file, names))
+        results = figures(read_wrdata(arguments.file, names, scale=scale))
     except MeasureError as error:
         print(f"measure {arguments.bench}: {error}", file=sys.stderr)
         return 1

@@ -25,18 +25,22 @@ array set ::laiclamp_trigger_size {
     hold_p              {20    0.18  4}
     invs_p              {1     0.18  1}
     invs_n              {8     0.18  2}
-    buf1_p              {1     0.18  1}
-    buf1_n              {2     0.18  1}
-    buf2_p              {8     0.18  2}
-    buf2_n              {2     0.18  1}
     invu_p              {6     0.18  2}
     invu_n              {0.42  2     1}
-    reset_p             {8     0.18  2}
-    set_n               {40    0.18  8}
+    square1_p           {1     0.18  1}
+    square1_n           {1     0.18  1}
+    square2_p           {1     0.18  1}
+    square2_n           {2     0.18  1}
+    reset_p             {2     0.18  1}
+    set_n               {2     0.18  1}
     keep1_p             {1     0.18  1}
     keep1_n             {1     0.18  1}
     keep2_p             {0.42  1     1}
     keep2_n             {0.42  1     1}
+    buffer_p            {4     0.18  1}
+    buffer_n            {2     0.18  1}
+    drive_p             {8     0.18  2}
+    drive_n             {40    0.18  8}
 
     rail_w              2.0
     output_w            2.0
@@ -462,12 +466,13 @@ proc draw_laiclamp_timer {} {
 # laiclamp_driver
 #------------------------------------------------------------------------------
 
-# Nine columns, each a PMOS over an NMOS with both gates on one metal1 link
-# at its left: inv1, invs and its two buffers, invu, the latch's reset over
-# its set, the two keeper inverters, and XPH alone.  Outputs cross a channel
-# between the rows on metal2; S and T2 share its lowest metal3 track, T1 and
-# RC run above them.  The T1 snubber and its MIM close the cell on the
-# right, and T1 and T2 pass under the MIM on metal2 to the right edge.
+# Eleven columns, each a PMOS over an NMOS with both gates on one metal1
+# link at its left: inv1, invs, invu and its two squaring stages, the
+# latch's reset over its set, the two keeper inverters, the buffer, the T2
+# drive pair, and XPH alone.  Outputs cross a channel between the rows on
+# metal2; S0, LB and T2 share its lowest metal3 track, T1 and RC run above
+# them.  The T1 snubber and its MIM close the cell on the right, and T1 and
+# T2 pass under the MIM on metal2 to the right edge.
 proc draw_laiclamp_driver {} {
     upvar #0 ::laiclamp_trigger_size size
     namespace upvar ::laiclamp_trigger margin margin res_ring_x res_ring_x \
@@ -484,15 +489,17 @@ proc draw_laiclamp_driver {} {
     # The two stacked inv1 NMOS share one diffusion whose strips run VSS NS1
     # T1 NS1 VSS and so on, so each half of the fingers is one device.
     set columns {
-        inv1   inv1_p   inv1_n
-        invs   invs_p   invs_n
-        buf1   buf1_p   buf1_n
-        buf2   buf2_p   buf2_n
-        invu   invu_p   invu_n
-        latch  reset_p  set_n
-        keep1  keep1_p  keep1_n
-        keep2  keep2_p  keep2_n
-        hold   hold_p   -
+        inv1     inv1_p     inv1_n
+        invs     invs_p     invs_n
+        invu     invu_p     invu_n
+        square1  square1_p  square1_n
+        square2  square2_p  square2_n
+        latch    reset_p    set_n
+        keep1    keep1_p    keep1_n
+        keep2    keep2_p    keep2_n
+        buffer   buffer_p   buffer_n
+        drive    drive_p    drive_n
+        hold     hold_p     -
     }
     foreach {column p n} $columns {
         foreach key [list $p $n] {
@@ -621,25 +628,31 @@ proc draw_laiclamp_driver {} {
 
     # Gates fed from the output of the column to the left
     set stub_y [expr {$t1_y1 + 0.65}]
-    foreach {column from p n} {buf1 invs buf1_p buf1_n  buf2 buf1 buf2_p buf2_n
-                               keep1 latch keep1_p keep1_n  keep2 keep1 keep2_p keep2_n} {
+    foreach {column from p n} {
+        square1  invu     square1_p  square1_n
+        square2  square1  square2_p  square2_n
+        keep1    latch    keep1_p    keep1_n
+        keep2    keep1    keep2_p    keep2_n
+        buffer   keep2    buffer_p   buffer_n
+        drive    buffer   drive_p    drive_n
+    } {
         laiclamp_trigger::rect metal1 $link($column) [dict get $device($n) gate_bottom] \
             [expr {$link($column) + 0.4}] [dict get $device($p) gate_top]
         laiclamp_trigger::link_stub [lindex $block($from) 1] $link($column) $stub_y
     }
     laiclamp_trigger::rect metal1 $link(hold) $stub_y [expr {$link(hold) + 0.4}] \
         [dict get $device(hold_p) gate_top]
-    laiclamp_trigger::link_stub [lindex $block(keep2) 1] $link(hold) $stub_y
+    laiclamp_trigger::link_stub [lindex $block(drive) 1] $link(hold) $stub_y
 
-    # The latch's gates are split: S from the lowest track to the set
-    # device, RB from invu to the reset device
+    # The latch's gates are split: S0 from the lowest track to the set
+    # device, RS from the second squaring stage to the reset device
     laiclamp_trigger::rect metal1 $link(latch) [dict get $device(set_n) gate_bottom] \
         [expr {$link(latch) + 0.4}] $t2_y2
     laiclamp_trigger::link_track $link(latch) $t2_y1 $t2_y2
-    set rb_y [expr {$rc_y1 + 0.25}]
-    laiclamp_trigger::rect metal1 $link(latch) $rb_y [expr {$link(latch) + 0.4}] \
+    set rs_y [expr {$rc_y1 + 0.25}]
+    laiclamp_trigger::rect metal1 $link(latch) $rs_y [expr {$link(latch) + 0.4}] \
         [dict get $device(reset_p) gate_top]
-    laiclamp_trigger::link_stub [lindex $block(invu) 1] $link(latch) $rb_y
+    laiclamp_trigger::link_stub [lindex $block(square2) 1] $link(latch) $rs_y
 
     #--------------------------------------------------------------------------
     # Channel tracks
@@ -650,18 +663,23 @@ proc draw_laiclamp_driver {} {
     laiclamp_trigger::rect metal3 0 $rc_y1 [expr {$link(invu) + 0.5}] $rc_y2
     laiclamp_trigger::port_rect RC metal3 0 $rc_y1 1.3 $rc_y2
 
-    lassign $block(buf2) s_x1
-    laiclamp_trigger::rect metal3 $s_x1 $t2_y1 [expr {$link(latch) + 0.5}] $t2_y2
-    laiclamp_trigger::label_rect S metal3 $s_x1 $t2_y1 [expr {$link(latch) + 0.5}] $t2_y2
+    lassign $block(invs) s0_x1
+    laiclamp_trigger::rect metal3 $s0_x1 $t2_y1 [expr {$link(latch) + 0.5}] $t2_y2
+    laiclamp_trigger::label_rect S0 metal3 $s0_x1 $t2_y1 [expr {$link(latch) + 0.5}] $t2_y2
 
-    lassign $block(latch) t2_x1
+    lassign $block(latch) lb_x1
+    lassign $block(keep2) - lb_x2
+    laiclamp_trigger::rect metal3 $lb_x1 $t2_y1 $lb_x2 $t2_y2
+    laiclamp_trigger::label_rect LB metal3 $lb_x1 $t2_y1 $lb_x2 $t2_y2
+
+    lassign $block(drive) t2_x1
     laiclamp_trigger::rect metal3 $t2_x1 $t2_y1 $t1_drop $t2_y2
     lassign $block(inv1) t1_x1
     laiclamp_trigger::rect metal3 $t1_x1 $t1_y1 $t1_drop $t1_y2
 
     set hold_out [dict get $device(hold_p) out]
-    foreach {column y1 y2} [list buf2 $t2_y1 $t2_y2  latch $t2_y1 $t2_y2  keep2 $t2_y1 $t2_y2 \
-                                 inv1 $t1_y1 $t1_y2] {
+    foreach {column y1 y2} [list invs $t2_y1 $t2_y2  latch $t2_y1 $t2_y2  keep2 $t2_y1 $t2_y2 \
+                                 drive $t2_y1 $t2_y2  inv1 $t1_y1 $t1_y2] {
         lassign $block($column) x1 x2
         laiclamp_trigger::via via2 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] \
             [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]

@@ -47,18 +47,8 @@ XPS   S0   RC  VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.18  W=1   nf=1
 XNS   S0   RC  VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.18  W=8   nf=2
 + ad=1.2   pd=8.6   as=2.36  ps=17.18
 
-* two stages up to the set device's gate
-XPB1  S1   S0  VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.18  W=1   nf=1
-+ ad=0.29  pd=2.58  as=0.29  ps=2.58
-XNB1  S1   S0  VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.18  W=2   nf=1
-+ ad=0.58  pd=4.58  as=0.58  ps=4.58
-XPB2  S    S1  VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.18  W=8   nf=2
-+ ad=1.2   pd=8.6   as=2.36  ps=17.18
-XNB2  S    S1  VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.18  W=2   nf=1
-+ ad=0.58  pd=4.58  as=0.58  ps=4.58
-
 *------------------------------------------------------------------------------
-* invu, reset detector, RC to RB
+* invu, reset detector, RC to RS
 *------------------------------------------------------------------------------
 
 * P-strong for a high trip, 0.55 to 0.67 of a 2.2 V rail, which ends the
@@ -68,28 +58,57 @@ XPU   RB   RC  VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.18  W=6   nf=2
 XNU   RB   RC  VSS  VSS  sky130_fd_pr__nfet_01v8  L=2     W=0.42 nf=1
 + ad=0.12  pd=1.42  as=0.12  ps=1.42
 
+* Two stages square RB for the reset device, since invu sits near its trip
+* while inv1 regulates at high rails.
+XPR1  RN   RB  VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.18  W=1   nf=1
++ ad=0.29  pd=2.58  as=0.29  ps=2.58
+XNR1  RN   RB  VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.18  W=1   nf=1
++ ad=0.29  pd=2.58  as=0.29  ps=2.58
+XPR2  RS   RN  VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.18  W=1   nf=1
++ ad=0.29  pd=2.58  as=0.29  ps=2.58
+XNR2  RS   RN  VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.18  W=2   nf=1
++ ad=0.58  pd=4.58  as=0.58  ps=4.58
+
 *------------------------------------------------------------------------------
-* T2 latch
+* latch, LB low while set
 *------------------------------------------------------------------------------
 
-* set, strong pull-down of T2 against the PMOS array's gate coupling
-* 8 fingers of 5 um, drain on 4 inner strips
-XNSET T2   S   VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.18  W=40  nf=8
-+ ad=6.0   pd=42.4  as=7.45  ps=52.98
-
-* reset, holds T2 at the rail in standby and after the timeout
-XPRST T2   RB  VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.18  W=8   nf=2
-+ ad=1.2   pd=8.6   as=2.36  ps=17.18
+* The latch sits on a small node and drives T2 through a buffer. Latched
+* on T2 itself it flipped too slowly at reset: the rail jumped as XPH let
+* go, invu returned before the keeper had turned, and the latch relaxed
+* at about 12 ns periods under a 29 V stress.
+XNSET LB   S0  VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.18  W=2   nf=1
++ ad=0.58  pd=4.58  as=0.58  ps=4.58
+XPRST LB   RS  VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.18  W=2   nf=1
++ ad=0.58  pd=4.58  as=0.58  ps=4.58
 
 * keeper, weak enough for either side to overturn
-XPK1  Q    T2  VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.18  W=1   nf=1
+XPK1  Q    LB  VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.18  W=1   nf=1
 + ad=0.29  pd=2.58  as=0.29  ps=2.58
-XNK1  Q    T2  VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.18  W=1   nf=1
+XNK1  Q    LB  VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.18  W=1   nf=1
 + ad=0.29  pd=2.58  as=0.29  ps=2.58
-XPK2  T2   Q   VDD  VDD  sky130_fd_pr__pfet_01v8  L=1     W=0.42 nf=1
+XPK2  LB   Q   VDD  VDD  sky130_fd_pr__pfet_01v8  L=1     W=0.42 nf=1
 + ad=0.12  pd=1.42  as=0.12  ps=1.42
-XNK2  T2   Q   VSS  VSS  sky130_fd_pr__nfet_01v8  L=1     W=0.42 nf=1
+XNK2  LB   Q   VSS  VSS  sky130_fd_pr__nfet_01v8  L=1     W=0.42 nf=1
 + ad=0.12  pd=1.42  as=0.12  ps=1.42
+
+*------------------------------------------------------------------------------
+* T2 buffer
+*------------------------------------------------------------------------------
+
+XPA   LN   LB  VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.18  W=4   nf=1
++ ad=1.16  pd=8.58  as=1.16  ps=8.58
+XNA   LN   LB  VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.18  W=2   nf=1
++ ad=0.58  pd=4.58  as=0.58  ps=4.58
+
+* strong pull-down of T2 against the PMOS array's gate coupling
+* 8 fingers of 5 um, drain on 4 inner strips
+XNT2  T2   LN  VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.18  W=40  nf=8
++ ad=6.0   pd=42.4  as=7.45  ps=52.98
+
+* holds T2 at the rail in standby and after the timeout
+XPT2  T2   LN  VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.18  W=8   nf=2
++ ad=1.2   pd=8.6   as=2.36  ps=17.18
 
 *------------------------------------------------------------------------------
 * T1 snubber
