@@ -27,11 +27,11 @@ XDUT    vddp  0     laiclamp_metal
 
 .control
 set num_threads=1
-save v(sup) v(rail) i(vsense)
+save v(sup) v(rail) i(vsense) v(xdut.xclamp.t2)
 tran 1n 34u 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata glitch.dat v(sup) v(rail) i(vsense)
+wrdata glitch.dat v(sup) v(rail) i(vsense) v(xdut.xclamp.t2)
 .endc
 
 .end

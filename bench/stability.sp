@@ -6,11 +6,11 @@ laiclamp stability bench
 .include ../src/laiclamp_metal.spice
 .include ../src/laiclamp.spice
 
-* A and B hold their stress for 320 ns before their step, well past the
-* timeout at every corner. The pulse of C comes 10 ns after that step,
+* A and B hold their stress for 420 ns before their step, past the
+* release of the T2 latch at every corner. The pulse of C comes 10 ns after that step,
 * because edges that share a breakpoint stop the run at small time steps.
-.param tstep  = 330n
-.param thold  = 320n
+.param tstep  = 430n
+.param thold  = 420n
 .param tstart = {tstep-thold}
 .param tpulse = {tstep+10n}
 
@@ -53,10 +53,10 @@ VSUPC  supc  0     {vdd}
 RSUPC  supc  suplc 1
 LSUPC  suplc railc 100n
 
-* The VF-TLP's 16.5 V and 0.2 ns edge, held 10 ns longer than its flat top
-* because T1 settles only some 7 ns after the edge. The idle source's 50 ohm
+* The VF-TLP's 16.5 V and 0.2 ns edge, held 60 ns so that the ring is
+* read over three running means. The idle source's 50 ohm
 * holds the rail 2 % below the supply, as in the powered VF-TLP bench.
-VSRCC  srcc  0     pwl(0 0  {tpulse} 0  {tpulse+0.2n} 16.5  {tpulse+15.2n} 16.5  {tpulse+15.4n} 0)
+VSRCC  srcc  0     pwl(0 0  {tpulse} 0  {tpulse+0.2n} 16.5  {tpulse+60.2n} 16.5  {tpulse+60.4n} 0)
 RSRCC  srcc  railc 50
 
 RDECC   railc  decc   0.5
@@ -73,7 +73,7 @@ XC       vddpc  0      laiclamp_metal
 .control
 set num_threads=1
 save v(srca) v(raila) v(xa.xclamp.t1) v(srcb) v(railb) v(xb.xclamp.t1) v(srcc) v(railc) v(xc.xclamp.t1)
-tran 0.1n 360n 0 0.1n
+tran 0.1n 520n 0 0.1n
 set wr_singlescale
 set wr_vecnames
 

@@ -27,8 +27,7 @@ STRESS_TOP     = 0.99     # of the source top, stress counted as held
 # A bend before the step of 3 % of the change grows to about 20 % of it at
 # the settled window.
 STEP_FIT       = 10e-9    # s, straight-line trend of T1 before a disturbance
-RING_MEAN      = 20e-9    # s, running mean taken off a response
-RING_FLOOR     = 0.1      # of the largest swing, least swing counted in a ratio
+RING_SPAN      = 12e-9    # s, longest response read after a disturbance
 RING_TURN      = 0.005    # of the response's range, least reversal counted as a turn
 MIN_SWING      = 1e-4     # V, least swing of T1 after a disturbance
 TRIGGER_IDLE   = 0.1      # of the rail, T1 counted as off
@@ -368,16 +367,17 @@ def detrended(time, wave, start, stop, span):
 
 
 def loop_ring(time, source, rail, trigger, powered):
-    """Largest ratio of a swing of T1 to the swing before it, after a disturbance.
+    """Swing of T1 after its largest swing, over that largest swing.
 
     For a second-order loop successive swings shrink by exp(-pi z / sqrt(1 - z^2)),
-    which is also the overshoot of its step response. The whole span from the
-    disturbance to the end of the source's top is read, and swings that grow
-    give a ratio above one. The first swing is left out, because the kick that
-    the disturbance couples into T1 sets it, and the last, which the window cuts.
+    which is also the overshoot of its step response, and a kick that the
+    disturbance couples into T1 through the arrays' gate capacitance does not
+    change the ratio. T1's drift before the disturbance is taken out first.
     """
     start, end = disturbance(time, source)
-    stop = time[-1] if end is None else end
+    stop = start + RING_SPAN if end is None else min(end, start + RING_SPAN)
+    if stop > time[-1]:
+        raise MeasureError("the data ends before the response to the disturbance")
     fit = start - STEP_FIT
 
     if powered:
@@ -390,17 +390,22 @@ def loop_ring(time, source, rail, trigger, powered):
         if timeout > fit:
             raise MeasureError("the disturbance comes before the trigger times out")
 
-    if stop - start < 2 * RING_MEAN:
-        raise MeasureError("the data ends before the response to the disturbance")
-    _, response = detrended(time, trigger, start, stop - RING_MEAN / 2, RING_MEAN)
+    times, values = segment(time, trigger, fit, start)
+    slope, offset = np.polyfit(times - start, values, 1)
+    times, values = segment(time, trigger, start, stop)
+    response = values - (offset + slope * (times - start))
+
+    # The first swing starts where the disturbance does and the last one ends
+    # where the window does, so neither can be the reference: a kick would
+    # set the first, and the slow settling of T2 the last.
     if np.ptp(response) < MIN_SWING:
         raise MeasureError("T1 does not follow the disturbance")
-    points = turning_points(response, RING_TURN * np.ptp(response))
-    swings = np.abs(np.diff(response[points]))[1:-1]
+    points = turning_points(response, RING_TURN * np.ptp(response))[1:]
+    swings = np.abs(np.diff(response[points]))
     if len(swings) < 2:
         return 0.0
-    counted = swings[:-1] >= RING_FLOOR * np.max(swings)
-    return float(np.max(np.where(counted, swings[1:] / swings[:-1], 0.0)))
+    largest = int(np.argmax(swings[:-1]))
+    return float(swings[largest + 1] / swings[largest])
 
 
 def rail_ripple(time, source, rail, trigger, latch):
@@ -416,9 +421,9 @@ def rail_ripple(time, source, rail, trigger, latch):
     """
     armed, timeout = trigger_timeout(time, rail, trigger, RIPPLE_ARMED)
     release = crossing(time, latch - RELEASE_LEVEL * rail, 0.0, rising=True, after=armed)
-    if release is None:
-        raise MeasureError("T2 never rises through half the rail after the trigger")
     end = pulse_end(time, source)
+    if release is None or release > end:
+        raise MeasureError("T2 never rises through half the rail while the source is held")
     start, stop = max(timeout, release) + RIPPLE_SETTLE, end - RIPPLE_MEAN
     if stop <= start:
         raise MeasureError("the source ends before the regulated span after the timeout")
@@ -459,10 +464,10 @@ def middlebrook(voltage_ratio, current_ratio):
 def loop_margins(frequency, gain):
     """Phase margin in degrees and gain margin in dB of a complex loop gain.
 
-    The phase margin is the least over every unity crossing. The gain margin
-    is read where the phase first lags 180 degrees past the last crossing, and
-    where it never does within the data, at the highest frequency, where the
-    gain is smallest; that reading is a lower bound only while the gain falls.
+    The phase margin is the least over every unity crossing, and the gain
+    margin the least over every crossing of the phase through -180 degrees.
+    Where the phase never lags that far within the data, the gain margin is
+    read at the highest frequency, which bounds it only while the gain falls.
     """
     if np.any(np.diff(frequency) <= 0):
         raise MeasureError("the frequency is not increasing")
@@ -483,12 +488,14 @@ def loop_margins(frequency, gain):
     for k in index:
         share = log_gain[k] / (log_gain[k] - log_gain[k + 1])
         margins.append(180 + phase[k] + share * (phase[k + 1] - phase[k]))
-    last = index[-1] + 1
 
-    lag = np.nonzero(phase[last:] <= -180)[0]
+    lag = np.nonzero((phase[:-1] > -180) & (phase[1:] <= -180))[0]
     if len(lag):
-        k = last + lag[0]
-        gain_margin = -20 * log_gain[k]
+        readings = []
+        for k in lag:
+            share = (phase[k] + 180) / (phase[k] - phase[k + 1])
+            readings.append(-20 * (log_gain[k] + share * (log_gain[k + 1] - log_gain[k])))
+        gain_margin = min(readings)
     else:
         gain_margin = -20 * log_gain[-1]
     return float(min(margins)), float(gain_margin)

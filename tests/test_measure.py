@@ -605,3 +605,149 @@ def test_cli_fails_on_missing_file(tmp_path):
 def test_cli_fails_on_unknown_bench():
     result = run_cli("noise", CASES / "ontime_small.dat")
     assert result.returncode != 0
+
+
+#------------------------------------------------------------------------------
+# Rail ripple
+#------------------------------------------------------------------------------
+
+RIPPLE_GRID = np.arange(0, 700 * NS, 0.1 * NS)
+RELEASE_AT = 300 * NS
+
+
+def ripple_case(amplitude, period=10 * NS, release_at=RELEASE_AT):
+    """Rail held at 2 V, released at release_at, then climbing 5 V/us with a sine on it."""
+    source = [(0, 0), (10 * NS, 29.0), (610 * NS, 29.0), (620 * NS, 0), (700 * NS, 0)]
+    rail = [(0, 0), (10 * NS, 2.0), (release_at, 2.0), (release_at + 1 * NS, 2.6),
+            (610 * NS, 2.6 + 5e6 * (610 * NS - release_at)), (620 * NS, 0), (700 * NS, 0)]
+    trigger = [(0, 0), (10 * NS, 2.0), (release_at, 2.0), (release_at + 1 * NS, 1.5),
+               (620 * NS, 1.5), (630 * NS, 0), (700 * NS, 0)]
+    latch = [(0, 0), (10 * NS, 0.0), (release_at, 0.0), (release_at + 1 * NS, 2.6),
+             (610 * NS, 2.6 + 5e6 * (610 * NS - release_at)), (620 * NS, 0), (700 * NS, 0)]
+    time, source, rail, trigger, latch = sample(RIPPLE_GRID, source, rail, trigger, latch)
+    after = (time > release_at + 1 * NS) & (time < 610 * NS)
+    rail = rail + np.where(after, amplitude * np.sin(2 * math.pi * (time - release_at) / period), 0)
+    return time, source, rail, trigger, latch
+
+
+@pytest.mark.parametrize("amplitude", [5e-3, 40e-3])
+def test_rail_ripple_known_answer(amplitude):
+    assert measure.rail_ripple(*ripple_case(amplitude)) == pytest.approx(amplitude, rel=0.05)
+
+
+def test_rail_ripple_of_clean_climb_is_small():
+    assert measure.rail_ripple(*ripple_case(0.0)) < 1e-4
+
+
+def test_rail_ripple_skips_release_step():
+    """The 0.6 V step at the release is not ripple."""
+    assert measure.rail_ripple(*ripple_case(2e-3)) < 3e-3
+
+
+def test_rail_ripple_fails_without_release():
+    time, source, rail, trigger, latch = ripple_case(5e-3)
+    with pytest.raises(MeasureError, match="never rises through half the rail while"):
+        measure.rail_ripple(time, source, rail, trigger, 0 * latch)
+
+
+def test_rail_ripple_fails_on_late_release():
+    with pytest.raises(MeasureError, match="source ends before"):
+        measure.rail_ripple(*ripple_case(5e-3, release_at=560 * NS))
+
+
+@pytest.mark.parametrize("first, second", [(5e-3, 30e-3), (30e-3, 5e-3)])
+def test_ripple_figures_take_worst(first, second):
+    data = {}
+    for index, level in enumerate(measure.RIPPLE_LEVELS):
+        amplitude = first if index == 1 else second if index == 4 else 1e-3
+        time, *waves = ripple_case(amplitude)
+        data["time"] = time
+        data.update(zip(measure.ripple_nodes(level), waves))
+    values = dict(measure.ripple_figures(data))
+    assert values["ripple"] == pytest.approx(1e3 * max(first, second), rel=0.05)
+    assert values["ripple_3v"] == pytest.approx(1e3 * first, rel=0.05)
+
+
+#------------------------------------------------------------------------------
+# Loop gain
+#------------------------------------------------------------------------------
+
+LOOP_FREQUENCY = np.logspace(7, 11, 161)
+
+
+def two_pole_loop(gain, first_hz, second_hz):
+    s = 1j * LOOP_FREQUENCY
+    return gain / ((1 + s / first_hz) * (1 + s / second_hz))
+
+
+def test_middlebrook_recovers_loop_gain():
+    """A driver of gain A and output impedance into a load, z = Zo Ya."""
+    loop, load = 30.0, 0.4
+    voltage_ratio = loop + load
+    current_ratio = (1 + loop) / load
+    assert measure.middlebrook(voltage_ratio, current_ratio) == pytest.approx(loop / (1 + load))
+
+
+def test_loop_margins_known_answer():
+    # unity crossing of 100 / ((1 + s)(1 + s / 10)) in units of the first pole
+    gain = two_pole_loop(100.0, 1e7, 1e8)
+    magnitude = np.abs(gain)
+    crossing = np.interp(0.0, -np.log10(magnitude), np.log10(LOOP_FREQUENCY))
+    expected = 180 - np.degrees(np.arctan(10 ** crossing / 1e7) + np.arctan(10 ** crossing / 1e8))
+    phase, margin = measure.loop_margins(LOOP_FREQUENCY, gain)
+    assert phase == pytest.approx(expected, abs=0.5)
+    assert 15 < phase < 25
+
+
+def test_loop_margins_gain_margin_at_phase_crossing():
+    s = 1j * LOOP_FREQUENCY
+    gain = 10.0 / (1 + s / 1e8) ** 3
+    phase, margin = measure.loop_margins(LOOP_FREQUENCY, gain)
+    # -180 degrees at sqrt(3) times the pole, where |T| = 10 / 8
+    assert margin == pytest.approx(-20 * math.log10(10 / 8), abs=0.2)
+    assert phase < 0
+
+
+def test_loop_margins_fail_without_crossing():
+    with pytest.raises(MeasureError, match="does not fall below one"):
+        measure.loop_margins(LOOP_FREQUENCY[:20], two_pole_loop(100.0, 1e9, 1e10)[:20])
+
+
+def test_loop_margins_fail_on_positive_feedback():
+    with pytest.raises(MeasureError, match="not negative feedback"):
+        measure.loop_margins(LOOP_FREQUENCY, -two_pole_loop(100.0, 1e7, 1e8))
+
+
+def test_loop_margins_fail_on_garbled_frequency():
+    with pytest.raises(MeasureError, match="not increasing"):
+        measure.loop_margins(LOOP_FREQUENCY[::-1], two_pole_loop(100.0, 1e7, 1e8))
+
+
+#------------------------------------------------------------------------------
+# T2 figures
+#------------------------------------------------------------------------------
+
+def test_t2_fall_known_answer():
+    time = np.arange(0, 5 * NS, 1e-12)
+    rail = np.clip(time / NS * 3.0, 0, 3.0)
+    latch = np.where(time < 1.5 * NS, 0.8 * rail, np.clip(0.8 * 3.0 - (time - 1.5 * NS) / NS * 3.0, 0, None))
+    # rail crosses 1 V at 0.333 ns, T2 crosses 0.9 V (0.3 of 3 V) at 2.0 ns
+    assert measure.t2_fall(time, rail, latch) == pytest.approx((2.0 - 1 / 3) * NS, rel=1e-3)
+
+
+def test_t2_fall_fails_when_latch_stays_high():
+    time = np.arange(0, 5 * NS, 1e-12)
+    rail = np.clip(time / NS * 3.0, 0, 3.0)
+    with pytest.raises(MeasureError, match="never falls"):
+        measure.t2_fall(time, rail, 0.8 * rail)
+
+
+@pytest.mark.parametrize("first, second", [(0.85, 0.95), (0.95, 0.85)])
+def test_glitch_latch_low_takes_lowest(first, second):
+    time = np.arange(0, 40e-6, 10e-9)
+    supply = np.interp(time, [0, 10e-6, 30e-6, 30.01e-6, 30.11e-6, 30.12e-6, 40e-6],
+                       [0, 1.98, 1.98, 2.98, 2.98, 1.98, 1.98])
+    fraction = np.where((time > 30.02e-6) & (time < 30.05e-6), first,
+                        np.where((time > 30.06e-6) & (time < 30.1e-6), second, 1.0))
+    assert measure.glitch_latch_low(time, supply, supply, fraction * supply) == pytest.approx(
+        min(first, second), abs=1e-3)
