@@ -598,6 +598,72 @@ fault check found no row that went from pass to fail. The deck now reads C at
 100 MHz, where the ratio is about 140 as drawn and 17 with the fault, and the
 fault is caught by ``model_ontime``.
 
+4.18 PMOS array in a second loop after the timeout
+--------------------------------------------------
+
+On the drawn clamp with the source held at 3 V or 5 V behind 50 ohm, T1
+regulated at 0.4 to 0.9 V after the timeout, where inv2 is linear, so inv2
+and the PMOS array closed a second loop and the rail swung by up to 0.5 V.
+No trip of inv2 avoids every regulating value of T1. The driver was rebuilt
+so that T2 no longer depends on T1. Two detectors read RC, invs with a low
+trip (0.31 to 0.36 of a 2.2 V rail) and invu with a high one (0.55 to 0.67),
+and set and reset a latch that drives T2 through a buffer. While the latch
+is set, XPH holds T1 at the rail, so the on-time runs to invu's trip and no
+longer to inv1's. After the reset the PMOS array stays off and inv1
+regulates the NMOS array alone. The T2 damping resistor is gone. On the
+schematic T2 falls below 0.3 of the rail 0.46 ns after the rail crosses 1 V
+at ss_cold (``signoff sim signoff/laiclamp_driver.toml driver_alone
+--schematic``), and the on-time at sf_cold_low is 136.5 ns
+(``signoff sim signoff/laiclamp.toml ontime --schematic``).
+
+4.19 Slow reset of a latch on T2
+--------------------------------
+
+The first latch held T2 itself with a weak keeper, and invu drove the reset
+PMOS directly. invu sits near its trip while inv1 regulates at high rails,
+so RB came down only part way and the reset PMOS charged the PMOS array's
+1.2 pF gate slowly. XPH then let T1 go before the keeper had turned, the rail
+jumped, RC/rail fell back under invu's trip, and the latch relaxed at about
+12 ns periods under a 29 V source (ripple 216 mV at tt on the schematic,
+``bench/ripple.sp``). Squaring RB with two inverters alone did not cure it.
+The latch now sits on a small node, LB, set by a 2 um NMOS from invs and
+reset by a 2 um PMOS from the squared RB, and a buffer of 40 um and 8 um
+drives T2 from it. It turns within a fraction of a nanosecond, before the
+rail moves. The worst ripple over the six corners is then 9.2 mV at
+sf_cold_low on the schematic.
+
+4.20 Ripple measure and the release step
+----------------------------------------
+
+The rail's running mean over 20 ns turns the 0.6 V step at the latch's
+release, and the kink where the rail meets inv1's regulating level, into an
+apparent ripple of up to 0.3 V. At low rails XPH cannot hold T1 above 0.9 of
+the rail until the release, so the T1 timeout can come before the step. The
+ripple span therefore starts 50 ns after the later of the T1 timeout and the
+rise of T2 through half the rail. At ss_cold the release at 2.5 V came too
+late for a 600 ns hold to leave any span, so the ripple bench holds its
+sources 800 ns.
+
+4.21 Running-mean detrend of the ring measure
+---------------------------------------------
+
+The ring measure reads the ratio of successive swings of T1 over 12 ns after
+its step, with the trend of T1 before the step taken off. Reading the whole
+span with a 20 ns running mean taken off instead read 96 % on a known
+second-order response of 52.7 %, because the running mean smears the step
+itself into a slow swing. The 12 ns measure stays, and the whole hold is
+read by the ripple row. The growth check on the ring measure is not built
+and is listed in ``signoff/pending``.
+
+4.22 Loop gain below the timer's corner
+---------------------------------------
+
+Below about 0.8 MHz RC follows the rail through the timer's resistor, and the
+loop at T1 is positive feedback with a real pole, the slow climb of the rail
+after a timeout. The first loop-gain sweep from 10 kHz read a phase near
+180 degrees there. The sweep now starts at 10 MHz, a decade above the
+timer's corner, where the MIM holds RC.
+
 5. Waveforms
 ============
 

@@ -180,3 +180,52 @@ The following table lists every case that held for the plan or the first cut.
      - The trip bench runs through the sign-off at every corner and
        crossing.
      - ``make trip``, recorded in the laiclamp design notes, section 7.
+   * - 13
+     - After a timeout at 40 to 70 mA, T1 regulates where inv2 is linear,
+       and inv2 and the PMOS array close a second loop that swings the rail
+       by up to 0.5 V.
+     - serious
+     - T2 is driven by a latch that two detectors of RC set and reset, so it
+       no longer depends on T1, and the NMOS array regulates alone after the
+       reset.
+     - Rows ``loop_ripple`` (sources of 2.5 to 29 V held 800 ns) on the
+       whole extracted clamp and at the project's corners, and ``loop_pm``
+       and ``loop_gm``.
+   * - 14
+     - The step measure read only 12 ns after its step, missed a ring that
+       grew after 20 ns, and never visited 20 to 100 mA.
+     - serious
+     - A loop-gain bench with a Middlebrook probe at T1 at 20 mA to 0.52 A
+       and on a powered rail, with RC held through 1 kH and its MIM in
+       place, and a ripple bench over the whole hold. The ring measure
+       still reads 12 ns, and its growth check is open.
+     - Rows ``loop_pm`` (at least 45 degrees) and ``loop_gm`` (at least
+       10 dB) on the extracted leaves at six corners, ``loop_ripple``, and
+       the pending row ``loop_overshoot_span``.
+   * - 15
+     - The PMOS array turned on 5 ns late under the VF-TLP, behind the
+       8.1 kohm T2 resistor.
+     - serious
+     - The resistor is gone, and the latch's buffer pulls T2 down.
+     - Row ``driver_t2_fall`` (at most 1 ns) in the driver's configuration.
+   * - 16
+     - The on-time cleared the TLP's flat top by 0.25 ns at sf, 0 C, low
+       passives.
+     - medium
+     - XPH holds T1 at the rail until the reset detector's higher trip, so
+       the trip that ends the on-time is decoupled from inv1's, which a
+       glitch meets.
+     - Rows ``ontime_pulse`` (at least 118 ns) at every corner and
+       ``ontime_mismatch`` raised to 118 ns.
+   * - 20
+     - Hysteresis in inv1 would sit inside the regulation loop.
+     - serious
+     - The latch and both detectors sit outside the loop, and inv1 stays a
+       plain inverter.
+     - Row ``loop_ripple``.
+   * - 21
+     - No static inv2 stays out of its linear region while T1 regulates.
+     - serious
+     - T2 comes from the latch, and a project row holds T2 at the rail
+       during the glitch.
+     - Row ``glitch_t2`` (at least 90 % of the rail) at every corner.
