@@ -55,6 +55,8 @@ XPPOWERED   t1d_powered  t1n_powered  loop_probe
 * RC between the trips leaves the T2 latch either way at the operating
 * point. It is started reset, as it is after a timeout, and checked below.
 .nodeset v(t2_20ma)=3 v(t2_50ma)=3 v(t2_100ma)=3 v(t2_260ma)=3 v(t2_520ma)=3 v(t2_powered)=4
+.nodeset v(x20ma.xdriver.lb)=3 v(x50ma.xdriver.lb)=3 v(x100ma.xdriver.lb)=3
+.nodeset v(x260ma.xdriver.lb)=3 v(x520ma.xdriver.lb)=3 v(xpowered.xdriver.lb)=4
 
 .control
 set num_threads=1
