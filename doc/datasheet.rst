@@ -42,9 +42,15 @@ clamp (*ESD Protection Design with Low-Leakage Consideration for Silicon Chips
 of IoT Applications*, Ker, Lin, Wu and Wang, section III). An R-C timer and two
 inverters produce a rising trigger T1 and a falling trigger T2. When a stress
 lifts VDD fast, the timer's sense node RC lags near VSS, inv1 drives T1 to the
-rail and inv2 drives T2 to VSS. Both stay there until RC charges past the trip
-point of inv1, a fraction k near 0.5 of the rail. In normal operation RC sits
-at VDD, T1 at VSS and T2 at VDD.
+rail, and a low-trip detector of RC (invs) sets a latch whose buffer drives
+T2 to VSS. While the latch is set, a PMOS (XPH) holds T1 at the rail. Both
+stay there until RC charges past a high-trip detector (invu), 0.55 to 0.67 of
+a 2.2 V rail, which resets the latch. T2 then returns to the rail and stays
+there, and inv1 regulates the NMOS array alone, holding the rail near RC/k,
+with k the trip fraction of inv1 near 0.5. In normal operation RC sits at
+VDD, T1 at VSS, the latch is reset and T2 at VDD. The latch and its detectors
+read RC only, so T2 does not depend on the value at which T1 regulates, and
+the trip that ends the on-time is not the one that a supply glitch meets.
 
 In the reference, T1 and T2 drive gates embedded in an SCR, whose induced
 N-type and P-type channels trigger the SCR's regenerative path. The kit has
@@ -58,19 +64,20 @@ Block            Contents
 laiclamp_timer   res_high_po_1p41, 17 segments, 110.8 kohm, and
                  cap_mim_m3_1, 2 x 2 units, 1.92 pF (tt)
 laiclamp_driver  inv1 (RC to T1, 80 um PMOS over two stacked NMOS),
-                 inv2 (T1 to T2), 8.1 kohm T2 damping resistor,
+                 T1 hold PMOS (20 um), detectors invs and invu,
+                 T2 latch and its 40 um / 8 um buffer,
                  0.6 kohm and 0.87 pF snubber from T1 to VSS
 laiclamp_nclamp  nfet_01v8, 640 um in 64 fingers, L = 0.15 um
 laiclamp_pclamp  pfet_01v8, 800 um in 80 fingers, L = 0.17 um
 ===============  ==================================================
 
-On an unpowered rail the NMOS array takes the stress within a nanosecond
-(T1 reaches 0.9 of the rail 0.44 ns after the rail crosses 1 V, worst at
-ss_cold). The PMOS array's gate coupling to its well lifts T2 to some 1.1 V,
-and the 8.1 kohm damping resistor holds it back, so the PMOS array joins
-later: under the TLP pulse at tt, T2 falls below 0.1 V 25 ns into the pulse.
-Figure 1 shows the turn-on under the VF-TLP pulse, in which the NMOS array
-carries nearly the whole 5 ns pulse, and Figure 2 the TLP pulse.
+On an unpowered rail both arrays take the stress within a nanosecond. On the
+driver's own extraction with the arrays as load (``signoff run
+signoff/laiclamp_driver.toml``), T1 reaches 0.9 of the rail and T2 falls below
+0.3 of it within 0.47 ns of the rail crossing 1 V at every locked corner,
+although the PMOS array's gate coupling to its well first lifts T2 towards
+the rail. Figure 1 shows the turn-on under the VF-TLP pulse and Figure 2 the
+TLP pulse, in which both arrays conduct from the first nanosecond.
 
 .. figure:: plots/vftlp_ss_cold.png
    :width: 80%

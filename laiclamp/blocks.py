@@ -30,6 +30,7 @@ RC_SETTLED        = 1e-3       # V, the timer's RC below its rail in standby
 
 TRIP_STEP         = 0.5e-3     # V, RC step of the trip sweeps
 TRIP_RAILS        = {"trip_1v8": 1.8, "trip_2v98": 2.98}
+LATCH_RAILS       = {"latch_1v8": 1.8, "latch_2v98": 2.98}
 
 TURN_ON_STOP      = 60e-9      # s
 TURN_ON_TOP       = 2.4        # V, rail after its edge
@@ -62,7 +63,7 @@ class BlockError(Exception):
 # deck name and the files it writes
 DECKS = {
     "timer":     ["timer.out"],
-    "trip":      ["trip_1v8.dat", "trip_2v98.dat"],
+    "trip":      ["trip_1v8.dat", "trip_2v98.dat", "latch_1v8.dat", "latch_2v98.dat"],
     "driver_ac": ["driver_ac.out"],
     "turn_on":   ["turn_on.dat"],
     "turn_off":  ["turn_off.dat"],
@@ -291,6 +292,15 @@ def trip_data(path, rail):
     return {"rc": table["v(rc)"], "t1": table["v(t1)"], "i": -table["i(vrail)"]}
 
 
+def latch_data(path, rail):
+    """The free latch's sweep, with the outputs of its set and reset detectors"""
+    table = read_table(path, "v-sweep", ["v(lrail)", "v(rc)", "v(lt2)", "v(xlatch.s0)", "v(xlatch.rb)"],
+                       round(rail / TRIP_STEP) + 1)
+    check_level(table["v(lrail)"], rail, path, "the latch's rail")
+    check_sweep(table["v(rc)"], 0.0, rail, TRIP_STEP, path, "RC")
+    return {"rc": table["v(rc)"], "t2": table["v(lt2)"], "s0": table["v(xlatch.s0)"], "rb": table["v(xlatch.rb)"]}
+
+
 def driver_ac_data(path, vdd):
     names = ["gate_rail", "gate_t1", "standby_rail", "standby_rc", "standby_t1", "standby_t2",
              "hertz", "gate_susceptance", "couple_susceptance", "supply_susceptance"]
@@ -421,6 +431,8 @@ def collect(folder, vdd, temp):
     data = timer_data(folder / "timer.out", vdd)
     for key, rail in TRIP_RAILS.items():
         data[key] = trip_data(folder / f"{key}.dat", rail)
+    for key, rail in LATCH_RAILS.items():
+        data[key] = latch_data(folder / f"{key}.dat", rail)
     data.update(driver_ac_data(folder / "driver_ac.out", vdd))
     data["turn_on"] = turn_on_data(folder / "turn_on.dat")
     data["turn_off"] = turn_off_data(folder / "turn_off.dat")
@@ -452,7 +464,8 @@ def first(condition, what):
 
 
 def moving_trip(off):
-    """RC/V where T1 first falls below half the rail as RC ramps"""
+    """RC/V where T1 first falls below half the rail as RC ramps. The latch
+    holds T1 up to there, so this is invu's trip under a ramp."""
     timeout = first(off["t1"] < off["rail"] / 2, "T1 below half the rail")
     return off["rc"][timeout] / off["rail"][timeout]
 
@@ -480,9 +493,14 @@ def summary(data):
         ("pclamp_c",        data["pclamp_c"] * 1e15,                             "fF"),
         ("trip_1v8",        fit.fit_trip("trip_1v8", data["trip_1v8"], 1.8)[0],       "of the rail"),
         ("trip_2v98",       fit.fit_trip("trip_2v98", data["trip_2v98"], 2.98)[0],    "of the rail"),
-        ("trip_ramp",       moving_trip(data["turn_off"]),                       "of the rail"),
+        ("set_1v8",         fit.fit_detector("set_1v8", data["latch_1v8"], 1.8, "s0"),      "of the rail"),
+        ("reset_1v8",       fit.fit_detector("reset_1v8", data["latch_1v8"], 1.8, "rb"),    "of the rail"),
+        ("set_2v98",        fit.fit_detector("set_2v98", data["latch_2v98"], 2.98, "s0"),   "of the rail"),
+        ("reset_2v98",      fit.fit_detector("reset_2v98", data["latch_2v98"], 2.98, "rb"), "of the rail"),
+        ("reset_ramp",      moving_trip(data["turn_off"]),                       "of the rail"),
         ("t1_rise",         (on["time"][high] - on["time"][armed]) * 1e9,        "ns"),
         ("t2_peak",         np.max(on["t2"]),                                    "V"),
+        ("t2_peak_rail",    on["rail"][int(np.argmax(on["t2"]))],                "V"),
         ("nclamp_id_2v4",   data["nclamp_iv"]["id"][gate, drain],                "A"),
         ("pclamp_id_2v4",   data["pclamp_iv"]["id"][gate, drain],                "A"),
         ("nclamp_id_max",   np.max(data["nclamp_iv"]["id"]),                     "A"),

@@ -25,6 +25,7 @@ LEAK_FLOOR    = 1e-15   # A, a leakage below it at every point is rounding
 TRANSFER_ENDS  = (0.001, 0.999)  # of the rail, T1 at the ends of the transfer curve
 TRANSFER_STEP  = 0.002           # of the rail, RC step of the transfer curve
 TRANSFER_NOISE = 1e-6            # of the rail, least rise of T1 counted
+DETECTOR_ENDS  = (0.1, 0.9)      # of the rail, a detector's output at the ends of its sweep
 FIT_TOLERANCE = 1e-10
 
 
@@ -134,7 +135,7 @@ def fit_trip(name, curve, rail):
     rc, t1 = (np.asarray(curve[key], dtype=float) for key in ("rc", "t1"))
     if rc.size < 10 or np.any(np.diff(rc) <= 0):
         raise FitError(f"{name}: RC sweep is short or not increasing")
-    if rc[0] > 0 or rc[-1] < rail * 0.999:
+    if rc[0] > rail * 0.001 or rc[-1] < rail * 0.999:
         raise FitError(f"{name}: RC sweep does not span 0 to {rail} V")
     share = t1 / rail
     if share[0] <= TRANSFER_ENDS[1] or share[-1] >= TRANSFER_ENDS[0]:
@@ -158,6 +159,24 @@ def fit_trip(name, curve, rail):
     return trip, (tuple(map(float, grid)), tuple(map(float, transfer)))
 
 
+def fit_detector(name, curve, rail, node):
+    """Fraction of the rail at which a detector's output, S0 of invs or RB
+    of invu, falls through half the rail as RC rises"""
+    rc, output = (np.asarray(curve[key], dtype=float) for key in ("rc", node))
+    if rc.size < 10 or np.any(np.diff(rc) <= 0):
+        raise FitError(f"{name}: RC sweep is short or not increasing")
+    if rc[0] > rail * 0.001 or rc[-1] < rail * 0.999:
+        raise FitError(f"{name}: RC sweep does not span 0 to {rail} V")
+    share = output / rail
+    if share[0] < DETECTOR_ENDS[1] or share[-1] > DETECTOR_ENDS[0]:
+        raise FitError(f"{name}: {node} does not fall from the rail to VSS")
+    below = share < 0.5
+    if np.count_nonzero(np.diff(below.astype(int)) != 0) != 1:
+        raise FitError(f"{name}: {node} crosses half the rail more than once")
+    index = int(np.argmax(below))
+    return float(np.interp(0.5, [share[index], share[index - 1]], [rc[index] / rail, rc[index - 1] / rail]))
+
+
 def lag_response(time, target, tau, start):
     """y' = (u - y)/tau, stepped exactly with u straight between samples"""
     output = np.empty_like(target)
@@ -171,9 +190,16 @@ def lag_response(time, target, tau, start):
     return output
 
 
-def coupled_response(time, rail, target, couple, tau, start):
-    """y' = c V' + (u - y)/tau: the lag of c V + z, where z' = (u - c V - z)/tau"""
-    return couple * rail + lag_response(time, target - couple * rail, tau, start - couple * rail[0])
+def set_response(time, rail, couple, tau, least, start):
+    """y' = c V' - y/tau with the rail above Vs, y' = c V' below it"""
+    output = np.empty_like(rail)
+    output[0] = start
+    for index in range(1, time.size):
+        coupled = output[index - 1] + couple * (rail[index] - rail[index - 1])
+        if rail[index] > least:
+            coupled *= math.exp(-(time[index] - time[index - 1]) / tau)
+        output[index] = coupled
+    return output
 
 
 def driven_response(time, target, conductance, node, start):
@@ -187,10 +213,13 @@ def driven_response(time, target, conductance, node, start):
 
 
 def fit_turn_on(name, wave, pullup):
-    """T1's node capacitance and fall, and T2's coupling and delay, from the
-    driver's turn-on with RC at VSS and then stepped to the rail:
+    """T1's node capacitance and fall, and the latch's coupling, set and
+    reset, from the driver's turn-on with RC at VSS and then stepped to the
+    rail:
     C1 T1' = (V - T1) Ipu(V, V)/V while RC is low, T1' = -T1/t1f once RC is
-    high, T2' = c2 V' + (V - T1 - T2)/t2 while RC is low."""
+    high, T2' = c2 V' - T2/t2f while RC is low, with the pull-down only once
+    the rail passes Vs, and T2' = (V - T2)/t2r once RC is high. Vs is the
+    rail at T2's peak before the set path takes over."""
     time, rail, rc, t1, t2 = (np.asarray(wave[key], dtype=float) for key in ("time", "rail", "rc", "t1", "t2"))
     if time.size < 20 or np.any(np.diff(time) <= 0):
         raise FitError(f"{name}: turn-on wave is short or its time not increasing")
@@ -210,20 +239,30 @@ def fit_turn_on(name, wave, pullup):
     def fall_residual(values):
         return lag_response(time[falling], np.zeros(time[falling].size), values[0], t1[step]) - t1[falling]
 
-    def t2_residual(values):
+    peak = int(np.argmax(t2[rising]))
+    if peak == 0 or t2[step - 1] > DETECTOR_ENDS[0] * rail[step - 1]:
+        raise FitError(f"{name}: T2 does not rise with the rail and then fall to VSS")
+    least = float(rail[peak])
+
+    def set_residual(values):
         couple, tau = values
-        return coupled_response(time[rising], rail[rising], rail[rising] - t1[rising], couple, tau, t2[0]) - t2[rising]
+        return set_response(time[rising], rail[rising], couple, tau, least, t2[0]) - t2[rising]
+
+    def reset_residual(values):
+        return lag_response(time[falling], rail[falling], values[0], t2[step]) - t2[falling]
 
     fits = [least_squares(node_residual, [1e-12], bounds=([1e-15], [1e-9]), x_scale=[1e-12], xtol=FIT_TOLERANCE),
             least_squares(fall_residual, [1e-10], bounds=([1e-13], [1e-7]), x_scale=[1e-10], xtol=FIT_TOLERANCE),
-            least_squares(t2_residual, [0.5, 1e-8], bounds=([0.0, 1e-12], [1.0, 1e-6]),
-                          x_scale=[0.1, 1e-8], xtol=FIT_TOLERANCE)]
-    for what, result in zip(("T1 node", "T1 fall", "T2 delay"), fits):
+            least_squares(set_residual, [0.5, 1e-10], bounds=([0.0, 1e-13], [1.0, 1e-7]),
+                          x_scale=[0.1, 1e-10], xtol=FIT_TOLERANCE),
+            least_squares(reset_residual, [1e-9], bounds=([1e-13], [1e-7]), x_scale=[1e-9], xtol=FIT_TOLERANCE)]
+    for what, result in zip(("T1 node", "T1 fall", "T2 set", "T2 reset"), fits):
         if not result.success:
             raise FitError(f"{name}: {what}: {result.message}")
         finite(name, result.x)
-    (node,), (fall,), (couple, delay) = (result.x for result in fits)
-    return float(node), float(fall), float(couple), float(delay)
+    (node,), (fall,), (couple, set_tau), (reset_tau,) = (result.x for result in fits)
+    return {"t1_node": float(node), "t1_fall": float(fall), "t2_couple": float(couple),
+            "t2_fall": float(set_tau), "t2_rise": float(reset_tau), "set_volts": least}
 
 
 #------------------------------------------------------------------------------
@@ -245,7 +284,7 @@ def rail_resistance(text):
 def fit_clamp(raw, rail_ohm):
     """Every parameter of the model from one corner's block simulations.
     Returns the clamp and the fit residuals, by name."""
-    needed = ["nclamp_iv", "pclamp_iv", "trip_1v8", "trip_2v98", "turn_on", "timer_r", "timer_c", "gate_c",
+    needed = ["nclamp_iv", "pclamp_iv", "trip_1v8", "trip_2v98", "latch_1v8", "latch_2v98", "turn_on", "timer_r", "timer_c", "gate_c",
               "couple_c", "nclamp_c", "pclamp_c", "driver_c",
               *(f"{name}_leak" for name in ("timer", "driver", "nclamp", "pclamp"))]
     if missing := [name for name in needed if name not in raw]:
@@ -259,14 +298,17 @@ def fit_clamp(raw, rail_ohm):
     sweeps = [(rail, raw[key]) for rail, key in zip(model.TRIP_RAILS, ("trip_1v8", "trip_2v98"))]
     pullup, residuals["pullup_rms_log"] = fit_pullup("inv1 pull-up", sweeps)
     trips = [fit_trip(f"trip at {rail} V", sweep, rail) for rail, sweep in sweeps]
-    t1_node, t1_fall, t2_couple, t2_delay = fit_turn_on("turn-on", raw["turn_on"], pullup)
+    latches = [(rail, raw[key]) for rail, key in zip(model.TRIP_RAILS, ("latch_1v8", "latch_2v98"))]
+    detectors = {node: tuple(fit_detector(f"{node} at {rail} V", sweep, rail, node) for rail, sweep in latches)
+                 for node in ("s0", "rb")}
+    delays = fit_turn_on("turn-on", raw["turn_on"], pullup)
     for name in ("timer_r", "timer_c", "gate_c", "couple_c", "nclamp_c", "pclamp_c", "driver_c"):
         if not (math.isfinite(raw[name]) and raw[name] > 0):
             raise FitError(f"{name} is {raw[name]}, not a positive number")
 
     trigger = Trigger(r=raw["timer_r"], c=raw["timer_c"], c_gate=raw["gate_c"], c_couple=raw["couple_c"],
                       trip=tuple(trip for trip, _ in trips), transfer=tuple(curve for _, curve in trips),
-                      t1_node=t1_node, t1_fall=t1_fall, t2_delay=t2_delay, t2_couple=t2_couple)
+                      set_trip=detectors["s0"], reset_trip=detectors["rb"], **delays)
     leakage = {name: fit_leakage(name, raw[f"{name}_leak"]) for name in ("timer", "driver", "nclamp", "pclamp")}
     clamp = Clamp(nclamp=arrays["nclamp"], pclamp=arrays["pclamp"], pullup=pullup, trigger=trigger, leakage=leakage,
                   c_rail=raw["nclamp_c"] + raw["pclamp_c"] + raw["driver_c"], rail_ohm=rail_ohm)

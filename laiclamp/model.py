@@ -35,6 +35,9 @@ GLITCH_WIDTH    = 100e-9     # flat top
 
 TRIP_RAILS      = (1.8, 2.98)   # V, rails of the two trip fits
 TRIGGER_HIGH    = 0.9           # of the rail, T1 counted as on
+HOLD_SPAN       = (0.25, 0.75)  # of the rail, T2 with XPH fully on and fully off
+DETECTOR_WIDTH  = 0.01          # of the rail, RC per e-fold of a detector's drive
+SET_WIDTH       = 0.05          # V, rail per e-fold of the set path's drive
 REFERENCE_VOLTS = 1.8           # V, of the leakage laws
 REFERENCE_TEMP  = 27.0          # C
 
@@ -67,12 +70,16 @@ class Trigger:
     c:          float    # F, timer MIM
     c_gate:     float    # F, inv1's gate at RC with the trigger on
     c_couple:   float    # F, inv1's gate from RC to VDD in standby
-    trip:       tuple    # fraction of the rail at 1.8 V and 2.98 V
+    trip:       tuple    # inv1's trip, fraction of the rail at 1.8 V and 2.98 V
     transfer:   tuple    # inv1's T1/V against RC/V at 1.8 V and 2.98 V
-    t1_node:    float    # F, T1's node: NMOS array gate, snubber and inv2
+    set_trip:   tuple    # invs' trip, below which the latch sets, at 1.8 V and 2.98 V
+    reset_trip: tuple    # invu's trip, above which the latch resets, at 1.8 V and 2.98 V
+    t1_node:    float    # F, T1's node: NMOS array gate, snubber and XPH
     t1_fall:    float    # s, T1's fall through inv1's pull-down
-    t2_delay:   float    # s, inv2 and its damping into the PMOS array gate
     t2_couple:  float    # share of the rail's rise coupled onto T2
+    t2_fall:    float    # s, T2 pulled low by XNSET
+    t2_rise:    float    # s, T2 pulled high by XPRST after invu
+    set_volts:  float    # V, least rail at which the set path pulls T2 low
 
 
 @dataclasses.dataclass(frozen=True)
@@ -97,7 +104,8 @@ def from_json(text):
                      pclamp=Array(**data["pclamp"]),
                      pullup=Array(**data["pullup"]),
                      trigger=Trigger(**{**data["trigger"],
-                                        "trip": tuple(data["trigger"]["trip"]),
+                                        **{name: tuple(data["trigger"][name])
+                                           for name in ("trip", "set_trip", "reset_trip")},
                                         "transfer": tuple((tuple(x), tuple(share)) for x, share in
                                                           data["trigger"]["transfer"])}),
                      leakage={name: Leakage(**law) for name, law in data["leakage"].items()},
@@ -214,10 +222,25 @@ def coupling(trigger):
     return trigger.c_couple / (trigger.c + trigger.c_gate)
 
 
-def trip_fraction(trigger, rail):
+def line_fraction(fits, rail):
     """k(V), straight through the fits at 1.8 V and 2.98 V, held within 0 and 1"""
-    (low, high), (k_low, k_high) = TRIP_RAILS, trigger.trip
+    (low, high), (k_low, k_high) = TRIP_RAILS, fits
     return np.clip(k_low + (k_high - k_low) * (np.asarray(rail) - low) / (high - low), 0.0, 1.0)
+
+
+def trip_fraction(trigger, rail):
+    """k1(V), inv1's trip"""
+    return line_fraction(trigger.trip, rail)
+
+
+def set_fraction(trigger, rail):
+    """ks(V), invs' trip: the latch sets with RC below ks V"""
+    return line_fraction(trigger.set_trip, rail)
+
+
+def reset_fraction(trigger, rail):
+    """ku(V), invu's trip: the latch resets with RC above ku V"""
+    return line_fraction(trigger.reset_trip, rail)
 
 
 def rail_share(rail):
@@ -257,17 +280,20 @@ def stress_rail(clamp, volts):
 
 
 def on_time(clamp, volts=TLP_VOLTS):
-    """t_on = tau ln((1 - gamma) / (1 - x(V))) + t1f, V the rail under the stress.
+    """t_on = tau ln((1 - gamma) / (1 - ku(V))) + t2r ln 2 + t1f ln(1/0.9),
+    V the rail under the stress with both arrays on.
 
-    RC steps to gamma V with the rail, then charges toward V, and T1 leaves
-    0.9 of the rail where RC reaches x(V) V.
+    RC steps to gamma V with the rail, then charges toward V. The latch holds
+    T1 at the rail until RC reaches ku(V) V, then T2 rises to half the rail,
+    XPH lets go, and inv1, well past its trip, pulls T1 below 0.9 of the rail.
     """
     trigger = clamp.trigger
     rail = stress_rail(clamp, volts)
-    release = float(release_fraction(trigger, rail))
-    if not coupling(trigger) < release < 1:
-        raise ModelError(f"release fraction {release:.3f} leaves no on-time")
-    return time_constant(trigger) * math.log((1 - coupling(trigger)) / (1 - release)) + trigger.t1_fall
+    reset = float(reset_fraction(trigger, rail))
+    if not coupling(trigger) < reset < 1:
+        raise ModelError(f"reset fraction {reset:.3f} leaves no on-time")
+    return (time_constant(trigger) * math.log((1 - coupling(trigger)) / (1 - reset))
+            + trigger.t2_rise * math.log(2) + trigger.t1_fall * math.log(1 / TRIGGER_HIGH))
 
 
 #------------------------------------------------------------------------------
@@ -284,19 +310,48 @@ def pullup_conductance(clamp, core, rc):
     return float(array_current(clamp.pullup, float(core - rc), float(core))) / max(float(core), 1e-6)
 
 
+def logistic(value):
+    return 0.5 * (1 + math.tanh(value / 2))
+
+
+def latch_drives(trigger, core, rc):
+    """Shares of full drive of the reset and set paths:
+    r = L((RC - ku V) / wV),  s = L((ks V - RC) / wV) L((V - Vs) / wv)
+
+    The detectors switch within a few % of the rail. They are drawn as
+    smooth steps, because with hard ones the latch chatters on the edge of
+    a reset as the rail moves with it, and the solver stalls."""
+    width = DETECTOR_WIDTH * max(core, 1e-6)
+    reset = logistic((rc - float(reset_fraction(trigger, core)) * core) / width)
+    armed = logistic((core - trigger.set_volts) / SET_WIDTH)
+    return reset, armed * logistic((float(set_fraction(trigger, core)) * core - rc) / width)
+
+
+def hold_share(core, t2):
+    """h = 1 with T2 below 0.25 of the rail, 0 above 0.75, straight between"""
+    low, high = HOLD_SPAN
+    return min(max((high - t2 / max(core, 1e-6)) / (high - low), 0.0), 1.0)
+
+
 def trigger_rates(clamp, core, rail_rate, rc, t1, t2):
     """dRC/dt = (V - RC)/tau + gamma dV/dt
-    dT1/dt = (T1(RC, V) - T1) G / C1 rising, (T1(RC, V) - T1) / t1f falling
-    dT2/dt = c2 dV/dt + (V - T1 - T2) / t2"""
+    dT1/dt = (u1 - T1) G / C1 rising, (u1 - T1) / t1f falling,
+             u1 = T1(RC, V) + h (V - T1(RC, V)), XPH's hold h set by T2
+    dT2/dt = c2 dV/dt + r (V - T2) / t2r - s T2 / t2f, the keeper holding
+             T2 where neither path drives it"""
     trigger = clamp.trigger
     rc_rate = (core - rc) / time_constant(trigger) + coupling(trigger) * rail_rate
-    target = float(inverter_output(trigger, rc, core))
+    inverter = float(inverter_output(trigger, rc, core))
+    target = inverter + hold_share(core, t2) * (core - inverter)
     if target > t1:
-        t1_rate = (target - t1) * pullup_conductance(clamp, core, rc) / trigger.t1_node
+        # XPH's drive taken as the pull-up law with its gate at T2
+        t1_rate = (target - t1) * pullup_conductance(clamp, core, min(rc, t2)) / trigger.t1_node
     else:
         t1_rate = (target - t1) / trigger.t1_fall
-    t2_rate = trigger.t2_couple * rail_rate + (core - t1 - t2) / trigger.t2_delay
-    return rc_rate, t1_rate, t2_rate
+
+    reset, latch_set = latch_drives(trigger, core, rc)
+    t2_rate = reset * (core - t2) / trigger.t2_rise - latch_set * t2 / trigger.t2_fall
+    return rc_rate, t1_rate, trigger.t2_couple * rail_rate + t2_rate
 
 
 def rail_transient(clamp, source, source_ohm, stop, edges, start, max_step):
@@ -336,14 +391,24 @@ def rail_transient(clamp, source, source_ohm, stop, edges, start, max_step):
         decap_rate = (rail - decap) / (DECAP_OHM * DECAP_F)
         return [decap_rate, *trigger_rates(clamp, core, decap_rate, rc, t1, t2)]
 
-    times = np.unique(np.clip(np.concatenate([np.linspace(0, stop, 3001), edges]), 0, stop))
-    solution = solve_ivp(rates, (0, stop), list(start), method="LSODA", max_step=max_step,
-                         rtol=1e-6, atol=1e-9, t_eval=times)
-    if not solution.success:
-        raise ModelError(f"rail transient failed: {solution.message}")
+    # Solved one stretch of the source at a time. A step across a corner of
+    # the source, taken stiff once T2's fast set joined, read the decoupling
+    # off at the corner and showed a false peak of current there.
+    # rounded to the fs, so that an edge one ulp from the stop makes no stretch
+    times = np.unique(np.round(np.clip(np.concatenate([np.linspace(0, stop, 3001), edges]), 0, stop), 15))
+    corners = np.unique(np.round(np.clip(np.concatenate([[0, stop], edges]), 0, stop), 15))
+    pieces, state = [], list(start)
+    for begin, end in zip(corners[:-1], corners[1:]):
+        chosen = times[(times >= begin) & (times <= end)]
+        solution = solve_ivp(rates, (begin, end), state, method="LSODA", max_step=max_step,
+                             rtol=1e-6, atol=1e-9, t_eval=chosen)
+        if not solution.success:
+            raise ModelError(f"rail transient failed: {solution.message}")
+        state = list(solution.y[:, -1])
+        pieces.append((solution.t, solution.y) if not pieces else (solution.t[1:], solution.y[:, 1:]))
 
-    time = solution.t
-    decap, rc, t1, t2 = solution.y
+    time = np.concatenate([piece[0] for piece in pieces])
+    decap, rc, t1, t2 = np.concatenate([piece[1] for piece in pieces], axis=1)
     nodes = np.array([rail_of(*point) for point in zip(time, decap, rc, t1, t2)])
     return {"time": time, "rail": nodes[:, 0], "current": nodes[:, 1], "core": nodes[:, 2],
             "rc": rc, "t1": t1, "t2": t2}

@@ -13,6 +13,7 @@ from laiclamp import blocks, fit, measure, model
 
 ROOT = Path(__file__).resolve().parent.parent
 TLP_DECK = ROOT / "bench" / "tlp.sp"
+ONTIME_DECK = ROOT / "bench" / "ontime.sp"
 TOP_FILES = [ROOT / "src" / "laiclamp_rail.spice", ROOT / "src" / "laiclamp_metal.spice", ROOT / "src" / "laiclamp.spice"]
 
 
@@ -35,23 +36,33 @@ def without_includes(text):
     return "\n".join(line for line in text.split("\n") if not re.match(r"(?i)\s*\.include\b", line))
 
 
-def tlp_deck(header, netlist):
-    """bench/tlp.sp on the corner's leaves, the top level and rail metal taken from src/"""
-    title, _, body = TLP_DECK.read_text().partition("\n")
+def stress_deck(bench, header, netlist):
+    """A stress bench on the corner's leaves, the top level and rail metal taken from src/"""
+    title, _, body = bench.read_text().partition("\n")
     top = "\n".join(without_includes(path.read_text()) for path in TOP_FILES)
     return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', top, without_includes(body)])
 
 
-def transistor_tlp_peak(header, netlist, folder, temp):
-    deck = folder / "tlp.sp"
-    deck.write_text(tlp_deck(header, netlist))
-    blocks.run_ngspice("tlp", deck, ["tlp.dat"], folder)
-    ran = blocks.analysis_temperatures(folder / "tlp.log")
+def run_stress(name, bench, header, netlist, folder, temp, names):
+    deck = folder / f"{name}.sp"
+    deck.write_text(stress_deck(bench, header, netlist))
+    blocks.run_ngspice(name, deck, [f"{name}.dat"], folder)
+    ran = blocks.analysis_temperatures(folder / f"{name}.log")
     if not ran or any(abs(value - temp) > 0.01 for value in ran):
-        raise BenchError(f"the TLP run was at {ran} C, not at the corner's {temp} C")
-    data = measure.read_wrdata(folder / "tlp.dat", [measure.SOURCE, measure.RAIL])
+        raise BenchError(f"the {name} run was at {ran} C, not at the corner's {temp} C")
+    return measure.read_wrdata(folder / f"{name}.dat", names)
+
+
+def transistor_tlp_peak(header, netlist, folder, temp):
+    data = run_stress("tlp", TLP_DECK, header, netlist, folder, temp, [measure.SOURCE, measure.RAIL])
     (_, peak), = measure.stress_figures(data)
     return peak
+
+
+def transistor_on_time(header, netlist, folder, temp):
+    data = run_stress("ontime", ONTIME_DECK, header, netlist, folder, temp, [measure.RAIL, measure.T1])
+    (_, value), = measure.ontime_figures(data)
+    return value
 
 
 #------------------------------------------------------------------------------
@@ -64,8 +75,12 @@ def parameter_lines(clamp, residuals):
              ("couple_c", trigger.c_couple), ("tau_ns", 1e9 * model.time_constant(trigger)),
              ("trip_1v8", trigger.trip[0]), ("release_1v8", float(model.release_fraction(trigger, 1.8))),
              ("trip_2v98", trigger.trip[1]), ("release_2v98", float(model.release_fraction(trigger, 2.98))),
-             ("t1_node", trigger.t1_node), ("t1_fall_ns", 1e9 * trigger.t1_fall), ("t2_delay_ns", 1e9 * trigger.t2_delay),
-             ("t2_couple", trigger.t2_couple), ("c_rail", clamp.c_rail), ("rail_ohm", clamp.rail_ohm)]
+             ("set_1v8", trigger.set_trip[0]), ("set_2v98", trigger.set_trip[1]),
+             ("reset_1v8", trigger.reset_trip[0]), ("reset_2v98", trigger.reset_trip[1]),
+             ("t1_node", trigger.t1_node), ("t1_fall_ns", 1e9 * trigger.t1_fall),
+             ("t2_couple", trigger.t2_couple), ("t2_fall_ns", 1e9 * trigger.t2_fall),
+             ("t2_rise_ns", 1e9 * trigger.t2_rise), ("set_volts", trigger.set_volts),
+             ("c_rail", clamp.c_rail), ("rail_ohm", clamp.rail_ohm)]
     for name in ("nclamp", "pclamp", "pullup"):
         array = getattr(clamp, name)
         lines += [(f"{name}_{field}", getattr(array, field)) for field in ("beta", "vt", "alpha", "slope", "vdsat", "dibl", "theta")]
@@ -83,16 +98,17 @@ def run(header, netlist, folder, vdd, temp):
     clamp, residuals = fit.fit_clamp(raw, fit.rail_resistance((ROOT / "src" / "laiclamp_rail.spice").read_text()))
     (folder / "params.json").write_text(model.to_json(clamp) + "\n")
     lines = parameter_lines(clamp, residuals)
-    # check only: the trip fraction read from a slow RC ramp on a 2.2 V rail
+    # check only: the reset fraction read from a slow RC ramp on a 2.2 V rail
     rail = float(raw["turn_off"]["rail"][-1])
-    lines += [("trip_ramp_sim", float(blocks.moving_trip(raw["turn_off"]))),
-              ("trip_ramp_model", float(model.trip_fraction(clamp.trigger, rail)))]
+    lines += [("reset_ramp_sim", float(blocks.moving_trip(raw["turn_off"]))),
+              ("reset_ramp_model", float(model.reset_fraction(clamp.trigger, rail)))]
 
     predicted = model.tlp_peak(clamp)
     simulated = transistor_tlp_peak(header, netlist, folder, temp)
     lines += [("vmax_model", predicted), ("vmax_transistor", simulated),
               ("tlp_error", model.error_percent(predicted, simulated)),
               ("t_on", 1e9 * model.on_time(clamp)),
+              ("t_on_transistor", transistor_on_time(header, netlist, folder, temp)),
               ("leak_model_na", 1e9 * float(model.leakage(clamp, vdd, temp))),
               ("ramp_ipeak_model_ua", 1e6 * model.ramp_peak_current(clamp, 10e-6, 1.98, temp)),
               ("glitch_ipeak_model_ma", 1e3 * model.glitch_peak_current(clamp, 1.0, 1.98, temp)),

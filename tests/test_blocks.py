@@ -131,6 +131,35 @@ def test_trip_rejects_other_rail(tmp_path):
         blocks.trip_data(trip_file(tmp_path / "trip.dat", 2.98), 1.8)
 
 
+def latch_file(path, rail, reset=0.56):
+    rc = np.arange(0, round(rail / blocks.TRIP_STEP) + 1) * blocks.TRIP_STEP
+    rb = np.where(rc < reset * rail, rail, 0.0)
+    s0 = np.where(rc < 0.35 * rail, rail, 0.0)
+    return write_table(path, ["v-sweep", "v(lrail)", "v(rc)", "v(lt2)", "v(xlatch.s0)", "v(xlatch.rb)"],
+                       rc, np.full_like(rc, rail), rc, rail - rb, s0, rb)
+
+
+def test_latch_known_answer(tmp_path):
+    data = blocks.latch_data(latch_file(tmp_path / "latch.dat", 2.98), 2.98)
+    assert list(data) == ["rc", "t2", "s0", "rb"]
+    assert len(data["rc"]) == 5961
+    assert data["rb"][0] == 2.98 and data["rb"][-1] == 0.0
+    assert data["t2"][-1] == 2.98
+
+
+def test_latch_rejects_missing_detector(tmp_path):
+    path = tmp_path / "latch.dat"
+    rc = np.arange(0, 3601) * blocks.TRIP_STEP
+    write_table(path, ["v-sweep", "v(lrail)", "v(rc)", "v(lt2)", "v(xlatch.s0)"], rc, np.full_like(rc, 1.8), rc, rc, rc)
+    with pytest.raises(BlockError, match=r"no column v\(xlatch.rb\)"):
+        blocks.latch_data(path, 1.8)
+
+
+def test_latch_rejects_other_rail(tmp_path):
+    with pytest.raises(BlockError, match="latch's rail is not held"):
+        blocks.latch_data(latch_file(tmp_path / "latch.dat", 2.98), 1.8)
+
+
 #------------------------------------------------------------------------------
 # I-V grids
 #------------------------------------------------------------------------------

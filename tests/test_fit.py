@@ -155,7 +155,16 @@ def test_driven_response_of_a_constant_drive():
     assert output[-1] == pytest.approx(1 - math.exp(-5), rel=1e-6)
 
 
-def turn_on_wave(node, fall, couple, delay, pullup):
+def test_set_response_couples_below_the_set_rail():
+    # pure coupling up to 1 V of rail, then a 1 ns decay toward VSS
+    time = np.linspace(0, 20 * NS, 2001)
+    rail = np.interp(time, [0, 10 * NS, 20 * NS], [0, 2.0, 2.0])
+    output = fit.set_response(time, rail, 0.8, 1 * NS, 1.0, 0.0)
+    assert output[500] == pytest.approx(0.8, rel=1e-9)
+    assert output[-1] < 1e-4
+
+
+def turn_on_wave(node, fall, couple, set_tau, reset_tau, least, pullup):
     time = np.linspace(0, 60 * NS, 6001)
     rail = np.interp(time, [0, 10 * NS, 60 * NS], [0, 2.4, 2.4])
     rc = np.where(time < 40 * NS, 0.0, 2.4)
@@ -163,26 +172,38 @@ def turn_on_wave(node, fall, couple, delay, pullup):
     step = int(np.argmax(rc > 1.2))
     t1 = fit.driven_response(time, rail, drive, node, 0.0)
     t1[step:] = fit.lag_response(time[step:], np.zeros(time.size - step), fall, t1[step])
-    t2 = fit.coupled_response(time, rail, rail - t1, couple, delay, 0.0)
+    t2 = fit.set_response(time, rail, couple, set_tau, least, 0.0)
+    t2[step:] = fit.lag_response(time[step:], rail[step:], reset_tau, t2[step])
     return {"time": time, "rail": rail, "rc": rc, "t1": t1, "t2": t2}
 
 
+PULLUP = Array(beta=0.02, vt=0.6, alpha=1.3, slope=0.05, vdsat=1.0, dibl=0.0, theta=0.0)
+
+
 def test_turn_on_fit_recovers_delays():
-    pullup = Array(beta=0.02, vt=0.6, alpha=1.3, slope=0.05, vdsat=1.0, dibl=0.0, theta=0.0)
-    wave = turn_on_wave(2e-12, 0.3 * NS, 0.7, 12 * NS, pullup)
-    node, fall, couple, delay = fit.fit_turn_on("on", wave, pullup)
-    assert node == pytest.approx(2e-12, rel=1e-3)
-    assert fall == pytest.approx(0.3 * NS, rel=1e-3)
-    assert couple == pytest.approx(0.7, rel=1e-2)
-    assert delay == pytest.approx(12 * NS, rel=1e-2)
+    wave = turn_on_wave(2e-12, 0.3 * NS, 0.7, 0.2 * NS, 1.5 * NS, 1.0, PULLUP)
+    delays = fit.fit_turn_on("on", wave, PULLUP)
+    assert delays["t1_node"] == pytest.approx(2e-12, rel=1e-3)
+    assert delays["t1_fall"] == pytest.approx(0.3 * NS, rel=1e-3)
+    assert delays["t2_couple"] == pytest.approx(0.7, rel=1e-3)
+    assert delays["t2_fall"] == pytest.approx(0.2 * NS, rel=1e-2)
+    assert delays["t2_rise"] == pytest.approx(1.5 * NS, rel=1e-3)
+    assert delays["set_volts"] == pytest.approx(1.0, abs=0.01)
 
 
 def test_turn_on_without_rc_step_fails():
-    pullup = Array(beta=0.02, vt=0.6, alpha=1.3, slope=0.05, vdsat=1.0, dibl=0.0, theta=0.0)
-    wave = turn_on_wave(2e-12, 0.3 * NS, 0.7, 12 * NS, pullup)
+    wave = turn_on_wave(2e-12, 0.3 * NS, 0.7, 0.2 * NS, 1.5 * NS, 1.0, PULLUP)
     wave["rc"] = np.zeros_like(wave["rc"])
     with pytest.raises(FitError):
-        fit.fit_turn_on("on", wave, pullup)
+        fit.fit_turn_on("on", wave, PULLUP)
+
+
+def test_turn_on_without_set_fails():
+    # T2 left high with the rail, as with the latch never set
+    wave = turn_on_wave(2e-12, 0.3 * NS, 0.7, 0.2 * NS, 1.5 * NS, 1.0, PULLUP)
+    wave["t2"] = wave["rail"].copy()
+    with pytest.raises(FitError, match="T2 does not"):
+        fit.fit_turn_on("on", wave, PULLUP)
 
 
 def test_turn_on_without_rise_fails():
@@ -191,6 +212,40 @@ def test_turn_on_without_rise_fails():
     wave = {"time": time, "rail": flat, "rc": flat, "t1": flat, "t2": flat}
     with pytest.raises(FitError):
         fit.fit_turn_on("on", wave, ARRAY)
+
+
+#------------------------------------------------------------------------------
+# Latch detectors
+#------------------------------------------------------------------------------
+
+def detector_curve(rail, trip, width):
+    rc = np.linspace(0, rail, 2001)
+    return {"rc": rc, "rb": rail / (1 + np.exp((rc / rail - trip) / width))}
+
+
+def test_detector_fit_recovers_trip():
+    assert fit.fit_detector("u", detector_curve(2.98, 0.66, 0.01), 2.98, "rb") == pytest.approx(0.66, abs=1e-4)
+
+
+def test_detector_that_never_falls_fails():
+    curve = detector_curve(1.8, 0.56, 0.01)
+    curve["rb"] = np.full_like(curve["rc"], 1.8)
+    with pytest.raises(FitError, match="does not fall"):
+        fit.fit_detector("u", curve, 1.8, "rb")
+
+
+def test_detector_crossing_twice_fails():
+    curve = detector_curve(1.8, 0.56, 0.01)
+    curve["rb"][1300:1310] = 1.8
+    with pytest.raises(FitError, match="more than once"):
+        fit.fit_detector("u", curve, 1.8, "rb")
+
+
+def test_detector_short_sweep_fails():
+    curve = detector_curve(1.8, 0.56, 0.01)
+    short = {key: values[:1500] for key, values in curve.items()}
+    with pytest.raises(FitError, match="does not span"):
+        fit.fit_detector("u", short, 1.8, "rb")
 
 
 #------------------------------------------------------------------------------

@@ -36,7 +36,9 @@ def trigger(trip=(0.5, 0.5), width=1e-4, **changes):
 
 TRIGGER = Trigger(r=100e3, c=1e-12, c_gate=0.0, c_couple=0.0, trip=(0.5, 0.5),
                   transfer=(logistic(0.5, 1e-4), logistic(0.5, 1e-4)),
-                  t1_node=1e-12, t1_fall=0.1 * NS, t2_delay=1 * NS, t2_couple=0.0)
+                  set_trip=(0.3, 0.3), reset_trip=(0.5, 0.5),
+                  t1_node=1e-12, t1_fall=0.1 * NS, t2_couple=0.0, t2_fall=1 * NS, t2_rise=1 * NS,
+                  set_volts=0.5)
 
 
 def clamp(nclamp=SQUARE, pclamp=OFF, pullup=OFF, trigger=TRIGGER, rail_ohm=0.0, c_rail=0.0, leakage=None):
@@ -151,23 +153,59 @@ def test_inverter_output_moves_with_trip():
     assert model.inverter_output(moved, 0.52 * 2.39, 2.39) > 0.9 * 2.39
 
 
-def test_on_time_is_rc_crossing():
-    # RC crosses half the rail after tau ln 2, tau = 100 ns
-    assert model.on_time(clamp()) == pytest.approx(100 * NS * math.log(2) + 0.1 * NS, rel=1e-3)
-    slow_fall = dataclasses.replace(TRIGGER, t1_fall=10 * NS)
-    assert model.on_time(clamp(trigger=slow_fall)) == pytest.approx(100 * NS * math.log(2) + 10 * NS, rel=1e-3)
+def test_latch_fractions_between_rails():
+    latch = dataclasses.replace(TRIGGER, set_trip=(0.4, 0.3), reset_trip=(0.56, 0.68))
+    assert model.set_fraction(latch, 2.39) == pytest.approx(0.35)
+    assert model.reset_fraction(latch, 1.8) == pytest.approx(0.56)
+    assert model.reset_fraction(latch, 2.98) == pytest.approx(0.68)
 
 
-def test_on_time_release_below_trip():
-    # T1 leaves 0.9 of the rail at x = k - w ln 9
-    release = 0.5 - 0.05 * math.log(9)
-    expected = 100 * NS * math.log(1 / (1 - release)) + 0.1 * NS
-    assert model.on_time(clamp(trigger=trigger(width=0.05))) == pytest.approx(expected, rel=1e-3)
+def test_latch_drives():
+    # half drive on a trip, none a few widths away, no set below Vs
+    reset, latch_set = model.latch_drives(TRIGGER, 2.0, 1.0)
+    assert reset == pytest.approx(0.5)
+    assert latch_set < 1e-6
+    reset, latch_set = model.latch_drives(TRIGGER, 2.0, 0.0)
+    assert reset < 1e-6 and latch_set == pytest.approx(1.0, rel=1e-6)
+    assert model.latch_drives(TRIGGER, 0.2, 0.0)[1] == pytest.approx(1 / (1 + math.exp(6)), rel=1e-3)
+
+
+def test_on_time_is_reset_crossing():
+    # RC crosses half the rail after tau ln 2, tau = 100 ns, then T2 rises
+    # to half the rail and T1 falls to 0.9 of it
+    delays = 1 * NS * math.log(2) + 0.1 * NS * math.log(1 / 0.9)
+    assert model.on_time(clamp()) == pytest.approx(100 * NS * math.log(2) + delays, rel=1e-3)
+    late = dataclasses.replace(TRIGGER, reset_trip=(0.6, 0.6), t2_rise=10 * NS)
+    expected = 100 * NS * math.log(1 / 0.4) + 10 * NS * math.log(2) + 0.1 * NS * math.log(1 / 0.9)
+    assert model.on_time(clamp(trigger=late)) == pytest.approx(expected, rel=1e-3)
+
+
+def test_on_time_ignores_inv1():
+    assert model.on_time(clamp(trigger=trigger(trip=(0.3, 0.3), width=0.05))) == pytest.approx(
+        model.on_time(clamp()), rel=1e-9)
 
 
 def test_on_time_without_room_fails():
     with pytest.raises(ModelError):
-        model.on_time(clamp(trigger=trigger(trip=(0.0, 0.0))))
+        model.on_time(clamp(trigger=dataclasses.replace(TRIGGER, reset_trip=(0.0, 0.0))))
+    with pytest.raises(ModelError):
+        model.on_time(clamp(trigger=dataclasses.replace(TRIGGER, reset_trip=(1.0, 1.0))))
+
+
+def test_sustained_stress_matches_on_time():
+    # both arrays on from the start, T1 held until the latch resets. A short
+    # rise keeps RC from lagging the step that on_time takes; the smooth
+    # detectors still add a few ns.
+    both = clamp(pclamp=SQUARE, pullup=STRONG, trigger=trigger(trip=(0.4, 0.4), width=0.02))
+    response = model.stress(both, rise=1 * NS, width=300 * NS, stop=320 * NS)
+    time, rail, t1, t2 = (response[key] for key in ("time", "rail", "t1", "t2"))
+    armed = int(np.argmax(rail >= 1.0))
+    timeout = armed + int(np.argmax(t1[armed:] < 0.9 * rail[armed:]))
+    assert time[timeout] - time[armed] == pytest.approx(model.on_time(both), rel=0.06)
+    early = np.searchsorted(time, 20 * NS)
+    assert t2[early] < 0.01 * rail[early]
+    later = np.searchsorted(time, time[timeout] + 10 * NS)
+    assert t2[later] > 0.5 * rail[later]
 
 
 #------------------------------------------------------------------------------

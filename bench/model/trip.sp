@@ -1,34 +1,40 @@
 laiclamp model trip bench
 *==============================================================================
-* trip.sp   T1 and the latch against RC on a 1.8 V and a 2.98 V rail
+* trip.sp   inv1 and the T2 latch against RC on a 1.8 V and a 2.98 V rail
 *==============================================================================
 
 * The clamp arrays are left off T1 and T2. The models carry no gate current
 * (igcmod = igbmod = 0), so the arrays do not move T1 in DC, and with them
 * the sweeps take about six times as long.
-VRAIL  rail  0  1.8
-VRC    rc    0  0
-XDUT   rail  0  rc  t1  t2  laiclamp_driver
+VRC     rc     0  0
 
-* RC is swept down for inv1, so that the latch starts reset and XPH leaves
-* T1 to inv1 down to the set trip, which lies well below inv1's. It is swept
-* up for the latch, whose detectors invs and invu drive S0 and RB.
+* inv1 alone: T2 held at the rail keeps XPH off and the latch reset. Left
+* free, the latch holds T1 at the rail up to invu's trip, and a sweep down
+* from the rail loses the reset state in gmin stepping near that trip.
+VRAIL   rail   0  1.8
+VT2     t2     0  1.8
+XDUT    rail   0  rc  t1  t2  laiclamp_driver
+
+* the latch on its own rail, set at RC = 0, with the detectors' outputs
+VLRAIL  lrail  0  1.8
+XLATCH  lrail  0  rc  lt1  lt2  laiclamp_driver
+
 .control
 set num_threads=1
-save v(rail) v(rc) v(t1) v(t2) v(xdut.s0) v(xdut.rb) i(vrail)
+save v(rail) v(rc) v(t1) i(vrail) v(lrail) v(lt2) v(xlatch.s0) v(xlatch.rb)
 set wr_singlescale
 set wr_vecnames
 
-dc vrc 1.8 0 -0.5m
-wrdata trip_1v8.dat v(rail) v(rc) v(t1) i(vrail)
 dc vrc 0 1.8 0.5m
-wrdata latch_1v8.dat v(rail) v(rc) v(t2) v(xdut.s0) v(xdut.rb)
+wrdata trip_1v8.dat v(rail) v(rc) v(t1) i(vrail)
+wrdata latch_1v8.dat v(lrail) v(rc) v(lt2) v(xlatch.s0) v(xlatch.rb)
 
 alter vrail dc=2.98
-dc vrc 2.98 0 -0.5m
-wrdata trip_2v98.dat v(rail) v(rc) v(t1) i(vrail)
+alter vt2 dc=2.98
+alter vlrail dc=2.98
 dc vrc 0 2.98 0.5m
-wrdata latch_2v98.dat v(rail) v(rc) v(t2) v(xdut.s0) v(xdut.rb)
+wrdata trip_2v98.dat v(rail) v(rc) v(t1) i(vrail)
+wrdata latch_2v98.dat v(lrail) v(rc) v(lt2) v(xlatch.s0) v(xlatch.rb)
 .endc
 
 .end

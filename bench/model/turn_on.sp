@@ -1,10 +1,10 @@
 laiclamp model turn-on bench
 *==============================================================================
-* turn_on.sp   T1 and T2 under a 10 ns rail edge and an RC step
+* turn_on.sp   T1 and the T2 latch under a rail edge and an RC step
 *==============================================================================
 
 * ideal rail edge with RC held low, then RC stepped to the rail at 40 ns
-* so that T1 falls
+* so that the latch resets and T1 falls
 VRAIL    rail  0  pwl(0 0  10n 2.4  60n 2.4)
 VRC      rc    0  pwl(0 0  40n 0  40.1n 2.4)
 

@@ -7,7 +7,7 @@
 laiclamp is a low-leakage RC-triggered power-rail ESD clamp for the 1.8 V core
 domain of SKY130, delivered as a hard IP cell. It sits between VDD and VSS,
 draws about 1 nA at 1.8 V and 27 C in normal operation, and holds the rail
-near 2.0 V while it shunts a 0.5 A, 100 ns stress. The cell is drawn, 185 um
+near 2.0 V while it shunts a 0.5 A, 100 ns stress. The cell is drawn, 216 um
 by 39 um, with VDD and VSS on metal5.
 
 The trigger is the dual-polarity trigger of the low-leakage fast turn-on SCR
@@ -39,17 +39,21 @@ nets.
         laiclamp_timer    laiclamp_driver      laiclamp_pclamp, _nclamp
 ```
 
-A fast rise of VDD leaves RC low, so T1 goes to the rail and T2 to VSS, and
-both arrays conduct until RC charges past the trip point of inv1 (about
-0.5 of the rail). In normal operation RC sits at VDD, T1 at VSS and T2 at VDD,
-and both arrays are off. An 8.1 kohm resistor between inv2 and T2 and a
-0.6 kohm, 0.87 pF snubber from T1 to VSS damp the loop that inv1 and the NMOS
-array form with the rail once the trigger times out under a long stress.
+A fast rise of VDD leaves RC low, so inv1 drives T1 to the rail and a low-trip
+detector of RC (invs) sets a latch that pulls T2 to VSS, and both arrays
+conduct. While the latch is set, a PMOS (XPH) holds T1 at the rail. A
+high-trip detector (invu, about 0.6 of the rail) resets the latch once RC has
+charged past it, which ends the on-time. T2 then stays at the rail, and inv1
+regulates the NMOS array alone against a stress that goes on. A 0.6 kohm,
+0.87 pF snubber from T1 to VSS damps that loop. In normal operation RC sits at
+VDD, T1 at VSS, the latch is reset and T2 at VDD, and both arrays are off.
+The latch and its detectors read RC only, so T2 never depends on the value at
+which T1 regulates.
 
 | Cell | Ports | Contents |
 |---|---|---|
 | laiclamp_timer | VDD VSS RC | res_high_po_1p41 in 17 segments, 110.8 kohm, and cap_mim_m3_1 in four units, 1.92 pF |
-| laiclamp_driver | VDD VSS RC T1 T2 | inv1 (RC to T1), inv2 (T1 to T2), the T2 damping resistor and the T1 snubber |
+| laiclamp_driver | VDD VSS RC T1 T2 | inv1 (RC to T1), the T1 hold device, the two RC detectors, the T2 latch and its buffer, and the T1 snubber |
 | laiclamp_nclamp | VDD VSS T1 | nfet_01v8, 640 um in 8 units, L = 0.15 um |
 | laiclamp_pclamp | VDD VSS T2 | pfet_01v8, 800 um in 10 units, L = 0.17 um |
 | laiclamp | VDD VSS | the four leaves |
