@@ -13,10 +13,10 @@ laiclamp is a power-rail ESD clamp for the 1.8 V core domain of SKY130,
 delivered as a hard IP cell. It is placed between VDD and VSS, one cell per
 supply pad group and close to the pads. An R-C timer triggers the clamp on
 the fast edge of a stress and leaves it off at the slow edges of normal
-operation, so the cell draws only leakage while the chip runs: 1.01 nA at
-1.8 V, 27 C, tt, and at most 364 nA at 1.98 V, 70 C. Under a 0.54 A, 100 ns
-stress on an unpowered rail it holds the rail at 2.48 V or below. The cell is
-185.0 um by 38.95 um, with VDD and VSS on metal5.
+operation, so the cell draws only leakage while the chip runs: 1.05 nA at
+1.8 V, 27 C, tt, and at most 369 nA at 1.98 V, 70 C. Under a 0.54 A, 100 ns
+stress on an unpowered rail it holds the rail at 2.13 V or below. The cell is
+216.3 um by 38.95 um, with VDD and VSS on metal5.
 
 2. Pins
 =======
@@ -172,42 +172,56 @@ extracted leaves joined as in the schematic of the top level, at those
 corners and the project's two. Extraction gives capacitance only, and the
 rail metal resistance is added in every bench. The two model rows compare
 the model, fitted at each corner from block runs on the extracted leaves,
-with the transistors (section 10). Every figure meets its limit.
+with the transistors (section 10). Every figure meets its limit. The loop
+rows judge the regulation of inv1 and the NMOS array after the latch's
+reset: a Middlebrook probe at T1 (``bench/loopgain.sp``) at 20 mA to 0.52 A
+and with RC at a 1.98 V supply's level, and the ripple of the rail less its
+20 ns running mean while sources of 2.5 to 29 V are held 800 ns
+(``bench/ripple.sp``). The loop gain runs on the extracted leaves only,
+because the whole clamp's extraction is flat and has no RC or T1 node that a
+bench can bias or split.
 
 =====================  =====================  ===============  ================  ==================
 Row                    Condition              Limit            Whole clamp       Leaves
 =====================  =====================  ===============  ================  ==================
 *Binding*
-leak_typ               1.8 V, 27 C, tt        at most 50 nA    not run           1.01 nA, tt
-leak_hot               1.98 V, 70 C           at most 5 uA     364 nA, ff_cold   364 nA, ff_cold
-tlp_vmax               TLP                    at most 3.6 V    2.475 V, ss_hot   2.475 V, ss_hot
-vftlp_vmax             VF-TLP                 at most 3.6 V    1.900 V, ss_hot   1.900 V, ss_hot
-ramp_ipeak             10 us ramp to 1.98 V   at most 100 uA   0.83 uA, ss_hot   0.85 uA,
+leak_typ               1.8 V, 27 C, tt        at most 50 nA    not run           1.05 nA, tt
+leak_hot               1.98 V, 70 C           at most 5 uA     369 nA, ff_cold   369 nA, ff_cold
+tlp_vmax               TLP                    at most 3.6 V    2.126 V, ss_hot   2.126 V, ss_hot
+vftlp_vmax             VF-TLP                 at most 3.6 V    1.838 V, ss_cold  1.836 V, ss_cold
+ramp_ipeak             10 us ramp to 1.98 V   at most 100 uA   0.99 uA, ss_hot   1.53 uA,
                                                                                  fs_hot_high
-glitch_idelta          2 us after glitch      at most 100 nA   3.04 nA, ss_hot   3.14 nA,
+glitch_idelta          2 us after glitch      at most 100 nA   3.32 nA, ss_hot   3.43 nA,
                                                                                  fs_hot_high
 glitch_vdelta          2 us after glitch      at most 10 mV    0.198 mV, ss_hot  0.198 mV,
                                                                                  fs_hot_high
-func_tlp_tt            TLP, tt                at most 3.6 V    not run           2.310 V, tt
-func_ontime            29 V held 500 ns       at least 100 ns  not run           108.3 ns,
+func_tlp_tt            TLP, tt                at most 3.6 V    not run           2.006 V, tt
+func_ontime            29 V held 500 ns       at least 100 ns  not run           142.4 ns,
                                                                                  sf_cold_low
-ramp_mismatch          ramp, 20 samples       at most 100 uA   not run           0.818 uA, ss_hot
-model_tlp              TLP peak, model error  at most 10 %     not run           0.70 %, tt
+ramp_mismatch          ramp, 20 samples       at most 100 uA   not run           1.01 uA, ss_hot
+model_tlp              TLP peak, model error  at most 10 %     not run           2.11 %, ff_cold
                                                                                  (model)
 *Stretch*
-tlp_vmax_stretch       TLP                    at most 3.0 V    2.475 V, ss_hot   2.475 V, ss_hot
-leak_typ_stretch       1.8 V, 27 C, tt        at most 20 nA    not run           1.01 nA, tt
+tlp_vmax_stretch       TLP                    at most 3.0 V    2.126 V, ss_hot   2.126 V, ss_hot
+leak_typ_stretch       1.8 V, 27 C, tt        at most 20 nA    not run           1.05 nA, tt
 *Project*
-glitch_ipeak           during glitch          at most 5 mA     1.013 mA, ss_hot  1.821 mA,
+glitch_ipeak           during glitch          at most 5 mA     1.279 mA, ss_hot  1.847 mA,
                                                                                  fs_hot_high
-glitch_ipeak_mismatch  glitch, 20 samples     at most 5 mA     not run           1.838 mA,
+glitch_ipeak_mismatch  glitch, 20 samples     at most 5 mA     not run           1.866 mA,
                                                                                  fs_hot_high
-loop_overshoot         three bias points      at most 20 %     17.1 %, ss_cold   17.1 %, ss_cold
-timer_tau              four locked corners    150 to 300 ns    not run           170.4 ns ff_cold
-                                                                                 to 294.1 ns ss_hot
-ontime_mismatch        on-time, 20 samples    at least 100 ns  not run           107.9 ns,
+glitch_t2              T2 during glitch       at least 90 %    99.7 %, ss_hot    99.7 %, ss_hot
+loop_overshoot         three bias points      at most 20 %     18.1 %, ss_cold   18.0 %, ss_cold
+loop_pm                20 mA to 0.52 A        at least 45 deg  not run           45.2 deg, ss_hot
+loop_gm                20 mA to 0.52 A        at least 10 dB   not run           42.3 dB, ss_hot
+loop_ripple            2.5 to 29 V, 800 ns    at most 20 mV    7.3 mV, ff_cold   8.7 mV,
                                                                                  sf_cold_low
-model_ontime           model.t_on             at least 100 ns  not run           101.2 ns,
+timer_tau              four locked corners    150 to 300 ns    not run           173.3 ns ff_cold
+                                                                                 to 298.0 ns ss_hot
+ontime_pulse           29 V held 500 ns       at least 118 ns  not run           142.4 ns,
+                                                                                 sf_cold_low
+ontime_mismatch        on-time, 20 samples    at least 118 ns  not run           140.6 ns,
+                                                                                 sf_cold_low
+model_ontime           model.t_on             at least 100 ns  not run           126.9 ns,
                                                                                  sf_cold_low (model)
 =====================  =====================  ===============  ================  ==================
 

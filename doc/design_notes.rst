@@ -664,6 +664,21 @@ after a timeout. The first loop-gain sweep from 10 kHz read a phase near
 180 degrees there. The sweep now starts at 10 MHz, a decade above the
 timer's corner, where the MIM holds RC.
 
+4.23 Model's on-time short of the transistors'
+-----------------------------------------------
+
+With the latch, the model first ended its on-time at inv1's trip and missed
+the held T1. It now reads the detector trips k_s and k_u from the latch
+copy of ``bench/model/trip.sp`` and ends the on-time where RC/rail reaches
+k_u. It still reads 2 to 10 % short of the transistors' on-time (122.7 ns
+against 136.5 ns at sf_cold_low on the schematic, ``signoff sim
+signoff/laiclamp.toml model --schematic``), because XPH holds T1 slightly
+below the rail against inv1's pull-down. The NMOS array then carries a
+little less, the rail climbs by about 80 mV during the hold, and RC/rail
+reaches k_u later than the model's flat rail does. The error is on the short
+side, so ``model_ontime`` is not flattered. A fit of the held T1 against
+RC/rail, as inv1's transfer curve is fitted, would close it.
+
 5. Waveforms
 ============
 
