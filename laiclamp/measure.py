@@ -34,7 +34,6 @@ TRIGGER_IDLE   = 0.1      # of the rail, T1 counted as off
 RIPPLE_MEAN    = 20e-9    # s, running mean taken off the rail
 RIPPLE_ARMED   = 0.5      # V, the clamp holds a 2.5 V source's rail near 0.9 V
 RIPPLE_SETTLE  = 50e-9    # s after the timeout, see rail_ripple
-T2_ON          = 0.3      # of the rail, T2 counted as on
 RELEASE_LEVEL  = 0.5      # of the rail, T2 counted as released
 
 
@@ -429,20 +428,6 @@ def rail_ripple(time, source, rail, trigger, latch):
         raise MeasureError("the source ends before the regulated span after the timeout")
     _, residue = detrended(time, rail, start, stop, RIPPLE_MEAN)
     return float(np.max(np.abs(residue)))
-
-
-def t2_fall(time, rail, latch):
-    """From the rail crossing RAIL_ARMED to T2 below T2_ON of the rail."""
-    armed = crossing(time, rail, RAIL_ARMED, rising=True)
-    if armed is None:
-        raise MeasureError(f"the rail never rises through {RAIL_ARMED:g} V")
-    margin = latch - T2_ON * rail
-    if np.interp(armed, time, margin) <= 0:
-        return 0.0
-    on = crossing(time, margin, 0.0, rising=False, after=armed)
-    if on is None:
-        raise MeasureError(f"T2 never falls below {T2_ON:g} of the rail")
-    return on - armed
 
 
 def glitch_latch_low(time, supply, rail, latch):

@@ -727,21 +727,6 @@ def test_loop_margins_fail_on_garbled_frequency():
 # T2 figures
 #------------------------------------------------------------------------------
 
-def test_t2_fall_known_answer():
-    time = np.arange(0, 5 * NS, 1e-12)
-    rail = np.clip(time / NS * 3.0, 0, 3.0)
-    latch = np.where(time < 1.5 * NS, 0.8 * rail, np.clip(0.8 * 3.0 - (time - 1.5 * NS) / NS * 3.0, 0, None))
-    # rail crosses 1 V at 0.333 ns, T2 crosses 0.9 V (0.3 of 3 V) at 2.0 ns
-    assert measure.t2_fall(time, rail, latch) == pytest.approx((2.0 - 1 / 3) * NS, rel=1e-3)
-
-
-def test_t2_fall_fails_when_latch_stays_high():
-    time = np.arange(0, 5 * NS, 1e-12)
-    rail = np.clip(time / NS * 3.0, 0, 3.0)
-    with pytest.raises(MeasureError, match="never falls"):
-        measure.t2_fall(time, rail, 0.8 * rail)
-
-
 @pytest.mark.parametrize("first, second", [(0.85, 0.95), (0.95, 0.85)])
 def test_glitch_latch_low_takes_lowest(first, second):
     time = np.arange(0, 40e-6, 10e-9)
