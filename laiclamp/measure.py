@@ -413,21 +413,33 @@ def rail_ripple(time, source, rail, trigger, latch):
     The timeout is the later of T1 leaving the rail and the latch's release,
     T2 rising through half the rail, since at low rails XPH cannot hold T1
     above 0.9 of the rail up to the release, whose step of the rail would
-    read as ripple. After the release the rail climbs at the source's rate
-    to the level where inv1 regulates, up to 25 ns at 2.5 V, and the kink
-    where it meets that level reads as ripple for half a running mean more,
-    so the span starts RIPPLE_SETTLE after the timeout.
+    read as ripple. A latch that never releases while the source is held
+    makes no step, and the span then starts from T1 alone; latch_end
+    judges that latch. After the release the rail climbs at the source's
+    rate to the level where inv1 regulates, up to 25 ns at 2.5 V, and the
+    kink where it meets that level reads as ripple for half a running mean
+    more, so the span starts RIPPLE_SETTLE after the timeout.
     """
     armed, timeout = trigger_timeout(time, rail, trigger, RIPPLE_ARMED)
     release = crossing(time, latch - RELEASE_LEVEL * rail, 0.0, rising=True, after=armed)
     end = pulse_end(time, source)
-    if release is None or release > end:
-        raise MeasureError("T2 never rises through half the rail while the source is held")
-    start, stop = max(timeout, release) + RIPPLE_SETTLE, end - RIPPLE_MEAN
+    if release is not None and release <= end:
+        timeout = max(timeout, release)
+    start, stop = timeout + RIPPLE_SETTLE, end - RIPPLE_MEAN
     if stop <= start:
         raise MeasureError("the source ends before the regulated span after the timeout")
     _, residue = detrended(time, rail, start, stop, RIPPLE_MEAN)
     return float(np.max(np.abs(residue)))
+
+
+def latch_end(time, source, rail, latch):
+    """Lowest T2 as a fraction of the rail over the last running mean of the held source."""
+    end = pulse_end(time, source)
+    times, values = segment(time, latch, end - RIPPLE_MEAN, end)
+    supply = np.interp(times, time, rail)
+    if np.any(supply < RIPPLE_ARMED):
+        raise MeasureError("the rail is not powered at the end of the held source")
+    return float(np.min(values / supply))
 
 
 def glitch_latch_low(time, supply, rail, latch):
@@ -563,11 +575,13 @@ def ripple_nodes(level):
 
 
 def ripple_figures(data):
-    figures = []
+    ripples, latches = [], []
     for level in RIPPLE_LEVELS:
         source, rail, trigger, latch = (data[node] for node in ripple_nodes(level))
-        figures.append((f"ripple_{level}", 1e3 * rail_ripple(data["time"], source, rail, trigger, latch)))
-    return figures + [("ripple", max(value for _, value in figures))]
+        ripples.append((f"ripple_{level}", 1e3 * rail_ripple(data["time"], source, rail, trigger, latch)))
+        latches.append((f"t2_end_{level}", 100 * latch_end(data["time"], source, rail, latch)))
+    return (ripples + [("ripple", max(value for _, value in ripples))]
+            + latches + [("t2_end", min(value for _, value in latches))])
 
 
 # loop-gain bench, one operating point a copy

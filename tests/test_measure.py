@@ -644,15 +644,36 @@ def test_rail_ripple_skips_release_step():
     assert measure.rail_ripple(*ripple_case(2e-3)) < 3e-3
 
 
-def test_rail_ripple_fails_without_release():
+def test_rail_ripple_without_release_starts_at_timeout():
+    """A latch held low makes no release step, and the span starts at T1's timeout."""
     time, source, rail, trigger, latch = ripple_case(5e-3)
-    with pytest.raises(MeasureError, match="never rises through half the rail while"):
-        measure.rail_ripple(time, source, rail, trigger, 0 * latch)
+    assert measure.rail_ripple(time, source, rail, trigger, 0 * latch) == pytest.approx(5e-3, rel=0.05)
 
 
 def test_rail_ripple_fails_on_late_release():
     with pytest.raises(MeasureError, match="source ends before"):
         measure.rail_ripple(*ripple_case(5e-3, release_at=560 * NS))
+
+
+def test_latch_end_known_answer():
+    time, source, rail, trigger, latch = ripple_case(0.0)
+    assert measure.latch_end(time, source, rail, latch) == pytest.approx(1.0, abs=1e-3)
+    assert measure.latch_end(time, source, rail, 0.25 * latch) == pytest.approx(0.25, abs=1e-3)
+
+
+def test_latch_end_reads_the_end_of_the_held_source():
+    """T2 pulled down only after the source has ended does not count."""
+    time, source, rail, trigger, latch = ripple_case(0.0)
+    late = np.where(time > 615 * NS, 0.0, latch)
+    assert measure.latch_end(time, source, rail, late) == pytest.approx(1.0, abs=1e-3)
+    early = np.where((time > 600 * NS) & (time < 605 * NS), 0.1 * latch, latch)
+    assert measure.latch_end(time, source, rail, early) == pytest.approx(0.1, abs=1e-3)
+
+
+def test_latch_end_fails_on_unpowered_rail():
+    time, source, rail, trigger, latch = ripple_case(0.0)
+    with pytest.raises(MeasureError, match="not powered"):
+        measure.latch_end(time, source, 0 * rail, latch)
 
 
 @pytest.mark.parametrize("first, second", [(5e-3, 30e-3), (30e-3, 5e-3)])
@@ -666,6 +687,20 @@ def test_ripple_figures_take_worst(first, second):
     values = dict(measure.ripple_figures(data))
     assert values["ripple"] == pytest.approx(1e3 * max(first, second), rel=0.05)
     assert values["ripple_3v"] == pytest.approx(1e3 * first, rel=0.05)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.8), (0.8, 0.3)])
+def test_ripple_figures_take_lowest_latch(first, second):
+    data = {}
+    for index, level in enumerate(measure.RIPPLE_LEVELS):
+        time, source, rail, trigger, latch = ripple_case(1e-3)
+        share = first if index == 0 else second if index == 5 else 1.0
+        data["time"] = time
+        data.update(zip(measure.ripple_nodes(level), (source, rail, trigger, share * latch)))
+    values = dict(measure.ripple_figures(data))
+    assert values["t2_end"] == pytest.approx(100 * min(first, second), abs=0.1)
+    assert values["t2_end_2v5"] == pytest.approx(100 * first, abs=0.1)
+    assert values["t2_end_29v"] == pytest.approx(100 * second, abs=0.1)
 
 
 #------------------------------------------------------------------------------
