@@ -44,9 +44,10 @@ array set ::laiclamp_trigger_size {
 
     rail_w              2.0
     output_w            2.0
-    snubber_l           4.0
+    snubber_l           2.0
     snubber_mim_w       25
-    snubber_mim_l       17
+    snubber_mim_l       18
+    snubber_mim_units   2
 }
 
 #------------------------------------------------------------------------------
@@ -472,11 +473,12 @@ proc draw_laiclamp_timer {} {
 # drive pair, and XPH alone.  Outputs cross a channel between the rows on
 # metal2; S0, LB and T2 share its lowest metal3 track, T1 and RC run above
 # them.  The T1 snubber and its MIM close the cell on the right, and T1 and
-# T2 pass under the MIM on metal2 to the right edge.
+# T2 pass under the MIM on metal2 to the right edge.  The MIM units stand
+# in one column, centred on the cell, which may reach past both straps.
 proc draw_laiclamp_driver {} {
     upvar #0 ::laiclamp_trigger_size size
     namespace upvar ::laiclamp_trigger margin margin res_ring_x res_ring_x \
-        res_ring_y res_ring_y
+        res_ring_y res_ring_y mim_space mim_space
     set cell laiclamp_driver
     load $cell
     set rail $size(rail_w)
@@ -549,6 +551,15 @@ proc draw_laiclamp_driver {} {
     set prow_top [expr {$ch_y2 + $p_h}]
     set vdd_y    [expr {$prow_top + 0.3}]
     set height   [expr {$vdd_y + $rail}]
+
+    # Straps stop short of the MIM column, 1.2 um clear of its bottom
+    # plate, since via2 may not lie under the MIM and the VDD strap's
+    # metal3 would short to the plate
+    set mim_units [expr {$size(snubber_mim_units)}]
+    set mim_unit_h [expr {$size(snubber_mim_l) + 0.4}]
+    set mim_h    [expr {$mim_units * $mim_unit_h + ($mim_units - 1) * $mim_space}]
+    set mim_y    [expr {($height - $mim_h) / 2.0}]
+    set strap_x2 [expr {$mim_x - 1.2}]
 
     #--------------------------------------------------------------------------
     # Devices
@@ -703,10 +714,13 @@ proc draw_laiclamp_driver {} {
     # Supplies
     #--------------------------------------------------------------------------
 
+    # The VSS strap runs on into the MIM's bottom plate
+    laiclamp_trigger::rect metal2 $strap_x2 0 $width $rail
+    laiclamp_trigger::rect metal3 $strap_x2 0 $width $rail
     foreach {net y1 y2} [list VSS 0 $rail VDD $vdd_y $height] {
-        laiclamp_trigger::rect metal2 0 $y1 $width $y2
-        laiclamp_trigger::via via2 0.2 [expr {$y1 + 0.3}] [expr {$width - 0.2}] [expr {$y2 - 0.3}]
-        laiclamp_trigger::port_rect $net metal3 0 $y1 $width $y2
+        laiclamp_trigger::rect metal2 0 $y1 $strap_x2 $y2
+        laiclamp_trigger::via via2 0.2 [expr {$y1 + 0.3}] [expr {$strap_x2 - 0.2}] [expr {$y2 - 0.3}]
+        laiclamp_trigger::port_rect $net metal3 0 $y1 $strap_x2 $y2
     }
 
     #--------------------------------------------------------------------------
@@ -714,8 +728,8 @@ proc draw_laiclamp_driver {} {
     #--------------------------------------------------------------------------
 
     # Resistor upright between the T1 run and the VDD strap, its bottom end
-    # dropped onto T1 and its top end lifted to metal4 over the MIM's top
-    # plate. The MIM's bottom plate merges into the VSS strap.
+    # dropped onto T1 and its top end lifted to metal4, which joins the
+    # MIM units' top plates.  The bottom plates merge into the VSS strap.
     set length $size(snubber_l)
     set snub_y [expr {$t1_y2 + 0.3}]
     set snub_h [expr {$length + 2 * ($res_ring_y + $margin)}]
@@ -736,16 +750,21 @@ proc draw_laiclamp_driver {} {
     foreach kind {via1 via2 via3} {
         laiclamp_trigger::via $kind [expr {$snub_cx - 0.3}] $high [expr {$snub_cx + 0.3}] [expr {$high + 0.6}]
     }
-    # The MIM stands 0.6 um clear of the VSS strap, so that its metal4 keeps
-    # its spacing to the plates that the level above lays on the strap.
-    set mim_y [expr {$rail + 0.6}]
-    laiclamp_trigger::place sky130_fd_pr__cap_mim_m3_1 ${cell}_snubber_mim $mim_x $mim_y \
-        $mim_w [expr {$size(snubber_mim_l) + 0.4}] \
-        [list w $size(snubber_mim_w) l $size(snubber_mim_l) nx 1 ny 1]
-    set mim_top [expr {$mim_y + $size(snubber_mim_l) + 0.4}]
-    laiclamp_trigger::rect metal4 [expr {$snub_cx - 0.45}] [expr {$mim_top - 2.5}] \
+    # MIM units
+    for {set unit 0} {$unit < $mim_units} {incr unit} {
+        laiclamp_trigger::place sky130_fd_pr__cap_mim_m3_1 ${cell}_snubber_mim$unit $mim_x \
+            [expr {$mim_y + $unit * ($mim_unit_h + $mim_space)}] $mim_w $mim_unit_h \
+            [list w $size(snubber_mim_w) l $size(snubber_mim_l) nx 1 ny 1]
+    }
+    set mim_top [expr {$mim_y + $mim_h}]
+    laiclamp_trigger::rect metal3 $mim_x [expr {min($mim_y, 0.0)}] [expr {$mim_x + $mim_w}] \
+        [expr {max($mim_top, $rail)}]
+
+    # Top plates joined by a metal4 spine along the column's left side
+    laiclamp_trigger::rect metal4 [expr {$mim_x + 0.4}] [expr {$mim_y + 0.4}] \
+        [expr {$mim_x + 3.0}] [expr {$mim_top - 0.4}]
+    laiclamp_trigger::rect metal4 [expr {$snub_cx - 0.45}] [expr {$high - 0.15}] \
         [expr {$mim_x + 3.0}] [expr {$high + 0.75}]
-    laiclamp_trigger::rect metal3 $mim_x 0 [expr {$mim_x + $mim_w}] $mim_top
     laiclamp_trigger::label_rect TZ metal4 [expr {$snub_cx - 0.45}] [expr {$high - 0.15}] \
         [expr {$snub_cx + 0.45}] [expr {$high + 0.75}]
 
@@ -1186,6 +1205,9 @@ proc draw_laiclamp {} {
     set rc_x1    [expr {$width(timer) + $space}]
     set driver_x [expr {$rc_x1 + $size(rc_w) + $space}]
     set driver_y [expr {($pclamp_gate + $nclamp_gate - $gate_y(driver,T1) - $gate_y(driver,T2)) / 2.0}]
+    if {$height(driver) > $cell_h} {
+        error [format "the driver is %.3f um high, over the row's %.3f um" $height(driver) $cell_h]
+    }
     set driver_y [laiclamp_trigger::snap [expr {min(max($driver_y, 0.0), $cell_h - $height(driver))}]]
     if {$driver_y < $timer_vss + $space} {
         set driver_y 0.0
@@ -1290,15 +1312,16 @@ proc draw_laiclamp {} {
     }
 
     # The timer's VSS strap is bridged on metal3 under the driver, since its
-    # MIM leaves no room for metal4 over the strap.
+    # MIM leaves no room for metal4 over the strap.  The driver's ties stop
+    # where its straps do, short of its snubber MIM, whose top plate is
+    # metal4.
     lassign $pin(timer,VSS) - strap_y1 strap_x2 strap_y2
     set bridge [list [expr {$strap_x2 - 1.0}] $strap_y1 $driver_r $strap_y2]
+    set tie_x2 [expr {min([lindex $pin(driver,VSS) 2], [lindex $pin(driver,VDD) 2]) - $space}]
     laiclamp_top::rect metal3 {*}$bridge
-    laiclamp_top::tie [expr {$width(timer) + $space}] [expr {$driver_r - $space}] $bridge $stripe(VSS)
-    laiclamp_top::tie [expr {$driver_x + $space}] [expr {$driver_r - $space}] \
-        $pin(driver,VSS) $stripe(VSS)
-    laiclamp_top::tie [expr {$driver_x + $space}] [expr {$driver_r - $space}] \
-        $pin(driver,VDD) $stripe(VDD)
+    laiclamp_top::tie [expr {$width(timer) + $space}] $tie_x2 $bridge $stripe(VSS)
+    laiclamp_top::tie [expr {$driver_x + $space}] $tie_x2 $pin(driver,VSS) $stripe(VSS)
+    laiclamp_top::tie [expr {$driver_x + $space}] $tie_x2 $pin(driver,VDD) $stripe(VDD)
     laiclamp_top::tie $space [expr {$width(timer) - $space}] $pin(timer,VDD) $stripe(VDD)
 
     #--------------------------------------------------------------------------
