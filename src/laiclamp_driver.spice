@@ -114,12 +114,12 @@ XPT2  T2   LN  VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.18  W=8   nf=2
 * T1 snubber
 *------------------------------------------------------------------------------
 
-* 0.36 kohm and 1.83 pF from T1 to VSS, a zero near 240 MHz. The lead
-* that it gives at the loop's crossover sets the phase margin. It carries
-* no current in standby or at a timeout's end, so it moves neither the
-* leakage nor the trip point. The MIM is drawn as two units of 25 x 18 um
-* stacked in one column, since a single 30 x 30 um unit would widen the
-* cell.
+* 0.36 kohm and 1.83 pF from T1 to VSS, a zero near 240 MHz, two to four
+* times below the loop's crossover (0.4 to 1.1 GHz over the corners), so
+* that its lead there sets the phase margin. It carries no current in
+* standby or at a timeout's end, so it moves neither the leakage nor the
+* trip point. The MIM is two units of 25 x 18 um stacked in one column,
+* since a single unit of 30 x 30 um would widen the cell.
 XR2   T1   TZ  VSS  sky130_fd_pr__res_high_po_2p85  l=2.0
 XC1   TZ   VSS      sky130_fd_pr__cap_mim_m3_1      w=25   l=18
 XC2   TZ   VSS      sky130_fd_pr__cap_mim_m3_1      w=25   l=18
