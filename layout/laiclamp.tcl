@@ -555,9 +555,9 @@ proc draw_laiclamp_driver {} {
     # Straps stop short of the MIM column, 1.2 um clear of its bottom
     # plate, since via2 may not lie under the MIM and the VDD strap's
     # metal3 would short to the plate
-    set mim_units [expr {$size(snubber_mim_units)}]
-    set mim_unit_h [expr {$size(snubber_mim_l) + 0.4}]
-    set mim_h    [expr {$mim_units * $mim_unit_h + ($mim_units - 1) * $mim_space}]
+    set units    $size(snubber_mim_units)
+    set unit_h   [expr {$size(snubber_mim_l) + 0.4}]
+    set mim_h    [expr {$units * $unit_h + ($units - 1) * $mim_space}]
     set mim_y    [expr {($height - $mim_h) / 2.0}]
     set strap_x2 [expr {$mim_x - 1.2}]
 
@@ -751,9 +751,9 @@ proc draw_laiclamp_driver {} {
         laiclamp_trigger::via $kind [expr {$snub_cx - 0.3}] $high [expr {$snub_cx + 0.3}] [expr {$high + 0.6}]
     }
     # MIM units
-    for {set unit 0} {$unit < $mim_units} {incr unit} {
+    for {set unit 0} {$unit < $units} {incr unit} {
         laiclamp_trigger::place sky130_fd_pr__cap_mim_m3_1 ${cell}_snubber_mim$unit $mim_x \
-            [expr {$mim_y + $unit * ($mim_unit_h + $mim_space)}] $mim_w $mim_unit_h \
+            [expr {$mim_y + $unit * ($unit_h + $mim_space)}] $mim_w $unit_h \
             [list w $size(snubber_mim_w) l $size(snubber_mim_l) nx 1 ny 1]
     }
     set mim_top [expr {$mim_y + $mim_h}]
@@ -1199,9 +1199,10 @@ proc draw_laiclamp {} {
     set pclamp_gate [expr {$pclamp_y + $gate_y(pclamp,T2)}]
     set nclamp_gate [expr {$nclamp_y + $gate_y(nclamp,T1)}]
 
-    # Driver centred on the two gate ports.  A driver too low to clear the
-    # metal3 bridge from the timer's VSS strap sits on the bottom edge,
-    # where its own VSS strap takes the bridge's place.
+    # Driver centred on the two gate ports, within the row.  A driver too
+    # low to clear the metal3 bridge from the timer's VSS strap sits on the
+    # bottom edge, where the bridge runs into its VSS strap or into its
+    # snubber MIM's bottom plate.
     set rc_x1    [expr {$width(timer) + $space}]
     set driver_x [expr {$rc_x1 + $size(rc_w) + $space}]
     set driver_y [expr {($pclamp_gate + $nclamp_gate - $gate_y(driver,T1) - $gate_y(driver,T2)) / 2.0}]
