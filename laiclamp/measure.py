@@ -575,12 +575,27 @@ def ripple_nodes(level):
 
 
 def ripple_figures(data):
+    """Ripple and end level of T2 at each source level.
+
+    A trigger that never times out while its source is held leaves no span
+    for the ripple. That level's ripple, and the worst over the levels, are
+    then returned as the error that stopped them, so that T2's figures are
+    still printed and the ripple row fails for want of a value.
+    """
     ripples, latches = [], []
     for level in RIPPLE_LEVELS:
         source, rail, trigger, latch = (data[node] for node in ripple_nodes(level))
-        ripples.append((f"ripple_{level}", 1e3 * rail_ripple(data["time"], source, rail, trigger, latch)))
+        try:
+            ripple = 1e3 * rail_ripple(data["time"], source, rail, trigger, latch)
+        except MeasureError as error:
+            ripple = error
+        ripples.append((f"ripple_{level}", ripple))
         latches.append((f"t2_end_{level}", 100 * latch_end(data["time"], source, rail, latch)))
-    return (ripples + [("ripple", max(value for _, value in ripples))]
+
+    missing = [value for _, value in ripples if isinstance(value, MeasureError)]
+    worst = MeasureError(f"{len(missing)} of {len(ripples)} levels have no ripple") if missing \
+        else max(value for _, value in ripples)
+    return (ripples + [("ripple", worst)]
             + latches + [("t2_end", min(value for _, value in latches))])
 
 
@@ -640,9 +655,17 @@ def main(argv=None):
     except MeasureError as error:
         print(f"measure {arguments.bench}: {error}", file=sys.stderr)
         return 1
+
+    # A figure returned as an error is left unprinted, so its row fails for
+    # want of a value while the bench's other figures are still judged.
+    printed = 0
     for name, value in results:
-        print(f"{name} = {value:.6g}")
-    return 0
+        if isinstance(value, MeasureError):
+            print(f"measure {arguments.bench}: no {name}: {value}", file=sys.stderr)
+        else:
+            print(f"{name} = {value:.6g}")
+            printed += 1
+    return 0 if printed else 1
 
 
 if __name__ == "__main__":

@@ -689,6 +689,54 @@ def test_ripple_figures_take_worst(first, second):
     assert values["ripple_3v"] == pytest.approx(1e3 * first, rel=0.05)
 
 
+def ripple_data(latch_share=1.0, held_level=None):
+    """The ripple bench's columns, T2 scaled at every level and T1 held at the rail at one."""
+    data = {}
+    for level in measure.RIPPLE_LEVELS:
+        time, source, rail, trigger, latch = ripple_case(1e-3)
+        if level == held_level:
+            trigger = rail.copy()
+        data["time"] = time
+        data.update(zip(measure.ripple_nodes(level), (source, rail, trigger, latch_share * latch)))
+    return data
+
+
+def test_ripple_figures_without_timeout_keep_latch():
+    values = dict(measure.ripple_figures(ripple_data(0.02, held_level="16v5")))
+    assert isinstance(values["ripple_16v5"], MeasureError)
+    assert isinstance(values["ripple"], MeasureError)
+    assert values["ripple_3v"] == pytest.approx(1.0, rel=0.05)
+    assert values["t2_end"] == pytest.approx(2.0, abs=0.1)
+
+
+def write_ripple(path, data):
+    header = ["time"] + [node for level in measure.RIPPLE_LEVELS for node in measure.ripple_nodes(level)]
+    rows = np.column_stack([data[name] for name in header])
+    rows = rows[np.concatenate(([True], np.diff(rows[:, 0]) > 1e-15))]
+    lines = [" ".join(header)] + [" ".join(f"{value:.15e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_cli_prints_latch_without_ripple(tmp_path):
+    path = write_ripple(tmp_path / "ripple.dat", ripple_data(0.02, held_level="16v5"))
+    result = run_cli("ripple", path)
+    assert result.returncode == 0
+    values = figures(result.stdout)
+    assert "ripple" not in values and "ripple_16v5" not in values
+    assert values["t2_end"] == pytest.approx(2.0, abs=0.1)
+    assert "no ripple_16v5" in result.stderr and "no ripple:" in result.stderr
+
+
+def test_cli_fails_on_ripple_without_source(tmp_path):
+    data = ripple_data()
+    data[measure.ripple_nodes("2v5")[0]] = 0 * data["time"]
+    path = write_ripple(tmp_path / "ripple.dat", data)
+    result = run_cli("ripple", path)
+    assert result.returncode != 0
+    assert "never rises" in result.stderr
+
+
 @pytest.mark.parametrize("first, second", [(0.3, 0.8), (0.8, 0.3)])
 def test_ripple_figures_take_lowest_latch(first, second):
     data = {}
