@@ -26,17 +26,21 @@ The clamp contains four leaf blocks, which the figure below shows with their
 nets.
 
 ```
-  VDD ────┬───────────┬──────────────┬───────────────┬──────────── VDD
-          │           │              │               │
-      res_high_po  ┌──┴───┐       ┌──┴───┐      ┌────┴────┐
-          │   RC   │ inv1 │  T1   │ inv2 │  T2  │ pclamp  │  pfet_01v8
-          ├───────►│      ├───┬──►│      ├─────►│  800 um │
-          │        └──┬───┘   │   └──┬───┘      └────┬────┘
-     cap_mim_m3_1     │       │      │          ┌────┴────┐
-          │           │       └────────────────►│ nclamp  │  nfet_01v8
-          │           │              │          │  640 um │
-  VSS ────┴───────────┴──────────────┴──────────┴─────────┴──────── VSS
-        laiclamp_timer    laiclamp_driver      laiclamp_pclamp, _nclamp
+  VDD ──┬──────────────────────────────────────────────┬──────────┬──── VDD
+        │                                              │          │
+   res_high_po      ┌──────┐           T1         ┌────┴────┐     │
+        │     RC    │ inv1 ├───────────┬─────────►│ nclamp  │     │
+        ├──────┬───►│      │           │          │  640 um │     │
+        │      │    └──────┘    XPH: T1 held      └────┬────┘     │
+   cap_mim_m3_1│                 at the rail           │     ┌────┴────┐
+        │      │    ┌──────┐ S0  ┌───────┐ LB ┌──────┐ │ T2  │ pclamp  │
+        │      ├───►│ invs ├────►│ latch ├───►│buffer├─┼────►│  800 um │
+        │      │    └──────┘     │       │    └──────┘ │     └────┬────┘
+        │      │    ┌──────┐ RS  │       │             │          │
+        │      └───►│ invu ├────►│       │             │          │
+        │           └──────┘     └───────┘             │          │
+  VSS ──┴──────────────────────────────────────────────┴──────────┴──── VSS
+    laiclamp_timer        laiclamp_driver         laiclamp_nclamp, _pclamp
 ```
 
 A fast rise of VDD leaves RC low, so inv1 drives T1 to the rail and a low-trip
@@ -44,8 +48,8 @@ detector of RC (invs) sets a latch that pulls T2 to VSS, and both arrays
 conduct. While the latch is set, a PMOS (XPH) holds T1 at the rail. A
 high-trip detector (invu, about 0.6 of the rail) resets the latch once RC has
 charged past it, which ends the on-time. T2 then stays at the rail, and inv1
-regulates the NMOS array alone against a stress that goes on. A 0.6 kohm,
-0.87 pF snubber from T1 to VSS damps that loop. In normal operation RC sits at
+regulates the NMOS array alone against a stress that goes on. A 0.36 kohm,
+1.83 pF snubber from T1 to VSS damps that loop. In normal operation RC sits at
 VDD, T1 at VSS, the latch is reset and T2 at VDD, and both arrays are off.
 The latch and its detectors read RC only, so T2 never depends on the value at
 which T1 regulates.
