@@ -53,10 +53,13 @@ VSUPC  supc  0     {vdd}
 RSUPC  supc  suplc 1
 LSUPC  suplc railc 100n
 
-* The VF-TLP's 16.5 V and 0.2 ns edge, held 60 ns so that the ring is
-* read over three running means. The idle source's 50 ohm
-* holds the rail 2 % below the supply, as in the powered VF-TLP bench.
-VSRCC  srcc  0     pwl(0 0  {tpulse} 0  {tpulse+0.2n} 16.5  {tpulse+60.2n} 16.5  {tpulse+60.4n} 0)
+* The VF-TLP's 16.5 V and 0.2 ns edge, held 15 ns. On a powered rail T1
+* sinks as RC charges and falls to VSS 22 to 30 ns after the edge, which
+* opens the loop. The ring measure reads T1 up to the end of the hold, and
+* no trend it fits can follow that fall, so the hold ends before it. The
+* idle source's 50 ohm holds the rail 2 % below the supply, as in the
+* powered VF-TLP bench.
+VSRCC  srcc  0     pwl(0 0  {tpulse} 0  {tpulse+0.2n} 16.5  {tpulse+15.2n} 16.5  {tpulse+15.4n} 0)
 RSRCC  srcc  railc 50
 
 RDECC   railc  decc   0.5
