@@ -7,6 +7,8 @@ import math
 import sys
 
 import numpy as np
+from scipy.interpolate import BSpline
+from scipy.optimize import least_squares
 
 
 MIN_ROWS       = 3        # rows of data a file must hold
@@ -22,13 +24,17 @@ TAU_SETTLE     = 5.0      # time constants of data after the timer step
 RAIL_ARMED     = 1.0      # V, rail level that starts the on-time
 TRIGGER_HIGH   = 0.9      # of the rail, T1 counted as on
 STRESS_TOP     = 0.99     # of the source top, stress counted as held
-# T1 drifts with a bend for some 100 ns after the timeout, and a step moves
-# the later course of the timeout, so the response is read over a short span.
-# A bend before the step of 3 % of the change grows to about 20 % of it at
-# the settled window.
 STEP_FIT       = 10e-9    # s, straight-line trend of T1 before a disturbance
-RING_SPAN      = 12e-9    # s, longest response read after a disturbance
+RING_LEAST     = 10e-9    # s, shortest response read after a disturbance
+# The spline trend takes up any ring slower than one cycle a knot, so the
+# ring is looked for only above 1 / RING_TREND, some 67 MHz.
+RING_TREND     = 15e-9    # s, knot spacing of the spline trend under the ring
+RING_CYCLES    = 1.5      # least ring cycles within the span read
 RING_TURN      = 0.005    # of the response's range, least reversal counted as a turn
+RING_CLEAR     = 3.0      # error ratio that shows a ring over real poles
+RING_NOISE     = 1e-4     # of the response, error taken as numerical noise
+RING_MISFIT    = 0.02     # of the response, largest error of a fit that explains T1
+RING_STARTS    = 4        # best grid points refined by least squares
 MIN_SWING      = 1e-4     # V, least swing of T1 after a disturbance
 TRIGGER_IDLE   = 0.1      # of the rail, T1 counted as off
 RIPPLE_MEAN    = 20e-9    # s, running mean taken off the rail
@@ -365,18 +371,126 @@ def detrended(time, wave, start, stop, span):
     return centre[keep], np.interp(centre[keep], times, values) - average[keep]
 
 
-def loop_ring(time, source, rail, trigger, powered):
-    """Swing of T1 after its largest swing, over that largest swing.
+def sample_weights(time):
+    """Square roots of the trapezoid widths, so that a fit weighs time evenly."""
+    steps = np.diff(time)
+    widths = np.concatenate(([steps[0]], steps[:-1] + steps[1:], [steps[-1]])) / 2
+    return np.sqrt(widths / np.mean(widths))
 
-    For a second-order loop successive swings shrink by exp(-pi z / sqrt(1 - z^2)),
-    which is also the overshoot of its step response, and a kick that the
-    disturbance couples into T1 through the arrays' gate capacitance does not
-    change the ratio. T1's drift before the disturbance is taken out first.
+
+def spline_trend(elapsed, spacing):
+    """Cubic B-spline columns with knots about spacing apart."""
+    intervals = max(1, math.ceil(elapsed[-1] / spacing))
+    inner = np.linspace(0.0, elapsed[-1], intervals + 1)
+    knots = np.concatenate(([0.0] * 3, inner, [elapsed[-1]] * 3))
+    return BSpline.design_matrix(elapsed, knots, 3).toarray()
+
+
+def ring_columns(elapsed, ratio, omega):
+    """Damped cosine and sine at omega, decaying by exp(-pi ratio) a half cycle.
+
+    A growing ring is scaled to 1 at the end of the span, so that it cannot overflow.
+    """
+    reference = elapsed[-1] if ratio < 0 else 0.0
+    envelope = np.exp(-ratio * omega * (elapsed - reference))
+    return np.column_stack((envelope * np.cos(omega * elapsed), envelope * np.sin(omega * elapsed)))
+
+
+def decay_columns(elapsed, rates):
+    return np.column_stack([np.exp(-rate * elapsed) for rate in rates])
+
+
+def projected(columns, values, weights):
+    """Linear least squares, returning the coefficients and the weighted residual."""
+    coefficients = np.linalg.lstsq(columns * weights[:, None], values * weights, rcond=None)[0]
+    return coefficients, (values - columns @ coefficients) * weights
+
+
+def best_fit(trend, modes, grid, values, weights):
+    """Parameters of the modes that leave the least residual with the trend, and its largest error.
+
+    The trend is projected out once, so that a grid point costs a fit of
+    the modes alone. Every grid point is scored, and the best few are
+    refined, because a damped ring has many local minima.
+    """
+    basis = np.linalg.qr(trend * weights[:, None])[0]
+    target = values * weights
+    target = target - basis @ (basis.T @ target)
+    target = target / max(np.sqrt(np.mean(target ** 2)), np.finfo(float).tiny)
+
+    def residual(parameters):
+        columns = modes(parameters) * weights[:, None]
+        columns = columns - basis @ (basis.T @ columns)
+        return target - columns @ np.linalg.lstsq(columns, target, rcond=None)[0]
+
+    scored = sorted(grid, key=lambda parameters: float(np.sum(residual(parameters) ** 2)))
+    best = None
+    for start in scored[:RING_STARTS]:
+        solution = least_squares(residual, start, ftol=1e-12, xtol=1e-12, gtol=1e-12)
+        if best is None or solution.cost < best.cost:
+            best = solution
+    _, residue = projected(np.column_stack((trend, modes(best.x))), values, weights)
+    return best.x, float(np.max(np.abs(residue / weights)))
+
+
+def ring_figure(elapsed, values):
+    """Step overshoot of a second-order loop that decays as T1's ring does.
+
+    T1 is fitted with a spline trend, one damped ring and one real pole, and
+    again with the trend and two real poles. The ring's figure is
+    exp(-pi sigma / omega), above 1 when it grows. A response that the real
+    poles explain as well reads 0, and one that neither explains fails.
+    Each fit is judged by its largest error, because the ring dies out
+    within a few percent of the span and an rms over the span would hide it.
+    """
+    span, weights = elapsed[-1], sample_weights(elapsed)
+    trend = spline_trend(elapsed, RING_TREND)
+    lowest = max(1 / RING_TREND, RING_CYCLES / span)
+    highest = 1 / (4 * np.median(np.diff(elapsed)))
+    if lowest >= highest:
+        raise MeasureError("T1 is sampled too coarsely for a ring to be read")
+    line = np.polyval(np.polyfit(elapsed, values, 1), elapsed)
+    scale = np.ptp(values - line)
+
+    # ring and one real pole: sigma / omega, log omega, log rate
+    def ringing(parameters):
+        ratio, omega, rate = parameters[0], math.exp(parameters[1]), math.exp(parameters[2])
+        return np.column_stack((ring_columns(elapsed, ratio, omega), decay_columns(elapsed, [rate])))
+
+    omegas = 2 * np.pi * np.geomspace(lowest, highest, 40)
+    rates = 2 * np.pi * np.geomspace(1 / span, highest, 8)
+    ratios = np.linspace(-0.3, 2.5, 15)  # growth of 2.6 to decay of 4e-4 a half cycle
+    grid = [(ratio, math.log(omega), math.log(rate)) for omega in omegas
+            for ratio in ratios for rate in rates]
+    ring, ring_error = best_fit(trend, ringing, grid, values, weights)
+
+    # two real poles: log rates
+    def settling(parameters):
+        return decay_columns(elapsed, np.exp(parameters))
+
+    rates = 2 * np.pi * np.geomspace(1 / span, highest, 16)
+    grid = [(math.log(slow), math.log(fast)) for index, slow in enumerate(rates) for fast in rates[index + 1:]]
+    _, real_error = best_fit(trend, settling, grid, values, weights)
+
+    if real_error <= max(RING_CLEAR * ring_error, RING_NOISE * scale):
+        if real_error <= RING_MISFIT * scale:
+            return 0.0
+    elif ring_error <= RING_MISFIT * scale:
+        return math.exp(-math.pi * ring[0])
+
+    raise MeasureError(f"neither a ring nor real poles explain T1's response (largest error "
+                       f"{ring_error:.3g} V and {real_error:.3g} V on {scale:.3g} V)")
+
+
+def loop_ring(time, source, rail, trigger, powered):
+    """Ring of T1 from its first turn after the disturbance to where the source leaves its top.
+
+    The first swing starts at the disturbance, so it is left out: the kick
+    that the disturbance couples into T1 through the arrays' gate
+    capacitance sets its height, not the loop.
     """
     start, end = disturbance(time, source)
-    stop = start + RING_SPAN if end is None else min(end, start + RING_SPAN)
-    if stop > time[-1]:
-        raise MeasureError("the data ends before the response to the disturbance")
+    stop = time[-1] if end is None else end
     fit = start - STEP_FIT
 
     if powered:
@@ -389,22 +503,26 @@ def loop_ring(time, source, rail, trigger, powered):
         if timeout > fit:
             raise MeasureError("the disturbance comes before the trigger times out")
 
+    if stop - start < RING_LEAST:
+        raise MeasureError(f"less than {RING_LEAST:.3g} s of response follows the disturbance")
     times, values = segment(time, trigger, fit, start)
     slope, offset = np.polyfit(times - start, values, 1)
     times, values = segment(time, trigger, start, stop)
     response = values - (offset + slope * (times - start))
-
-    # The first swing starts where the disturbance does and the last one ends
-    # where the window does, so neither can be the reference: a kick would
-    # set the first, and the slow settling of T2 the last.
     if np.ptp(response) < MIN_SWING:
         raise MeasureError("T1 does not follow the disturbance")
-    points = turning_points(response, RING_TURN * np.ptp(response))[1:]
-    swings = np.abs(np.diff(response[points]))
-    if len(swings) < 2:
-        return 0.0
-    largest = int(np.argmax(swings[:-1]))
-    return float(swings[largest + 1] / swings[largest])
+
+    points = turning_points(response, RING_TURN * np.ptp(response))
+    if len(points) > 2:
+        first = times[points[1]]
+    else:
+        first = crossing(time, source, np.max(source) * (1 - EDGE_FRACTION), rising=True, after=start)
+        if first is None:
+            raise MeasureError("the source does not reach its top after its step")
+    if stop - first < RING_LEAST:
+        raise MeasureError(f"less than {RING_LEAST:.3g} s of response follows T1's first turn")
+    times, values = segment(time, trigger, first, stop)
+    return ring_figure(times - first, values)
 
 
 def rail_ripple(time, source, rail, trigger, latch):

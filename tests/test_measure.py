@@ -310,8 +310,9 @@ def test_on_time_fails_when_rail_stays_low():
 #------------------------------------------------------------------------------
 
 STEP_AT = 150 * NS
-STEP_END = 170 * NS
-STEP_GRID = np.arange(0, STEP_END, 10e-12)
+STEP_END = 190 * NS
+PULSE_HOLD = 15 * NS
+STEP_GRID = np.arange(0, STEP_END, 0.05 * NS)
 RING_HZ = 1e9
 
 
@@ -328,97 +329,196 @@ def overshoot_percent(damping):
     return 100 * math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2))
 
 
-def held_case(response, drift=1e6, fall_at=40 * NS, step=1.0):
-    """Stress held on an unpowered rail, T1 timed out and drifting, source stepped at STEP_AT."""
-    source = [(0, 0), (10 * NS, 16.5), (STEP_AT, 16.5), (STEP_AT + 0.2 * NS, 16.5 + step),
-              (STEP_END, 16.5 + step)]
-    rail = [(0, 0), (10 * NS, 2.0), (STEP_END, 2.4)]
-    trigger = [(0, 0), (10 * NS, 2.0), (fall_at, 2.0 + 0.4 * (fall_at - 10 * NS) / (160 * NS)),
-               (fall_at + 40 * NS, 1.0), (STEP_END, 1.0 + drift * (STEP_END - fall_at - 40 * NS))]
-    time, source, rail, trigger = sample(STEP_GRID, source, rail, trigger)
-    return time, source, rail, trigger + response(time - STEP_AT)
-
-
-def powered_case(response):
-    """Rail held at 1.98 V with T1 low, then a 5 ns pulse at STEP_AT."""
-    source = [(0, 0), (STEP_AT, 0), (STEP_AT + 0.2 * NS, 16.5), (STEP_AT + 5.2 * NS, 16.5),
-              (STEP_AT + 5.4 * NS, 0), (STEP_END, 0)]
-    rail = [(0, 0), (20 * NS, 1.98), (STEP_AT, 1.98), (STEP_AT + 0.5 * NS, 3.4),
-            (STEP_AT + 5.2 * NS, 3.4), (STEP_AT + 6 * NS, 1.98), (STEP_END, 1.98)]
-    time, source, rail = sample(STEP_GRID, source, rail)
-    elapsed = time - STEP_AT
-    trigger = np.where(elapsed < 5.3 * NS, response(elapsed), 0.0)
-    return time, source, rail, trigger
-
-
 def kick(elapsed, damping, height):
-    """Impulse response of the same loop, as a coupled kick into T1 leaves it."""
+    """Impulse response of the same loop, as a kick coupled into T1 leaves it."""
     omega = 2 * math.pi * RING_HZ
     elapsed = np.clip(elapsed, 0, None)
     ringing = omega * math.sqrt(1 - damping ** 2)
     return height * np.exp(-damping * omega * elapsed) * np.sin(ringing * elapsed)
 
 
-@pytest.mark.parametrize("damping", [0.2, 0.6])
-@pytest.mark.parametrize("change", [20e-3, -20e-3])
-@pytest.mark.parametrize("drift", [2e6, -2e6])
-def test_loop_ring_of_held_stress(damping, change, drift):
-    case = held_case(lambda elapsed: change * second_order(elapsed, damping), drift)
-    assert 100 * measure.loop_ring(*case, powered=False) == pytest.approx(
-        overshoot_percent(damping), abs=0.3)
+def feedthrough(elapsed, height, tau=0.3 * NS):
+    """Part of a coupled kick that decays at T1's own node, outside the loop."""
+    return np.where(elapsed > 0, height * np.exp(-np.clip(elapsed, 0, None) / tau), 0.0)
+
+
+def held_case(response, drift=-1e6, bend=0.0, fall_at=40 * NS, step=1.0):
+    """Stress held on an unpowered rail, T1 timed out and drifting, source stepped at STEP_AT.
+
+    After the timeout T1 drifts by drift V/s, bending by bend V/s per second.
+    """
+    source = [(0, 0), (10 * NS, 16.5), (STEP_AT, 16.5), (STEP_AT + 0.2 * NS, 16.5 + step),
+              (STEP_END, 16.5 + step)]
+    rail = [(0, 0), (10 * NS, 2.0), (STEP_END, 2.4)]
+    settled = fall_at + 40 * NS
+    trigger = [(0, 0), (10 * NS, 2.0), (fall_at, 2.0 + 0.4 * (fall_at - 10 * NS) / (180 * NS)),
+               (settled, 1.0), (STEP_END, 1.0)]
+    time, source, rail, trigger = sample(STEP_GRID, source, rail, trigger)
+    since = np.clip(time - settled, 0, None)
+    return time, source, rail, trigger + drift * since + bend * since ** 2 + response(time - STEP_AT)
+
+
+def powered_case(response, hold=PULSE_HOLD):
+    """Rail held at 1.98 V with T1 low, then a pulse at STEP_AT held for hold."""
+    top = STEP_AT + 0.2 * NS + hold
+    source = [(0, 0), (STEP_AT, 0), (STEP_AT + 0.2 * NS, 16.5), (top, 16.5),
+              (top + 0.2 * NS, 0), (STEP_END, 0)]
+    rail = [(0, 0), (20 * NS, 1.98), (STEP_AT, 1.98), (STEP_AT + 0.5 * NS, 3.4),
+            (top, 3.4), (top + 1 * NS, 1.98), (STEP_END, 1.98)]
+    time, source, rail = sample(STEP_GRID, source, rail)
+    return time, source, rail, response(time - STEP_AT)
+
+
+def regulating(damping):
+    """T1 on a powered rail: a ring on a climb of 0.9 V, sinking 40 mV/ns as RC charges."""
+    def response(elapsed):
+        return 0.9 * second_order(elapsed, damping) - 40e6 * np.clip(elapsed, 0, None)
+    return response
 
 
 def test_loop_ring_known_values():
     assert overshoot_percent(0.2) == pytest.approx(52.7, abs=0.05)
-    assert overshoot_percent(0.6) == pytest.approx(9.5, abs=0.05)
+    assert overshoot_percent(0.4) == pytest.approx(25.4, abs=0.05)
+    assert overshoot_percent(0.7) == pytest.approx(4.6, abs=0.05)
 
 
-@pytest.mark.parametrize("damping", [0.2, 0.6])
-def test_loop_ring_of_powered_pulse(damping):
-    case = powered_case(lambda elapsed: 0.9 * second_order(elapsed, damping))
-    assert 100 * measure.loop_ring(*case, powered=True) == pytest.approx(
-        overshoot_percent(damping), abs=0.3)
-
-
-@pytest.mark.parametrize("damping", [0.2, 0.5])
-def test_loop_ring_ignores_height_of_coupled_kick(damping):
-    """A kick four times the step, as the gate coupling gives, leaves the ratio alone."""
-    def response(elapsed):
-        return 10e-3 * second_order(elapsed, damping) + kick(elapsed, damping, 40e-3)
-    case = held_case(response)
+@pytest.mark.parametrize("damping", [0.2, 0.4, 0.7])
+@pytest.mark.parametrize("change", [20e-3, -20e-3])
+@pytest.mark.parametrize("drift, bend", [(-2e6, 2e13), (2e6, -2e13)])
+def test_loop_ring_of_held_stress(damping, change, drift, bend):
+    case = held_case(lambda elapsed: change * second_order(elapsed, damping), drift, bend)
     assert 100 * measure.loop_ring(*case, powered=False) == pytest.approx(
-        overshoot_percent(damping), abs=0.5)
+        overshoot_percent(damping), rel=0.03)
+
+
+@pytest.mark.parametrize("damping", [0.2, 0.4, 0.7])
+def test_loop_ring_ignores_coupled_kick(damping):
+    """A kick four times the step, through the loop and at T1's node, leaves the figure alone."""
+    def response(elapsed):
+        return (10e-3 * second_order(elapsed, damping) + kick(elapsed, damping, 40e-3)
+                + feedthrough(elapsed, 40e-3))
+    case = held_case(response, bend=2e13)
+    assert 100 * measure.loop_ring(*case, powered=False) == pytest.approx(
+        overshoot_percent(damping), rel=0.03)
+
+
+@pytest.mark.parametrize("damping", [0.2, 0.4, 0.7])
+def test_loop_ring_of_powered_pulse(damping):
+    case = powered_case(regulating(damping))
+    assert 100 * measure.loop_ring(*case, powered=True) == pytest.approx(
+        overshoot_percent(damping), rel=0.03)
+
+
+def slewing(damping, slew=3e9, until=0.4 * NS, final=0.9):
+    """T1 slews at slew V/s to until, then rings freely toward final from where it got to."""
+    omega = 2 * math.pi * RING_HZ
+    sigma, ringing = damping * omega, omega * math.sqrt(1 - damping ** 2)
+    start = slew * until - final
+    sine = (slew + sigma * start) / ringing
+
+    def response(elapsed):
+        elapsed = np.clip(elapsed, 0, None)
+        after = np.clip(elapsed - until, 0, None)
+        free = final + np.exp(-sigma * after) * (start * np.cos(ringing * after) + sine * np.sin(ringing * after))
+        return np.where(elapsed < until, slew * elapsed, free) - 40e6 * elapsed
+    return response
 
 
 @pytest.mark.parametrize("damping", [0.2, 0.4])
-def test_loop_ring_of_powered_pulse_with_slow_settling(damping):
-    """T1 rings, then sinks slowly by more than its ring as the PMOS array takes over."""
-    def response(elapsed):
-        settling = 0.8 * np.clip(elapsed - 2 * NS, 0, 3 * NS) / (3 * NS)
-        return 1.6 * second_order(elapsed, damping) - settling
-    case = powered_case(response)
+def test_loop_ring_skips_slewing_rise(damping):
+    """inv1 slews T1 up on a powered rail before the loop takes over, so the span starts at T1's first turn."""
+    case = powered_case(slewing(damping))
     assert 100 * measure.loop_ring(*case, powered=True) == pytest.approx(
-        overshoot_percent(damping), abs=2.0)
+        overshoot_percent(damping), rel=0.03)
 
 
 def test_loop_ring_of_lasting_ring():
-    case = powered_case(lambda elapsed: 0.9 * second_order(elapsed, 0.05))
+    case = powered_case(regulating(0.05))
     assert 100 * measure.loop_ring(*case, powered=True) == pytest.approx(
-        overshoot_percent(0.05), abs=1.0)
+        overshoot_percent(0.05), rel=0.03)
 
 
 def test_loop_ring_of_sustained_ring_is_whole():
     case = held_case(lambda elapsed: 20e-3 * second_order(elapsed, 0.0))
-    assert measure.loop_ring(*case, powered=False) == pytest.approx(1.0, abs=0.01)
+    assert measure.loop_ring(*case, powered=False) == pytest.approx(1.0, rel=0.01)
 
 
-@pytest.mark.parametrize("tau", [0.3 * NS, 10 * NS])
-def test_loop_ring_of_overdamped_loop_is_zero(tau):
+@pytest.mark.parametrize("damping, height", [(-0.02, 2e-3), (-0.05, 1e-6)])
+def test_loop_ring_of_growing_ring_fails_the_row(damping, height):
+    """Swings that grow by exp(pi |z| / sqrt(1 - z^2)) a half cycle, to some 0.3 V, read above 100 %."""
+    case = held_case(lambda elapsed: height * second_order(elapsed, damping), bend=2e13)
+    figure = 100 * measure.loop_ring(*case, powered=False)
+    assert figure > 100
+    assert figure == pytest.approx(overshoot_percent(damping), rel=0.01)
+
+
+def test_loop_ring_of_late_growing_ring_fails_the_row():
+    """The damped fast loop rings first, then a slow ring grows out of 0.1 mV to some 0.1 V."""
+    def response(elapsed):
+        slow = np.where(elapsed > 0, 1e-4 * np.exp(elapsed / (6 * NS)) * np.sin(2 * math.pi * elapsed / (8 * NS)), 0)
+        return 20e-3 * second_order(elapsed, 0.4) + slow
+    case = held_case(response)
+    assert measure.loop_ring(*case, powered=False) > 1.0
+
+
+def relaxation(envelope_ns, height=20e-3):
+    """A square-shouldered swing at 100 MHz whose size changes by exp(t / envelope_ns)."""
+    def response(elapsed):
+        swing = height * np.exp(elapsed / (envelope_ns * NS)) * np.tanh(3 * np.sin(2 * math.pi * elapsed / (10 * NS)))
+        return np.where(elapsed > 0, swing, 0.0)
+    return response
+
+
+@pytest.mark.xfail(reason="no single ring explains a limit cycle's square swings, so a growing "
+                          "one fails as an undecided fit rather than reading above 100 %",
+                   raises=MeasureError, strict=True)
+def test_loop_ring_of_growing_relaxation_fails_the_row():
+    case = held_case(relaxation(20.0, 1e-3), bend=2e13)
+    assert measure.loop_ring(*case, powered=False) > 1.0
+
+
+def test_loop_ring_fails_on_decaying_relaxation():
+    case = held_case(relaxation(-20.0), bend=2e13)
+    with pytest.raises(MeasureError, match="neither a ring nor real poles"):
+        measure.loop_ring(*case, powered=False)
+
+
+def test_loop_ring_fails_on_two_decaying_rings():
+    """A second ring at 0.4 GHz, as a second loop through the PMOS array would give, is no single ring."""
+    def response(elapsed):
+        slow = kick(elapsed * 0.4, 0.1, 10e-3)
+        return 20e-3 * second_order(elapsed, 0.2) + slow
+    case = held_case(response)
+    with pytest.raises(MeasureError, match="neither a ring nor real poles"):
+        measure.loop_ring(*case, powered=False)
+
+
+@pytest.mark.parametrize("tau", [0.3 * NS, 3 * NS])
+@pytest.mark.parametrize("change", [20e-3, -20e-3])
+def test_loop_ring_of_overdamped_loop_is_zero(tau, change):
     def response(elapsed):
         elapsed = np.clip(elapsed, 0, None)
-        return 20e-3 * (1 - np.exp(-elapsed / tau))
-    case = held_case(response)
-    assert measure.loop_ring(*case, powered=False) == pytest.approx(0.0, abs=1e-4)
+        return change * (1 - np.exp(-elapsed / tau))
+    case = held_case(response, bend=2e13)
+    assert measure.loop_ring(*case, powered=False) == 0.0
+
+
+def test_loop_ring_of_two_real_poles_is_zero():
+    def response(elapsed):
+        elapsed = np.clip(elapsed, 0, None)
+        return 20e-3 * (1 - 1.5 * np.exp(-elapsed / (1 * NS)) + 0.5 * np.exp(-elapsed / (0.2 * NS)))
+    case = held_case(response, bend=2e13)
+    assert measure.loop_ring(*case, powered=False) == 0.0
+
+
+def test_loop_ring_fails_when_nothing_explains_response():
+    """T1 falls to VSS within the span, which opens the loop: no fit can be trusted."""
+    def response(elapsed):
+        collapse = 1.2 / (1 + np.exp(-(elapsed - 20 * NS) / (1 * NS)))
+        return regulating(0.4)(elapsed) + 40e6 * np.clip(elapsed - 20 * NS, 0, None) - collapse
+    case = powered_case(response, hold=35 * NS)
+    with pytest.raises(MeasureError, match="neither a ring nor real poles"):
+        measure.loop_ring(*case, powered=True)
 
 
 def test_loop_ring_fails_before_timeout():
@@ -450,15 +550,30 @@ def test_loop_ring_fails_on_step_during_rise():
 
 def test_loop_ring_fails_on_short_run():
     time, source, rail, trigger = held_case(lambda elapsed: 20e-3 * second_order(elapsed, 0.2))
-    keep = time <= STEP_AT + 4 * NS
-    with pytest.raises(MeasureError, match="data ends"):
+    keep = time <= STEP_AT + 8 * NS
+    with pytest.raises(MeasureError, match="of response follows"):
         measure.loop_ring(time[keep], source[keep], rail[keep], trigger[keep], powered=False)
 
 
+def test_loop_ring_fails_on_short_pulse():
+    case = powered_case(regulating(0.2), hold=5 * NS)
+    with pytest.raises(MeasureError, match="of response follows"):
+        measure.loop_ring(*case, powered=True)
+
+
 def test_loop_ring_fails_when_clamp_not_idle():
-    time, source, rail, trigger = powered_case(lambda elapsed: 0.9 * second_order(elapsed, 0.2))
+    time, source, rail, trigger = powered_case(regulating(0.2))
     with pytest.raises(MeasureError, match="not idle"):
         measure.loop_ring(time, source, rail, trigger + 0.5, powered=True)
+
+
+def test_loop_ring_fails_on_coarse_samples():
+    time, source, rail, trigger = held_case(lambda elapsed: 20e-3 * second_order(elapsed, 0.2))
+    coarse = np.arange(0, STEP_END, 4 * NS)
+    coarse = np.unique(np.concatenate([coarse, [STEP_AT, STEP_AT + 0.2 * NS]]))
+    waves = [np.interp(coarse, time, wave) for wave in (source, rail, trigger)]
+    with pytest.raises(MeasureError, match="too coarsely"):
+        measure.loop_ring(coarse, *waves, powered=False)
 
 
 def test_turning_points_skip_small_reversals():
@@ -470,7 +585,7 @@ def stability_data(dampings):
     cases = {}
     for (_, copy, powered), damping in zip(measure.LOOPS, dampings):
         if powered:
-            cases[copy] = powered_case(lambda elapsed: 0.9 * second_order(elapsed, damping))
+            cases[copy] = powered_case(regulating(damping))
         else:
             cases[copy] = held_case(lambda elapsed: 20e-3 * second_order(elapsed, damping))
     time = np.unique(np.round(np.concatenate([case[0] for case in cases.values()]), 15))
@@ -481,12 +596,12 @@ def stability_data(dampings):
     return data
 
 
-@pytest.mark.parametrize("dampings", [(0.2, 0.4, 0.6), (0.6, 0.2, 0.4), (0.4, 0.6, 0.2)])
+@pytest.mark.parametrize("dampings", [(0.2, 0.4, 0.7), (0.7, 0.2, 0.4), (0.4, 0.7, 0.2), (0.7, 0.4, 0.2)])
 def test_stability_figures_take_worst(dampings):
     values = dict(measure.stability_figures(stability_data(dampings)))
     for (name, _, _), damping in zip(measure.LOOPS, dampings):
-        assert values[name] == pytest.approx(overshoot_percent(damping), abs=0.3)
-    assert values["overshoot"] == pytest.approx(overshoot_percent(0.2), abs=0.3)
+        assert values[name] == pytest.approx(overshoot_percent(damping), rel=0.03)
+    assert values["overshoot"] == pytest.approx(overshoot_percent(0.2), rel=0.03)
 
 
 #------------------------------------------------------------------------------
@@ -554,7 +669,7 @@ def test_cli_glitch():
 
 
 def stability_file(path, columns):
-    data = stability_data((0.2, 0.4, 0.6))
+    data = stability_data((0.2, 0.4, 0.7))
     header = ["time", *columns]
     return write(path, header, *(data[name] for name in header))
 
@@ -565,10 +680,10 @@ def test_cli_stability(tmp_path):
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert list(values) == ["os_low", "os_high", "os_powered", "overshoot"]
-    assert values["os_low"] == pytest.approx(52.7, abs=0.3)
-    assert values["os_high"] == pytest.approx(25.4, abs=0.3)
-    assert values["os_powered"] == pytest.approx(9.5, abs=0.3)
-    assert values["overshoot"] == pytest.approx(52.7, abs=0.3)
+    assert values["os_low"] == pytest.approx(52.7, rel=0.03)
+    assert values["os_high"] == pytest.approx(25.4, rel=0.03)
+    assert values["os_powered"] == pytest.approx(4.6, rel=0.03)
+    assert values["overshoot"] == pytest.approx(52.7, rel=0.03)
 
 
 def test_cli_stability_fails_on_missing_copy(tmp_path):
@@ -582,7 +697,8 @@ def test_cli_stability_fails_on_missing_copy(tmp_path):
 def test_cli_stability_fails_on_garbled_value(tmp_path):
     path = stability_file(tmp_path / "stability.dat", measure.BENCHES["stability"][0])
     lines = path.read_text().splitlines()
-    lines[5000] = lines[5000].replace("e", "x", 1)
+    middle = len(lines) // 2
+    lines[middle] = lines[middle].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     result = run_cli("stability", path)
     assert result.returncode != 0
