@@ -66,7 +66,7 @@ laiclamp_timer   res_high_po_1p41, 17 segments, 110.8 kohm, and
 laiclamp_driver  inv1 (RC to T1, 80 um PMOS over two stacked NMOS),
                  T1 hold PMOS (20 um), detectors invs and invu,
                  T2 latch and its 40 um / 8 um buffer,
-                 0.6 kohm and 0.87 pF snubber from T1 to VSS
+                 0.36 kohm and 1.83 pF snubber from T1 to VSS
 laiclamp_nclamp  nfet_01v8, 640 um in 64 fingers, L = 0.15 um
 laiclamp_pclamp  pfet_01v8, 800 um in 80 fingers, L = 0.17 um
 ===============  ==================================================
@@ -74,7 +74,7 @@ laiclamp_pclamp  pfet_01v8, 800 um in 80 fingers, L = 0.17 um
 On an unpowered rail both arrays take the stress within a nanosecond. On the
 driver's own extraction with the arrays as load (``signoff run
 signoff/laiclamp_driver.toml``), T1 reaches 0.9 of the rail and T2 falls below
-0.3 of it within 0.47 ns of the rail crossing 1 V at every locked corner,
+0.3 of it within 0.56 ns of the rail crossing 1 V at every locked corner,
 although the PMOS array's gate coupling to its well first lifts T2 towards
 the rail. Figure 1 shows the turn-on under the VF-TLP pulse and Figure 2 the
 TLP pulse, in which both arrays conduct from the first nanosecond.
@@ -96,8 +96,8 @@ TLP pulse, in which both arrays conduct from the first nanosecond.
    tlp bench of ``signoff/laiclamp_top.toml`` with ``signoff sim``.
 
 The port has two costs. The first is area. The two arrays' leaf outlines take
-1312 um2 of the 7206 um2 cell (584 um2 NMOS, 728 um2 PMOS), against 4174 um2
-for the timer and driver and 1720 um2 between the leaves in the top cell. The
+1312 um2 of the 8425 um2 cell (584 um2 NMOS, 728 um2 PMOS), against 6193 um2
+for the timer and driver and 920 um2 between the leaves in the top cell. The
 arrays carry the stress by MOS channel conduction and are sized for 0.54 A at
 about 2 V. An SCR carries the same current in a fraction of that area, as the
 reference notes for its compact layout (section I), but the reference gives
@@ -109,8 +109,9 @@ a low holding voltage, about 1.7 V (P-SCR) and 1.5 V (N-SCR) in the reference
 snapback and do not latch. The clamp conducts only while T1 and T2 are
 driven, and the rail voltage follows the arrays' I-V (Figure 3): 2.0 V at
 0.54 A and 3.1 V at 1.04 A at tt, on the flat top of TLP pulses. When the
-trigger times out, 108.3 ns into a sustained stress at the earliest
-(sf_cold_low), the arrays let go and the rail climbs with the stress. The gain
+trigger times out, 142.3 ns into a sustained stress at the earliest
+(sf_cold_low), the PMOS array lets go, inv1 regulates the NMOS array, and
+the rail climbs with the stress as RC charges. The gain
 is freedom from latch-up at the supply. An SCR on this rail would need a
 holding voltage above 1.1 to 1.2 times VDD (reference, section I), 2.2 to
 2.4 V at 1.98 V, while the arrays turn off whenever T1 falls.
@@ -174,12 +175,19 @@ rail metal resistance is added in every bench. The two model rows compare
 the model, fitted at each corner from block runs on the extracted leaves,
 with the transistors (section 10). Every figure meets its limit. The loop
 rows judge the regulation of inv1 and the NMOS array after the latch's
-reset: a Middlebrook probe at T1 (``bench/loopgain.sp``) at 20 mA to 0.52 A
-and with RC at a 1.98 V supply's level, and the ripple of the rail less its
-20 ns running mean while sources of 2.5 to 29 V are held 800 ns
-(``bench/ripple.sp``). The loop gain runs on the extracted leaves only,
-because the whole clamp's extraction is flat and has no RC or T1 node that a
-bench can bias or split.
+reset: a Middlebrook probe at T1 at 20 mA to 0.52 A and with RC at a 1.98 V
+supply's level, and the ripple of the rail less its 20 ns running mean while
+sources of 2.5 to 29 V are held 800 ns (``bench/ripple.sp``), with T2's level
+at the end of each source. On the leaves the probe sits between the driver
+and the NMOS array (``bench/loopgain.sp``). On the whole clamp the command
+bench ``loopgain`` splits the flat extraction's T1 at the array's 64 gate
+fingers, with the route's capacitance left on the driver's side, and runs
+the same operating points. The loop's phase never reaches -180 degrees below
+100 GHz, the top of the sweep, so loop_gm is the loop gain there, a bound on
+the gain margin that holds while the gain keeps falling. The ring row fits a
+damped ring and a real pole on a slow trend to T1's response over the whole
+span after a source step, and gives the step overshoot of a second-order
+loop that decays alike.
 
 =====================  =====================  ===============  ================  ==================
 Row                    Condition              Limit            Whole clamp       Leaves
@@ -187,37 +195,40 @@ Row                    Condition              Limit            Whole clamp      
 *Binding*
 leak_typ               1.8 V, 27 C, tt        at most 50 nA    not run           1.05 nA, tt
 leak_hot               1.98 V, 70 C           at most 5 uA     369 nA, ff_cold   369 nA, ff_cold
-tlp_vmax               TLP                    at most 3.6 V    2.126 V, ss_hot   2.126 V, ss_hot
-vftlp_vmax             VF-TLP                 at most 3.6 V    1.838 V, ss_cold  1.836 V, ss_cold
-ramp_ipeak             10 us ramp to 1.98 V   at most 100 uA   0.99 uA, ss_hot   1.53 uA,
+tlp_vmax               TLP                    at most 3.6 V    2.128 V, ss_hot   2.128 V, ss_hot
+vftlp_vmax             VF-TLP                 at most 3.6 V    1.889 V, ss_cold  1.887 V, ss_cold
+ramp_ipeak             10 us ramp to 1.98 V   at most 100 uA   0.98 uA, ss_hot   1.52 uA,
                                                                                  fs_hot_high
 glitch_idelta          2 us after glitch      at most 100 nA   3.32 nA, ss_hot   3.43 nA,
                                                                                  fs_hot_high
 glitch_vdelta          2 us after glitch      at most 10 mV    0.198 mV, ss_hot  0.198 mV,
                                                                                  fs_hot_high
 func_tlp_tt            TLP, tt                at most 3.6 V    not run           2.006 V, tt
-func_ontime            29 V held 500 ns       at least 100 ns  not run           142.4 ns,
+func_ontime            29 V held 500 ns       at least 100 ns  not run           142.3 ns,
                                                                                  sf_cold_low
-ramp_mismatch          ramp, 20 samples       at most 100 uA   not run           1.01 uA, ss_hot
-model_tlp              TLP peak, model error  at most 10 %     not run           2.11 %, ff_cold
+ramp_mismatch          ramp, 20 samples       at most 100 uA   not run           1.00 uA, ss_hot
+model_tlp              TLP peak, model error  at most 10 %     not run           1.82 %, ff_cold
                                                                                  (model)
 *Stretch*
-tlp_vmax_stretch       TLP                    at most 3.0 V    2.126 V, ss_hot   2.126 V, ss_hot
+tlp_vmax_stretch       TLP                    at most 3.0 V    2.128 V, ss_hot   2.128 V, ss_hot
 leak_typ_stretch       1.8 V, 27 C, tt        at most 20 nA    not run           1.05 nA, tt
 *Project*
-glitch_ipeak           during glitch          at most 5 mA     1.279 mA, ss_hot  1.847 mA,
+glitch_ipeak           during glitch          at most 5 mA     1.281 mA, ss_hot  1.857 mA,
                                                                                  fs_hot_high
-glitch_ipeak_mismatch  glitch, 20 samples     at most 5 mA     not run           1.866 mA,
+glitch_ipeak_mismatch  glitch, 20 samples     at most 5 mA     not run           1.878 mA,
                                                                                  fs_hot_high
 glitch_t2              T2 during glitch       at least 90 %    99.7 %, ss_hot    99.7 %, ss_hot
-loop_overshoot         three bias points      at most 20 %     18.1 %, ss_cold   18.0 %, ss_cold
-loop_pm                20 mA to 0.52 A        at least 45 deg  not run           45.2 deg, ss_hot
-loop_gm                20 mA to 0.52 A        at least 10 dB   not run           42.3 dB, ss_hot
-loop_ripple            2.5 to 29 V, 800 ns    at most 20 mV    7.3 mV, ff_cold   8.7 mV,
+loop_overshoot         three bias points      at most 20 %     15.6 %, ss_cold   15.5 %, ss_cold
+loop_pm                20 mA to 0.52 A        at least 45 deg  53.8 deg,         53.6 deg, ss_cold
+                                                               ss_cold
+loop_gm                loop gain at 100 GHz   at least 10 dB   40.2 dB, ss_hot   42.3 dB, ss_hot
+loop_ripple            2.5 to 29 V, 800 ns    at most 20 mV    7.1 mV, ff_cold   8.4 mV,
                                                                                  sf_cold_low
+loop_t2_off            T2 at end of sources   at least 90 %    99.8 %, ss_hot    99.8 %,
+                                                                                 fs_hot_high
 timer_tau              four locked corners    150 to 300 ns    not run           173.3 ns ff_cold
                                                                                  to 298.0 ns ss_hot
-ontime_pulse           29 V held 500 ns       at least 118 ns  not run           142.4 ns,
+ontime_pulse           29 V held 500 ns       at least 118 ns  not run           142.3 ns,
                                                                                  sf_cold_low
 ontime_mismatch        on-time, 20 samples    at least 118 ns  not run           140.6 ns,
                                                                                  sf_cold_low
@@ -234,7 +245,8 @@ Leaf             Row                                 Limit            Worst
 ===============  ==================================  ===============  ==========================
 laiclamp_timer   time constant of the timer alone    146 to 294 ns    166.2 ns ff_cold to
                                                                       289.3 ns ss_hot
-laiclamp_driver  T1 rise under VF-TLP, arrays load   at most 1 ns     0.443 ns, ss_cold
+laiclamp_driver  T1 rise under VF-TLP, arrays load   at most 1 ns     0.550 ns, ss_cold
+laiclamp_driver  T2 fall under VF-TLP, arrays load   at most 1 ns     0.553 ns, ss_cold
 laiclamp_nclamp  drain current at 3.0 V, gate on     at least 0.35 A  0.634 A, ss_hot
 laiclamp_pclamp  source current at 3.0 V, gate on    at least 0.2 A   0.314 A, ss_hot
 ===============  ==================================  ===============  ==========================
@@ -291,7 +303,9 @@ glitch idelta   at most 100 nA   3.26 nA    ff_hot_high
 loop overshoot  at most 20 %     15.8 %     sf_cold_high
 ==============  ===============  =========  ======================
 
-Every row of the specification and of the project is met at every crossing.
+That run was made on the driver before the T2 latch and the present snubber,
+and has not been repeated since, so the table describes the earlier driver.
+Every row of the specification and of the project was met at every crossing.
 The timer's tau is highest at ff_hot_high, 1.3 ns below the top of its
 window, and lowest at ss_cold_low (167.7 ns). The loop overshoot at
 fs_cold_low, which read 20.6 % with the first 6.0 kohm damping resistor,
@@ -303,9 +317,9 @@ following table gives (``make test``).
 =====================  ===========  =======  =====================
 Row                    Corner       Samples  Range
 =====================  ===========  =======  =====================
-ramp_mismatch          ss_hot       20       0.812 to 0.818 uA
-ontime_mismatch        sf_cold_low  20       107.9 to 108.9 ns
-glitch_ipeak_mismatch  fs_hot_high  20       1.803 to 1.838 mA
+ramp_mismatch          ss_hot       20       0.917 to 0.998 uA
+ontime_mismatch        sf_cold_low  20       140.6 to 144.9 ns
+glitch_ipeak_mismatch  fs_hot_high  20       1.839 to 1.878 mA
 =====================  ===========  =======  =====================
 
 The trip fraction of inv1 spreads by a standard deviation of 0.001 over 20
@@ -365,10 +379,10 @@ ff_hot_low   0.539      0.614       0.530
 
 The cell is drawn in Magic from the kit's device generators by ``make layout``
 and passes DRC and LVS in ``make test``, as do its four leaves. Antenna and
-density rules are not run. Its outline is 185.0 um by 38.95 um, 7206 um2,
-which is 1206 um2 over the 6000 um2 budget of the laiclamp architecture. The
-T1 snubber's MIM costs 84 um2 of that, and the timer resistor's 1.41 um
-segments the rest: the kit narrows the resistor body by 11 nm at the fast
+density rules are not run. Its outline is 216.3 um by 38.95 um, 8425 um2,
+which is 2425 um2 over the 6000 um2 budget of the laiclamp architecture. The
+latch and its detectors widened the driver by 881 um2, and the timer
+resistor's 1.41 um segments cost most of the rest: the kit narrows the resistor body by 11 nm at the fast
 corner, which adds 3.5 % to R at 0.35 um and 0.8 % at 1.41 um, and that keeps
 the timer's tau under its 300 ns top at 70 C with high passives. The
 leaves' outlines are given below.
@@ -377,10 +391,10 @@ leaves' outlines are given below.
 Cell             Size (um)        Area (um2)
 ===============  ===============  ==========
 laiclamp_timer   71.17 x 38.44    2736
-laiclamp_driver  59.68 x 24.09    1438
+laiclamp_driver  90.97 x 38.00    3457
 laiclamp_nclamp  39.08 x 14.95    584
 laiclamp_pclamp  48.23 x 15.10    728
-laiclamp         185.01 x 38.95   7206
+laiclamp         216.30 x 38.95   8425
 ===============  ===============  ==========
 
 The timer sits at the left, the driver beside it, and the arrays at the
@@ -414,8 +428,9 @@ timer is R times the MIM and inv1's gate, and a rail step reaches RC by the
 gate's coupling. inv1's output follows its transfer curves, measured at
 1.8 V and 2.98 V and moved along RC/V to a trip fraction that is straight
 between the two rails. T1 rises as fast as the pull-up charges its node and
-falls with a fitted delay, and T2 takes part of the rail's slope and then
-falls toward VSS behind the damping resistor. The clamp current is the
+falls with a fitted delay. The latch sets below invs' trip and resets above
+invu's, T2 takes part of the rail's slope and is then pulled low by the set
+path, and XPH holds T1 at the rail while the latch is set. The clamp current is the
 conduction above standby plus the timer's current and the blocks' own
 capacitance, and one rail transient, the source through its resistance into
 the rail, its decoupling and load, gives the stress, the ramp and the
@@ -429,12 +444,14 @@ corners, as the following table gives (``make test``).
 =============================  ===============  ============================
 Row                            Limit            Worst
 =============================  ===============  ============================
-model_tlp, TLP peak error      at most 10 %     0.70 %, tt (0.42 to 0.70 %)
-model_ontime, model.t_on       at least 100 ns  101.2 ns, sf_cold_low
+model_tlp, TLP peak error      at most 10 %     1.82 %, ff_cold (0.27 to 1.82 %)
+model_ontime, model.t_on       at least 100 ns  126.9 ns, sf_cold_low
 =============================  ===============  ============================
 
-The model's on-time reads 4 to 7 % below the transistors' (108.3 ns at
-sf_cold_low). The records of ``make model-records`` compare the model with
+The model's on-time reads up to 11 % below the transistors' (142.3 ns at
+sf_cold_low) and 1.5 % above them at fs_hot_high, mostly short because XPH
+holds T1 slightly below the rail and the rail climbs during the hold
+(laiclamp design notes, section 4.23). The records of ``make model-records`` compare the model with
 further transistor runs, as the following table gives.
 
 =========================================  ====================================

@@ -40,17 +40,32 @@ given beside the device in its subcircuit.
      - inv1 NMOS, two nfet_01v8 in series
      - 10 um in 2 fingers each, L = 0.15 um
    * - laiclamp_driver
-     - inv2 NMOS, nfet_01v8
-     - 40 um in 8 fingers, L = 0.18 um
+     - XPH, T1 hold, pfet_01v8
+     - 20 um in 4 fingers, L = 0.18 um
    * - laiclamp_driver
-     - inv2 PMOS, pfet_01v8
-     - 8 um in 2 fingers, L = 0.18 um
+     - invs, set detector
+     - PMOS 1 um, NMOS 8 um in 2 fingers, L = 0.18 um
    * - laiclamp_driver
-     - T2 damping, res_high_po_0p35
-     - l = 7.2 um, 8.1 kohm at tt
+     - invu, reset detector
+     - PMOS 6 um in 2 fingers, L = 0.18 um; NMOS 0.42 um, L = 2 um
+   * - laiclamp_driver
+     - two squaring inverters after invu
+     - PMOS 1 um each; NMOS 1 um and 2 um, L = 0.18 um
+   * - laiclamp_driver
+     - latch set NMOS and reset PMOS
+     - 2 um each, L = 0.18 um
+   * - laiclamp_driver
+     - latch keeper
+     - 1 um inverter at L = 0.18 um, feedback inverter 0.42 um at L = 1 um
+   * - laiclamp_driver
+     - T2 buffer, first stage
+     - PMOS 4 um, NMOS 2 um, L = 0.18 um
+   * - laiclamp_driver
+     - T2 buffer, output stage
+     - NMOS 40 um in 8 fingers, PMOS 8 um in 2 fingers, L = 0.18 um
    * - laiclamp_driver
      - T1 snubber, res_high_po_2p85 and cap_mim_m3_1
-     - l = 4.0 um, 0.60 kohm; 25 um x 17 um, 0.87 pF
+     - l = 2.0 um, 0.36 kohm; two units of 25 um x 18 um, 1.83 pF
    * - laiclamp_nclamp
      - nfet_01v8, 8 units of nf = 8
      - 640 um in 64 fingers of 10 um, L = 0.15 um
@@ -651,9 +666,8 @@ The ring measure reads the ratio of successive swings of T1 over 12 ns after
 its step, with the trend of T1 before the step taken off. Reading the whole
 span with a 20 ns running mean taken off instead read 96 % on a known
 second-order response of 52.7 %, because the running mean smears the step
-itself into a slow swing. The 12 ns measure stays, and the whole hold is
-read by the ripple row. The growth check on the ring measure is not built
-and is listed in ``signoff/pending``.
+itself into a slow swing. The 12 ns measure was kept until the fit of
+section 4.26 replaced it.
 
 4.22 Loop gain below the timer's corner
 ---------------------------------------
@@ -678,6 +692,69 @@ little less, the rail climbs by about 80 mV during the hold, and RC/rail
 reaches k_u later than the model's flat rail does. The error is on the short
 side, so ``model_ontime`` is not flattered. A fit of the held T1 against
 RC/rail, as inv1's transfer curve is fitted, would close it.
+
+4.24 Phase margin without the T1 route
+--------------------------------------
+
+The loop gain ran only on the extracted leaves joined by ideal wires, where
+loop_pm read 45.2 degrees at ss_hot. The whole extracted clamp's netlist was
+then split at T1 between the driver and the NMOS array's 64 gate fingers
+(``laiclamp/split.py``, the route's capacitance on the driver's side), and
+the same probe read 45.34 degrees at ss_hot and 45.36 at ss_cold, 50 mA
+(``signoff sim signoff/laiclamp_top.toml loopgain``). Both clear the row by
+less than half a degree. Between 30 MHz and 3 GHz the rail behind the
+decoupling is an integrator, so the margin comes almost wholly from the
+snubber's lead at T1, which grows with the ratio of the snubber's capacitance
+to the array's gate capacitance. On the schematic at the six corners, inv1's
+PMOS at 40 or 60 um moved the worst margin by less than a degree, a larger
+resistor at 0.87 pF lowered it, and 1.25 pF raised it by 1.7 degrees. The
+best point was 1.83 pF with 2.0 um of res_high_po_2p85 (0.36 kohm), 54.3
+degrees worst on the schematic against 45.6 before. No MIM of that size fits
+between the driver's straps, so it is drawn as two units of 25 um x 18 um
+stacked through the straps into the free height of the clamp's row, with the
+straps and the top level's ties stopping 1.2 um short of the column because
+via2 may not sit under a MIM. The clamp's outline is unchanged. T1 now rises
+0.11 ns later and the VF-TLP peak is about 50 mV higher.
+
+4.25 T2-from-T1 fault without a figure
+--------------------------------------
+
+The planted fault that feeds the T2 buffer's output stage from T1 was not
+caught. The ripple measure raised an error when T2 never rose through half
+the rail, and at fs_hot_high the faulty clamp holds T1 at the rail through
+the whole hold, so the run gave no value, which is no catch. A release row
+after a VF-TLP on a rail held at 1.98 V was tried first and dropped: with RC
+back at the rail, inv1's NMOS stack overcomes XPH, and the faulty clamp let
+go within 100 ns at tt, ss_cold, ss_hot and ff_cold. What the fault really
+breaks is the PMOS array's timeout, since T2 stays below 2 % of the rail to
+the end of every hold. Row ``loop_t2_off`` now holds T2 above 90 % of the
+rail at the end of each held source. The ripple span starts at T1's timeout
+where the latch does not release, and a ripple that has no span is left
+unprinted, so that its own row fails for want of a value while T2's figures
+are still judged.
+
+4.26 Ring measure read low
+--------------------------
+
+Over 12 ns the swing ratio of T1 read the loop 3 to 5 points low, because
+T1 carries a real pole of 0.4 to 0.9 ns that decays during the first swing
+and inflates it, and it read 0 wherever fewer than two swings fell in the
+window. The measure now fits, over the whole span from the first turn to
+the end of the source's top, a spline trend with knots 15 ns apart plus one
+damped ring and one real pole, and gives exp(-pi sigma/omega_d), above 100 %
+for a ring that grows. It reads 0 only where a fit with two real poles and
+no ring explains T1 as well, judged by the largest error, since an rms over
+90 ns hides a ring that dies within a few nanoseconds. Polynomial trends
+moved the figure with the span length by up to 7 points, and a solver
+started on millivolt responses stopped at its starting point until the
+residual was scaled. On the driver before the snubber change the corrected
+figure was 21.55 % at ss_cold, against 18.0 % from the old measure, which
+agrees with loop_pm through the second-order relation. The powered copy of
+the stability bench holds its pulse 15 ns, because T1 falls to VSS 22 to
+30 ns after the edge and opens the loop. A relaxation oscillation of the kind
+in 4.18 is neither a ring nor real poles, so the measure raises an error on
+it, which voids the row instead of failing it with a figure. That case stays
+in the tests as a listed miss.
 
 5. Waveforms
 ============

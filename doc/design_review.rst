@@ -20,7 +20,11 @@ sign-off (``signoff/pending``) until it is built.
 
 Findings 10 to 12 come from a second review, of the first cut as landed, which
 read its netlists, benches and measures and reran single benches at crossings
-outside the four sign-off corners.
+outside the four sign-off corners. Findings 13 to 26 come from later
+reviews of the drawn clamp, of the plan beyond the specification and of the
+latch driver, which also drove the extracted clamp with stresses outside the
+project's benches. Findings 17 to 19 and 22 concern the holding mode and the
+pad diodes, which are not built, and are not listed here yet.
 
 2. Findings
 ===========
@@ -188,9 +192,11 @@ The following table lists every case that held for the plan or the first cut.
      - T2 is driven by a latch that two detectors of RC set and reset, so it
        no longer depends on T1, and the NMOS array regulates alone after the
        reset.
-     - Rows ``loop_ripple`` (sources of 2.5 to 29 V held 800 ns) on the
+     - Rows ``loop_ripple`` (sources of 2.5 to 29 V held 800 ns) and
+       ``loop_t2_off`` (T2 at the rail at the end of each source) on the
        whole extracted clamp and at the project's corners, and ``loop_pm``
-       and ``loop_gm``.
+       and ``loop_gm``. The planted fault ``t2_from_t1``, which feeds the
+       T2 buffer's output stage from T1, fails ``loop_t2_off``.
    * - 14
      - The step measure read only 12 ns after its step, missed a ring that
        grew after 20 ns, and never visited 20 to 100 mA.
@@ -198,10 +204,11 @@ The following table lists every case that held for the plan or the first cut.
      - A loop-gain bench with a Middlebrook probe at T1 at 20 mA to 0.52 A
        and on a powered rail, with RC held through 1 kH and its MIM in
        place, and a ripple bench over the whole hold. The ring measure
-       still reads 12 ns, and its growth check is open.
+       fits a damped ring and a real pole to T1 over the whole span after
+       its step, and reads above 100 % for a ring that grows.
      - Rows ``loop_pm`` (at least 45 degrees) and ``loop_gm`` (at least
-       10 dB) on the extracted leaves at six corners, ``loop_ripple``, and
-       the pending row ``loop_overshoot_span``.
+       10 dB) on the whole extracted clamp and on the extracted leaves,
+       ``loop_ripple`` and ``loop_overshoot``.
    * - 15
      - The PMOS array turned on 5 ns late under the VF-TLP, behind the
        8.1 kohm T2 resistor.
@@ -228,4 +235,40 @@ The following table lists every case that held for the plan or the first cut.
      - serious
      - T2 comes from the latch, and a project row holds T2 at the rail
        during the glitch.
-     - Row ``glitch_t2`` (at least 90 % of the rail) at every corner.
+     - Row ``glitch_t2`` (at least 90 % of the rail) at every corner, and
+       ``loop_t2_off`` after a timeout.
+   * - 23
+     - A supply ramped from 0 to 1.98 V in 3 us draws 1.24 mA at ff, 70 C
+       and 5.99 mA at fs, 70 C, because the latch has no defined state
+       while neither detector acts at low rails.
+     - serious
+     - Not built. The latch must be reset whenever the set detector does
+       not act, at every rail from 0 to 1.98 V.
+     - Pending row ``ramp_3us``.
+   * - 24
+     - loop_pm cleared its row by 0.2 degrees on the extracted leaves,
+       without the drawn T1 route.
+     - serious
+     - A command bench splits the whole extracted clamp's T1 at the NMOS
+       array's gate fingers and runs the same probe. The snubber is
+       0.36 kohm and 1.83 pF, which gives 53.8 degrees at ss_cold on the
+       whole extracted clamp.
+     - Rows ``loop_pm`` and ``loop_gm`` in ``signoff/laiclamp_top.toml``
+       and ``signoff/laiclamp.toml``. The margin over 20 mismatch samples
+       is not run.
+   * - 25
+     - With XPH, T1 at the rail means the latch is set, false sets
+       included, so a hold armed by T1 would arm on them.
+     - low
+     - The holding mode, not built, is to be armed by the latch's set
+       state once finding 23 is fixed.
+     - Pending row ``ramp_3us``.
+   * - 26
+     - The block diagram, the datasheet's figures and the sizing table
+       described the earlier driver.
+     - low
+     - The README's diagram, the sizing table of the laiclamp design notes
+       and the datasheet's tables and plots were redrawn from the present
+       driver and its sign-off run.
+     - The datasheet's crossing table still comes from the earlier driver,
+       and says so.
