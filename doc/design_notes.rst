@@ -175,10 +175,9 @@ schematic).
 The time constant is the timer bench's ``tau``: the time for RC to cover
 63.2 % of a 50 mV supply step on the powered clamp. The following table gives
 the trigger figures of the present design at the four corners and the two
-corners of the project, from the sign-off run of ``make test``
+corners of the project, from a clean-clone run of ``.ci/run``
 (``signoff/laiclamp.toml``, extracted leaves). The rows of tau and the loop
-ring do not run at the project's corners, so those two figures come from the
-crossing run of section 7.
+ring do not run at the project's corners, so those cells are empty.
 
 .. list-table::
    :header-rows: 1
@@ -191,37 +190,44 @@ crossing run of section 7.
      - sf_cold_low
      - fs_hot_high
    * - tau (ns)
-     - 226.9
-     - 284.0
-     - 294.1
-     - 170.4
-     - 169.0
-     - 296.4
+     - 230.4
+     - 287.8
+     - 298.0
+     - 173.3
+     -
+     -
    * - t_on (ns)
-     - 165.8
-     - 202.6
-     - 231.5
-     - 114.9
-     - 108.3
-     - 249.8
+     - 220.0
+     - 258.2
+     - 299.4
+     - 154.5
+     - 142.3
+     - 328.1
    * - glitch ipeak (mA)
-     - 0.88
-     - 0.47
-     - 1.01
-     - 0.87
-     - 0.34
-     - 1.82
+     - 1.14
+     - 0.49
+     - 1.30
+     - 1.22
+     - 0.36
+     - 1.86
    * - loop ring (%)
-     - 13.4
-     - 17.1
-     - 15.3
-     - 0.0
-     - 0.0
-     - 12.7
+     - 12.5
+     - 15.5
+     - 14.9
+     - 10.1
+     -
+     -
+   * - loop_pm (deg)
+     - 55.0
+     - 53.6
+     - 54.0
+     - 57.3
+     - 54.0
+     - 54.9
 
 Over 20 mismatch samples in the same run, the on-time at sf_cold_low lies
-between 107.9 and 108.9 ns, the glitch current at fs_hot_high between 1.80
-and 1.84 mA, and the ramp current at ss_hot between 0.81 and 0.82 uA.
+between 140.6 and 144.9 ns, the glitch current at fs_hot_high between 1.84
+and 1.88 mA, and the ramp current at ss_hot between 0.92 and 1.00 uA.
 
 4. Design failures
 ==================
