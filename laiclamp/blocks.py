@@ -57,6 +57,29 @@ class BlockError(Exception):
 
 
 #------------------------------------------------------------------------------
+# Command benches
+#------------------------------------------------------------------------------
+
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BlockError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def print_figures(label, compute, errors):
+    """Figures of a command bench as name = value, or its error and exit 1"""
+    try:
+        lines = compute()
+    except (BlockError, OSError, ValueError, *errors) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+#------------------------------------------------------------------------------
 # Decks
 #------------------------------------------------------------------------------
 

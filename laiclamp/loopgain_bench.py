@@ -2,13 +2,13 @@
 # loopgain_bench.py   loop gain at T1 on the whole extracted clamp
 #==============================================================================
 
-import os
 import re
 import sys
 import time
 from pathlib import Path
 
 from laiclamp import blocks, measure, split
+from laiclamp.blocks import environment
 
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -31,13 +31,6 @@ XSPLIT  VDD  VSS  RC  T1D  T1N  T2  laiclamp_split
 
 class BenchError(Exception):
     pass
-
-
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"{name} is not set: run this bench through signoff")
-    return value
 
 
 #------------------------------------------------------------------------------
@@ -124,16 +117,11 @@ def run(header, netlist, folder, temp):
 
 
 def main():
-    try:
-        lines = run(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
-                    Path(environment("SIGNOFF_DIR")), float(environment("SIGNOFF_TEMP")))
-    except (BenchError, split.SplitError, blocks.BlockError, measure.MeasureError,
-            OSError, ValueError) as error:
-        print(f"loopgain bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
-    return 0
+    def compute():
+        return run(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+                   Path(environment("SIGNOFF_DIR")), float(environment("SIGNOFF_TEMP")))
+    return blocks.print_figures("loopgain bench", compute,
+                                (BenchError, split.SplitError, measure.MeasureError))
 
 
 if __name__ == "__main__":

@@ -2,13 +2,13 @@
 # model_bench.py   model fitted at one corner, against the TLP bench
 #==============================================================================
 
-import os
 import re
 import sys
 import time
 from pathlib import Path
 
 from laiclamp import blocks, fit, measure, model
+from laiclamp.blocks import environment
 
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,13 +19,6 @@ TOP_FILES = [ROOT / "src" / "laiclamp_rail.spice", ROOT / "src" / "laiclamp_meta
 
 class BenchError(Exception):
     pass
-
-
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"{name} is not set: run this bench through signoff")
-    return value
 
 
 #------------------------------------------------------------------------------
@@ -117,17 +110,12 @@ def run(header, netlist, folder, vdd, temp):
 
 
 def main():
-    try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        lines = run(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), folder,
-                    float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP")))
-    except (BenchError, blocks.BlockError, fit.FitError, model.ModelError, measure.MeasureError,
-            OSError, ValueError) as error:
-        print(f"model bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
-    return 0
+    def compute():
+        return run(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+                   Path(environment("SIGNOFF_DIR")),
+                   float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP")))
+    return blocks.print_figures("model bench", compute,
+                                (BenchError, fit.FitError, model.ModelError, measure.MeasureError))
 
 
 if __name__ == "__main__":
