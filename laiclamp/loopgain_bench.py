@@ -110,9 +110,7 @@ def run(header, netlist, folder, temp):
         print(f"loopgain: {what} reported {count} times", file=sys.stderr)
     blocks.check_temperature(log, temp)
 
-    names, figures = measure.BENCHES["loopgain"]
-    lines = currents(log)
-    lines += figures(measure.read_wrdata(folder / "loopgain.dat", names, scale="frequency"))
+    lines = currents(log) + measure.bench_figures("loopgain", folder / "loopgain.dat")
     return lines + [("bench_seconds", time.monotonic() - started)]
 
 

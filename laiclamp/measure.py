@@ -740,19 +740,26 @@ def timer_figures(data):
     return [("tau", 1e9 * timer_tau(data["time"], data[SUPPLY], data[RC]))]
 
 
+# bench: columns read, figures, and the scale of its wrdata file
 BENCHES = {
-    "leak":   ([SUPPLY, SENSE],       leak_figures),
-    "tlp":    ([SOURCE, RAIL],        stress_figures),
-    "vftlp":  ([SOURCE, RAIL],        stress_figures),
-    "vftlp_powered": ([SOURCE, RAIL], stress_figures),
-    "ramp":   ([SUPPLY, SENSE],       ramp_figures),
-    "glitch": ([SUPPLY, RAIL, SENSE, T2], glitch_figures),
-    "ontime": ([RAIL, T1],            ontime_figures),
-    "timer":  ([SUPPLY, RC],          timer_figures),
-    "ripple": ([node for level in RIPPLE_LEVELS for node in ripple_nodes(level)], ripple_figures),
-    "stability": ([node for _, copy, _ in LOOPS for node in loop_nodes(copy)], stability_figures),
-    "loopgain": ([name for point in LOOP_POINTS for name in loopgain_nodes(point)], loopgain_figures),
+    "leak":   ([SUPPLY, SENSE],       leak_figures,   "time"),
+    "tlp":    ([SOURCE, RAIL],        stress_figures, "time"),
+    "vftlp":  ([SOURCE, RAIL],        stress_figures, "time"),
+    "vftlp_powered": ([SOURCE, RAIL], stress_figures, "time"),
+    "ramp":   ([SUPPLY, SENSE],       ramp_figures,   "time"),
+    "glitch": ([SUPPLY, RAIL, SENSE, T2], glitch_figures, "time"),
+    "ontime": ([RAIL, T1],            ontime_figures, "time"),
+    "timer":  ([SUPPLY, RC],          timer_figures,  "time"),
+    "ripple": ([node for level in RIPPLE_LEVELS for node in ripple_nodes(level)], ripple_figures, "time"),
+    "stability": ([node for _, copy, _ in LOOPS for node in loop_nodes(copy)], stability_figures, "time"),
+    "loopgain": ([name for point in LOOP_POINTS for name in loopgain_nodes(point)], loopgain_figures,
+                 "frequency"),
 }
+
+
+def bench_figures(bench, path):
+    names, figures, scale = BENCHES[bench]
+    return figures(read_wrdata(path, names, scale=scale))
 
 
 #------------------------------------------------------------------------------
@@ -766,10 +773,8 @@ def main(argv=None):
     parser.add_argument("file", help="wrdata file written by the bench")
     arguments = parser.parse_args(argv)
 
-    names, figures = BENCHES[arguments.bench]
-    scale = "frequency" if arguments.bench == "loopgain" else "time"
     try:
-        results = figures(read_wrdata(arguments.file, names, scale=scale))
+        results = bench_figures(arguments.bench, arguments.file)
     except MeasureError as error:
         print(f"measure {arguments.bench}: {error}", file=sys.stderr)
         return 1
