@@ -33,9 +33,9 @@ array set ::laiclamp_trigger_size {
     square2_n           {2     0.18  1}
     reset_p             {2     0.18  1}
     set_n               {2     0.18  1}
-    keep1_p             {1     0.18  1}
+    keep1_p             {0.42  1     1}
     keep1_n             {1     0.18  1}
-    keep2_p             {0.42  1     1}
+    keep2_p             {1     0.18  1}
     keep2_n             {0.42  1     1}
     buffer_p            {4     0.18  1}
     buffer_n            {2     0.18  1}

@@ -82,13 +82,26 @@ XNSET LB   S0  VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.18  W=2   nf=1
 XPRST LB   RS  VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.18  W=2   nf=1
 + ad=0.58  pd=4.58  as=0.58  ps=4.58
 
-* keeper, weak enough for either side to overturn
-XPK1  Q    LB  VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.18  W=1   nf=1
-+ ad=0.29  pd=2.58  as=0.29  ps=2.58
+* Keeper, skewed to reset. While neither detector acts, as on a supply
+* ramp below about 0.8 V where both are in weak inversion, the latch
+* holds the state its skew gives it: Q low, LB at the rail. A symmetric
+* keeper fell either way there and, at fs, 70 C, fell to set, so that the
+* clamp drew 7.5 to 12 mA on a 3 us ramp (design notes, 4.27). Each
+* inverter's strong side is 1/0.18 against a 0.42/1 weak side, about 13
+* times its W/L, more than the corners and mismatch move the two apart
+* in weak inversion. Only the set device, with S0 high, overturns XPK2,
+* and on a 0.4 V rail at every process but sf not even that; the reset
+* overturns the weak XNK2 at once.
+* Q low while LB is above 0.33 to 0.39 of a 1.8 V rail at 27 C
+XPK1  Q    LB  VDD  VDD  sky130_fd_pr__pfet_01v8  L=1     W=0.42 nf=1
++ ad=0.12  pd=1.42  as=0.12  ps=1.42
 XNK1  Q    LB  VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.18  W=1   nf=1
 + ad=0.29  pd=2.58  as=0.29  ps=2.58
-XPK2  LB   Q   VDD  VDD  sky130_fd_pr__pfet_01v8  L=1     W=0.42 nf=1
-+ ad=0.12  pd=1.42  as=0.12  ps=1.42
+* LB at the rail while Q is below 0.46 to 0.54 of a 1.8 V rail; XNSET,
+* twice as wide and with the NMOS's mobility, still pulls LB to 0.06 to
+* 0.09 V against it with S0 at the rail
+XPK2  LB   Q   VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.18  W=1   nf=1
++ ad=0.29  pd=2.58  as=0.29  ps=2.58
 XNK2  LB   Q   VSS  VSS  sky130_fd_pr__nfet_01v8  L=1     W=0.42 nf=1
 + ad=0.12  pd=1.42  as=0.12  ps=1.42
 
