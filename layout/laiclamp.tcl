@@ -15,7 +15,7 @@ array set ::laiclamp_trigger_size {
     timer_segments      17
     timer_segment_w     1.41
     timer_segment_l     27.1
-    timer_mim_side      15.32
+    timer_mim_side      15.1
     timer_mim_columns   2
     timer_mim_rows      2
     timer_mim_cover     20

@@ -27,11 +27,13 @@ XR15  R14  R15  VSS  sky130_fd_pr__res_high_po_1p41  l=27.1
 XR16  R15  R16  VSS  sky130_fd_pr__res_high_po_1p41  l=27.1
 XR17  R16  RC   VSS  sky130_fd_pr__res_high_po_1p41  l=27.1
 
-* 2 x 2 units of 15.32 um, the generator's largest side being 30 um,
-* 1.92 pF in all with the units' extra edge, top plate on RC
-XC1  RC   VSS  sky130_fd_pr__cap_mim_m3_1  w=15.32  l=15.32
-XC2  RC   VSS  sky130_fd_pr__cap_mim_m3_1  w=15.32  l=15.32
-XC3  RC   VSS  sky130_fd_pr__cap_mim_m3_1  w=15.32  l=15.32
-XC4  RC   VSS  sky130_fd_pr__cap_mim_m3_1  w=15.32  l=15.32
+* 2 x 2 units of 15.1 um, the generator's largest side being 30 um,
+* 1.87 pF in all with the units' extra edge, top plate on RC. At 15.32 um
+* the detectors' gates on RC carried tau at ff, 70 C, high passives to
+* 302.7 ns, past the window's 300 ns top (design notes, 4.28).
+XC1  RC   VSS  sky130_fd_pr__cap_mim_m3_1  w=15.1   l=15.1
+XC2  RC   VSS  sky130_fd_pr__cap_mim_m3_1  w=15.1   l=15.1
+XC3  RC   VSS  sky130_fd_pr__cap_mim_m3_1  w=15.1   l=15.1
+XC4  RC   VSS  sky130_fd_pr__cap_mim_m3_1  w=15.1   l=15.1
 
 .ends laiclamp_timer
