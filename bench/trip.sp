@@ -18,6 +18,13 @@ XDRIVER1V8   rail_1v8   0  rc  t1_1v8   t2_1v8   laiclamp_driver
 XDRIVER2V98  rail_2v98  0  rc  t1_2v98  t2_2v98  laiclamp_driver
 XDRIVERVDD   rail_vdd   0  rc  t1_vdd   t2_vdd   laiclamp_driver
 
+* T2 held at each rail, so that XPH stays off whatever the latch holds.
+* With RC swept up from VSS the latch sets at the start, and a sweep that
+* carried its state held T1 up to invu's trip instead of inv1's.
+VT2_1V8   t2_1v8   rail_1v8   0
+VT2_2V98  t2_2v98  rail_2v98  0
+VT2_VDD   t2_vdd   rail_vdd   0
+
 *------------------------------------------------------------------------------
 * sweep RC, trip where T1 crosses half its rail
 *------------------------------------------------------------------------------

@@ -21,7 +21,8 @@ class TableError(Exception):
 #------------------------------------------------------------------------------
 
 def read_values(path):
-    """Values of a run folder's values.csv as {row: {corner: (value, unit, conditions)}}."""
+    """Values of a run folder's values.csv as {row: {corner: [(value, unit, conditions)]}},
+    a list because a row with a list of conditions holds a value for each."""
     try:
         with open(path, newline="") as handle:
             lines = list(csv.reader(handle))
@@ -45,9 +46,7 @@ def read_values(path):
         if not math.isfinite(value):
             raise TableError(f"{path} line {number} holds a value that is not finite")
         corner, conditions = words[0], " ".join(words[1:])
-        if corner in values.setdefault(row, {}):
-            raise TableError(f"{path} holds more than one value of {row} at {corner}")
-        values[row][corner] = (value, unit, conditions)
+        values.setdefault(row, {}).setdefault(corner, []).append((value, unit, conditions))
     return values
 
 
@@ -67,6 +66,10 @@ def gather(build, name, wanted, corners):
             raise TableError(f"{item!r} is not BENCH:ROW")
         path = Path(build) / f"{name}.sim.{bench}" / "spec" / "values.csv"
         found = read_values(path).get(row, {})
+        for corner in corners:
+            if len(found.get(corner, [])) > 1:
+                raise TableError(f"{path} holds more than one value of {row} at {corner}")
+        found = {corner: entries[0] for corner, entries in found.items()}
         absent = [corner for corner in corners if corner not in found]
         if absent:
             missing.append(f"{path} has no value of {row} at {', '.join(absent)}")

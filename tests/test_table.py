@@ -35,6 +35,18 @@ def test_table_of_known_runs():
     assert table.list_table(lines, CORNERS) == (RUNS / "demo_table.rst").read_text()
 
 
+def test_table_passes_over_a_row_with_a_value_for_each_condition():
+    # ramp_3us holds two values at tt, one for each temperature, and is not asked for
+    lines, missing = table.gather(RUNS, "mixed", ["timer:timer_tau"], CORNERS)
+    assert missing == []
+    assert lines == [("timer_tau", "ns", [225.7, 170.26])]
+
+
+def test_table_fails_on_a_row_asked_for_with_a_value_for_each_condition():
+    with pytest.raises(TableError, match="more than one value of ramp_3us at tt"):
+        table.gather(RUNS, "mixed", ["timer:ramp_3us"], ["tt"])
+
+
 def test_table_keeps_corner_order():
     lines, _ = table.gather(RUNS, "demo", ["timer:timer_tau"], ["ff_hot_low", "tt"])
     assert lines == [("timer_tau", "ns", [170.26, 225.7])]
