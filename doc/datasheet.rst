@@ -14,9 +14,9 @@ delivered as a hard IP cell. It is placed between VDD and VSS, one cell per
 supply pad group and close to the pads. An R-C timer triggers the clamp on
 the fast edge of a stress and leaves it off at the slow edges of normal
 operation, so the cell draws only leakage while the chip runs: 1.05 nA at
-1.8 V, 27 C, tt, and at most 369 nA at 1.98 V, 70 C. Under a 0.54 A, 100 ns
+1.8 V, 27 C, tt, and at most 368 nA at 1.98 V, 70 C. Under a 0.54 A, 100 ns
 stress on an unpowered rail it holds the rail at 2.13 V or below. The cell is
-216.3 um by 38.95 um, with VDD and VSS on metal5.
+216.7 um by 38.95 um, with VDD and VSS on metal5.
 
 2. Pins
 =======
@@ -51,6 +51,9 @@ with k the trip fraction of inv1 near 0.5. In normal operation RC sits at
 VDD, T1 at VSS, the latch is reset and T2 at VDD. The latch and its detectors
 read RC only, so T2 does not depend on the value at which T1 regulates, and
 the trip that ends the on-time is not the one that a supply glitch meets.
+The latch's keeper is skewed to reset, so that while neither detector acts,
+as on a slow supply ramp below about 0.8 V where both sit in weak inversion,
+the latch stays reset and only the set detector can set it.
 
 In the reference, T1 and T2 drive gates embedded in an SCR, whose induced
 N-type and P-type channels trigger the SCR's regenerative path. The kit has
@@ -62,10 +65,11 @@ current themselves. The cell contains the blocks below.
 Block            Contents
 ===============  ==================================================
 laiclamp_timer   res_high_po_1p41, 17 segments, 110.8 kohm, and
-                 cap_mim_m3_1, 2 x 2 units, 1.92 pF (tt)
+                 cap_mim_m3_1, 2 x 2 units, 1.87 pF (tt)
 laiclamp_driver  inv1 (RC to T1, 80 um PMOS over two stacked NMOS),
                  T1 hold PMOS (20 um), detectors invs and invu,
-                 T2 latch and its 40 um / 8 um buffer,
+                 T2 latch with a keeper skewed to reset,
+                 its 40 um / 8 um buffer,
                  0.36 kohm and 1.83 pF snubber from T1 to VSS
 laiclamp_nclamp  nfet_01v8, 640 um in 64 fingers, L = 0.15 um
 laiclamp_pclamp  pfet_01v8, 800 um in 80 fingers, L = 0.17 um
@@ -74,7 +78,7 @@ laiclamp_pclamp  pfet_01v8, 800 um in 80 fingers, L = 0.17 um
 On an unpowered rail both arrays take the stress within a nanosecond. On the
 driver's own extraction with the arrays as load (``signoff run
 signoff/laiclamp_driver.toml``), T1 reaches 0.9 of the rail and T2 falls below
-0.3 of it within 0.56 ns of the rail crossing 1 V at every locked corner,
+0.3 of it within 0.57 ns of the rail crossing 1 V at every locked corner,
 although the PMOS array's gate coupling to its well first lifts T2 towards
 the rail. Figure 1 shows the turn-on under the VF-TLP pulse and Figure 2 the
 TLP pulse, in which both arrays conduct from the first nanosecond.
@@ -96,8 +100,8 @@ TLP pulse, in which both arrays conduct from the first nanosecond.
    tlp bench of ``signoff/laiclamp_top.toml`` with ``signoff sim``.
 
 The port has two costs. The first is area. The two arrays' leaf outlines take
-1312 um2 of the 8425 um2 cell (584 um2 NMOS, 728 um2 PMOS), against 6193 um2
-for the timer and driver and 920 um2 between the leaves in the top cell. The
+1312 um2 of the 8440 um2 cell (584 um2 NMOS, 728 um2 PMOS), against 6176 um2
+for the timer and driver and 951 um2 between the leaves in the top cell. The
 arrays carry the stress by MOS channel conduction and are sized for 0.54 A at
 about 2 V. An SCR carries the same current in a fraction of that area, as the
 reference notes for its compact layout (section I), but the reference gives
@@ -155,7 +159,8 @@ Stress source             50 ohm, into an unpowered rail
 TLP pulse                 29 V, 10 ns rise, 100 ns flat top, 10 ns fall
 VF-TLP pulse              16.5 V, 0.2 ns rise, 5 ns flat top, 0.2 ns fall
 Supply source             1 ohm (ramp, glitch and leakage benches)
-Power-up ramp             0 to 1.98 V in 10 us
+Power-up ramp             0 to 1.98 V in 10 us, and in 3 us for the
+                          project's rows ramp_3us
 Supply glitch             +1 V from 1.98 V for 100 ns, 10 ns edges
 Rail metal                the cell's own, 0.023 ohm on VDD and 0.043 ohm
                           on VSS, added in every bench
@@ -194,11 +199,10 @@ Row                    Condition              Limit            Whole clamp      
 =====================  =====================  ===============  ================  ==================
 *Binding*
 leak_typ               1.8 V, 27 C, tt        at most 50 nA    not run           1.05 nA, tt
-leak_hot               1.98 V, 70 C           at most 5 uA     369 nA, ff_cold   369 nA, ff_cold
+leak_hot               1.98 V, 70 C           at most 5 uA     368 nA, ff_cold   368 nA, ff_cold
 tlp_vmax               TLP                    at most 3.6 V    2.128 V, ss_hot   2.128 V, ss_hot
-vftlp_vmax             VF-TLP                 at most 3.6 V    1.889 V, ss_cold  1.887 V, ss_cold
-ramp_ipeak             10 us ramp to 1.98 V   at most 100 uA   0.98 uA, ss_hot   1.52 uA,
-                                                                                 fs_hot_high
+vftlp_vmax             VF-TLP                 at most 3.6 V    1.891 V, ss_cold  1.890 V, ss_cold
+ramp_ipeak             10 us ramp to 1.98 V   at most 100 uA   1.02 uA, ss_cold  1.01 uA, ss_cold
 glitch_idelta          2 us after glitch      at most 100 nA   3.32 nA, ss_hot   3.43 nA,
                                                                                  fs_hot_high
 glitch_vdelta          2 us after glitch      at most 10 mV    0.198 mV, ss_hot  0.198 mV,
@@ -206,8 +210,8 @@ glitch_vdelta          2 us after glitch      at most 10 mV    0.198 mV, ss_hot 
 func_tlp_tt            TLP, tt                at most 3.6 V    not run           2.006 V, tt
 func_ontime            29 V held 500 ns       at least 100 ns  not run           142.3 ns,
                                                                                  sf_cold_low
-ramp_mismatch          ramp, 20 samples       at most 100 uA   not run           1.00 uA, ss_hot
-model_tlp              TLP peak, model error  at most 10 %     not run           1.82 %, ff_cold
+ramp_mismatch          ramp, 20 samples       at most 100 uA   not run           0.993 uA, ss_hot
+model_tlp              TLP peak, model error  at most 10 %     not run           1.77 %, ff_cold
                                                                                  (model)
 *Stretch*
 tlp_vmax_stretch       TLP                    at most 3.0 V    2.128 V, ss_hot   2.128 V, ss_hot
@@ -215,12 +219,17 @@ leak_typ_stretch       1.8 V, 27 C, tt        at most 20 nA    not run          
 *Project*
 glitch_ipeak           during glitch          at most 5 mA     1.281 mA, ss_hot  1.857 mA,
                                                                                  fs_hot_high
-glitch_ipeak_mismatch  glitch, 20 samples     at most 5 mA     not run           1.878 mA,
+glitch_ipeak_mismatch  glitch, 20 samples     at most 5 mA     not run           1.872 mA,
+                                                                                 fs_hot_high
+ramp_3us               3 us ramp, 0, 27 and   at most 100 uA   5.14 uA, ss_cold  6.41 uA,
+                       70 C                                    at 70 C           fs_hot_high at 0 C
+ramp_3us_mismatch      3 us ramp, 20 samples  at most 100 uA   not run           3.51 uA,
                                                                                  fs_hot_high
 glitch_t2              T2 during glitch       at least 90 %    99.7 %, ss_hot    99.7 %, ss_hot
 loop_overshoot         three bias points      at most 20 %     15.6 %, ss_cold   15.5 %, ss_cold
 loop_pm                20 mA to 0.52 A        at least 45 deg  53.8 deg,         53.6 deg, ss_cold
                                                                ss_cold
+loop_pm_mismatch       loop_pm, 20 samples    at least 45 deg  not run           53.4 deg, ss_cold
 loop_gm                loop gain at 100 GHz   at least 10 dB   40.2 dB, ss_hot   42.3 dB, ss_hot
 loop_ripple            2.5 to 29 V, 800 ns    at most 20 mV    7.1 mV, ff_cold   8.4 mV,
                                                                                  sf_cold_low
@@ -230,7 +239,7 @@ timer_tau              four locked corners    150 to 300 ns    not run          
                                                                                  to 298.0 ns ss_hot
 ontime_pulse           29 V held 500 ns       at least 118 ns  not run           142.3 ns,
                                                                                  sf_cold_low
-ontime_mismatch        on-time, 20 samples    at least 118 ns  not run           140.6 ns,
+ontime_mismatch        on-time, 20 samples    at least 118 ns  not run           140.3 ns,
                                                                                  sf_cold_low
 model_ontime           model.t_on             at least 100 ns  not run           126.9 ns,
                                                                                  sf_cold_low (model)
@@ -245,8 +254,8 @@ Leaf             Row                                 Limit            Worst
 ===============  ==================================  ===============  ==========================
 laiclamp_timer   time constant of the timer alone    146 to 294 ns    166.2 ns ff_cold to
                                                                       289.3 ns ss_hot
-laiclamp_driver  T1 rise under VF-TLP, arrays load   at most 1 ns     0.550 ns, ss_cold
-laiclamp_driver  T2 fall under VF-TLP, arrays load   at most 1 ns     0.553 ns, ss_cold
+laiclamp_driver  T1 rise under VF-TLP, arrays load   at most 1 ns     0.557 ns, ss_cold
+laiclamp_driver  T2 fall under VF-TLP, arrays load   at most 1 ns     0.566 ns, ss_cold
 laiclamp_nclamp  drain current at 3.0 V, gate on     at least 0.35 A  0.634 A, ss_hot
 laiclamp_pclamp  source current at 3.0 V, gate on    at least 0.2 A   0.314 A, ss_hot
 ===============  ==================================  ===============  ==========================
@@ -292,24 +301,24 @@ gives the worst figure of each bench over the crossings.
 ==============  ===============  =========  ======================
 Figure          Limit            Worst      Crossing
 ==============  ===============  =========  ======================
-timer tau       150 to 300 ns    298.7 ns   ff_hot_high
-on-time         at least 100 ns  108.3 ns   sf_cold_low
-TLP peak        at most 3.6 V    2.41 V     fs_hot_high
-VF-TLP peak     at most 3.6 V    1.90 V     ss_hot_low
-hot leakage     at most 5 uA     364 nA     ff_hot_high
-ramp ipeak      at most 100 uA   1.08 uA    ff_hot_high
-glitch ipeak    at most 5 mA     1.82 mA    fs_hot_high
-glitch idelta   at most 100 nA   3.26 nA    ff_hot_high
-loop overshoot  at most 20 %     15.8 %     sf_cold_high
+timer tau       150 to 300 ns    294.8 ns   ff_hot_high
+on-time         at least 100 ns  138.6 ns   sf_cold_low
+TLP peak        at most 3.6 V    2.14 V     ss_hot_low
+VF-TLP peak     at most 3.6 V    1.92 V     ss_cold_low
+hot leakage     at most 5 uA     368 nA     ff_hot_low
+ramp ipeak      at most 100 uA   1.10 uA    ff_hot_high
+3 us ramp       at most 100 uA   6.16 uA    fs_cold_high at 0 C
+glitch ipeak    at most 5 mA     1.85 mA    fs_hot_high
+glitch idelta   at most 100 nA   3.07 nA    ff_hot_high
+loop overshoot  at most 20 %     15.0 %     sf_cold_high
 ==============  ===============  =========  ======================
 
-That run was made on the driver before the T2 latch and the present snubber,
-and has not been repeated since, so the table describes the earlier driver.
-Every row of the specification and of the project was met at every crossing.
-The timer's tau is highest at ff_hot_high, 1.3 ns below the top of its
-window, and lowest at ss_cold_low (167.7 ns). The loop overshoot at
-fs_cold_low, which read 20.6 % with the first 6.0 kohm damping resistor,
-reads 9.0 %.
+That run was made on the present design. Every row of the specification
+and of the project that it holds was met at every crossing. The timer's tau
+is highest at ff_hot_high, 5.2 ns below the top of its window, and lowest at
+ss_cold_low (166.0 ns); the first run on the latch driver read 302.7 ns at
+ff_hot_high, which the timer's smaller MIM units put right (laiclamp design
+notes, section 4.28).
 
 The mismatch rows run 20 samples each at the corner that limits them, as the
 following table gives (``make test``).
@@ -317,9 +326,11 @@ following table gives (``make test``).
 =====================  ===========  =======  =====================
 Row                    Corner       Samples  Range
 =====================  ===========  =======  =====================
-ramp_mismatch          ss_hot       20       0.917 to 0.998 uA
-ontime_mismatch        sf_cold_low  20       140.6 to 144.9 ns
-glitch_ipeak_mismatch  fs_hot_high  20       1.839 to 1.878 mA
+ramp_mismatch          ss_hot       20       0.912 to 0.993 uA
+ontime_mismatch        sf_cold_low  20       140.3 to 144.0 ns
+glitch_ipeak_mismatch  fs_hot_high  20       1.836 to 1.872 mA
+ramp_3us_mismatch      fs_hot_high  20       3.06 to 3.51 uA
+loop_pm_mismatch       ss_cold      20       53.4 to 53.7 deg
 =====================  ===========  =======  =====================
 
 The trip fraction of inv1 spreads by a standard deviation of 0.001 over 20
@@ -337,24 +348,24 @@ it before the arrays take the current. No row of the specification covers a
 powered rail. ``make powered-rail`` runs the VF-TLP pulse on a rail held at
 1.62 V and at 1.98 V behind 1 ohm and 100 nH, and the 1 V glitch from 1.62 V,
 on the extracted leaves (``signoff/laiclamp.toml``). The following table gives
-the result of that run.
+the result of its run on the present design.
 
 =======  ===============  ===============  ==============  ===============
 Corner   VF-TLP peak      VF-TLP peak      Glitch from     Glitch from
          from 1.62 V      from 1.98 V      1.62 V, ipeak   1.62 V, idelta
 =======  ===============  ===============  ==============  ===============
-tt       3.292 V          3.667 V          0.79 mA         0.61 nA
-ss_cold  3.386 V          3.767 V          0.42 mA         2.54 nA
-ss_hot   3.321 V          3.698 V          0.93 mA         3.00 nA
-ff_cold  3.228 V          3.603 V          0.78 mA         0.06 nA
+tt       3.323 V          3.697 V          0.94 mA         0.57 nA
+ss_cold  3.413 V          3.796 V          0.44 mA         2.38 nA
+ss_hot   3.353 V          3.731 V          1.04 mA         2.82 nA
+ff_cold  3.263 V          3.639 V          0.99 mA         0.06 nA
 =======  ===============  ===============  ==============  ===============
 
-From 1.98 V the VF-TLP peak passes 3.6 V at every corner, by 3 to 167 mV. From
-1.62 V it stays at or below 3.39 V. The glitch from 1.62 V does not fire the
+From 1.98 V the VF-TLP peak passes 3.6 V at every corner, by 39 to 196 mV. From
+1.62 V it stays at or below 3.41 V. The glitch from 1.62 V does not fire the
 clamp at any corner. The rule for the user is that the 3.6 V figure of
 section 6 holds for a stress on an unpowered rail and, on a powered rail, for
 a supply of 1.62 V. Circuits on a domain that can take a fast stress while
-powered at up to 1.98 V must withstand 3.77 V.
+powered at up to 1.98 V must withstand 3.80 V.
 
 ``make trip`` gives the trip fraction k of inv1 at each corner and crossing,
 read by the trip bench with the driver alone on fixed rails. The passives do
@@ -379,9 +390,10 @@ ff_hot_low   0.539      0.614       0.530
 
 The cell is drawn in Magic from the kit's device generators by ``make layout``
 and passes DRC and LVS in ``make test``, as do its four leaves. Antenna and
-density rules are not run. Its outline is 216.3 um by 38.95 um, 8425 um2,
-which is 2425 um2 over the 6000 um2 budget of the laiclamp architecture. The
-latch and its detectors widened the driver by 881 um2, and the timer
+density rules are not run. Its outline is 216.7 um by 38.95 um, 8440 um2,
+which is 2440 um2 over the 6000 um2 budget of the laiclamp architecture. The
+latch and its detectors widened the driver by 881 um2 and its keeper's long
+devices by 32 um2, and the timer
 resistor's 1.41 um segments cost most of the rest: the kit narrows the resistor body by 11 nm at the fast
 corner, which adds 3.5 % to R at 0.35 um and 0.8 % at 1.41 um, and that keeps
 the timer's tau under its 300 ns top at 70 C with high passives. The
@@ -390,11 +402,11 @@ leaves' outlines are given below.
 ===============  ===============  ==========
 Cell             Size (um)        Area (um2)
 ===============  ===============  ==========
-laiclamp_timer   71.17 x 38.44    2736
-laiclamp_driver  90.97 x 38.00    3457
+laiclamp_timer   70.73 x 38.00    2688
+laiclamp_driver  91.79 x 38.00    3488
 laiclamp_nclamp  39.08 x 14.95    584
 laiclamp_pclamp  48.23 x 15.10    728
-laiclamp         216.30 x 38.95   8425
+laiclamp         216.68 x 38.95   8440
 ===============  ===============  ==========
 
 The timer sits at the left, the driver beside it, and the arrays at the
@@ -444,7 +456,7 @@ corners, as the following table gives (``make test``).
 =============================  ===============  ============================
 Row                            Limit            Worst
 =============================  ===============  ============================
-model_tlp, TLP peak error      at most 10 %     1.82 %, ff_cold (0.27 to 1.82 %)
+model_tlp, TLP peak error      at most 10 %     1.77 %, ff_cold (0.26 to 1.77 %)
 model_ontime, model.t_on       at least 100 ns  126.9 ns, sf_cold_low
 =============================  ===============  ============================
 
@@ -457,12 +469,12 @@ further transistor runs, as the following table gives.
 =========================================  ====================================
 Record                                     Model against transistors
 =========================================  ====================================
-TLP I-V, 0.08 to 1.04 A, six corners       -3.8 to +2.6 % in rail voltage
+TLP I-V, 0.08 to 1.04 A, six corners       -3.8 to +3.0 % in rail voltage
 Leakage at 1.98 V, 70 C                    17 to 22 % high
-10 us ramp to 1.98 V                       -11 to +5 %
-1 V glitch from 1.62 V and 1.98 V          0 to +12 %
-Near the point where the clamp fires       up to twice the current, and
-                                           0.66 mA against 34.7 mA for a
+10 us ramp to 1.98 V                       -26 to -3 %
+1 V glitch from 1.62 V and 1.98 V          -13 to +14 %
+Near the point where the clamp fires       up to three times the current,
+                                           and 29 mA against 48.9 uA for a
                                            1 us ramp at fs_hot_high
 =========================================  ====================================
 
@@ -481,11 +493,12 @@ chip's VDD and VSS grid along their whole length, because a stripe fed from
 one end adds about 1 ohm.
 
 The rail metal from the pads to the cell adds to the rail voltage during a
-stress. The worst TLP peak is 2.475 V at ss_hot, which leaves 1.12 V to the
-3.6 V limit, and the clamp carries about 0.54 A under the TLP pulse. To keep
-that margin, the rail metal from the pads to the cell must stay below
-2.1 ohm for VDD and VSS together, about 1.0 ohm each. The cell's own rail
-metal is already inside the 2.475 V figure. The VF-TLP leaves 1.70 V at
+stress. The worst TLP peak is 2.128 V at ss_hot, which leaves 1.47 V to the
+3.6 V limit, and the clamp carries about 0.54 A under the TLP pulse. The
+rail metal from the pads to the cell must therefore stay below 2.7 ohm for
+VDD and VSS together. This datasheet budgets 1.0 ohm each, which keeps
+0.40 V of that margin in hand. The cell's own rail metal is already inside
+the 2.128 V figure. The VF-TLP leaves 1.71 V at
 about 0.30 A, which allows more, so the TLP sets the budget. Inside the cell
 the narrowest rail holds 27.6 um of width per ampere. Current density in the
 chip's own rail metal is not checked by any run of this cell. Where a long
@@ -493,26 +506,32 @@ rail puts a pad of the domain further than this budget from the cell,
 another cell is needed nearer that pad.
 
 The cell has no enable pin and is armed at all times, including power-up.
-The following table gives the peak clamp current on a power-up ramp to
-1.98 V, from the ramp bench on the extracted leaves at the six sign-off
-corners (``make model-records``), and Figure 6 gives the model between.
+The latch that drives T2 is reset at every rail from 0 V up unless its set
+detector acts, so a slow ramp does not set it. The following table gives
+the peak clamp current on a power-up ramp to 1.98 V, from the ramp bench
+on the extracted leaves at the six sign-off corners (``make
+model-records``), and Figure 6 gives the model between.
 
 ============  ===================================================
 Ramp time     Peak clamp current, transistors
 ============  ===================================================
-10 us         0.68 to 0.85 uA
-3.16 us       2.2 to 2.7 uA
-1 us          6.9 to 14.7 uA, but 34.7 mA at fs_hot_high (fires)
-316 ns        73 uA at sf_cold_low, 52 to 342 mA elsewhere (fires)
+10 us         0.82 to 0.99 uA
+3.16 us       2.5 to 4.6 uA
+1 us          11.7 to 48.9 uA, highest at fs_hot_high
+316 ns        72 uA at sf_cold_low, 0.33 mA at ff_cold, 0.32 to
+              0.34 A elsewhere (fires)
 ============  ===================================================
 
-A supply that ramps in 3 us or more is therefore safe at every corner. The
-specification's 1 V glitch draws at most 1.82 mA (fs_hot_high). A 1.25 V
-glitch draws more than 5 mA at ss_hot and fs_hot_high and, from 1.62 V, at
-tt, up to 141 mA, and a 1.5 V glitch fires the clamp at every corner
-(section 9 of the laiclamp design notes). A stress that lasts longer than
-the on-time, 107.9 ns at the earliest over mismatch, is not covered, and on
-a powered rail the limit of section 8 applies.
+A supply that ramps in 3 us draws at most 6.4 uA at every corner at 0, 27
+and 70 C (row ramp_3us, ``make test``), and one that ramps in 1 us at most
+48.9 uA at the six corners. The specification's 1 V glitch draws at most
+1.85 mA (fs_hot_high). A 1.25 V glitch draws more than 5 mA at fs_hot_high
+from 1.62 V and 1.98 V and at ss_hot from 1.62 V, up to 111 mA, and a
+1.5 V glitch fires inv1 and the NMOS array at every corner, up to 292 mA,
+while the latch stays reset (section 9 of the laiclamp design notes). A
+stress that lasts longer than the on-time, 140.3 ns at the earliest over
+mismatch, is not covered, and on a powered rail the limit of section 8
+applies.
 
 .. figure:: plots/ramp_time.png
    :width: 80%

@@ -32,7 +32,7 @@ given beside the device in its subcircuit.
      - l = 27.1 um each, 110.8 kohm at tt with the segments' heads
    * - laiclamp_timer
      - cap_mim_m3_1, 2 x 2 units
-     - 15.32 um x 15.32 um each, 1.92 pF at tt
+     - 15.1 um x 15.1 um each, 1.87 pF at tt
    * - laiclamp_driver
      - inv1 PMOS, pfet_01v8
      - 80 um in 16 fingers, L = 0.18 um
@@ -55,8 +55,9 @@ given beside the device in its subcircuit.
      - latch set NMOS and reset PMOS
      - 2 um each, L = 0.18 um
    * - laiclamp_driver
-     - latch keeper
-     - 1 um inverter at L = 0.18 um, feedback inverter 0.42 um at L = 1 um
+     - latch keeper, skewed to reset
+     - LB to Q: NMOS 1 um at L = 0.18 um, PMOS 0.42 um at L = 1 um;
+       Q to LB: PMOS 1 um at L = 0.18 um, NMOS 0.42 um at L = 1 um
    * - laiclamp_driver
      - T2 buffer, first stage
      - PMOS 4 um, NMOS 2 um, L = 0.18 um
@@ -226,8 +227,10 @@ ring do not run at the project's corners, so those cells are empty.
      - 54.9
 
 Over 20 mismatch samples in the same run, the on-time at sf_cold_low lies
-between 140.6 and 144.9 ns, the glitch current at fs_hot_high between 1.84
-and 1.88 mA, and the ramp current at ss_hot between 0.92 and 1.00 uA.
+between 140.3 and 144.0 ns, the glitch current at fs_hot_high between 1.84
+and 1.87 mA, the ramp current at ss_hot between 0.91 and 0.99 uA, the
+current on the 3 us ramp at fs_hot_high between 3.06 and 3.51 uA, and the
+phase margin at ss_cold between 53.4 and 53.7 degrees.
 
 4. Design failures
 ==================
@@ -347,7 +350,8 @@ in the first cut, so the ring is not numerical.
 
 The first cut held one 30.8 um MIM, which the kit's Magic generator would cut
 to its 30 um limit, 5 % less C, with a warning only, and netgen compares a
-MIM's sides to 1 %. The MIM is now a 2 x 2 array of 15.32 um units. The
+MIM's sides to 1 %. The MIM became a 2 x 2 array of 15.32 um units, 15.1 um
+since note 4.28. The
 timer resistor is drawn in 17 segments (section 4.11), and each adds its head
 resistance in simulation, so the schematic holds the segments as drawn.
 The layout script checks every generator device's outline against the size
@@ -762,6 +766,69 @@ in 4.18 is neither a ring nor real poles, so the measure raises an error on
 it, which voids the row instead of failing it with a figure. That case stays
 in the tests as a listed miss.
 
+4.27 Latch without a defined state at low rails
+-----------------------------------------------
+
+The latch's keeper was two inverters of one strength each way, 1 um at
+L = 0.18 um from LB to Q and 0.42 um at L = 1 um back. On a supply ramped
+from 0 to 1.98 V in 3 us through 1 ohm, RC lags the rail by the ramp's rate
+times tau, and below a rail of about 0.8 V both detectors sit in weak
+inversion: neither pulls S0 to the rail nor RS to VSS, and the keeper falls
+whichever way the corner tips it. Read on the extracted leaves at fs, 70 C,
+high passives (``signoff sim signoff/laiclamp.toml ramp --corner
+fs_hot_high --at ramp_time=3e-6 --samples 0``, with LB, S0, RS, Q, T1 and T2
+saved), at 0.91 us on a 0.60 V rail S0 was at 0.15 V and RS at 0.53 V, and
+LB had fallen to 0.25 V with Q at 0.55 V. By 1.07 us LB and T2 were at VSS,
+XPH had lifted T1 to 0.49 V, and the clamp drew 11.7 mA until invu reset
+the latch on a 0.78 V rail. At ff, 70 C LB had fallen to 0.25 V of 0.60 V
+when invu reset it, 3.6 uA on the leaves and 1.24 mA on the whole clamp in
+the run of the laiclamp design review, finding 23. The keeper is now skewed
+to reset: the inverter from LB to Q has its 1 um device on the NMOS side and
+its 0.42 um, L = 1 um device on the PMOS side, and the inverter back the
+other way round, so each pulls to the reset state with about 13 times the
+W/L of the side that would set. In the same runs, made before the timer
+change of note 4.28, LB is at 0.48 V and Q at 0.23 V at 0.91 us at fs, 70 C
+(0.42 V and 0.20 V at ff, 70 C), the latch never sets, and the peak current
+is 3.27 uA and 3.31 uA. The set device
+still pulls LB to 0.06 to 0.09 V against the keeper with S0 at a 1.8 V rail
+(schematic, DC, five processes at 27 C), and T2 falls under the VF-TLP
+0.01 ns later than before. On a 0.4 V rail the set cannot overturn the
+keeper at all but at sf, which costs nothing under a stress, since inv1
+drives T1 apart from the latch. Row ``ramp_3us`` holds the current on that
+ramp at every corner at 0, 27 and 70 C, and on the whole extracted clamp,
+and ``ramp_3us_mismatch`` over 20 samples at fs_hot_high. The keeper's long
+devices widened the driver by 0.82 um.
+
+4.28 Timer window at hot crossings after the latch
+--------------------------------------------------
+
+The first run of ``make crossings`` on the latch driver read tau at
+300.3 ns at sf_hot_high, 300.4 ns at fs_hot_high and 302.7 ns at
+ff_hot_high, past the window's 300 ns top, where the run of note 4.11 had
+read 298.7 ns at most. The gates of invs and invu on RC add to the timer's
+load, which also put ss_hot at 298.0 ns in the sign-off. Row ``timer_tau``
+runs at the four locked corners only, so the sign-off passed. The MIM units
+are now 15.1 um a side in place of 15.32 um, 2.8 % less C (1.87 pF at tt).
+The timer bench on the extracted leaves then reads 294.8 ns at ff_hot_high,
+292.5 ns at sf_hot_high and fs_hot_high, 290.3 ns at ss_hot and 166.0 ns at
+ss_cold_low, the lowest. The on-time at sf_cold_low falls from 142.3 to
+138.6 ns, and to 136.7 ns at worst over 20 mismatch samples. The timer cell
+is 0.44 um narrower.
+
+4.29 Trip bench read the latch's reset
+--------------------------------------
+
+The trip bench sweeps RC up from VSS on the driver alone and reads inv1's
+trip where T1 crosses half the rail. Since the latch, RC at VSS sets it at
+the start of the sweep, and each point of the sweep starts from the last,
+so XPH held T1 at the rail until invu reset the latch: the first rerun of
+``make trip`` on the latch driver read k at 2.98 V as 0.698 at fs_cold_low
+and 0.651 at sf_cold_low, against 0.594 and 0.549 for inv1 alone, while at
+tt, where the sweep let the latch go early, it read inv1's 0.584. The bench
+now holds T2 at each rail with a source, as the model's own trip deck does,
+so XPH stays off and the sweep reads inv1 alone. The rerun gives the same k
+at every corner and crossing as the run on the driver before the latch.
+
 5. Waveforms
 ============
 
@@ -826,10 +893,10 @@ Ramp (ramp bench, read at ss_hot, 1.98 V, extracted clamp)
 ``make powered-rail`` runs the VF-TLP pulse on a rail held at 1.62 V and at
 1.98 V behind 1 ohm and 100 nH, and the 1 V glitch from 1.62 V, at the four
 corners (``signoff/laiclamp.toml``, extracted leaves). The following table
-gives the run of its two commands on the present design, with the 8.1 kohm
-T2 damping resistor, the T1 snubber and the timer of section 4.11. The
-glitch was written to its own run folder (``--out``), because the target's
-default folder for it is shared with the model's glitch runs.
+gives the run of its two commands on the present design: the latch driver
+with the snubber of section 4.24, the keeper of section 4.27 and the timer
+of section 4.28. The glitch run shares its folder with the model's glitch
+runs, so it was made after ``make model-records``.
 
 .. list-table::
    :header-rows: 1
@@ -840,32 +907,34 @@ default folder for it is shared with the model's glitch runs.
      - Glitch from 1.62 V, ipeak (mA)
      - Glitch from 1.62 V, idelta (nA)
    * - tt
-     - 3.292
-     - 3.667
-     - 0.79
-     - 0.61
+     - 3.323
+     - 3.697
+     - 0.94
+     - 0.57
    * - ss_cold
-     - 3.386
-     - 3.767
-     - 0.42
-     - 2.54
+     - 3.413
+     - 3.796
+     - 0.44
+     - 2.38
    * - ss_hot
-     - 3.321
-     - 3.698
-     - 0.93
-     - 3.00
+     - 3.353
+     - 3.731
+     - 1.04
+     - 2.82
    * - ff_cold
-     - 3.228
-     - 3.603
-     - 0.78
+     - 3.263
+     - 3.639
+     - 0.99
      - 0.06
 
 On a powered rail inv1 cannot switch until the rail reaches the supply over
 its trip fraction, so the peak is set by the turn-on and not by the loop,
 which now settles within a cycle. From 1.98 V the peak passes 3.6 V at every
-corner, by 3 to 167 mV. The first cut's run gave 3.53 to 3.68 V there, and
-the T1 snubber, which slows T1's first rise, costs 0.08 to 0.09 V. From
-1.62 V the peak stays at or below 3.39 V. No row of the specification covers
+corner, by 39 to 196 mV. The first cut's run gave 3.53 to 3.68 V there, and
+the first T1 snubber, which slowed T1's first rise, cost 0.08 to 0.09 V; the
+run before the snubber of section 4.24 gave 3.60 to 3.77 V, so the larger
+snubber costs a further 0.03 V. From 1.62 V the peak stays at or below
+3.41 V. No row of the specification covers
 a powered rail, so no row is missed, but from 1.98 V the peak is above the
 3.6 V of the unpowered VF-TLP row at all four corners, and the laiclamp
 datasheet states this limit (section 8). The glitch from 1.62 V does not fire the clamp at any of
@@ -881,10 +950,10 @@ schematic of the top level). The crossings run at 1.62 V but for tt at 1.8 V
 and ff, 0 C, high passives and fs, 70 C, high passives (a sign-off corner of
 the project) at 1.98 V. The rows with a supply of their own set it, and the
 stress benches start unpowered. The following table gives the figures of
-that run on the present design, with the timer of section 4.11 and the
-8.1 kohm damping resistor of section 4.12, worst of the bench where a bench
-prints more than one (hot leakage at 1.98 V and 70 C, ramp and glitch at
-1.98 V).
+that run on the present design, the latch driver with the snubber of
+section 4.24, the keeper of section 4.27 and the timer of section 4.28,
+worst of the bench where a bench prints more than one (hot leakage at
+1.98 V and 70 C, ramp and glitch at 1.98 V).
 
 .. list-table::
    :header-rows: 1
@@ -900,172 +969,174 @@ prints more than one (hot leakage at 1.98 V and 70 C, ramp and glitch at
      - idelta (nA)
      - ring (%)
    * - ff_hot_low
-     - 176.5
-     - 135.9
-     - 2.24
-     - 1.72
-     - 364
-     - 0.97
-     - 1.56
-     - 0.09
-     - 0.0
-   * - sf_cold_high
-     - 286.2
-     - 184.5
-     - 2.28
-     - 1.78
-     - 8
-     - 0.78
-     - 0.39
-     - 2.65
-     - 15.8
-   * - sf_cold_low
-     - 169.0
-     - 108.3
-     - 2.23
-     - 1.80
-     - 8
-     - 0.68
-     - 0.34
-     - 0.06
-     - 0.0
-   * - sf_hot_high
-     - 296.4
-     - 212.6
-     - 2.37
-     - 1.79
-     - 8
-     - 0.79
-     - 0.91
-     - 3.13
-     - 15.0
-   * - sf_hot_low
-     - 175.1
-     - 124.9
-     - 2.31
-     - 1.80
-     - 8
-     - 0.68
-     - 0.82
-     - 0.08
-     - 3.1
-   * - fs_cold_high
-     - 286.2
-     - 219.2
-     - 2.32
-     - 1.79
-     - 126
-     - 0.85
-     - 1.10
-     - 2.63
-     - 15.4
-   * - fs_cold_low
-     - 169.0
-     - 128.9
-     - 2.26
-     - 1.79
-     - 126
-     - 0.76
-     - 0.98
-     - 0.06
-     - 9.0
-   * - fs_hot_high
-     - 296.4
-     - 249.8
-     - 2.41
-     - 1.85
-     - 126
-     - 0.85
-     - 1.82
-     - 3.14
-     - 12.7
-   * - fs_hot_low
-     - 175.1
-     - 147.0
-     - 2.34
-     - 1.84
-     - 126
-     - 0.74
-     - 1.68
-     - 0.08
-     - 3.3
-   * - tt_high
-     - 289.7
-     - 212.4
-     - 2.34
-     - 1.79
-     - 25
-     - 0.81
-     - 0.92
-     - 2.80
-     - 15.4
-   * - tt_low
-     - 171.1
-     - 124.9
-     - 2.28
-     - 1.79
-     - 25
-     - 0.71
-     - 0.82
-     - 0.07
-     - 6.4
-   * - ss_cold_low
-     - 167.7
-     - 119.1
-     - 2.32
-     - 1.87
-     - 4
-     - 0.71
-     - 0.41
-     - 0.06
-     - 7.3
-   * - ss_hot_low
-     - 173.7
-     - 136.2
-     - 2.41
-     - 1.90
-     - 4
-     - 0.72
-     - 0.92
-     - 0.08
-     - 6.1
-   * - ff_cold_high
-     - 288.4
-     - 195.6
-     - 2.14
-     - 1.62
-     - 364
-     - 0.79
+     - 174.8
+     - 173.9
+     - 1.95
+     - 1.73
+     - 368
      - 0.99
-     - 2.74
+     - 1.60
+     - 0.08
+     - 8.5
+   * - sf_cold_high
+     - 282.5
+     - 232.4
+     - 1.99
+     - 1.83
+     - 8
+     - 0.91
+     - 0.41
+     - 2.49
+     - 15.0
+   * - sf_cold_low
+     - 167.4
+     - 138.6
+     - 2.02
+     - 1.86
+     - 8
+     - 0.82
+     - 0.36
+     - 0.06
+     - 9.8
+   * - sf_hot_high
+     - 292.5
+     - 265.2
+     - 2.04
+     - 1.82
+     - 8
+     - 0.90
+     - 1.17
+     - 2.94
      - 14.3
+   * - sf_hot_low
+     - 173.4
+     - 156.9
+     - 2.06
+     - 1.84
+     - 8
+     - 0.79
+     - 1.05
+     - 0.08
+     - 8.4
+   * - fs_cold_high
+     - 282.5
+     - 281.9
+     - 1.98
+     - 1.79
+     - 129
+     - 0.94
+     - 1.39
+     - 2.46
+     - 14.9
+   * - fs_cold_low
+     - 167.4
+     - 168.1
+     - 1.99
+     - 1.81
+     - 129
+     - 0.81
+     - 1.24
+     - 0.06
+     - 9.9
+   * - fs_hot_high
+     - 292.6
+     - 319.4
+     - 2.03
+     - 1.79
+     - 129
+     - 0.93
+     - 1.85
+     - 2.95
+     - 14.4
+   * - fs_hot_low
+     - 173.4
+     - 189.3
+     - 2.04
+     - 1.81
+     - 129
+     - 0.82
+     - 1.69
+     - 0.08
+     - 9.4
+   * - tt_high
+     - 286.0
+     - 273.4
+     - 2.01
+     - 1.80
+     - 26
+     - 0.95
+     - 1.19
+     - 2.62
+     - 14.6
+   * - tt_low
+     - 169.5
+     - 161.8
+     - 2.02
+     - 1.83
+     - 26
+     - 0.83
+     - 1.05
+     - 0.06
+     - 9.5
+   * - ss_cold_low
+     - 166.0
+     - 150.3
+     - 2.09
+     - 1.92
+     - 4
+     - 0.87
+     - 0.42
+     - 0.05
+     - 9.0
+   * - ss_hot_low
+     - 172.0
+     - 172.5
+     - 2.14
+     - 1.91
+     - 4
+     - 0.80
+     - 1.11
+     - 0.07
+     - 9.0
+   * - ff_cold_high
+     - 284.8
+     - 254.4
+     - 1.83
+     - 1.66
+     - 368
+     - 0.95
+     - 1.36
+     - 2.57
+     - 13.9
    * - ff_hot_high
-     - 298.7
-     - 231.1
-     - 2.30
-     - 1.72
-     - 364
-     - 1.08
-     - 1.71
-     - 3.26
-     - 11.9
+     - 294.8
+     - 293.7
+     - 1.94
+     - 1.70
+     - 368
+     - 1.10
+     - 1.75
+     - 3.07
+     - 13.4
 
-Every row of the specification and of the project is met at every crossing.
-The run prints ``leak_typ`` and ``leak_typ_stretch`` as missed at seven and
-nine crossings, because it forces these rows of the typical corner at 27 C
-onto the crossings at 70 C. They are met in the sign-off. The timer's tau
-lies between 167.7 ns (ss_cold_low) and 298.7 ns (ff_hot_high), 1.3 ns below
-the top of its window (section 4.11). The loop ring is highest at sf, 0 C,
-high passives, 15.8 % after the timeout at 29 V, against 17.1 % at worst at
-the four sign-off corners on the whole extracted clamp. At fs, 0 C, low
-passives it reads 9.0 % (section 4.12). The TLP peak is highest at
-fs_hot_high (2.41 V) and the VF-TLP peak at ss_hot_low (1.90 V). The
-shortest on-time, 108.3 ns at sf_cold_low, is kept as a corner of the
-sign-off, and the highest glitch current, 1.82 mA at fs_hot_high, too, each
-with a row over 20 mismatch samples.
+Every row of the specification and of the project that the run holds is
+met at every crossing. The run prints ``leak_typ`` and ``leak_typ_stretch``
+as missed at seven and nine crossings, because it forces these rows of the
+typical corner at 27 C onto the crossings at 70 C. They are met in the
+sign-off. The timer's tau lies between 166.0 ns (ss_cold_low) and 294.8 ns
+(ff_hot_high), 5.2 ns below the top of its window (section 4.28). The loop
+ring is highest at sf, 0 C, high passives, 15.0 % after the timeout at
+29 V. The TLP peak is highest at ss_hot_low (2.14 V) and the VF-TLP peak at
+ss_cold_low (1.92 V). The 3 us ramp of row ``ramp_3us``, which the run also
+takes at 0, 27 and 70 C at each crossing, draws 6.16 uA at most
+(fs_cold_high at 0 C). The shortest on-time, 138.6 ns at sf_cold_low, is
+kept as a corner of the sign-off, and the highest glitch current, 1.85 mA
+at fs_hot_high, too, each with a row over 20 mismatch samples. ``make
+crossings`` exits non-zero for the two ``leak_typ`` rows alone.
 
 ``make trip`` runs the trip bench at the sign-off corners and every crossing.
-The following table gives the figures of its run on the present design at
+The following table gives the figures of its run on the present design,
+with the bench's fix of section 4.29, at
 each process and temperature. The passives do not move them, and the column
 at the corner's supply differs between fs_hot_low and fs_hot_high only
 because fs_hot_high runs at 1.98 V.
@@ -1142,11 +1213,11 @@ The following table gives the leaves' outlines.
      - Size (um)
      - Area (um2)
    * - laiclamp_timer
-     - 71.17 x 38.44
-     - 2736
+     - 70.73 x 38.00
+     - 2688
    * - laiclamp_driver
-     - 59.68 x 24.09
-     - 1438
+     - 91.79 x 38.00
+     - 3488
    * - laiclamp_nclamp
      - 39.08 x 14.95
      - 584
@@ -1154,17 +1225,21 @@ The following table gives the leaves' outlines.
      - 48.23 x 15.10
      - 728
    * - laiclamp
-     - 185.01 x 38.95
-     - 7206
+     - 216.68 x 38.95
+     - 8440
 
 The timer sits at the left, the driver beside it, and the arrays at the right,
 the PMOS array below the NMOS array, so that T1 and T2 run some 5 um on 2 um
 metal3 and metal2 from the driver's right edge to the arrays' gate ports. VDD
 and VSS are 3.2 um metal5 stripes along the top and the bottom of the cell,
 with five comb fingers of each net over the arrays, which land on their
-metal4 rails through 18 via4 arrays of eight cuts. The cell is 1206 um2 over
-the 6000 um2 of the architecture's budget. The T1 snubber's MIM costs 84 um2
-of this, and the timer's 1.41 um resistor segments (section 4.11) the rest.
+metal4 rails through 18 via4 arrays of eight cuts. The cell is 2440 um2 over
+the 6000 um2 of the architecture's budget. The timer's 1.41 um resistor
+segments (section 4.11) cost about 1100 um2 of this, and the latch with its
+detectors (section 4.18) 881 um2 of the driver's width; the T1 snubber's two
+MIM units stand in the row's free height above and below the driver's
+straps (section 4.24), and the keeper's long devices (section 4.27) add
+32 um2.
 
 The script computes the rail metal resistance from the drawn widths and
 lengths with the typical sheet and via resistances of the kit's Magic
@@ -1196,12 +1271,16 @@ the four corners. Every one is met.
      - Greatest
    * - laiclamp_timer
      - tau of the timer alone (ns)
-     - 166.2 (ff_cold)
-     - 289.3 (ss_hot)
+     - 161.6 (ff_cold)
+     - 281.4 (ss_hot)
    * - laiclamp_driver
      - T1 rise under VF-TLP into the arrays (ns)
-     - 0.41 (ff_cold)
-     - 0.44 (ss_cold)
+     - 0.52 (ff_cold)
+     - 0.56 (ss_cold)
+   * - laiclamp_driver
+     - T2 fall under VF-TLP into the arrays (ns)
+     - 0.50 (ff_cold)
+     - 0.57 (ss_cold)
    * - laiclamp_nclamp
      - drain current at 3.0 V, gate on (A)
      - 0.634 (ss_hot)
@@ -1364,7 +1443,8 @@ The planted fault ``short_timer_resistor`` takes the model's on-time to
 project's two, runs the transistor benches that it is compared with, prints
 the tables below and writes ``doc/plots/iv.png``,
 ``doc/plots/leakage_temperature.png`` and ``doc/plots/ramp_time.png``. The
-figures are those of its run on the design as drawn now. Its transistor runs
+figures are those of its run on the design as drawn now, with the keeper
+skewed to reset (note 4.27). Its transistor runs
 are all on the extracted leaves joined as in the schematic of the top level:
 ``tlp_iv`` (TLP pulses of 5 to 55 V, rail and clamp current averaged over 80
 to 100 ns), ``leak`` at 1.98 V and 70 C, ``ramp`` at 10, 3.16 and 1 us and
@@ -1388,9 +1468,9 @@ in the model.
    ===========  =====  ======  =====  ======  =====
 
 Against the 36 transistor points of ``tlp_iv`` the model's rail voltage
-differs by -3.8 to +2.6 %, the largest at ff_cold (-3.8 % at 0.18 and
-0.37 A, +2.6 % at 1.04 A). The clamp carries 1 A at 2.94 to 3.28 V on
-the transistors.
+differs by -3.8 to +3.0 %, the largest at ff_cold (-3.8 % at 0.18 A,
+-3.7 % at 0.37 A, +3.0 % at 1.04 A). The clamp carries 1.03 to 1.04 A at
+2.93 to 3.28 V on the transistors.
 
 The model's leakage at 1.98 V from 0 to 70 C reads as follows.
 
@@ -1399,16 +1479,16 @@ The model's leakage at 1.98 V from 0 to 70 C reads as follows.
    ===========  =====  =====  =====  =====  ====  ====  ====  ====
    corner       0 C    10 C   20 C   30 C   40 C  50 C  60 C  70 C
    ===========  =====  =====  =====  =====  ====  ====  ====  ====
-   tt           0.243  0.484  0.967  1.93   3.86  7.7   15.4  30.8
-   ss_cold      0.23   0.344  0.516  0.782  1.2   1.86  2.93  4.72
-   ss_hot       0.23   0.344  0.516  0.782  1.2   1.86  2.93  4.72
-   ff_cold      2.08   4.47   9.59   20.6   44.2  94.8  203   437
-   sf_cold_low  0.22   0.371  0.626  1.06   1.82  3.12  5.41  9.44
-   fs_hot_high  0.69   1.49   3.21   6.92   14.9  32.2  69.3  149
+   tt           0.253  0.503  1      1.99   3.97  7.91  15.8  31.5
+   ss_cold      0.237  0.355  0.534  0.811  1.24  1.93  3.04  4.88
+   ss_hot       0.237  0.355  0.534  0.811  1.24  1.93  3.04  4.88
+   ff_cold      2.13   4.56   9.76   20.9   44.8  96.1  206   442
+   sf_cold_low  0.23   0.385  0.649  1.1    1.87  3.2   5.52  9.6
+   fs_hot_high  0.717  1.54   3.32   7.14   15.4  33.1  71.2  153
    ===========  =====  =====  =====  =====  ====  ====  ====  ====
 
-At 70 C the model reads 17 to 22 % above the leak bench (25.1 nA at tt,
-364 nA at ff_cold on the transistors). The leakage bends away from a pure
+At 70 C the model reads 17 to 22 % above the leak bench (25.7 nA at tt,
+368 nA at ff_cold on the transistors). The leakage bends away from a pure
 exponential between 0 and 70 C, and the law fitted through 0, 27 and 70 C
 overshoots at its end. The leak bench also runs at ngspice's default gmin,
 the model's leakage deck at 1e-15 S.
@@ -1418,16 +1498,16 @@ follows in the model.
 
 ::
 
-   ===========  ========  ========  ========  ========  ====  =======  =======  =======  =====  =======  =======  =======  ======
-   corner       100 ns    178 ns    316 ns    562 ns    1 us  1.78 us  3.16 us  5.62 us  10 us  17.8 us  31.6 us  56.2 us  100 us
-   ===========  ========  ========  ========  ========  ====  =======  =======  =======  =====  =======  =======  =======  ======
-   tt           3.56e+05  3.55e+05  2.57e+05  54.2      7.15  3.78     2.11     1.19     0.678  0.382    0.222    0.126    0.0712
-   ss_cold      3.3e+05   3.3e+05   3.13e+05  69.8      7.41  4.06     2.3      1.3      0.734  0.409    0.239    0.13     0.0795
-   ss_hot       3.24e+05  3.24e+05  3.18e+05  9.91e+04  15.8  4.3      2.31     1.3      0.729  0.422    0.246    0.149    0.0791
-   ff_cold      4.21e+05  4.05e+05  3.25e+04  13.7      6.16  3.45     1.94     1.1      0.618  0.355    0.207    0.129    0.0666
-   sf_cold_low  3.62e+05  3.12e+05  81.8      11.1      6.17  3.48     1.96     1.11     0.637  0.353    0.207    0.112    0.066
-   fs_hot_high  3.5e+05   3.5e+05   3.46e+05  2.01e+05  662   5.81     2.61     1.47     0.889  0.561    0.391    0.279    0.23
-   ===========  ========  ========  ========  ========  ====  =======  =======  =======  =====  =======  =======  =======  ======
+   ===========  ========  ========  ========  ========  =======  =======  =======  =======  =====  =======  =======  =======  ======
+   corner       100 ns    178 ns    316 ns    562 ns    1 us     1.78 us  3.16 us  5.62 us  10 us  17.8 us  31.6 us  56.2 us  100 us
+   ===========  ========  ========  ========  ========  =======  =======  =======  =======  =====  =======  =======  =======  ======
+   tt           3.56e+05  3.56e+05  3.21e+05  3.13e+03  7.33     3.86     2.16     1.22     0.684  0.385    0.217    0.123    0.0698
+   ss_cold      3.3e+05   3.3e+05   3.27e+05  2.77e+04  7.57     4.15     2.33     1.31     0.738  0.415    0.233    0.131    0.074
+   ss_hot       3.24e+05  3.24e+05  3.24e+05  1.51e+05  15.8     4.39     2.36     1.32     0.745  0.421    0.239    0.136    0.0788
+   ff_cold      4.22e+05  4.22e+05  1.5e+05   14.5      6.35     3.54     1.99     1.12     0.631  0.356    0.201    0.114    0.065
+   sf_cold_low  3.63e+05  3.51e+05  80.8      11.4      6.34     3.57     2.01     1.13     0.635  0.358    0.201    0.113    0.0637
+   fs_hot_high  3.5e+05   3.5e+05   3.5e+05   2.91e+05  2.9e+04  6.01     2.67     1.5      0.903  0.573    0.389    0.285    0.228
+   ===========  ========  ========  ========  ========  =======  =======  =======  =======  =====  =======  =======  =======  ======
 
 The transistors were run at four of those ramp times, as the following table
 gives.
@@ -1437,39 +1517,47 @@ gives.
    ===========  =======  ==============  =========  =============
    corner       ramp     transistor, uA  model, uA  difference, %
    ===========  =======  ==============  =========  =============
-   tt           10 us    0.758           0.678      -10.5
-   tt           3.16 us  2.5             2.13       -15.1
-   tt           1 us     7.3             7.15       -2.0
-   tt           316 ns   2.61e+05        2.58e+05   -1.4
-   ss_cold      10 us    0.803           0.734      -8.6
-   ss_cold      3.16 us  2.73            2.28       -16.5
-   ss_cold      1 us     7.68            7.41       -3.6
-   ss_cold      316 ns   3.18e+05        3.13e+05   -1.3
-   ss_hot       10 us    0.815           0.729      -10.6
-   ss_hot       3.16 us  2.48            2.31       -6.8
-   ss_hot       1 us     14.7            15.8       +7.1
-   ss_hot       316 ns   3.16e+05        3.18e+05   +0.6
-   ff_cold      10 us    0.693           0.618      -10.8
-   ff_cold      3.16 us  2.25            1.94       -13.8
-   ff_cold      1 us     6.89            6.16       -10.6
-   ff_cold      316 ns   5.2e+04         3.29e+04   -36.7
-   sf_cold_low  10 us    0.684           0.637      -6.9
-   sf_cold_low  3.16 us  2.18            1.96       -10.1
-   sf_cold_low  1 us     7.47            6.17       -17.4
-   sf_cold_low  316 ns   72.9            82.3       +12.8
-   fs_hot_high  10 us    0.849           0.889      +4.7
-   fs_hot_high  3.16 us  2.58            2.6        +0.5
-   fs_hot_high  1 us     3.47e+04        662        -98.1
-   fs_hot_high  316 ns   3.42e+05        3.46e+05   +1.4
+   tt           10 us    0.889           0.684      -23.1
+   tt           3.16 us  3.48            2.16       -37.9
+   tt           1 us     17.8            7.33       -58.9
+   tt           316 ns   3.44e+05        3.21e+05   -6.6
+   ss_cold      10 us    0.99            0.738      -25.5
+   ss_cold      3.16 us  3.83            2.33       -39.0
+   ss_cold      1 us     24.1            7.57       -68.6
+   ss_cold      316 ns   3.25e+05        3.27e+05   +0.8
+   ss_hot       10 us    0.923           0.745      -19.3
+   ss_hot       3.16 us  4.55            2.36       -48.0
+   ss_hot       1 us     14.9            15.8       +6.0
+   ss_hot       316 ns   3.19e+05        3.24e+05   +1.5
+   ff_cold      10 us    0.828           0.631      -23.8
+   ff_cold      3.16 us  2.91            1.99       -31.5
+   ff_cold      1 us     21.7            6.35       -70.8
+   ff_cold      316 ns   333             1.5e+05    +44936.0
+   sf_cold_low  10 us    0.818           0.635      -22.3
+   sf_cold_low  3.16 us  2.53            2.01       -20.6
+   sf_cold_low  1 us     11.7            6.34       -45.7
+   sf_cold_low  316 ns   72.1            81.2       +12.6
+   fs_hot_high  10 us    0.928           0.903      -2.6
+   fs_hot_high  3.16 us  3.04            2.67       -12.3
+   fs_hot_high  1 us     48.9            2.9e+04    +59205.4
+   fs_hot_high  316 ns   3.43e+05        3.5e+05    +2.0
    ===========  =======  ==============  =========  =============
 
-On the transistors a ramp of 3.16 us or slower draws at most 2.7 uA at
-every corner, and a ramp of 1 us at most 14.7 uA, except at fs_hot_high,
-where it fires the clamp (34.7 mA). A 316 ns ramp fires the clamp at every
-corner but sf_cold_low. The model follows within 17 % away from the point
-where the clamp fires, and misses that point at fs_hot_high, where it reads
-0.66 mA for the 1 us ramp against 34.7 mA, so the model is not a safe bound
-near it.
+On the transistors a ramp of 3.16 us or slower draws at most 4.6 uA at
+every corner, and a ramp of 1 us at most 48.9 uA (fs_hot_high). With the
+keeper of one strength each way (same bench on the design before notes
+4.27 and 4.28), the latch fell to set at a low rail, and the 1 us ramp drew
+127 mA at fs_hot_high and the 316 ns ramp 270 mA at ff_cold. A 316 ns ramp
+fires the clamp at tt, ss_cold, ss_hot and fs_hot_high (0.32 to 0.34 A),
+and draws 0.33 mA at ff_cold and 72 uA at sf_cold_low. The model reads 3 to
+48 % below the transistors on the 10 us and 3.16 us ramps and 46 to 71 %
+below on the 1 us ramp (6 % above at ss_hot); the cause of the gap has not
+been run down. It also misses the
+point where the clamp fires: its latch sets wherever RC is
+below invs' trip on a rail above the fitted set level, with no keeper to
+hold it reset, so it reads 29 mA for the 1 us ramp at fs_hot_high against
+48.9 uA, and 150 mA for the 316 ns ramp at ff_cold against 0.33 mA. Near
+that point the model is a bound from above, not an estimate.
 
 The peak clamp current during a 100 ns glitch, against its size and the
 supply it starts from, was run on the transistors and the model as follows.
@@ -1479,50 +1567,53 @@ supply it starts from, was run on the transistors and the model as follows.
    ===========  =======  =======  ==============  =========  =============
    corner       from, V  step, V  transistor, mA  model, mA  difference, %
    ===========  =======  =======  ==============  =========  =============
-   tt           1.62     1        0.792           0.84       +6.1
-   tt           1.62     1.25     7.8             16.2       +107.7
-   tt           1.62     1.5      200             205        +2.6
-   tt           1.98     1        0.878           0.937      +6.8
-   tt           1.98     1.25     3.03            3.02       -0.5
-   tt           1.98     1.5      134             149        +11.8
-   ss_cold      1.62     1        0.42            0.424      +0.8
-   ss_cold      1.62     1.25     1.96            2.03       +3.7
-   ss_cold      1.62     1.5      153             157        +2.8
-   ss_cold      1.98     1        0.468           0.478      +2.2
-   ss_cold      1.98     1.25     2.13            2.17       +1.8
-   ss_cold      1.98     1.5      73.4            99.2       +35.1
-   ss_hot       1.62     1        0.929           0.983      +5.8
-   ss_hot       1.62     1.25     41              58.7       +43.1
-   ss_hot       1.62     1.5      246             247        +0.0
-   ss_hot       1.98     1        1.01            1.08       +6.8
-   ss_hot       1.98     1.25     6.51            9.97       +53.3
-   ss_hot       1.98     1.5      184             185        +0.2
-   ff_cold      1.62     1        0.779           0.838      +7.5
-   ff_cold      1.62     1.25     2.85            2.83       -0.9
-   ff_cold      1.62     1.5      148             166        +12.0
-   ff_cold      1.98     1        0.872           0.95       +8.9
-   ff_cold      1.98     1.25     3.08            2.99       -2.9
-   ff_cold      1.98     1.5      93.8            110        +16.9
-   sf_cold_low  1.62     1        0.303           0.303      -0.0
-   sf_cold_low  1.62     1.25     1.65            1.75       +6.1
-   sf_cold_low  1.62     1.5      69.2            91.3       +31.8
-   sf_cold_low  1.98     1        0.339           0.344      +1.4
-   sf_cold_low  1.98     1.25     1.8             1.88       +4.9
-   sf_cold_low  1.98     1.5      22.9            45.8       +99.8
-   fs_hot_high  1.62     1        1.67            1.88       +12.3
-   fs_hot_high  1.62     1.25     141             145        +2.6
-   fs_hot_high  1.62     1.5      336             331        -1.4
-   fs_hot_high  1.98     1        1.82            2.04       +12.1
-   fs_hot_high  1.98     1.25     65.9            82         +24.4
-   fs_hot_high  1.98     1.5      279             267        -4.3
+   tt           1.62     1        0.94            0.909      -3.3
+   tt           1.62     1.25     3.64            11.1       +206.5
+   tt           1.62     1.5      168             199        +18.3
+   tt           1.98     1        1.13            1.02       -10.3
+   tt           1.98     1.25     2.93            2.66       -9.2
+   tt           1.98     1.5      110             144        +30.8
+   ss_cold      1.62     1        0.439           0.456      +4.0
+   ss_cold      1.62     1.25     1.98            2.2        +11.1
+   ss_cold      1.62     1.5      123             152        +23.9
+   ss_cold      1.98     1        0.488           0.517      +6.0
+   ss_cold      1.98     1.25     2.16            2.31       +6.8
+   ss_cold      1.98     1.5      58.8            95.3       +62.1
+   ss_hot       1.62     1        1.04            1.03       -0.7
+   ss_hot       1.62     1.25     27.9            51.5       +84.5
+   ss_hot       1.62     1.5      209             241        +15.3
+   ss_hot       1.98     1        1.29            1.14       -11.5
+   ss_hot       1.98     1.25     4.44            7.19       +61.9
+   ss_hot       1.98     1.5      144             179        +24.4
+   ff_cold      1.62     1        0.985           0.919      -6.7
+   ff_cold      1.62     1.25     2.87            2.82       -1.6
+   ff_cold      1.62     1.5      130             159        +22.4
+   ff_cold      1.98     1        1.21            1.06       -12.6
+   ff_cold      1.98     1.25     3.1             2.98       -4.1
+   ff_cold      1.98     1.5      76.7            105        +36.8
+   sf_cold_low  1.62     1        0.32            0.325      +1.5
+   sf_cold_low  1.62     1.25     1.66            1.95       +16.9
+   sf_cold_low  1.62     1.5      51.8            84.4       +62.9
+   sf_cold_low  1.98     1        0.358           0.37       +3.5
+   sf_cold_low  1.98     1.25     1.86            2.08       +11.8
+   sf_cold_low  1.98     1.5      13.9            36.3       +160.8
+   fs_hot_high  1.62     1        1.7             1.94       +14.3
+   fs_hot_high  1.62     1.25     111             140        +26.8
+   fs_hot_high  1.62     1.5      292             326        +11.4
+   fs_hot_high  1.98     1        1.85            2.09       +13.4
+   fs_hot_high  1.98     1.25     53.4            77.7       +45.5
+   fs_hot_high  1.98     1.5      233             262        +12.4
    ===========  =======  =======  ==============  =========  =============
 
-The 1 V glitch of the specification draws at most 1.82 mA (fs_hot_high, from
-1.98 V) on the transistors, and the model reads 0 to 12 % above. A 1.25 V
-glitch draws more than the 5 mA of the project's glitch row from 1.62 V at
-tt, ss_hot and fs_hot_high (7.8, 41 and 141 mA) and from 1.98 V at ss_hot
-and fs_hot_high (6.5 and 65.9 mA), and a 1.5 V glitch fires the clamp at
-every corner (22.9 to 336 mA). Near the point where the clamp fires the model reads up to
-twice the transistors' current (7.8 against 16.2 mA at tt, 1.25 V from
-1.62 V), and elsewhere within 35 %. The model's full tables for the three
+The 1 V glitch of the specification draws at most 1.85 mA (fs_hot_high, from
+1.98 V) on the transistors, and the model reads -13 to +14 % from it. A
+1.25 V glitch draws more than the 5 mA of the project's glitch row from
+1.62 V at ss_hot and fs_hot_high (27.9 and 111 mA) and from 1.98 V at
+fs_hot_high (53.4 mA), and a 1.5 V glitch fires inv1 and the NMOS array at
+every corner (13.9 to 292 mA). In none of these runs does T2 fall below
+99 % of the rail, so the latch stays reset and the PMOS array off. Near
+the point where the clamp fires the model reads up to three times the
+transistors' current (11.1 against 3.64 mA at tt, 1.25 V from 1.62 V,
+and 36.3 against 13.9 mA at sf_cold_low, 1.5 V from 1.98 V), and
+elsewhere within 85 %. The model's full tables for the three
 supplies are printed by ``make model-records``.

@@ -155,7 +155,8 @@ The following table lists every case that held for the plan or the first cut.
        mismatch. A resistor drawn in segments adds the head resistance of
        each segment in simulation only.
      - serious
-     - The MIM is a 2 x 2 array of 15.32 um units and the resistor four
+     - The MIM is a 2 x 2 array of units (15.32 um then, 15.1 um since
+       design notes 4.28) and the resistor four
        segments of 28.35 um, both written in the schematic as drawn. R grows
        by 2 %, which moves the on-time at that corner to 106.6 ns on the
        schematic and keeps tau at ss_hot below 300 ns.
@@ -242,9 +243,16 @@ The following table lists every case that held for the plan or the first cut.
        and 5.99 mA at fs, 70 C, because the latch has no defined state
        while neither detector acts at low rails.
      - serious
-     - Not built. The latch must be reset whenever the set detector does
-       not act, at every rail from 0 to 1.98 V.
-     - Pending row ``ramp_3us``.
+     - The keeper is skewed to reset: each of its inverters pulls to the
+       reset state with about 13 times the W/L of its other side, so the
+       latch stays reset while neither detector acts, and only the set
+       detector overturns it (laiclamp design notes, 4.27). The 3 us ramp
+       draws at most 6.4 uA on the extracted leaves and 5.1 uA on the
+       whole extracted clamp.
+     - Rows ``ramp_3us`` (every corner of both configurations at 0, 27
+       and 70 C) and ``ramp_3us_mismatch`` (20 samples at fs_hot_high),
+       and the planted fault ``set_dominant_keeper``, which swaps the
+       keeper's skew and is caught by ``ramp_3us``.
    * - 24
      - loop_pm cleared its row by 0.2 degrees on the extracted leaves,
        without the drawn T1 route.
@@ -254,15 +262,17 @@ The following table lists every case that held for the plan or the first cut.
        0.36 kohm and 1.83 pF, which gives 53.8 degrees at ss_cold on the
        whole extracted clamp.
      - Rows ``loop_pm`` and ``loop_gm`` in ``signoff/laiclamp_top.toml``
-       and ``signoff/laiclamp.toml``. The margin over 20 mismatch samples
-       is not run.
+       and ``signoff/laiclamp.toml``, and ``loop_pm_mismatch`` over 20
+       samples at ss_cold, the corner of the lowest margin, on the
+       extracted leaves (53.4 degrees at worst).
    * - 25
      - With XPH, T1 at the rail means the latch is set, false sets
        included, so a hold armed by T1 would arm on them.
      - low
      - The holding mode, not built, is to be armed by the latch's set
-       state once finding 23 is fixed.
-     - Pending row ``ramp_3us``.
+       state, which the keeper's skew now keeps for a real trigger.
+     - Rows ``ramp_3us`` and ``glitch_t2`` hold the latch reset on a slow
+       ramp and a glitch; the holding mode's own rows are not built.
    * - 26
      - The block diagram, the datasheet's figures and the sizing table
        described the earlier driver.
@@ -270,5 +280,6 @@ The following table lists every case that held for the plan or the first cut.
      - The README's diagram, the sizing table of the laiclamp design notes
        and the datasheet's tables and plots were redrawn from the present
        driver and its sign-off run.
-     - The datasheet's crossing table still comes from the earlier driver,
-       and says so.
+     - The datasheet's tables and plots name the run that made each; the
+       crossing and powered-rail tables were rerun on the present
+       driver.

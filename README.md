@@ -7,7 +7,7 @@
 laiclamp is a low-leakage RC-triggered power-rail ESD clamp for the 1.8 V core
 domain of SKY130, delivered as a hard IP cell. It sits between VDD and VSS,
 draws about 1 nA at 1.8 V and 27 C in normal operation, and holds the rail
-near 2.0 V while it shunts a 0.5 A, 100 ns stress. The cell is drawn, 216 um
+near 2.0 V while it shunts a 0.5 A, 100 ns stress. The cell is drawn, 217 um
 by 39 um, with VDD and VSS on metal5.
 
 The trigger is the dual-polarity trigger of the low-leakage fast turn-on SCR
@@ -52,11 +52,13 @@ regulates the NMOS array alone against a stress that goes on. A 0.36 kohm,
 1.83 pF snubber from T1 to VSS damps that loop. In normal operation RC sits at
 VDD, T1 at VSS, the latch is reset and T2 at VDD, and both arrays are off.
 The latch and its detectors read RC only, so T2 never depends on the value at
-which T1 regulates.
+which T1 regulates. The latch's keeper is skewed to reset, so that on a slow
+supply ramp, where both detectors sit in weak inversion below about 0.8 V,
+the latch stays reset and only the set detector can set it.
 
 | Cell | Ports | Contents |
 |---|---|---|
-| laiclamp_timer | VDD VSS RC | res_high_po_1p41 in 17 segments, 110.8 kohm, and cap_mim_m3_1 in four units, 1.92 pF |
+| laiclamp_timer | VDD VSS RC | res_high_po_1p41 in 17 segments, 110.8 kohm, and cap_mim_m3_1 in four units, 1.87 pF |
 | laiclamp_driver | VDD VSS RC T1 T2 | inv1 (RC to T1), the T1 hold device, the two RC detectors, the T2 latch and its buffer, and the T1 snubber |
 | laiclamp_nclamp | VDD VSS T1 | nfet_01v8, 640 um in 8 units, L = 0.15 um |
 | laiclamp_pclamp | VDD VSS T2 | pfet_01v8, 800 um in 10 units, L = 0.17 um |
@@ -77,22 +79,25 @@ every bench adds the rail metal resistance that the layout script computes.
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Leakage, 1.8 V, 27 C, tt | at most 50 nA | 1.05 nA | tt | extracted leaves |
-| Leakage, 1.98 V, 70 C | at most 5 uA | 369 nA | ff_cold | whole extracted clamp |
+| Leakage, 1.98 V, 70 C | at most 5 uA | 368 nA | ff_cold | whole extracted clamp |
 | Rail during the TLP pulse | at most 3.6 V | 2.13 V | ss_hot | whole extracted clamp |
 | Rail peak under the VF-TLP pulse | at most 3.6 V | 1.89 V | ss_cold | whole extracted clamp |
-| Peak clamp current, 10 us ramp to 1.98 V | at most 100 uA | 0.98 uA | ss_hot | whole extracted clamp |
-| Same, 20 mismatch samples at ss_hot | at most 100 uA | 1.00 uA | ss_hot | extracted leaves |
+| Peak clamp current, 10 us ramp to 1.98 V | at most 100 uA | 1.02 uA | ss_cold | whole extracted clamp |
+| Same, 20 mismatch samples at ss_hot | at most 100 uA | 0.99 uA | ss_hot | extracted leaves |
 | Clamp current 2 us after the 1 V glitch, from its steady value | at most 100 nA | 3.3 nA | ss_hot | whole extracted clamp |
 | Rail 2 us after the 1 V glitch, from the supply | at most 10 mV | 0.20 mV | every corner | whole extracted clamp |
 | Rail during the TLP pulse, whole clamp at tt | at most 3.6 V | 2.01 V | tt | extracted leaves |
 | Trigger on-time under a sustained stress | at least 100 ns | 142.3 ns | sf_cold_low | extracted leaves |
 | On-time to the end of the TLP's fall | at least 118 ns | 142.3 ns | sf_cold_low | extracted leaves |
-| Same, 20 mismatch samples at sf_cold_low | at least 118 ns | 140.6 ns | sf_cold_low | extracted leaves |
+| Same, 20 mismatch samples at sf_cold_low | at least 118 ns | 140.3 ns | sf_cold_low | extracted leaves |
 | Highest clamp current during the 1 V glitch | at most 5 mA | 1.28 mA | ss_hot | whole extracted clamp |
-| Same, at the project's corners and 20 mismatch samples at fs_hot_high | at most 5 mA | 1.88 mA | fs_hot_high | extracted leaves |
+| Same, at the project's corners and 20 mismatch samples at fs_hot_high | at most 5 mA | 1.87 mA | fs_hot_high | extracted leaves |
+| Peak clamp current, 3 us ramp to 1.98 V, at 0, 27 and 70 C | at most 100 uA | 5.14 uA | ss_cold at 70 C | whole extracted clamp |
+| Same, at the project's corners and 20 mismatch samples at fs_hot_high | at most 100 uA | 6.41 uA | fs_hot_high at 0 C | extracted leaves |
 | Lowest T2 during the 1 V glitch, of the rail | at least 90 % | 99.7 % | ss_hot | whole extracted clamp |
 | Loop phase margin at T1, 20 mA to 0.52 A and a powered rail | at least 45 deg | 53.8 deg | ss_cold | whole extracted clamp |
 | Same, at the project's corners | at least 45 deg | 54.0 deg | sf_cold_low | extracted leaves |
+| Same, 20 mismatch samples at ss_cold | at least 45 deg | 53.4 deg | ss_cold | extracted leaves |
 | Loop gain at T1 at 100 GHz, same points, a bound on the gain margin | at least 10 dB | 40.2 dB | ss_hot | whole extracted clamp |
 | Rail ripple after the timeout, sources of 2.5 to 29 V held 800 ns | at most 20 mV | 7.1 mV | ff_cold | whole extracted clamp |
 | Same, at the project's corners | at most 20 mV | 8.4 mV | sf_cold_low | extracted leaves |
@@ -108,9 +113,9 @@ Both stretch rows are met: 2.13 V against 3.0 V under the TLP pulse, and
 below the top of its window, because the two detectors of RC add their gates
 to the timer's load. Each leaf's own row is met at the four
 corners on its extraction: timer tau alone 166.2 to 289.3 ns (146 to 294 ns),
-T1 rise and T2 fall into the arrays at most 0.55 ns (each at most 1 ns), and
+T1 rise and T2 fall into the arrays at most 0.57 ns (each at most 1 ns), and
 0.63 A and 0.31 A of NMOS and PMOS array current at 3 V (at least 0.35 A and
-0.2 A). The three planted circuit faults and the layout fault are caught. The
+0.2 A). The four planted circuit faults and the layout fault are caught. The
 loop's phase never reaches -180 degrees below 100 GHz, the top of the
 loop-gain sweep, so the gain margin row reads the loop gain there, a bound
 that holds while the gain keeps falling.
@@ -122,14 +127,13 @@ TLP peak with `bench/tlp.sp` on the same extracted leaves. The laiclamp
 datasheet (`doc/datasheet.rst`) gives the cell's electrical table, its
 curves and its integration notes.
 
-The drawn clamp is 216.3 um by 38.95 um, 8425 um2, over the 6000 um2 that
+The drawn clamp is 216.7 um by 38.95 um, 8440 um2, over the 6000 um2 that
 the architecture budgets, because the latch and its detectors widened the
 driver. The rail metal from the
 metal5 pins to the farthest array finger is 0.023 ohm on VDD and 0.043 ohm on
 VSS, and the narrowest rail holds 27.6 um of metal width per ampere of the
 0.52 A stress current. `signoff/pending`, which CI prints, lists the open
-parts: the area, and the row on a supply ramped to 1.98 V in 3 us, which a
-latch without a defined state at low rails still fails. The laiclamp design
+part: the area. The laiclamp design
 notes hold the sizing runs, the crossings, the model's records, the design
 failures met so far and the layout.
 
