@@ -113,7 +113,7 @@ a low holding voltage, about 1.7 V (P-SCR) and 1.5 V (N-SCR) in the reference
 snapback and do not latch. The clamp conducts only while T1 and T2 are
 driven, and the rail voltage follows the arrays' I-V (Figure 3): 2.0 V at
 0.54 A and 3.1 V at 1.04 A at tt, on the flat top of TLP pulses. When the
-trigger times out, 142.3 ns into a sustained stress at the earliest
+trigger times out, 138.6 ns into a sustained stress at the earliest
 (sf_cold_low), the PMOS array lets go, inv1 regulates the NMOS array, and
 the rail climbs with the stress as RC charges. The gain
 is freedom from latch-up at the supply. An SCR on this rail would need a
@@ -201,47 +201,47 @@ Row                    Condition              Limit            Whole clamp      
 leak_typ               1.8 V, 27 C, tt        at most 50 nA    not run           1.05 nA, tt
 leak_hot               1.98 V, 70 C           at most 5 uA     368 nA, ff_cold   368 nA, ff_cold
 tlp_vmax               TLP                    at most 3.6 V    2.128 V, ss_hot   2.128 V, ss_hot
-vftlp_vmax             VF-TLP                 at most 3.6 V    1.891 V, ss_cold  1.890 V, ss_cold
-ramp_ipeak             10 us ramp to 1.98 V   at most 100 uA   1.02 uA, ss_cold  1.01 uA, ss_cold
-glitch_idelta          2 us after glitch      at most 100 nA   3.32 nA, ss_hot   3.43 nA,
+vftlp_vmax             VF-TLP                 at most 3.6 V    1.892 V, ss_cold  1.891 V, ss_cold
+ramp_ipeak             10 us ramp to 1.98 V   at most 100 uA   1.01 uA, ss_cold  0.99 uA, ss_cold
+glitch_idelta          2 us after glitch      at most 100 nA   2.85 nA, ss_hot   2.95 nA,
                                                                                  fs_hot_high
 glitch_vdelta          2 us after glitch      at most 10 mV    0.198 mV, ss_hot  0.198 mV,
                                                                                  fs_hot_high
 func_tlp_tt            TLP, tt                at most 3.6 V    not run           2.006 V, tt
-func_ontime            29 V held 500 ns       at least 100 ns  not run           142.3 ns,
+func_ontime            29 V held 500 ns       at least 100 ns  not run           138.6 ns,
                                                                                  sf_cold_low
-ramp_mismatch          ramp, 20 samples       at most 100 uA   not run           0.993 uA, ss_hot
-model_tlp              TLP peak, model error  at most 10 %     not run           1.77 %, ff_cold
+ramp_mismatch          ramp, 20 samples       at most 100 uA   not run           0.976 uA, ss_hot
+model_tlp              TLP peak, model error  at most 10 %     not run           1.92 %, ff_cold
                                                                                  (model)
 *Stretch*
 tlp_vmax_stretch       TLP                    at most 3.0 V    2.128 V, ss_hot   2.128 V, ss_hot
 leak_typ_stretch       1.8 V, 27 C, tt        at most 20 nA    not run           1.05 nA, tt
 *Project*
-glitch_ipeak           during glitch          at most 5 mA     1.281 mA, ss_hot  1.857 mA,
+glitch_ipeak           during glitch          at most 5 mA     1.263 mA, ss_hot  1.847 mA,
                                                                                  fs_hot_high
-glitch_ipeak_mismatch  glitch, 20 samples     at most 5 mA     not run           1.872 mA,
+glitch_ipeak_mismatch  glitch, 20 samples     at most 5 mA     not run           1.862 mA,
                                                                                  fs_hot_high
-ramp_3us               3 us ramp, 0, 27 and   at most 100 uA   5.14 uA, ss_cold  6.41 uA,
+ramp_3us               3 us ramp, 0, 27 and   at most 100 uA   5.04 uA, ss_cold  6.16 uA,
                        70 C                                    at 70 C           fs_hot_high at 0 C
-ramp_3us_mismatch      3 us ramp, 20 samples  at most 100 uA   not run           3.51 uA,
+ramp_3us_mismatch      3 us ramp, 20 samples  at most 100 uA   not run           3.47 uA,
                                                                                  fs_hot_high
 glitch_t2              T2 during glitch       at least 90 %    99.7 %, ss_hot    99.7 %, ss_hot
 loop_overshoot         three bias points      at most 20 %     15.6 %, ss_cold   15.5 %, ss_cold
-loop_pm                20 mA to 0.52 A        at least 45 deg  53.8 deg,         53.6 deg, ss_cold
+loop_pm                20 mA to 0.52 A        at least 45 deg  53.9 deg,         53.6 deg, ss_cold
                                                                ss_cold
 loop_pm_mismatch       loop_pm, 20 samples    at least 45 deg  not run           53.4 deg, ss_cold
 loop_gm                loop gain at 100 GHz   at least 10 dB   40.2 dB, ss_hot   42.3 dB, ss_hot
-loop_ripple            2.5 to 29 V, 800 ns    at most 20 mV    7.1 mV, ff_cold   8.4 mV,
+loop_ripple            2.5 to 29 V, 800 ns    at most 20 mV    7.4 mV, ff_cold   8.7 mV,
                                                                                  sf_cold_low
 loop_t2_off            T2 at end of sources   at least 90 %    99.8 %, ss_hot    99.8 %,
                                                                                  fs_hot_high
-timer_tau              four locked corners    150 to 300 ns    not run           173.3 ns ff_cold
-                                                                                 to 298.0 ns ss_hot
-ontime_pulse           29 V held 500 ns       at least 118 ns  not run           142.3 ns,
+timer_tau              four locked corners    150 to 300 ns    not run           168.8 ns ff_cold
+                                                                                 to 290.3 ns ss_hot
+ontime_pulse           29 V held 500 ns       at least 118 ns  not run           138.6 ns,
                                                                                  sf_cold_low
-ontime_mismatch        on-time, 20 samples    at least 118 ns  not run           140.3 ns,
+ontime_mismatch        on-time, 20 samples    at least 118 ns  not run           136.7 ns,
                                                                                  sf_cold_low
-model_ontime           model.t_on             at least 100 ns  not run           126.9 ns,
+model_ontime           model.t_on             at least 100 ns  not run           123.6 ns,
                                                                                  sf_cold_low (model)
 =====================  =====================  ===============  ================  ==================
 
@@ -326,11 +326,11 @@ following table gives (``make test``).
 =====================  ===========  =======  =====================
 Row                    Corner       Samples  Range
 =====================  ===========  =======  =====================
-ramp_mismatch          ss_hot       20       0.912 to 0.993 uA
-ontime_mismatch        sf_cold_low  20       140.3 to 144.0 ns
-glitch_ipeak_mismatch  fs_hot_high  20       1.836 to 1.872 mA
-ramp_3us_mismatch      fs_hot_high  20       3.06 to 3.51 uA
-loop_pm_mismatch       ss_cold      20       53.4 to 53.7 deg
+ramp_mismatch          ss_hot       20       0.896 to 0.976 uA
+ontime_mismatch        sf_cold_low  20       136.7 to 140.2 ns
+glitch_ipeak_mismatch  fs_hot_high  20       1.826 to 1.862 mA
+ramp_3us_mismatch      fs_hot_high  20       3.01 to 3.47 uA
+loop_pm_mismatch       ss_cold      20       53.4 to 53.8 deg
 =====================  ===========  =======  =====================
 
 The trip fraction of inv1 spreads by a standard deviation of 0.001 over 20
@@ -456,12 +456,12 @@ corners, as the following table gives (``make test``).
 =============================  ===============  ============================
 Row                            Limit            Worst
 =============================  ===============  ============================
-model_tlp, TLP peak error      at most 10 %     1.77 %, ff_cold (0.26 to 1.77 %)
-model_ontime, model.t_on       at least 100 ns  126.9 ns, sf_cold_low
+model_tlp, TLP peak error      at most 10 %     1.92 %, ff_cold (0.20 to 1.92 %)
+model_ontime, model.t_on       at least 100 ns  123.6 ns, sf_cold_low
 =============================  ===============  ============================
 
-The model's on-time reads up to 11 % below the transistors' (142.3 ns at
-sf_cold_low) and 1.5 % above them at fs_hot_high, mostly short because XPH
+The model's on-time reads up to 11 % below the transistors' (138.6 ns at
+sf_cold_low) and 1.6 % above them at fs_hot_high, mostly short because XPH
 holds T1 slightly below the rail and the rail climbs during the hold
 (laiclamp design notes, section 4.23). The records of ``make model-records`` compare the model with
 further transistor runs, as the following table gives.
@@ -522,14 +522,14 @@ Ramp time     Peak clamp current, transistors
               0.34 A elsewhere (fires)
 ============  ===================================================
 
-A supply that ramps in 3 us draws at most 6.4 uA at every corner at 0, 27
+A supply that ramps in 3 us draws at most 6.2 uA at every corner at 0, 27
 and 70 C (row ramp_3us, ``make test``), and one that ramps in 1 us at most
 48.9 uA at the six corners. The specification's 1 V glitch draws at most
 1.85 mA (fs_hot_high). A 1.25 V glitch draws more than 5 mA at fs_hot_high
 from 1.62 V and 1.98 V and at ss_hot from 1.62 V, up to 111 mA, and a
 1.5 V glitch fires inv1 and the NMOS array at every corner, up to 292 mA,
 while the latch stays reset (section 9 of the laiclamp design notes). A
-stress that lasts longer than the on-time, 140.3 ns at the earliest over
+stress that lasts longer than the on-time, 136.7 ns at the earliest over
 mismatch, is not covered, and on a powered rail the limit of section 8
 applies.
 

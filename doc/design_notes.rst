@@ -162,8 +162,8 @@ array alone carries the VF-TLP current until the PMOS array joins.
 ===================
 
 The trip fraction k of inv1 is printed by the trip bench (``bench/trip.sp``,
-the driver alone on fixed rails of 1.8 V, 2.98 V and the corner's supply, RC
-swept, trip where T1 crosses half the rail), which ``make trip`` runs through
+the driver alone on fixed rails of 1.8 V, 2.98 V and the corner's supply, T2
+held at the rail, RC swept, trip where T1 crosses half the rail), which ``make trip`` runs through
 the sign-off at every corner and crossing (section 7). At tt the run on the
 present design gives k = 0.504 at 1.8 V and 0.584 at 2.98 V. k is lowest at
 sf, 0 C (0.455 at 1.8 V), which sets the shortest on-time, and highest at
@@ -191,46 +191,46 @@ ring do not run at the project's corners, so those cells are empty.
      - sf_cold_low
      - fs_hot_high
    * - tau (ns)
-     - 230.4
-     - 287.8
-     - 298.0
-     - 173.3
+     - 224.3
+     - 280.3
+     - 290.3
+     - 168.8
      -
      -
    * - t_on (ns)
-     - 220.0
-     - 258.2
-     - 299.4
-     - 154.5
-     - 142.3
-     - 328.1
+     - 214.1
+     - 251.5
+     - 291.5
+     - 150.4
+     - 138.6
+     - 319.4
    * - glitch ipeak (mA)
-     - 1.14
+     - 1.13
      - 0.49
-     - 1.30
-     - 1.22
+     - 1.29
+     - 1.21
      - 0.36
-     - 1.86
+     - 1.85
    * - loop ring (%)
      - 12.5
      - 15.5
-     - 14.9
-     - 10.1
+     - 14.8
+     - 11.6
      -
      -
    * - loop_pm (deg)
      - 55.0
      - 53.6
-     - 54.0
+     - 54.1
      - 57.3
-     - 54.0
-     - 54.9
+     - 54.1
+     - 55.0
 
 Over 20 mismatch samples in the same run, the on-time at sf_cold_low lies
-between 140.3 and 144.0 ns, the glitch current at fs_hot_high between 1.84
-and 1.87 mA, the ramp current at ss_hot between 0.91 and 0.99 uA, the
-current on the 3 us ramp at fs_hot_high between 3.06 and 3.51 uA, and the
-phase margin at ss_cold between 53.4 and 53.7 degrees.
+between 136.7 and 140.2 ns, the glitch current at fs_hot_high between 1.83
+and 1.86 mA, the ramp current at ss_hot between 0.90 and 0.98 uA, the
+current on the 3 us ramp at fs_hot_high between 3.01 and 3.47 uA, and the
+phase margin at ss_cold between 53.4 and 53.8 degrees.
 
 4. Design failures
 ==================
@@ -837,52 +837,55 @@ sign-off run of ``make test`` saved, at tt except for the ramp. The on-time
 reading is from the extracted leaves (``signoff/laiclamp.toml``) and the
 others are from the whole extracted clamp (``signoff/laiclamp_top.toml``).
 The stress benches save the rail, the clamp current, RC, T1 and T2, the
-on-time bench the rail and T1, and the glitch and ramp benches the supply,
-the rail and the clamp current.
+on-time bench the rail and T1, the glitch bench the supply, the rail, the
+clamp current and T2, and the ramp bench the supply and the clamp current.
+The run is the clean-clone run of ``.ci/run`` on the keeper of section 4.27
+and the timer of section 4.28.
 
 TLP (tlp bench, extracted clamp)
-   The rail passes 1 V at 2.0 ns, and T1 follows it within 0.3 V from 2.5 ns,
-   so the NMOS array takes the current as the source rises. T2 is lifted to
-   1.1 V by the PMOS array's gate coupling while the source rises, and then
-   falls slowly behind its 8.1 kohm damping resistor, to 0.8 V at 11.5 ns and
-   below 0.1 V at 25 ns, so the PMOS array joins about 20 ns after the NMOS
-   array. The rail peaks at 2.31 V at 10.3 ns, the end of the source's rise,
-   while the NMOS array carries most of the 0.52 A, and settles at 2.00 V
-   with 0.54 A in the clamp once the PMOS array has joined. RC charges to
-   0.80 V by the end of the pulse. As the rail collapses, T2 is pulled to
-   -1.0 V by coupling through the PMOS array for a few nanoseconds, which
-   stresses no oxide.
+   The rail passes 1 V at 1.96 ns, and T1 follows it within 0.3 V from
+   2.6 ns, so the NMOS array takes the current as the source rises. T2 is
+   lifted to 1.21 V at 2.55 ns by the PMOS array's gate coupling, and the
+   latch then pulls it below 0.1 V by 2.9 ns, so both arrays conduct from
+   the third nanosecond. The rail rises with the source and holds 2.00 V
+   with 0.54 A in the clamp from 50 ns to the end of the flat top; its
+   highest value, 2.006 V, is at the end of the flat top. RC charges to
+   0.78 V by then, short of invu's trip, so the latch stays set through the
+   pulse. As the rail collapses, T2 is pulled to -0.09 V by coupling through
+   the PMOS array, which stresses no oxide.
 
 VF-TLP (vftlp bench, extracted clamp)
-   The rail passes 1 V at 0.37 ns and T1 reaches 1.38 V at 0.7 ns, against
-   1.73 V on the rail. The rail peaks at 1.79 V at 1.09 ns and falls back to
-   1.71 V by the end of the flat top, with 0.30 A in the clamp. T2 is lifted
-   to 1.40 V at 0.7 ns and only falls to 0.73 V by the end of the 5 ns pulse,
-   so the NMOS array carries the pulse nearly alone, as the plan intends.
+   The rail passes 1 V at 0.37 ns. T2 is lifted to 1.46 V at 0.73 ns and
+   then falls below 0.3 of the rail at 0.91 ns, while T1 reaches 1.61 V
+   against 1.73 V on the rail at 1.0 ns. The rail peaks at 1.82 V at
+   0.86 ns and falls back to 1.53 V by the end of the flat top, with 0.30 A
+   in the clamp and both arrays on.
 
 On-time (ontime bench, extracted leaves)
    The rail settles at 2.00 V by 50 ns and holds there while T1 follows it.
-   T1 starts to drop away from the rail near 140 ns and falls below 0.9 of
-   the rail at 168 ns, an on-time of 165.8 ns from the rail's crossing of
-   1 V. It then settles near 1.04 V, while the rail climbs smoothly at about
-   6.5 mV/ns to 4.26 V at 500 ns. The regulation loop after the timeout does
-   not ring. Note that a stress held this long takes the rail past 3.6 V
-   after about 400 ns, outside the specification's 100 ns TLP pulse and
-   outside the range in which the MOS models are valid.
+   T1 is 50 mV below the rail at 150 ns and falls below 0.9 of the rail at
+   216 ns, an on-time of 214.1 ns from the rail's crossing of 1 V. The bench
+   saves neither T2 nor RC, so the latch's reset is not read here. inv1 then
+   regulates the NMOS array alone, T1
+   settles from 2.4 V at 250 ns to 1.9 V at 500 ns, and the rail climbs with
+   RC, through 3.6 V at 378 ns to 4.47 V at 500 ns, outside the
+   specification's 100 ns TLP pulse and outside the range in which the MOS
+   models are valid.
 
 Glitch (glitch bench, 1.98 V, extracted clamp)
-   The clamp current peaks at 0.87 mA at the end of the 10 ns rising edge,
+   The clamp current peaks at 0.97 mA at the end of the 10 ns rising edge,
    which is the charging current of the timer and the gate capacitance, and
    falls to 0.02 mA by the end of the 100 ns flat top, so the clamp does not
-   fire. In the window 2 to 3 us after the falling edge the current stays
-   within 0.63 nA of its steady mean, and the rail sits 0.198 mV below the
+   fire. T2 stays above 99.7 % of the rail throughout, so the latch does not
+   set. In the window 2 to 3 us after the falling edge the current stays
+   within 0.42 nA of its steady mean, and the rail sits 0.198 mV below the
    supply, which is the 10 kohm load's drop across the 1 ohm supply
    resistance.
 
 Ramp (ramp bench, read at ss_hot, 1.98 V, extracted clamp)
    The clamp current during the 10 us ramp is the charging current of the
-   timer and the gate capacitance, about 0.75 uA, with one bump to 0.83 uA
-   near 3.1 us, where the rail is near 0.6 V. It falls to the 4 nA leakage
+   timer and the gate capacitance, about 0.75 uA, with one bump to 0.94 uA
+   near 3.0 us, where the rail is near 0.59 V. It falls to the 4 nA leakage
    within about 2 us of the end of the ramp. The run saves no driver node, so
    the bump is read from the current alone, and it is far from a false
    trigger.
@@ -1374,66 +1377,64 @@ benches ``tlp``, ``ontime`` and ``timer`` on the same extracted leaves).
      - model tau (ns)
      - timer.tau (ns)
    * - tt
-     - 2.326
-     - 2.310
-     - 0.70
-     - 156.7
-     - 165.8
-     - 237.4
-     - 226.9
+     - 2.011
+     - 2.006
+     - 0.25
+     - 199.4
+     - 214.1
+     - 235.1
+     - 224.3
    * - ss_cold
-     - 2.396
-     - 2.381
-     - 0.62
-     - 188.6
-     - 202.6
-     - 295.2
-     - 284.0
+     - 2.088
+     - 2.074
+     - 0.65
+     - 227.5
+     - 251.5
+     - 291.8
+     - 280.3
    * - ss_hot
-     - 2.485
-     - 2.475
-     - 0.42
-     - 218.2
-     - 231.5
-     - 305.8
-     - 294.1
+     - 2.135
+     - 2.128
+     - 0.35
+     - 286.5
+     - 291.5
+     - 302.2
+     - 290.3
    * - ff_cold
-     - 2.101
-     - 2.090
-     - 0.50
-     - 109.6
-     - 114.9
-     - 179.7
-     - 170.4
+     - 1.809
+     - 1.844
+     - 1.92
+     - 139.5
+     - 150.4
+     - 178.4
+     - 168.8
    * - sf_cold_low
-     - 2.239
-     - 2.228
-     - 0.52
-     - 101.2
-     - 108.3
-     - 178.1
+     - 2.011
+     - 2.015
+     - 0.20
+     - 123.6
+     - 138.6
+     - 176.7
      - not run
    * - fs_hot_high
-     - 2.424
-     - 2.410
-     - 0.54
-     - 239.1
-     - 249.8
-     - 308.4
+     - 2.039
+     - 2.034
+     - 0.28
+     - 324.4
+     - 319.4
+     - 304.9
      - not run
 
-The model's TLP peak lies within 0.8 % of the transistors' at every corner.
-Its on-time reads 4 to 7 % short of the transistors', with 1.2 ns of margin
-to the 100 ns row at sf_cold_low. Two causes were read from the bench's own
-log. The model's tau counts inv1's gate as measured with RC at VSS, where
-inv1's PMOS is on, which is 4 to 6 % above the timer bench's tau, and the
-trip fraction read from a slow RC ramp on a 2.2 V rail (turn_off.sp) lies
-0.012 to 0.022 above the model's DC trip fraction at that rail, so the
-transistors release later than the model. The bench takes 27 to 37 s a
-corner on one thread.
+The model's TLP peak lies within 1.9 % of the transistors' at every corner.
+Its on-time reads 2 to 11 % short of the transistors' and 1.6 % long at
+fs_hot_high, with 23.6 ns of margin to the 100 ns row at sf_cold_low, for the
+reasons of section 4.23. Its tau counts inv1's gate as measured with RC at
+VSS, where inv1's PMOS is on, and reads 4 to 6 % above the timer bench's.
+The bench took 46 to 97 s a corner on one thread in that run, with the
+sign-off's other runs beside it.
 
 The planted fault ``short_timer_resistor`` takes the model's on-time to
-14.3 to 33.1 ns (``make test``, signoff's fault check), and fails
+18.2 to 45.5 ns (``make test``, signoff's fault check), and fails
 ``model_ontime`` at every corner.
 
 9.1 Records

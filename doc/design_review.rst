@@ -247,7 +247,7 @@ The following table lists every case that held for the plan or the first cut.
        reset state with about 13 times the W/L of its other side, so the
        latch stays reset while neither detector acts, and only the set
        detector overturns it (laiclamp design notes, 4.27). The 3 us ramp
-       draws at most 6.4 uA on the extracted leaves and 5.1 uA on the
+       draws at most 6.2 uA on the extracted leaves and 5.0 uA on the
        whole extracted clamp.
      - Rows ``ramp_3us`` (every corner of both configurations at 0, 27
        and 70 C) and ``ramp_3us_mismatch`` (20 samples at fs_hot_high),
@@ -259,7 +259,7 @@ The following table lists every case that held for the plan or the first cut.
      - serious
      - A command bench splits the whole extracted clamp's T1 at the NMOS
        array's gate fingers and runs the same probe. The snubber is
-       0.36 kohm and 1.83 pF, which gives 53.8 degrees at ss_cold on the
+       0.36 kohm and 1.83 pF, which gives 53.9 degrees at ss_cold on the
        whole extracted clamp.
      - Rows ``loop_pm`` and ``loop_gm`` in ``signoff/laiclamp_top.toml``
        and ``signoff/laiclamp.toml``, and ``loop_pm_mismatch`` over 20

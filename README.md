@@ -82,37 +82,38 @@ every bench adds the rail metal resistance that the layout script computes.
 | Leakage, 1.98 V, 70 C | at most 5 uA | 368 nA | ff_cold | whole extracted clamp |
 | Rail during the TLP pulse | at most 3.6 V | 2.13 V | ss_hot | whole extracted clamp |
 | Rail peak under the VF-TLP pulse | at most 3.6 V | 1.89 V | ss_cold | whole extracted clamp |
-| Peak clamp current, 10 us ramp to 1.98 V | at most 100 uA | 1.02 uA | ss_cold | whole extracted clamp |
-| Same, 20 mismatch samples at ss_hot | at most 100 uA | 0.99 uA | ss_hot | extracted leaves |
-| Clamp current 2 us after the 1 V glitch, from its steady value | at most 100 nA | 3.3 nA | ss_hot | whole extracted clamp |
+| Peak clamp current, 10 us ramp to 1.98 V | at most 100 uA | 1.01 uA | ss_cold | whole extracted clamp |
+| Same, 20 mismatch samples at ss_hot | at most 100 uA | 0.98 uA | ss_hot | extracted leaves |
+| Clamp current 2 us after the 1 V glitch, from its steady value | at most 100 nA | 2.9 nA | ss_hot | whole extracted clamp |
 | Rail 2 us after the 1 V glitch, from the supply | at most 10 mV | 0.20 mV | every corner | whole extracted clamp |
 | Rail during the TLP pulse, whole clamp at tt | at most 3.6 V | 2.01 V | tt | extracted leaves |
-| Trigger on-time under a sustained stress | at least 100 ns | 142.3 ns | sf_cold_low | extracted leaves |
-| On-time to the end of the TLP's fall | at least 118 ns | 142.3 ns | sf_cold_low | extracted leaves |
-| Same, 20 mismatch samples at sf_cold_low | at least 118 ns | 140.3 ns | sf_cold_low | extracted leaves |
-| Highest clamp current during the 1 V glitch | at most 5 mA | 1.28 mA | ss_hot | whole extracted clamp |
-| Same, at the project's corners and 20 mismatch samples at fs_hot_high | at most 5 mA | 1.87 mA | fs_hot_high | extracted leaves |
-| Peak clamp current, 3 us ramp to 1.98 V, at 0, 27 and 70 C | at most 100 uA | 5.14 uA | ss_cold at 70 C | whole extracted clamp |
-| Same, at the project's corners and 20 mismatch samples at fs_hot_high | at most 100 uA | 6.41 uA | fs_hot_high at 0 C | extracted leaves |
+| Trigger on-time under a sustained stress | at least 100 ns | 138.6 ns | sf_cold_low | extracted leaves |
+| On-time to the end of the TLP's fall | at least 118 ns | 138.6 ns | sf_cold_low | extracted leaves |
+| Same, 20 mismatch samples at sf_cold_low | at least 118 ns | 136.7 ns | sf_cold_low | extracted leaves |
+| Highest clamp current during the 1 V glitch | at most 5 mA | 1.26 mA | ss_hot | whole extracted clamp |
+| Same, at the project's corners and 20 mismatch samples at fs_hot_high | at most 5 mA | 1.86 mA | fs_hot_high | extracted leaves |
+| Peak clamp current, 3 us ramp to 1.98 V, at 0, 27 and 70 C | at most 100 uA | 5.04 uA | ss_cold at 70 C | whole extracted clamp |
+| Same, at the project's corners and 20 mismatch samples at fs_hot_high | at most 100 uA | 6.16 uA | fs_hot_high at 0 C | extracted leaves |
 | Lowest T2 during the 1 V glitch, of the rail | at least 90 % | 99.7 % | ss_hot | whole extracted clamp |
-| Loop phase margin at T1, 20 mA to 0.52 A and a powered rail | at least 45 deg | 53.8 deg | ss_cold | whole extracted clamp |
-| Same, at the project's corners | at least 45 deg | 54.0 deg | sf_cold_low | extracted leaves |
+| Loop phase margin at T1, 20 mA to 0.52 A and a powered rail | at least 45 deg | 53.9 deg | ss_cold | whole extracted clamp |
+| Same, at the project's corners | at least 45 deg | 54.1 deg | sf_cold_low | extracted leaves |
 | Same, 20 mismatch samples at ss_cold | at least 45 deg | 53.4 deg | ss_cold | extracted leaves |
 | Loop gain at T1 at 100 GHz, same points, a bound on the gain margin | at least 10 dB | 40.2 dB | ss_hot | whole extracted clamp |
-| Rail ripple after the timeout, sources of 2.5 to 29 V held 800 ns | at most 20 mV | 7.1 mV | ff_cold | whole extracted clamp |
-| Same, at the project's corners | at most 20 mV | 8.4 mV | sf_cold_low | extracted leaves |
+| Rail ripple after the timeout, sources of 2.5 to 29 V held 800 ns | at most 20 mV | 7.4 mV | ff_cold | whole extracted clamp |
+| Same, at the project's corners | at most 20 mV | 8.7 mV | sf_cold_low | extracted leaves |
 | Lowest T2 at the end of those sources, of the rail | at least 90 % | 99.8 % | ss_hot | whole extracted clamp |
 | Same, at the project's corners | at least 90 % | 99.8 % | fs_hot_high | extracted leaves |
 | Ring of the clamp loop, as a step overshoot | at most 20 % | 15.6 % | ss_cold | whole extracted clamp |
-| Timer time constant | 150 to 300 ns | 173.3 to 298.0 ns | ff_cold, ss_hot | extracted leaves |
-| Model against transistors, TLP peak | at most 10 % | 1.8 % | ff_cold | model, fitted from the extracted leaves |
-| Model's own on-time under a sustained stress | at least 100 ns | 126.9 ns | sf_cold_low | model, fitted from the extracted leaves |
+| Timer time constant | 150 to 300 ns | 168.8 to 290.3 ns | ff_cold, ss_hot | extracted leaves |
+| Model against transistors, TLP peak | at most 10 % | 1.9 % | ff_cold | model, fitted from the extracted leaves |
+| Model's own on-time under a sustained stress | at least 100 ns | 123.6 ns | sf_cold_low | model, fitted from the extracted leaves |
 
 Both stretch rows are met: 2.13 V against 3.0 V under the TLP pulse, and
-1.05 nA against 20 nA of leakage at tt. The timer's tau at ss_hot is 2 ns
-below the top of its window, because the two detectors of RC add their gates
-to the timer's load. Each leaf's own row is met at the four
-corners on its extraction: timer tau alone 166.2 to 289.3 ns (146 to 294 ns),
+1.05 nA against 20 nA of leakage at tt. The timer's tau at ss_hot is 10 ns
+below the top of its window, and 5 ns below it at the worst crossing,
+ff_hot_high, since the MIM was drawn smaller for the load of the two
+detectors' gates on RC. Each leaf's own row is met at the four
+corners on its extraction: timer tau alone 161.6 to 281.4 ns (146 to 294 ns),
 T1 rise and T2 fall into the arrays at most 0.57 ns (each at most 1 ns), and
 0.63 A and 0.31 A of NMOS and PMOS array current at 3 V (at least 0.35 A and
 0.2 A). The four planted circuit faults and the layout fault are caught. The
