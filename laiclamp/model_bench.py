@@ -17,10 +17,6 @@ ONTIME_DECK = ROOT / "bench" / "ontime.sp"
 TOP_FILES = [ROOT / "src" / "laiclamp_rail.spice", ROOT / "src" / "laiclamp_metal.spice", ROOT / "src" / "laiclamp.spice"]
 
 
-class BenchError(Exception):
-    pass
-
-
 #------------------------------------------------------------------------------
 # Transistor TLP run
 #------------------------------------------------------------------------------
@@ -40,9 +36,7 @@ def run_stress(name, bench, header, netlist, folder, temp, names):
     deck = folder / f"{name}.sp"
     deck.write_text(stress_deck(bench, header, netlist))
     blocks.run_ngspice(name, deck, [f"{name}.dat"], folder)
-    ran = blocks.analysis_temperatures(folder / f"{name}.log")
-    if not ran or any(abs(value - temp) > 0.01 for value in ran):
-        raise BenchError(f"the {name} run was at {ran} C, not at the corner's {temp} C")
+    blocks.check_temperature(folder / f"{name}.log", temp)
     return measure.read_wrdata(folder / f"{name}.dat", names)
 
 
@@ -115,7 +109,7 @@ def main():
                    Path(environment("SIGNOFF_DIR")),
                    float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP")))
     return blocks.print_figures("model bench", compute,
-                                (BenchError, fit.FitError, model.ModelError, measure.MeasureError))
+                                (fit.FitError, model.ModelError, measure.MeasureError))
 
 
 if __name__ == "__main__":
