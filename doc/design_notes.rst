@@ -794,7 +794,15 @@ still pulls LB to 0.06 to 0.09 V against the keeper with S0 at a 1.8 V rail
 (schematic, DC, five processes at 27 C), and T2 falls under the VF-TLP
 0.01 ns later than before. On a 0.4 V rail the set cannot overturn the
 keeper at all but at sf, which costs nothing under a stress, since inv1
-drives T1 apart from the latch. Row ``ramp_3us`` holds the current on that
+drives T1 apart from the latch. The margin is thinnest at fs, 0 C, high
+passives (clean-clone run of ``.ci/run``, ramp bench of ``ramp_3us``, with
+the same nodes saved): there S0 is still at 0.15 V on a 0.66 V rail at
+1.0 us, LB sits between 0.42 and 0.56 of the rail from 0.3 us until invu
+resets the latch at 1.25 us, and T2 stays above 0.80 of the rail, so the
+PMOS array stays off. The row's worst figure, 6.16 uA, is the switching
+current of that reset; over 20 mismatch samples there it reads 5.6 to
+7.3 uA, and ramps of 1 to 5 us there read 23 uA at most (``signoff sim``,
+extracted leaves). Row ``ramp_3us`` holds the current on that
 ramp at every corner at 0, 27 and 70 C, and on the whole extracted clamp,
 and ``ramp_3us_mismatch`` over 20 samples at fs_hot_high. The keeper's long
 devices widened the driver by 0.82 um.
