@@ -746,6 +746,7 @@ BENCHES = {
     "tlp":    ([SOURCE, RAIL],        stress_figures, "time"),
     "vftlp":  ([SOURCE, RAIL],        stress_figures, "time"),
     "vftlp_powered": ([SOURCE, RAIL], stress_figures, "time"),
+    "hold":   ([SOURCE, RAIL],        stress_figures, "time"),
     "ramp":   ([SUPPLY, SENSE],       ramp_figures,   "time"),
     "glitch": ([SUPPLY, RAIL, SENSE, T2], glitch_figures, "time"),
     "ontime": ([RAIL, T1],            ontime_figures, "time"),
