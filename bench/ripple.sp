@@ -6,11 +6,12 @@ laiclamp ripple bench
 .include ../src/laiclamp_metal.spice
 .include ../src/laiclamp.spice
 
-* Each copy holds its source 800 ns behind 50 ohm on an unpowered rail, from
-* about 20 mA at 2.5 V to 0.54 A at 29 V, well past the timeout at every
-* corner. The rail load is the specification's on every copy.
+* Each copy holds its source behind 50 ohm on an unpowered rail, from about
+* 20 mA at 2.5 V to 0.54 A at 29 V, well past the timeout at every corner.
+* The rail load is the specification's on every copy.
+.param hold_time = 800n
 .subckt ripple_stage SRC RAIL level=1
-VSRC    SRC   0     pwl(0 0  10n {level}  810n {level}  820n 0)
+VSRC    SRC   0     pwl(0 0  10n {level}  {hold_time+10n} {level}  {hold_time+20n} 0)
 RSRC    SRC   RAIL  50
 RDEC    RAIL  DEC   0.5
 CDEC    DEC   0     100p
@@ -34,7 +35,7 @@ X29V    rail_29v   0  laiclamp_metal
 .control
 set num_threads=1
 save v(src_2v5) v(rail_2v5) v(x2v5.xclamp.t1) v(x2v5.xclamp.t2) v(src_3v) v(rail_3v) v(x3v.xclamp.t1) v(x3v.xclamp.t2) v(src_5v) v(rail_5v) v(x5v.xclamp.t1) v(x5v.xclamp.t2) v(src_8v) v(rail_8v) v(x8v.xclamp.t1) v(x8v.xclamp.t2) v(src_16v5) v(rail_16v5) v(x16v5.xclamp.t1) v(x16v5.xclamp.t2) v(src_29v) v(rail_29v) v(x29v.xclamp.t1) v(x29v.xclamp.t2)
-tran 0.1n 840n 0 0.1n
+tran 0.1n 1040n 0 0.1n
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

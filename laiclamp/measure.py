@@ -295,6 +295,34 @@ def glitch_peak_current(time, supply, current):
     return float(np.max(values))
 
 
+def stress_window(time, source):
+    """Start of the stress and the window 2 to 3 us after it ends."""
+    top = float(np.max(source))
+    if top <= 0:
+        raise MeasureError("the source never rises")
+    peak = time[int(np.argmax(source))]
+    rise = last_crossing(time, source, EDGE_FRACTION * top, rising=True, before=peak)
+    end = crossing(time, source, EDGE_FRACTION * top, rising=False, after=peak)
+    if rise is None or end is None:
+        raise MeasureError("the stress edges were not found")
+    return rise, end + GLITCH_START, end + GLITCH_STOP
+
+
+def release_current_delta(time, supply, source, current):
+    rise, start, stop = stress_window(time, source)
+    check_flat(time, supply, rise - STEADY_SPAN, rise, "the supply before the stress")
+    steady = mean(time, current, rise - STEADY_SPAN, rise)
+    _, values = segment(time, current, start, stop)
+    return float(np.max(np.abs(values - steady)))
+
+
+def release_rail_delta(time, supply, source, rail):
+    _, start, stop = stress_window(time, source)
+    level = check_flat(time, supply, start, stop, "the supply after the stress")
+    _, values = segment(time, rail, start, stop)
+    return float(np.max(np.abs(values - level)))
+
+
 def trigger_timeout(time, rail, trigger, level=RAIL_ARMED):
     """Rail crossing level and the later fall of T1 from the rail."""
     armed = crossing(time, rail, level, rising=True)
@@ -672,6 +700,13 @@ def glitch_figures(data):
             ("t2_low", 100 * glitch_latch_low(time, supply, data[RAIL], data[T2]))]
 
 
+def release_figures(data):
+    time, supply, source = data["time"], data[SUPPLY], data[SOURCE]
+    return [("idelta", 1e9 * release_current_delta(time, supply, source, data[SENSE])),
+            ("vdelta", 1e3 * release_rail_delta(time, supply, source, data[RAIL])),
+            ("vmax",   peak_voltage(time, source, data[RAIL]))]
+
+
 def ontime_figures(data):
     return [("t_on", 1e9 * on_time(data["time"], data[RAIL], data[T1]))]
 
@@ -693,16 +728,17 @@ def ripple_nodes(level):
 
 
 def ripple_figures(data):
-    """Ripple and end level of T2 at each source level.
+    """Ripple and end level of T2 at each source level, and the highest rail.
 
     A trigger that never times out while its source is held leaves no span
     for the ripple. That level's ripple, and the worst over the levels, are
     then returned as the error that stopped them, so that T2's figures are
     still printed and the ripple row fails for want of a value.
     """
-    ripples, latches = [], []
+    ripples, latches, peaks = [], [], []
     for level in RIPPLE_LEVELS:
         source, rail, trigger, latch = (data[node] for node in ripple_nodes(level))
+        peaks.append(peak_voltage(data["time"], source, rail))
         try:
             ripple = 1e3 * rail_ripple(data["time"], source, rail, trigger, latch)
         except MeasureError as error:
@@ -714,7 +750,8 @@ def ripple_figures(data):
     worst = MeasureError(f"{len(missing)} of {len(ripples)} levels have no ripple") if missing \
         else max(value for _, value in ripples)
     return (ripples + [("ripple", worst)]
-            + latches + [("t2_end", min(value for _, value in latches))])
+            + latches + [("t2_end", min(value for _, value in latches))]
+            + [("vmax", max(peaks))])
 
 
 # loop-gain bench, one operating point a copy
@@ -750,6 +787,7 @@ BENCHES = {
     "ramp":   ([SUPPLY, SENSE],       ramp_figures,   "time"),
     "glitch": ([SUPPLY, RAIL, SENSE, T2], glitch_figures, "time"),
     "ontime": ([RAIL, T1],            ontime_figures, "time"),
+    "hold_release": ([SUPPLY, SOURCE, RAIL, SENSE], release_figures, "time"),
     "timer":  ([SUPPLY, RC],          timer_figures,  "time"),
     "ripple": ([node for level in RIPPLE_LEVELS for node in ripple_nodes(level)], ripple_figures, "time"),
     "stability": ([node for _, copy, _ in LOOPS for node in loop_nodes(copy)], stability_figures, "time"),

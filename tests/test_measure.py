@@ -249,6 +249,80 @@ def test_glitch_fails_when_supply_does_not_return():
 
 
 #------------------------------------------------------------------------------
+# Release after a stress on a powered rail
+#------------------------------------------------------------------------------
+
+SUPPLY_HELD = [(0, 0), (10 * US, 1.98), (35 * US, 1.98)]
+SOURCE_HELD = [(0, 0), (30 * US, 0), (30.01 * US, 29), (31.01 * US, 29), (31.02 * US, 0), (35 * US, 0)]
+
+
+def release_case(current_marks=(), rail_marks=(), stress_current=0.1):
+    steady, level = 20e-9, 1.98 - 0.2e-3
+    current = ([(0, 0), (10 * US, steady), (30.01 * US, steady), (30.02 * US, stress_current),
+                (31.01 * US, stress_current), (31.5 * US, steady)]
+               + [point for at, height in current_marks for point in spike(at, height, steady)]
+               + [(35 * US, steady)])
+    rail = ([(0, 0), (10 * US, level), (30 * US, level), (30.02 * US, 2.5), (31.01 * US, 2.5),
+             (31.2 * US, level)]
+            + [point for at, height in rail_marks for point in spike(at, height, level)]
+            + [(35 * US, level)])
+    current.sort()
+    rail.sort()
+    grid = np.arange(0, 35 * US, 10 * NS)
+    return sample(grid, SUPPLY_HELD, SOURCE_HELD, rail, current)
+
+
+# Decoys just outside the window, which runs 2 to 3 us after the stress ends
+RELEASE_CURRENT_DECOYS = [(32.96 * US, 400e-9), (34.1 * US, -300e-9)]
+RELEASE_RAIL_DECOYS = [(32.96 * US, 30e-3), (34.1 * US, -40e-3)]
+
+
+@pytest.mark.parametrize("first, second", [(60e-9, -90e-9), (90e-9, -60e-9), (-60e-9, 90e-9)])
+def test_release_current_delta(first, second):
+    marks = [(33.3 * US, first), (33.8 * US, second)] + RELEASE_CURRENT_DECOYS
+    time, supply, source, _, current = release_case(current_marks=marks)
+    assert measure.release_current_delta(time, supply, source, current) == pytest.approx(
+        max(abs(first), abs(second)), rel=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [(-3e-3, 6e-3), (6e-3, -3e-3)])
+def test_release_rail_delta(first, second):
+    marks = [(33.3 * US, first), (33.8 * US, second)] + RELEASE_RAIL_DECOYS
+    time, supply, source, rail, _ = release_case(rail_marks=marks)
+    expected = max(abs(first - 0.2e-3), abs(second - 0.2e-3))
+    assert measure.release_rail_delta(time, supply, source, rail) == pytest.approx(expected, rel=1e-9)
+
+
+def test_release_figures_of_clean_release():
+    time, supply, source, rail, current = release_case()
+    data = {"time": time, measure.SUPPLY: supply, measure.SOURCE: source, measure.RAIL: rail,
+            measure.SENSE: current}
+    values = dict(measure.release_figures(data))
+    assert values["idelta"] == pytest.approx(0.0, abs=1e-6)  # nA
+    assert values["vdelta"] == pytest.approx(0.2, rel=1e-6)
+    assert values["vmax"] == pytest.approx(2.5, rel=1e-9)
+
+
+def test_release_fails_without_stress():
+    time, supply, source, rail, current = release_case()
+    with pytest.raises(MeasureError, match="never rises"):
+        measure.release_current_delta(time, supply, 0 * source, current)
+
+
+def test_release_fails_when_window_leaves_data():
+    time, supply, source, rail, current = release_case()
+    keep = time <= 33.5 * US
+    with pytest.raises(MeasureError, match="outside"):
+        measure.release_rail_delta(time[keep], supply[keep], source[keep], rail[keep])
+
+
+def test_release_fails_on_unpowered_supply():
+    time, supply, source, rail, current = release_case()
+    with pytest.raises(MeasureError, match="not flat"):
+        measure.release_current_delta(time, 0 * supply, source, current)
+
+
+#------------------------------------------------------------------------------
 # On-time
 #------------------------------------------------------------------------------
 
@@ -803,6 +877,20 @@ def test_ripple_figures_take_worst(first, second):
     values = dict(measure.ripple_figures(data))
     assert values["ripple"] == pytest.approx(1e3 * max(first, second), rel=0.05)
     assert values["ripple_3v"] == pytest.approx(1e3 * first, rel=0.05)
+
+
+@pytest.mark.parametrize("low, high", [(1.2, 1.5), (1.5, 1.2)])
+def test_ripple_figures_take_highest_rail(low, high):
+    data = {}
+    for index, level in enumerate(measure.RIPPLE_LEVELS):
+        time, source, rail, trigger, latch = ripple_case(1e-3)
+        bump = low if index == 0 else high if index == 5 else 0.0
+        rail = rail + np.where((time > 400 * NS) & (time < 401 * NS), bump, 0.0)
+        data["time"] = time
+        data.update(zip(measure.ripple_nodes(level), (source, rail, trigger, latch)))
+    at_bump = 2.6 + 5e6 * (400 * NS - RELEASE_AT)
+    values = dict(measure.ripple_figures(data))
+    assert values["vmax"] == pytest.approx(at_bump + max(low, high), abs=0.01)
 
 
 def ripple_data(latch_share=1.0, held_level=None):
