@@ -41,6 +41,8 @@ RIPPLE_MEAN    = 20e-9    # s, running mean taken off the rail
 RIPPLE_ARMED   = 0.5      # V, the clamp holds a 2.5 V source's rail near 0.9 V
 RIPPLE_SETTLE  = 50e-9    # s after the timeout, see rail_ripple
 RELEASE_LEVEL  = 0.5      # of the rail, T2 counted as released
+HOLD_SHARE     = 0.5      # of the rail, inv1's trip at tt and F's switching level
+HOLD_ARMED     = 0.9      # of the rail, F counted as armed
 
 
 class MeasureError(Exception):
@@ -595,6 +597,43 @@ def glitch_latch_low(time, supply, rail, latch):
     return float(np.min(values / np.interp(times, time, rail)))
 
 
+def sweep_turn(time, rail):
+    """Time of the lowest rail of a sweep that falls from its top and rises again."""
+    bottom = int(np.argmin(rail))
+    if not 0 < bottom < len(rail) - 1:
+        raise MeasureError("the rail is not swept down from its top and up again")
+    highest = np.max(rail[:bottom])
+    top = int(np.nonzero(rail[:bottom] >= highest - EDGE_FRACTION * abs(highest))[0][-1])
+    if rail[bottom] >= rail[top] or np.max(rail[bottom:]) <= rail[bottom]:
+        raise MeasureError("the rail is not swept down from its top and up again")
+    return time[top], time[bottom]
+
+
+def sweep_level(time, rail, wave, fraction, rising, start, stop):
+    """Rail at the first crossing of wave, as a fraction of the rail, between start and stop."""
+    times, share = segment(time, wave / rail, start, stop)
+    at = crossing(times, share, fraction, rising)
+    if at is None:
+        raise MeasureError(f"the node never crosses {fraction:g} of the rail on the sweep")
+    return float(np.interp(at, time, rail))
+
+
+def hold_levels(time, rail, rc, armed):
+    """V_hold, where RC rises through half the falling rail, and V_off, where F falls through it."""
+    top, bottom = sweep_turn(time, rail)
+    if np.interp(top, time, armed) < HOLD_ARMED * np.max(rail):
+        raise MeasureError("the hold is not armed at the top of the sweep")
+    return (sweep_level(time, rail, rc, HOLD_SHARE, True, top, bottom),
+            sweep_level(time, rail, armed, HOLD_SHARE, False, top, bottom))
+
+
+def unarmed_current(time, rail, current):
+    """Largest supply current on the rising half of the sweep."""
+    _, bottom = sweep_turn(time, rail)
+    _, values = segment(time, current, bottom, time[-1])
+    return float(np.max(np.abs(values)))
+
+
 #------------------------------------------------------------------------------
 # Loop gain
 #------------------------------------------------------------------------------
@@ -671,6 +710,9 @@ SOURCE = "v(src)"
 T1     = "v(xdut.xclamp.t1)"
 T2     = "v(xdut.xclamp.t2)"
 RC     = "v(xdut.xclamp.rc)"
+HOLD_RAIL       = "v(vdd)"
+HOLD_RC         = "v(rc)"
+HOLD_ARMED_NODE = "v(xdut.f)"
 
 # stability bench, one copy of the clamp for each bias point
 LOOPS = [("os_low", "a", False), ("os_high", "b", False), ("os_powered", "c", True)]
@@ -705,6 +747,13 @@ def release_figures(data):
     return [("idelta", 1e9 * release_current_delta(time, supply, source, data[SENSE])),
             ("vdelta", 1e3 * release_rail_delta(time, supply, source, data[RAIL])),
             ("vmax",   peak_voltage(time, source, data[RAIL]))]
+
+
+def hold_alone_figures(data):
+    time, rail = data["time"], data[HOLD_RAIL]
+    hold, off = hold_levels(time, rail, data[HOLD_RC], data[HOLD_ARMED_NODE])
+    return [("vhold", hold), ("voff", off), ("gap", 1e3 * (hold - off)),
+            ("iunarmed", 1e9 * unarmed_current(time, rail, data[SENSE]))]
 
 
 def ontime_figures(data):
@@ -788,6 +837,8 @@ BENCHES = {
     "glitch": ([SUPPLY, RAIL, SENSE, T2], glitch_figures, "time"),
     "ontime": ([RAIL, T1],            ontime_figures, "time"),
     "hold_release": ([SUPPLY, SOURCE, RAIL, SENSE], release_figures, "time"),
+    "hold_alone": ([HOLD_RAIL, HOLD_RC, HOLD_ARMED_NODE, SENSE], hold_alone_figures, "time"),
+    "hold_leak": ([SUPPLY, SENSE],   leak_figures,   "time"),
     "timer":  ([SUPPLY, RC],          timer_figures,  "time"),
     "ripple": ([node for level in RIPPLE_LEVELS for node in ripple_nodes(level)], ripple_figures, "time"),
     "stability": ([node for _, copy, _ in LOOPS for node in loop_nodes(copy)], stability_figures, "time"),

@@ -323,6 +323,60 @@ def test_release_fails_on_unpowered_supply():
 
 
 #------------------------------------------------------------------------------
+# Hold alone
+#------------------------------------------------------------------------------
+
+HOLD_SWEEP = [(0, 3.6), (2 * US, 3.6), (102 * US, 1.8), (202 * US, 3.6)]
+
+
+def hold_sweep_case(hold=3.0, off=2.5, armed_top=1.0, bump=50e-9):
+    """Falling rail with RC rising through half of it at hold and F falling through it at off."""
+    time, rail = sample(np.arange(0, 202 * US, 20 * NS), HOLD_SWEEP)
+    falling = time <= 102 * US
+    rc = rail * np.clip(0.5 + 2 * (hold - rail), 0.3, 1.0)
+    armed = np.where(falling, rail * np.clip((rail - off) / 0.1 + 0.5, 0, 1) * armed_top, 0.0)
+    current = np.where(falling, 10e-6 * np.clip(rail - hold + 0.2, 0, None), 2e-9)
+    current = current + np.where((time > 150 * US) & (time < 150.1 * US), bump, 0.0)
+    return time, rail, rc, armed, current
+
+
+@pytest.mark.parametrize("hold, off", [(3.0, 2.5), (2.6, 2.2), (3.3, 2.9)])
+def test_hold_levels_known_answer(hold, off):
+    time, rail, rc, armed, _ = hold_sweep_case(hold, off)
+    assert measure.hold_levels(time, rail, rc, armed) == pytest.approx((hold, off), abs=2e-3)
+
+
+def test_hold_alone_figures():
+    time, rail, rc, armed, current = hold_sweep_case()
+    data = {"time": time, measure.HOLD_RAIL: rail, measure.HOLD_RC: rc,
+            measure.HOLD_ARMED_NODE: armed, measure.SENSE: current}
+    values = dict(measure.hold_alone_figures(data))
+    assert values["vhold"] == pytest.approx(3.0, abs=2e-3)
+    assert values["voff"] == pytest.approx(2.5, abs=2e-3)
+    assert values["gap"] == pytest.approx(500, abs=4)
+    assert values["iunarmed"] == pytest.approx(52, rel=1e-3)
+
+
+def test_hold_levels_fail_when_not_armed():
+    time, rail, rc, armed, _ = hold_sweep_case(armed_top=0.5)
+    with pytest.raises(MeasureError, match="not armed"):
+        measure.hold_levels(time, rail, rc, armed)
+
+
+def test_hold_levels_fail_when_hold_never_lets_go():
+    time, rail, rc, armed, _ = hold_sweep_case(off=1.0)
+    with pytest.raises(MeasureError, match="never crosses"):
+        measure.hold_levels(time, rail, rc, armed)
+
+
+def test_hold_levels_fail_without_sweep():
+    time, rail, rc, armed, _ = hold_sweep_case()
+    flat = np.full_like(rail, 3.6)
+    with pytest.raises(MeasureError, match="not swept"):
+        measure.hold_levels(time, flat, rc, armed)
+
+
+#------------------------------------------------------------------------------
 # On-time
 #------------------------------------------------------------------------------
 
