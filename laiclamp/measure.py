@@ -804,7 +804,8 @@ def ripple_figures(data):
 
 
 # loop-gain bench, one operating point a copy
-LOOP_POINTS = ["20ma", "50ma", "100ma", "260ma", "520ma", "powered"]
+LOOP_POINTS = ["20ma", "50ma", "100ma", "260ma", "520ma", "powered",
+               "h20ma", "h50ma", "h100ma", "h260ma", "h520ma"]
 
 
 def loopgain_nodes(point):
