@@ -27,14 +27,15 @@ $(VENV)/done: requirements.txt
 # Layout
 #------------------------------------------------------------------------------
 
-# Draws the leaves and the assembled clamp into build/layout, with the rail
-# metal resistance that src/laiclamp_rail.spice must match. After a layout
-# change, copy build/layout/laiclamp_rail.spice there and commit it.
+# layout/laiclamp.tcl sources the cells' scripts and draws the leaves and
+# the assembled clamp into build/layout, with the rail metal resistance that
+# src/laiclamp_rail.spice must match. After a layout change, copy
+# build/layout/laiclamp_rail.spice there and commit it.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/laiclamp.gds
 
-build/layout/laiclamp.gds: layout/laiclamp.tcl
+build/layout/laiclamp.gds: $(wildcard layout/*.tcl)
 	mkdir -p build
 	$(MAGIC) layout/laiclamp.tcl < /dev/null > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
 	grep '^laiclamp ' build/layout.log

@@ -1203,8 +1203,9 @@ because fs_hot_high runs at 1.98 V.
 8. Layout
 =========
 
-``layout/laiclamp.tcl`` draws the four leaves and the assembled clamp in Magic
-from the kit's device generators, and ``make layout`` runs it into
+``layout/laiclamp.tcl`` sources one script a leaf (the two arrays share one)
+and the drawing procedures they share, and draws the leaves and the assembled
+clamp in Magic from the kit's device generators; ``make layout`` runs it into
 ``build/layout``. The figures below are those that the script printed in the
 latest run of ``make layout``, made by ``make test`` on the present design.
 The arrays are rows of equal units of nf = 8 with 10 um fingers, each gate

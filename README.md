@@ -186,7 +186,7 @@ The sources are laid out as follows.
 | Folder | Contents |
 |---|---|
 | `src/` | one SPICE subcircuit a block, the top level, the rail metal wrapper and the rail resistance that the layout script writes |
-| `layout/` | the Magic script that draws the leaves and the clamp |
+| `layout/` | the Magic scripts: one a leaf (the two arrays share one), their shared drawing procedures, and `laiclamp.tcl`, which sources them and draws the clamp |
 | `bench/` | one ngspice testbench a bench of the sign-off, the model's block decks in `bench/model/`, and design sweeps in `bench/sweep/` |
 | `laiclamp/` | Python measures that turn bench waveforms into figures, the behavioural model with its block runs and fits, the model's long records, and the table of the crossings |
 | `signoff/` | the sign-off configurations (the whole clamp on extracted leaves, each leaf, and the whole extracted clamp), the locked limits, the pending list, the shared corners and benches in `include/` and the crossings in `sweep/` |
