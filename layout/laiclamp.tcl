@@ -7,7 +7,7 @@
 #------------------------------------------------------------------------------
 
 set layout_dir [file dirname [file normalize [info script]]]
-foreach file {laiclamp_draw laiclamp_timer laiclamp_driver laiclamp_arrays} {
+foreach file {laiclamp_draw laiclamp_timer laiclamp_driver laiclamp_hold laiclamp_arrays} {
     source [file join $layout_dir $file.tcl]
 }
 
@@ -349,7 +349,7 @@ proc draw_laiclamp {} {
 #------------------------------------------------------------------------------
 
 file mkdir build/layout
-foreach cell {laiclamp_timer laiclamp_driver laiclamp_nclamp laiclamp_pclamp} {
+foreach cell {laiclamp_timer laiclamp_driver laiclamp_hold laiclamp_nclamp laiclamp_pclamp} {
     draw_$cell
 }
 set rail [draw_laiclamp]
@@ -358,7 +358,7 @@ set rail [draw_laiclamp]
 # resistor goes into a GDS in a session, and the top holds the timer's
 # and the driver's resistors again.  A DRC pass over the resistor clears
 # that state, so the whole cell is checked before every write.
-foreach cell {laiclamp_timer laiclamp_driver laiclamp_nclamp laiclamp_pclamp laiclamp} {
+foreach cell {laiclamp_timer laiclamp_driver laiclamp_hold laiclamp_nclamp laiclamp_pclamp laiclamp} {
     load $cell
     select top cell
     drc check
