@@ -25,10 +25,10 @@ array set ::laiclamp_timer_size {
 # laiclamp_timer
 #------------------------------------------------------------------------------
 
-# Resistor segments on the left in one guard ring, joined in a meander by
-# metal1.  MIM array on the right, bottom plates merged on metal3 into the
-# VSS strap, top plates joined by a metal4 bar above the array and brought
-# down to RC at the right edge.
+# Resistor segments in one guard ring, joined in a meander by metal1, with
+# the MIM array over them.  The bottom plates merge on metal3 into the VSS
+# strap, and the top plates are joined by a metal4 bar above the array and
+# brought down to RC at the right edge.
 proc draw_laiclamp_timer {} {
     upvar #0 ::laiclamp_timer_size size
     namespace upvar ::laiclamp_draw margin margin res_space res_space \
@@ -57,7 +57,7 @@ proc draw_laiclamp_timer {} {
                  $res_x $res_y [expr {2 * ($ring_x + $margin)}] \
                  [expr {2 * ($ring_y + $margin)}] \
                  [list l $length nx $segments guard 1 viagb 100]] \
-        - - res_right res_top
+        - - - res_top
     set cx [expr {$res_x + $margin + $ring_x}]
     set cy [expr {$res_y + $margin + $ring_y}]
     set xs {}
@@ -116,7 +116,9 @@ proc draw_laiclamp_timer {} {
     # The top plate contact covers a centre strip of each unit.  Magic counts
     # metal4 over the bottom plate as wiring capacitance on top of the MIM's
     # own, about 21 fF a unit at full cover, which the MIM model already holds.
-    set mim_x   [expr {$res_right + 0.5}]
+    # The resistor below runs on metal1 and metal2 only, under the bottom
+    # plate on VSS.
+    set mim_x   0.0
     set mim_y   [expr {$rail - $stub}]
     laiclamp_draw::place sky130_fd_pr__cap_mim_m3_1 ${cell}_mim $mim_x $mim_y \
         $plate_w [expr {$plate_h + 2 * $stub}] \
