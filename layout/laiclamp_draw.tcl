@@ -243,19 +243,32 @@ proc laiclamp_draw::leg {type instance x y spec gate_x reach rail_y} {
     return $device
 }
 
-# Gate link fed from a metal3 track: metal2 pad with via1 low and via2 high
-proc laiclamp_draw::link_track {x1 y1 y2} {
-    set x2 [expr {$x1 + 0.4}]
-    rect metal2 [expr {$x1 - 0.1}] $y1 [expr {$x2 + 0.1}] $y2
-    via via1 [expr {$x1 + 0.07}] [expr {$y1 + 0.1}] [expr {$x2 - 0.07}] [expr {$y1 + 0.5}]
-    via via2 [expr {$x1 + 0.06}] [expr {$y2 - 0.5}] [expr {$x2 - 0.06}] [expr {$y2 - 0.1}]
+# Gate link at x from y1 to y2 across a channel from ch_y1 to ch_y2 whose
+# tracks are metal1: metal1 in the rows, metal2 in the channel, and via1
+# at each channel edge that the link crosses
+proc laiclamp_draw::link {x y1 y2 ch_y1 ch_y2} {
+    set x2 [expr {$x + 0.4}]
+    if {$y1 < $ch_y1} {
+        rect metal1 $x $y1 $x2 [expr {min($y2, $ch_y1 - 0.14)}]
+        via via1 [expr {$x + 0.07}] [expr {$ch_y1 - 0.46}] [expr {$x2 - 0.07}] [expr {$ch_y1 - 0.2}]
+    }
+    if {$y2 > $ch_y2} {
+        rect metal1 $x [expr {max($y1, $ch_y2 + 0.14)}] $x2 $y2
+        via via1 [expr {$x + 0.07}] [expr {$ch_y2 + 0.2}] [expr {$x2 - 0.07}] [expr {$ch_y2 + 0.46}]
+    }
+    if {$y1 < $ch_y2 && $y2 > $ch_y1} {
+        rect metal2 $x [expr {max($y1, $ch_y1 - 0.46)}] $x2 [expr {min($y2, $ch_y2 + 0.46)}]
+    }
 }
 
-# Gate link fed on metal2 from an output block ending at from_x
+# Gate link at x1 fed from the metal1 track between y1 and y2
+proc laiclamp_draw::link_track {x1 y1 y2} {
+    via via1 [expr {$x1 + 0.07}] [expr {$y1 + 0.1}] [expr {$x1 + 0.33}] [expr {$y2 - 0.1}]
+}
+
+# Gate link at x1 fed on metal2 from an output block ending at from_x
 proc laiclamp_draw::link_stub {from_x x1 y} {
-    set x2 [expr {$x1 + 0.4}]
-    rect metal2 [expr {$from_x - 0.1}] $y [expr {$x2 + 0.1}] [expr {$y + 0.7}]
-    via via1 [expr {$x1 + 0.07}] [expr {$y + 0.1}] [expr {$x2 - 0.07}] [expr {$y + 0.6}]
+    rect metal2 [expr {$from_x - 0.1}] $y [expr {$x1 + 0.4}] [expr {$y + 0.7}]
 }
 
 #------------------------------------------------------------------------------

@@ -45,14 +45,13 @@ array set ::laiclamp_driver_size {
 # laiclamp_driver
 #------------------------------------------------------------------------------
 
-# Eleven columns, each a PMOS over an NMOS with both gates on one metal1
-# link at its left: inv1, invs, invu and its two squaring stages, the
-# latch's reset over its set, the two keeper inverters, the buffer, the T2
-# drive pair, and XPH alone.  Outputs cross a channel between the rows on
-# metal2; S0, LB and T2 share its lowest metal3 track, T1 and RC run above
-# them.  The T1 snubber and its MIM close the cell on the right, and T1 and
-# T2 pass under the MIM on metal2 to the right edge.  The MIM units stand
-# in one column, centred on the cell, which may reach past both straps.
+# Eleven columns, each a PMOS over an NMOS with both gates on one link at
+# its left: inv1, invs, invu and its two squaring stages, the latch's reset
+# over its set, the two keeper inverters, the buffer, the T2 drive pair,
+# and XPH alone.  Outputs and links cross a channel between the rows on
+# metal2; S0, LB and T2 share its lowest metal1 track, T1 and RC run above
+# them.  The T1 snubber closes the cell on the right.  Its MIM units lie
+# side by side over both rows and the channel, which hold no metal3.
 proc draw_laiclamp_driver {} {
     upvar #0 ::laiclamp_driver_size size
     namespace upvar ::laiclamp_draw margin margin res_ring_x res_ring_x \
@@ -113,9 +112,7 @@ proc draw_laiclamp_driver {} {
 
     set snub_x   [expr {$x(hold) + $column_w(hold) + 1.0}]
     set snub_w   [expr {2 * (2.85 / 2.0 + $res_ring_x + $margin)}]
-    set mim_x    [expr {$snub_x + $snub_w + 1.4}]
-    set mim_w    [expr {$size(snubber_mim_w) + 1.86}]
-    set width    [expr {$mim_x + $mim_w + 1.4}]
+    set width    [expr {$snub_x + $snub_w + 1.2}]
 
     set nrow_y   [expr {$rail + 0.3}]
     set ch_y1    [expr {$nrow_y + $n_h + 0.3}]
@@ -130,14 +127,18 @@ proc draw_laiclamp_driver {} {
     set vdd_y    [expr {$prow_top + 0.3}]
     set height   [expr {$vdd_y + $rail}]
 
-    # Straps stop short of the MIM column, 1.2 um clear of its bottom
-    # plate, since via2 may not lie under the MIM and the VDD strap's
-    # metal3 would short to the plate
+    # The MIM's plate keeps 1.34 um from other metal3 (the RC port on the
+    # left, the VDD strap above) and 0.1 um from via2 (the VSS strap below)
     set units    $size(snubber_mim_units)
+    set unit_w   [expr {$size(snubber_mim_w) + 1.86}]
     set unit_h   [expr {$size(snubber_mim_l) + 0.4}]
-    set mim_h    [expr {$units * $unit_h + ($units - 1) * $mim_space}]
-    set mim_y    [expr {($height - $mim_h) / 2.0}]
-    set strap_x2 [expr {$mim_x - 1.2}]
+    set mim_x    2.5
+    set mim_y    [expr {$rail + 0.3 - 0.2}]
+    set mim_x2   [expr {$mim_x + $units * $unit_w + ($units - 1) * $mim_space}]
+    if {$mim_y + $unit_h - 0.2 > $vdd_y - 1.34} {
+        error [format "the snubber MIM reaches %.3f um, within 1.34 um of the VDD strap" \
+                   [expr {$mim_y + $unit_h - 0.2}]]
+    }
 
     #--------------------------------------------------------------------------
     # Devices
@@ -210,8 +211,8 @@ proc draw_laiclamp_driver {} {
 
     # Gates fed from the RC track
     foreach {column p n} {inv1 inv1_p inv1_n  invs invs_p invs_n  invu invu_p invu_n} {
-        laiclamp_draw::rect metal1 $link($column) [dict get $device($n) gate_bottom] \
-            [expr {$link($column) + 0.4}] [dict get $device($p) gate_top]
+        laiclamp_draw::link $link($column) [dict get $device($n) gate_bottom] \
+            [dict get $device($p) gate_top] $ch_y1 $ch_y2
         laiclamp_draw::link_track $link($column) $rc_y1 $rc_y2
     }
 
@@ -225,66 +226,62 @@ proc draw_laiclamp_driver {} {
         buffer   keep2    buffer_p   buffer_n
         drive    buffer   drive_p    drive_n
     } {
-        laiclamp_draw::rect metal1 $link($column) [dict get $device($n) gate_bottom] \
-            [expr {$link($column) + 0.4}] [dict get $device($p) gate_top]
+        laiclamp_draw::link $link($column) [dict get $device($n) gate_bottom] \
+            [dict get $device($p) gate_top] $ch_y1 $ch_y2
         laiclamp_draw::link_stub [lindex $block($from) 1] $link($column) $stub_y
     }
-    laiclamp_draw::rect metal1 $link(hold) $stub_y [expr {$link(hold) + 0.4}] \
-        [dict get $device(hold_p) gate_top]
+    laiclamp_draw::link $link(hold) $stub_y [dict get $device(hold_p) gate_top] $ch_y1 $ch_y2
     laiclamp_draw::link_stub [lindex $block(drive) 1] $link(hold) $stub_y
 
     # The latch's gates are split: S0 from the lowest track to the set
     # device, RS from the second squaring stage to the reset device
-    laiclamp_draw::rect metal1 $link(latch) [dict get $device(set_n) gate_bottom] \
-        [expr {$link(latch) + 0.4}] $t2_y2
+    laiclamp_draw::link $link(latch) [dict get $device(set_n) gate_bottom] $t2_y2 $ch_y1 $ch_y2
     laiclamp_draw::link_track $link(latch) $t2_y1 $t2_y2
     set rs_y [expr {$rc_y1 + 0.25}]
-    laiclamp_draw::rect metal1 $link(latch) $rs_y [expr {$link(latch) + 0.4}] \
-        [dict get $device(reset_p) gate_top]
+    laiclamp_draw::link $link(latch) $rs_y [dict get $device(reset_p) gate_top] $ch_y1 $ch_y2
     laiclamp_draw::link_stub [lindex $block(square2) 1] $link(latch) $rs_y
 
     #--------------------------------------------------------------------------
     # Channel tracks
     #--------------------------------------------------------------------------
 
-    set t1_drop [expr {$snub_x + $snub_w}]
-
-    laiclamp_draw::rect metal3 0 $rc_y1 [expr {$link(invu) + 0.5}] $rc_y2
+    # RC reaches its metal3 port through the stack on inv1's link
+    laiclamp_draw::rect metal1 0 $rc_y1 [expr {$link(invu) + 0.5}] $rc_y2
+    laiclamp_draw::via via2 [expr {$link(inv1) + 0.06}] [expr {$rc_y1 + 0.1}] \
+        [expr {$link(inv1) + 0.34}] [expr {$rc_y2 - 0.1}]
     laiclamp_draw::port_rect RC metal3 0 $rc_y1 1.3 $rc_y2
 
     lassign $block(invs) s0_x1
-    laiclamp_draw::rect metal3 $s0_x1 $t2_y1 [expr {$link(latch) + 0.5}] $t2_y2
-    laiclamp_draw::label_rect S0 metal3 $s0_x1 $t2_y1 [expr {$link(latch) + 0.5}] $t2_y2
+    laiclamp_draw::rect metal1 $s0_x1 $t2_y1 [expr {$link(latch) + 0.5}] $t2_y2
+    laiclamp_draw::label_rect S0 metal1 $s0_x1 $t2_y1 [expr {$link(latch) + 0.5}] $t2_y2
 
     lassign $block(latch) lb_x1
     lassign $block(keep2) - lb_x2
-    laiclamp_draw::rect metal3 $lb_x1 $t2_y1 $lb_x2 $t2_y2
-    laiclamp_draw::label_rect LB metal3 $lb_x1 $t2_y1 $lb_x2 $t2_y2
+    laiclamp_draw::rect metal1 $lb_x1 $t2_y1 $lb_x2 $t2_y2
+    laiclamp_draw::label_rect LB metal1 $lb_x1 $t2_y1 $lb_x2 $t2_y2
 
     lassign $block(drive) t2_x1
-    laiclamp_draw::rect metal3 $t2_x1 $t2_y1 $t1_drop $t2_y2
+    laiclamp_draw::rect metal1 $t2_x1 $t2_y1 $width $t2_y2
     lassign $block(inv1) t1_x1
-    laiclamp_draw::rect metal3 $t1_x1 $t1_y1 $t1_drop $t1_y2
+    laiclamp_draw::rect metal1 $t1_x1 $t1_y1 $width $t1_y2
 
     set hold_out [dict get $device(hold_p) out]
     foreach {column y1 y2} [list invs $t2_y1 $t2_y2  latch $t2_y1 $t2_y2  keep2 $t2_y1 $t2_y2 \
                                  drive $t2_y1 $t2_y2  inv1 $t1_y1 $t1_y2] {
         lassign $block($column) x1 x2
-        laiclamp_draw::via via2 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] \
+        laiclamp_draw::via via1 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] \
             [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
     }
     lassign $hold_out x1 x2
-    laiclamp_draw::via via2 [expr {$x1 + 0.2}] [expr {$t1_y1 + 0.2}] \
-        [expr {$x2 - 0.2}] [expr {$t1_y2 - 0.2}]
+    laiclamp_draw::via via1 [expr {$x1 + 0.02}] [expr {$t1_y1 + 0.2}] \
+        [expr {$x2 - 0.02}] [expr {$t1_y2 - 0.2}]
 
-    # Under the snubber MIM, whose bottom plate is metal3, T1 and T2 run on
-    # metal2 to the right edge
+    # T1 and T2 rise to their metal3 ports at the right edge, clear of the MIM
     foreach {name y1 y2} [list T1 $t1_y1 $t1_y2 T2 $t2_y1 $t2_y2] {
-        laiclamp_draw::via via2 [expr {$t1_drop - 0.9}] [expr {$y1 + 0.2}] \
-            [expr {$t1_drop - 0.2}] [expr {$y2 - 0.2}]
-        laiclamp_draw::rect metal2 [expr {$t1_drop - 1.0}] $y1 $width $y2
-        laiclamp_draw::via via2 [expr {$width - 0.9}] [expr {$y1 + 0.2}] \
-            [expr {$width - 0.1}] [expr {$y2 - 0.2}]
+        foreach kind {via1 via2} {
+            laiclamp_draw::via $kind [expr {$width - 0.9}] [expr {$y1 + 0.2}] \
+                [expr {$width - 0.1}] [expr {$y2 - 0.2}]
+        }
         laiclamp_draw::port_rect $name metal3 [expr {$width - 1.0}] $y1 $width $y2
     }
 
@@ -292,13 +289,10 @@ proc draw_laiclamp_driver {} {
     # Supplies
     #--------------------------------------------------------------------------
 
-    # The VSS strap runs on into the MIM's bottom plate
-    laiclamp_draw::rect metal2 $strap_x2 0 $width $rail
-    laiclamp_draw::rect metal3 $strap_x2 0 $width $rail
     foreach {net y1 y2} [list VSS 0 $rail VDD $vdd_y $height] {
-        laiclamp_draw::rect metal2 0 $y1 $strap_x2 $y2
-        laiclamp_draw::via via2 0.2 [expr {$y1 + 0.3}] [expr {$strap_x2 - 0.2}] [expr {$y2 - 0.3}]
-        laiclamp_draw::port_rect $net metal3 0 $y1 $strap_x2 $y2
+        laiclamp_draw::rect metal2 0 $y1 $width $y2
+        laiclamp_draw::via via2 0.2 [expr {$y1 + 0.3}] [expr {$width - 0.2}] [expr {$y2 - 0.3}]
+        laiclamp_draw::port_rect $net metal3 0 $y1 $width $y2
     }
 
     #--------------------------------------------------------------------------
@@ -307,7 +301,7 @@ proc draw_laiclamp_driver {} {
 
     # Resistor upright between the T1 run and the VDD strap, its bottom end
     # dropped onto T1 and its top end lifted to metal4, which joins the
-    # MIM units' top plates.  The bottom plates merge into the VSS strap.
+    # MIM units' top plates
     set length $size(snubber_l)
     set snub_y [expr {$t1_y2 + 0.3}]
     set snub_h [expr {$length + 2 * ($res_ring_y + $margin)}]
@@ -321,35 +315,43 @@ proc draw_laiclamp_driver {} {
     laiclamp_draw::via via1 [expr {$snub_cx - 0.3}] $low [expr {$snub_cx + 0.3}] [expr {$low + 0.6}]
     laiclamp_draw::rect metal2 [expr {$snub_cx - 0.35}] [expr {$t1_y1 + 0.1}] \
         [expr {$snub_cx + 0.35}] [expr {$low + 0.65}]
-    laiclamp_draw::via via2 [expr {$snub_cx - 0.3}] [expr {$t1_y1 + 0.2}] \
+    laiclamp_draw::via via1 [expr {$snub_cx - 0.3}] [expr {$t1_y1 + 0.2}] \
         [expr {$snub_cx + 0.3}] [expr {$t1_y2 - 0.2}]
 
     set high [expr {$snub_cy + $pad}]
     foreach kind {via1 via2 via3} {
         laiclamp_draw::via $kind [expr {$snub_cx - 0.3}] $high [expr {$snub_cx + 0.3}] [expr {$high + 0.6}]
     }
-    # MIM units
-    for {set unit 0} {$unit < $units} {incr unit} {
-        laiclamp_draw::place sky130_fd_pr__cap_mim_m3_1 ${cell}_snubber_mim$unit $mim_x \
-            [expr {$mim_y + $unit * ($unit_h + $mim_space)}] $mim_w $unit_h \
-            [list w $size(snubber_mim_w) l $size(snubber_mim_l) nx 1 ny 1]
-    }
-    set mim_top [expr {$mim_y + $mim_h}]
-    laiclamp_draw::rect metal3 $mim_x [expr {min($mim_y, 0.0)}] [expr {$mim_x + $mim_w}] \
-        [expr {max($mim_top, $rail)}]
 
-    # Top plates joined by a metal4 spine along the column's left side
-    laiclamp_draw::rect metal4 [expr {$mim_x + 0.4}] [expr {$mim_y + 0.4}] \
-        [expr {$mim_x + 3.0}] [expr {$mim_top - 0.4}]
-    laiclamp_draw::rect metal4 [expr {$snub_cx - 0.45}] [expr {$high - 0.15}] \
-        [expr {$mim_x + 3.0}] [expr {$high + 0.75}]
+    # Guard ring to the VSS strap on metal2, across the T1 and T2 tracks
+    set tie_y [expr {$snub_cy - $length / 2.0 - $res_ring_y}]
+    laiclamp_draw::via via1 [expr {$snub_x + 0.5}] [expr {$tie_y - 0.13}] \
+        [expr {$snub_x + 1.1}] [expr {$tie_y + 0.13}]
+    laiclamp_draw::rect metal2 [expr {$snub_x + 0.45}] 0.2 [expr {$snub_x + 1.15}] [expr {$tie_y + 0.18}]
+
+    #--------------------------------------------------------------------------
+    # T1 snubber MIM
+    #--------------------------------------------------------------------------
+
+    # Bottom plates merged into the VSS strap.  Each unit's bottom plate
+    # contact column, on its right, carries metal4 too, so the top plates
+    # are joined by a metal4 bar above the units, which runs on to the
+    # resistor's top end.
+    set bar_y1 [expr {$mim_y + $unit_h + 0.3}]
+    set bar_y2 [expr {$bar_y1 + 0.6}]
+    for {set unit 0} {$unit < $units} {incr unit} {
+        set unit_x [expr {$mim_x + $unit * ($unit_w + $mim_space)}]
+        laiclamp_draw::place sky130_fd_pr__cap_mim_m3_1 ${cell}_snubber_mim$unit $unit_x $mim_y \
+            $unit_w $unit_h [list w $size(snubber_mim_w) l $size(snubber_mim_l) nx 1 ny 1]
+        laiclamp_draw::rect metal4 [expr {$unit_x + 1.0}] [expr {$mim_y + $unit_h - 1.0}] \
+            [expr {$unit_x + 3.0}] $bar_y2
+    }
+    laiclamp_draw::rect metal3 $mim_x 0 $mim_x2 [expr {$mim_y + 0.5}]
+    laiclamp_draw::rect metal4 [expr {$mim_x + 1.0}] $bar_y1 [expr {$snub_cx + 0.45}] $bar_y2
+    laiclamp_draw::rect metal4 [expr {$snub_cx - 0.45}] [expr {min($high - 0.15, $bar_y1)}] \
+        [expr {$snub_cx + 0.45}] [expr {max($high + 0.75, $bar_y2)}]
     laiclamp_draw::label_rect TZ metal4 [expr {$snub_cx - 0.45}] [expr {$high - 0.15}] \
         [expr {$snub_cx + 0.45}] [expr {$high + 0.75}]
-
-    # Guard ring to the VSS strap on metal1, past the T1 and T2 runs
-    set tie_y [expr {$snub_cy - $length / 2.0 - $res_ring_y}]
-    laiclamp_draw::rect metal1 [expr {$snub_x + 0.5}] 0.2 [expr {$snub_x + 1.1}] [expr {$tie_y + 0.13}]
-    laiclamp_draw::via via1 [expr {$snub_x + 0.5}] 0.5 [expr {$snub_x + 1.1}] 1.5
 
     return [laiclamp_draw::report $cell [list \
         "straps VDD and VSS on metal2 and metal3, [format %.3f $rail] um wide each"]]
