@@ -16,14 +16,15 @@ foreach file {laiclamp_draw laiclamp_timer laiclamp_driver laiclamp_hold laiclam
 #------------------------------------------------------------------------------
 
 # Lengths in um.  The stripes and comb fingers are metal5 (width and
-# spacing 1.6 um at least).
+# spacing 1.6 um at least); metal3 and metal4 over 3 um wide keep
+# wide_space from their neighbours.
 array set ::laiclamp_top_size {
     stripe_w        3.2
     finger_w        3.2
     met5_space      1.6
     gate_w          2.0
-    rc_w            1.0
     met_space       0.3
+    wide_space      0.4
     ring_w          0.6
     ring_space      0.2
     ring_gap        0.3
@@ -46,10 +47,11 @@ array set ::laiclamp_top_kit {
 # laiclamp
 #------------------------------------------------------------------------------
 
-# Timer on the left, driver to its right, PMOS array below and NMOS array
-# above at the right, their rings facing.  VDD stripe along the top and VSS
-# stripe along the bottom, both metal5, with interleaved comb fingers over
-# the arrays.  Returns the rail figures as a dict.
+# Timer on the left; the driver to its right along the top and the hold
+# under it; PMOS array below and NMOS array above at the right, their rings
+# facing.  VDD stripe along the top and VSS stripe along the bottom, both
+# metal5, with interleaved comb fingers over the arrays.  Returns the rail
+# figures as a dict.
 proc draw_laiclamp {} {
     upvar #0 ::laiclamp_top_size size
     upvar #0 ::laiclamp_top_kit kit
@@ -60,18 +62,11 @@ proc draw_laiclamp {} {
     # Leaf outlines and pins
     #--------------------------------------------------------------------------
 
-    foreach cell {timer driver nclamp pclamp} {
+    foreach cell {timer driver hold nclamp pclamp} {
         lassign [laiclamp_top::outline laiclamp_$cell] x1 y1 x2 y2
         set width($cell)  [expr {$x2 - $x1}]
         set height($cell) [expr {$y2 - $y1}]
-        set local($cell)  [list $x1 $y1]
     }
-    foreach {cell name} {driver T1 driver T2 nclamp T1 pclamp T2} {
-        lassign [laiclamp_top::label_rect laiclamp_$cell $name] - y1 - y2
-        set gate_y($cell,$name) [expr {($y1 + $y2) / 2.0 - [lindex $local($cell) 1]}]
-    }
-    set timer_vss [expr {[lindex [laiclamp_top::label_rect laiclamp_timer VSS] 3] \
-                         - [lindex $local(timer) 1]}]
 
     #--------------------------------------------------------------------------
     # Floorplan
@@ -80,29 +75,21 @@ proc draw_laiclamp {} {
     # PMOS array in a p-tap ring, NMOS array above it
     set ring_out [expr {$size(ring_space) + $size(ring_w)}]
     set stack [expr {$height(pclamp) + 2 * $ring_out + $size(ring_gap) + $height(nclamp)}]
-    set cell_h [expr {max($height(timer), $stack + 2 * ($size(stripe_w) + $space))}]
+    set cell_h [expr {max($height(timer), $height(hold) + $height(driver),
+                          $stack + 2 * ($size(stripe_w) + $space))}]
     set pclamp_y [laiclamp_draw::snap [expr {($cell_h - $stack) / 2.0 + $ring_out}]]
     set nclamp_y [expr {$pclamp_y + $height(pclamp) + $ring_out + $size(ring_gap)}]
-    set pclamp_gate [expr {$pclamp_y + $gate_y(pclamp,T2)}]
-    set nclamp_gate [expr {$nclamp_y + $gate_y(nclamp,T1)}]
 
-    # Driver centred on the two gate ports, within the row.  A driver too
-    # low to clear the metal3 bridge from the timer's VSS strap sits on the
-    # bottom edge, where the bridge runs into its VSS strap or into its
-    # snubber MIM's bottom plate.
-    set rc_x1    [expr {$width(timer) + $space}]
-    set driver_x [expr {$rc_x1 + $size(rc_w) + $space}]
-    set driver_y [expr {($pclamp_gate + $nclamp_gate - $gate_y(driver,T1) - $gate_y(driver,T2)) / 2.0}]
-    if {$height(driver) > $cell_h} {
-        error [format "the driver is %.3f um high, over the row's %.3f um" $height(driver) $cell_h]
-    }
-    set driver_y [laiclamp_draw::snap [expr {min(max($driver_y, 0.0), $cell_h - $height(driver))}]]
-    if {$driver_y < $timer_vss + $space} {
-        set driver_y 0.0
-    }
+    # Driver against the top edge, its VDD strap under the VDD stripe, and
+    # the hold against the bottom edge, its VSS strap joined to the
+    # driver's
+    set driver_x [expr {$width(timer) + $size(wide_space)}]
+    set driver_y [laiclamp_draw::snap [expr {$cell_h - $height(driver)}]]
     set driver_r [expr {$driver_x + $width(driver)}]
+    set hold_r   [expr {$driver_x + $width(hold)}]
 
-    set gate_x1  [expr {$driver_r + $space}]
+    # Room right of the hold for its T1 riser
+    set gate_x1  [expr {max($driver_r, $hold_r + 1.0) + $space}]
     set gate_x2  [expr {$gate_x1 + $wide}]
     set array_x  [expr {$gate_x2 + $space + $ring_out}]
     set cell_w   [expr {$array_x + max($width(nclamp), $width(pclamp) + $ring_out + $size(implant))}]
@@ -110,10 +97,12 @@ proc draw_laiclamp {} {
     load laiclamp
     laiclamp_top::place laiclamp_timer  xtimer  0 0
     laiclamp_top::place laiclamp_driver xdriver $driver_x $driver_y
+    laiclamp_top::place laiclamp_hold   xhold   $driver_x 0
     laiclamp_top::place laiclamp_pclamp xpclamp $array_x $pclamp_y
     laiclamp_top::place laiclamp_nclamp xnclamp $array_x $nclamp_y
 
     foreach {cell instance names} {timer xtimer {RC VDD VSS} driver xdriver {RC T1 T2 VDD VSS}
+                                   hold xhold {RC T1 T2 VDD VSS}
                                    nclamp xnclamp {T1 VDD VSS} pclamp xpclamp {T2 VDD VSS}} {
         foreach name $names {
             set pin($cell,$name) [laiclamp_top::pin_of laiclamp_$cell $instance $name]
@@ -124,14 +113,17 @@ proc draw_laiclamp {} {
     # RC
     #--------------------------------------------------------------------------
 
-    set rc_x2 [expr {$rc_x1 + $size(rc_w)}]
-    lassign $pin(timer,RC)  timer_x1  timer_y1  - timer_y2
-    lassign $pin(driver,RC) - driver_y1 driver_x2 driver_y2
-    laiclamp_top::rect metal3 $timer_x1 $timer_y1 $rc_x2 $timer_y2
-    laiclamp_top::rect metal3 $rc_x1 [expr {min($timer_y1, $driver_y1)}] \
-        $rc_x2 [expr {max($timer_y2, $driver_y2)}]
-    laiclamp_top::rect metal3 $rc_x1 $driver_y1 $driver_x2 $driver_y2
-    laiclamp_top::tag RC metal3 $rc_x1 $driver_y1 $rc_x2 $driver_y2
+    # Straight from the timer's tall port into the driver's and the hold's
+    lassign $pin(timer,RC) timer_x1 timer_y1 - timer_y2
+    foreach cell {driver hold} {
+        lassign $pin($cell,RC) - y1 x2 y2
+        if {$y2 < $timer_y1 + 0.3 || $y1 > $timer_y2 - 0.3} {
+            error "the $cell's RC port is out of reach of the timer's"
+        }
+        laiclamp_top::rect metal3 $timer_x1 $y1 $x2 $y2
+    }
+    lassign $pin(driver,RC) - y1 - y2
+    laiclamp_top::tag RC metal3 $timer_x1 $y1 $driver_x $y2
 
     #--------------------------------------------------------------------------
     # T1 and T2
@@ -140,7 +132,8 @@ proc draw_laiclamp {} {
     # metal3 from the driver's right edge along a short column, then metal2
     # into the array's gate port.  Both columns share one track, so T1 must
     # leave the driver above T2.  A stub grows up from its port only, since
-    # the T1 port sits one spacing above the T2 port.
+    # the T1 port sits one spacing above the T2 port.  The T2 column runs on
+    # down to the hold's T2 port.
     set columns {}
     foreach {name array} {T1 nclamp T2 pclamp} {
         lassign $pin(driver,$name) port_x1 port_y1 - port_y2
@@ -152,6 +145,9 @@ proc draw_laiclamp {} {
         set bus_y2 [expr {$centre + $wide / 2.0}]
         set low  [expr {min($stub_y1, $bus_y1)}]
         set high [expr {max($stub_y2, $bus_y2)}]
+        if {$name eq "T2"} {
+            set low [expr {min($low, [lindex $pin(hold,T2) 1])}]
+        }
         lappend columns $low $high
 
         laiclamp_top::rect metal3 $port_x1 $port_y1 $driver_r $port_y2
@@ -167,6 +163,25 @@ proc draw_laiclamp {} {
     if {$t2_high + $space > $t1_low} {
         error "T1 and T2 columns overlap: T1 must leave the driver above T2"
     }
+
+    # The hold's T2 runs straight into its column.  Its T1 climbs on metal4
+    # beside the hold's right edge, over the T2 column's foot, to the T1
+    # stub.
+    lassign $pin(hold,T2) - y1 x2 y2
+    laiclamp_top::rect metal3 $x2 $y1 $gate_x1 $y2
+    lassign $pin(hold,T1) - y1 x2 y2
+    lassign $pin(driver,T1) - stub_y1 - stub_y2
+    set riser_x1 [expr {$x2 + 0.2}]
+    set riser_x2 [expr {$riser_x1 + 0.6}]
+    if {$riser_x2 + $space > $gate_x1} {
+        error "no room for the hold's T1 riser left of the gate columns"
+    }
+    laiclamp_top::rect metal3 $x2 $y1 $riser_x2 $y2
+    laiclamp_top::rect metal4 $riser_x1 $y1 $riser_x2 $stub_y2
+    laiclamp_draw::via via3 [expr {$riser_x1 + 0.14}] [expr {$y1 + 0.09}] \
+        [expr {$riser_x2 - 0.14}] [expr {$y2 - 0.09}]
+    laiclamp_draw::via via3 [expr {$riser_x1 + 0.14}] [expr {$stub_y1 + 0.2}] \
+        [expr {$riser_x2 - 0.14}] [expr {$stub_y2 - 0.2}]
 
     #--------------------------------------------------------------------------
     # p-tap ring around the PMOS array
@@ -199,17 +214,34 @@ proc draw_laiclamp {} {
         laiclamp_top::pin $net metal5 {*}$stripe($net)
     }
 
-    # The timer's VSS strap is bridged on metal3 under the driver, since its
-    # MIM leaves no room for metal4 over the strap.  The driver's ties stop
-    # where its straps do, short of its snubber MIM, whose top plate is
-    # metal4.
-    lassign $pin(timer,VSS) - strap_y1 strap_x2 strap_y2
-    set bridge [list [expr {$strap_x2 - 1.0}] $strap_y1 $driver_r $strap_y2]
-    set tie_x2 [expr {min([lindex $pin(driver,VSS) 2], [lindex $pin(driver,VDD) 2]) - $space}]
-    laiclamp_top::rect metal3 {*}$bridge
-    laiclamp_top::tie [expr {$width(timer) + $space}] $tie_x2 $bridge $stripe(VSS)
-    laiclamp_top::tie [expr {$driver_x + $space}] $tie_x2 $pin(driver,VSS) $stripe(VSS)
-    laiclamp_top::tie [expr {$driver_x + $space}] $tie_x2 $pin(driver,VDD) $stripe(VDD)
+    # The timer's MIM covers its VSS strap but for the right end, where one
+    # tie reaches the stripe.  The hold's VSS strap meets the driver's, and
+    # the driver's ties reach the VSS stripe over the hold, past the hold's
+    # RC track; the hold's VDD strap, under the VSS stripe, climbs on
+    # metal4 to the driver's VDD strap at the right end, clear of the
+    # snubber's metal4.
+    lassign $pin(hold,VSS) - - - hold_vss
+    lassign $pin(driver,VSS) - driver_vss
+    laiclamp_top::rect metal2 $driver_x $hold_vss $hold_r $driver_vss
+    laiclamp_top::rect metal3 $driver_x $hold_vss $hold_r $driver_vss
+
+    set vdd_x1 [expr {[lindex [laiclamp_top::pin_of laiclamp_driver xdriver TZ] 2] + 0.4}]
+    set vdd_x2 [expr {$vdd_x1 + 1.0}]
+    lassign $pin(hold,VDD) - hold_y1 - hold_y2
+    lassign $pin(driver,VDD) - driver_y1 - driver_y2
+    laiclamp_top::rect metal4 $vdd_x1 [expr {$hold_y1 + 0.1}] $vdd_x2 [expr {$driver_y2 - 0.1}]
+    foreach {y1 y2} [list $hold_y1 $hold_y2 $driver_y1 $driver_y2] {
+        laiclamp_draw::via via3 [expr {$vdd_x1 + 0.1}] [expr {$y1 + 0.2}] \
+            [expr {$vdd_x2 - 0.1}] [expr {$y2 - 0.2}]
+    }
+
+    set rc_end [lindex $pin(hold,RC) 2]
+    laiclamp_top::tie [expr {$width(timer) - 1.8}] [expr {$width(timer) - 0.1}] \
+        $pin(timer,VSS) $stripe(VSS)
+    lassign $pin(driver,VSS) x1 y1 x2 y2
+    laiclamp_top::tie [expr {$rc_end + $size(wide_space)}] [expr {$vdd_x1 - $size(wide_space)}] \
+        [list $x1 $y1 $x2 [expr {$y2 - 0.1}]] $stripe(VSS)
+    laiclamp_top::tie [expr {$driver_x + $space}] $vdd_x2 $pin(driver,VDD) $stripe(VDD)
     laiclamp_top::tie $space [expr {$width(timer) - $space}] $pin(timer,VDD) $stripe(VDD)
 
     #--------------------------------------------------------------------------
@@ -340,7 +372,7 @@ proc draw_laiclamp {} {
                 width_per_amp [expr {$rail_w / $kit(stress_current)}] rail_w $rail_w \
                 area [expr {$cell_w * $cell_h}] width $cell_w height $cell_h \
                 fingers $fingers landings [llength $landings] \
-                timer [list 0 0] driver [list $driver_x $driver_y] \
+                timer [list 0 0] driver [list $driver_x $driver_y] hold [list $driver_x 0] \
                 pclamp [list $array_x $pclamp_y] nclamp [list $array_x $nclamp_y]]
 }
 
@@ -379,7 +411,7 @@ close $file
 
 puts [format "laiclamp  %.3f x %.3f um  area %.1f um2" \
           [dict get $rail width] [dict get $rail height] [dict get $rail area]]
-foreach cell {timer driver pclamp nclamp} {
+foreach cell {timer driver hold pclamp nclamp} {
     puts [format "laiclamp  %-6s at (%.3f, %.3f) um" $cell {*}[dict get $rail $cell]]
 }
 puts [format "laiclamp  rail VDD %.4f ohm  VSS %.4f ohm  (%d fingers, %d via4 landings)" \

@@ -81,10 +81,10 @@ proc draw_laiclamp_hold {} {
     array set slot {
         Y     0
         N1    0
-        RC    1
         T2    1
         X     2
         T1    2
+        RC    3
         F     3
         FB    4
         G     5
@@ -256,7 +256,7 @@ proc draw_laiclamp_hold {} {
         }
     }
 
-    foreach {net x1 x2} [list RC 0 1.0 T1 [expr {$width - 1.0}] $width \
+    foreach {net x1 x2} [list RC {*}$track_x(RC) T1 [expr {$width - 1.0}] $width \
                               T2 [expr {$width - 1.0}] $width] {
         set y $track_y($net)
         laiclamp_draw::port_rect $net metal3 $x1 [expr {$y - $track / 2.0}] $x2 \
