@@ -16,7 +16,7 @@ the fast edge of a stress and leaves it off at the slow edges of normal
 operation, so the cell draws only leakage while the chip runs: 1.05 nA at
 1.8 V, 27 C, tt, and at most 368 nA at 1.98 V, 70 C. Under a 0.54 A, 100 ns
 stress on an unpowered rail it holds the rail at 2.13 V or below. The cell is
-216.7 um by 38.95 um, with VDD and VSS on metal5.
+153.3 um by 38.95 um, with VDD and VSS on metal5.
 
 2. Pins
 =======
@@ -100,8 +100,9 @@ TLP pulse, in which both arrays conduct from the first nanosecond.
    tlp bench of ``signoff/laiclamp_top.toml`` with ``signoff sim``.
 
 The port has two costs. The first is area. The two arrays' leaf outlines take
-1312 um2 of the 8440 um2 cell (584 um2 NMOS, 728 um2 PMOS), against 6176 um2
-for the timer and driver and 951 um2 between the leaves in the top cell. The
+1312 um2 of the 5972 um2 cell (584 um2 NMOS, 728 um2 PMOS), against 3835 um2
+for the timer, driver and hold and 825 um2 between the leaves in the top
+cell. The
 arrays carry the stress by MOS channel conduction and are sized for 0.54 A at
 about 2 V. An SCR carries the same current in a fraction of that area, as the
 reference notes for its compact layout (section I), but the reference gives
@@ -389,28 +390,27 @@ ff_hot_low   0.539      0.614       0.530
 =========
 
 The cell is drawn in Magic from the kit's device generators by ``make layout``
-and passes DRC and LVS in ``make test``, as do its four leaves. Antenna and
-density rules are not run. Its outline is 216.7 um by 38.95 um, 8440 um2,
-which is 2440 um2 over the 6000 um2 budget of the laiclamp architecture. The
-latch and its detectors widened the driver by 881 um2 and its keeper's long
-devices by 32 um2, and the timer
-resistor's 1.41 um segments cost most of the rest: the kit narrows the resistor body by 11 nm at the fast
-corner, which adds 3.5 % to R at 0.35 um and 0.8 % at 1.41 um, and that keeps
-the timer's tau under its 300 ns top at 70 C with high passives. The
-leaves' outlines are given below.
+and passes DRC and LVS in ``make test``, as do its five leaves. Antenna and
+density rules are not run. Its outline is 153.3 um by 38.95 um, 5972 um2,
+within the 6000 um2 budget of the laiclamp architecture. The timer's MIM
+units lie over its resistor, and the T1 snubber's two MIM units side by side
+over the driver's rows, whose channel runs on metal1 and metal2 beneath
+them. The leaves' outlines are given below.
 
 ===============  ===============  ==========
 Cell             Size (um)        Area (um2)
 ===============  ===============  ==========
-laiclamp_timer   70.73 x 38.00    2688
-laiclamp_driver  91.79 x 38.00    3488
+laiclamp_timer   36.72 x 38.00    1395
+laiclamp_driver  63.33 x 25.49    1614
+laiclamp_hold    62.64 x 13.19    826
 laiclamp_nclamp  39.08 x 14.95    584
 laiclamp_pclamp  48.23 x 15.10    728
-laiclamp         216.68 x 38.95   8440
+laiclamp         153.32 x 38.95   5972
 ===============  ===============  ==========
 
-The timer sits at the left, the driver beside it, and the arrays at the
-right, the PMOS array below the NMOS array. The NMOS array sits in a p-tap
+The timer sits at the left, the driver beside it along the top with the
+hold under it, and the arrays at the right, the PMOS array below the NMOS
+array. The NMOS array sits in a p-tap
 ring on VSS. The PMOS array sits in an n-tap ring on VDD inside its n-well and
 in a second p-tap ring on VSS, so that both rings lie between the arrays. The
 VDD and VSS stripes carry five metal5 comb fingers each over the arrays, which
@@ -423,8 +423,8 @@ of rail width per ampere of the 0.52 A stress current.
 .. figure:: plots/layout.png
    :width: 100%
 
-   Figure 5. The drawn clamp: timer at the left, driver in the middle, NMOS
-   array above the PMOS array at the right. Drawn layout, not a simulation,
+   Figure 5. The drawn clamp: timer at the left, driver in the middle above
+   the hold, NMOS array above the PMOS array at the right. Drawn layout, not a simulation,
    made by ``doc/plots/plot_layout.py`` in KLayout through ``make plots``
    from the GDS that ``make layout`` writes.
 

@@ -1225,11 +1225,14 @@ The following table gives the leaves' outlines.
      - Size (um)
      - Area (um2)
    * - laiclamp_timer
-     - 70.73 x 38.00
-     - 2688
+     - 36.72 x 38.00
+     - 1395
    * - laiclamp_driver
-     - 91.79 x 38.00
-     - 3488
+     - 63.33 x 25.49
+     - 1614
+   * - laiclamp_hold
+     - 62.64 x 13.19
+     - 826
    * - laiclamp_nclamp
      - 39.08 x 14.95
      - 584
@@ -1237,21 +1240,26 @@ The following table gives the leaves' outlines.
      - 48.23 x 15.10
      - 728
    * - laiclamp
-     - 216.68 x 38.95
-     - 8440
+     - 153.32 x 38.95
+     - 5972
 
-The timer sits at the left, the driver beside it, and the arrays at the right,
-the PMOS array below the NMOS array, so that T1 and T2 run some 5 um on 2 um
-metal3 and metal2 from the driver's right edge to the arrays' gate ports. VDD
-and VSS are 3.2 um metal5 stripes along the top and the bottom of the cell,
-with five comb fingers of each net over the arrays, which land on their
-metal4 rails through 18 via4 arrays of eight cuts. The cell is 2440 um2 over
-the 6000 um2 of the architecture's budget. The timer's 1.41 um resistor
-segments (section 4.11) cost about 1100 um2 of this, and the latch with its
-detectors (section 4.18) 881 um2 of the driver's width; the T1 snubber's two
-MIM units stand in the row's free height above and below the driver's
-straps (section 4.24), and the keeper's long devices (section 4.27) add
-32 um2.
+The timer sits at the left, the driver beside it along the top with the
+hold under it, and the arrays at the right, the PMOS array below the NMOS
+array, so that T1 and T2 run some 5 um on 2 um metal3 and metal2 from the
+driver's right edge to the arrays' gate ports. The hold's T2 joins the T2
+column, and its T1 climbs to the T1 stub on metal4. VDD and VSS are 3.2 um
+metal5 stripes along the top and the bottom of the cell, with five comb
+fingers of each net over the arrays, which land on their metal4 rails
+through 18 via4 arrays of eight cuts. The cell is 5972 um2, within the
+6000 um2 of the architecture's budget, holding block included. The timer's
+four MIM units lie over its resistor meander, which runs on metal1 and
+metal2 only. The T1 snubber's two MIM units lie side by side over the
+driver's two rows and its channel, whose tracks run on metal1 under metal2
+links and outputs, since the MIM's bottom plate is metal3 and no via2 may
+lie under it; this adds about 24 fF to T1 and 0.05 ns to T2's fall in the
+driver's own bench at ss_cold. The hold is one row of single-finger devices
+between a VDD strap under the VSS stripe and a VSS strap against the
+driver's, with its nets on metal3 tracks over the devices.
 
 The script computes the rail metal resistance from the drawn widths and
 lengths with the typical sheet and via resistances of the kit's Magic

@@ -128,15 +128,14 @@ TLP peak with `bench/tlp.sp` on the same extracted leaves. The laiclamp
 datasheet (`doc/datasheet.rst`) gives the cell's electrical table, its
 curves and its integration notes.
 
-The drawn clamp is 216.7 um by 38.95 um, 8440 um2, over the 6000 um2 that
-the architecture budgets, because the latch and its detectors widened the
-driver. The rail metal from the
+The drawn clamp, holding block included, is 153.3 um by 38.95 um, 5972 um2,
+within the 6000 um2 that the architecture budgets: the timer's MIM lies over
+its resistor and the snubber's MIM over the driver. The rail metal from the
 metal5 pins to the farthest array finger is 0.023 ohm on VDD and 0.043 ohm on
 VSS, and the narrowest rail holds 27.6 um of metal width per ampere of the
-0.52 A stress current. `signoff/pending`, which CI prints, lists the open
-part: the area. The laiclamp design
-notes hold the sizing runs, the crossings, the model's records, the design
-failures met so far and the layout.
+0.52 A stress current. `signoff/pending`, which CI prints, lists the parts
+still open. The laiclamp design notes hold the sizing runs, the crossings, the
+model's records, the design failures met so far and the layout.
 
 ## 3. Usage
 
