@@ -128,15 +128,14 @@ TLP peak with `bench/tlp.sp` on the same extracted leaves. The laiclamp
 datasheet (`doc/datasheet.rst`) gives the cell's electrical table, its
 curves and its integration notes.
 
-The drawn clamp is 216.7 um by 38.95 um, 8440 um2, over the 6000 um2 that
-the architecture budgets, because the latch and its detectors widened the
-driver. The rail metal from the
+The drawn clamp, holding block included, is 153.3 um by 38.95 um, 5972 um2,
+within the 6000 um2 that the architecture budgets: the timer's MIM lies over
+its resistor and the snubber's MIM over the driver. The rail metal from the
 metal5 pins to the farthest array finger is 0.023 ohm on VDD and 0.043 ohm on
 VSS, and the narrowest rail holds 27.6 um of metal width per ampere of the
-0.52 A stress current. `signoff/pending`, which CI prints, lists the open
-part: the area. The laiclamp design
-notes hold the sizing runs, the crossings, the model's records, the design
-failures met so far and the layout.
+0.52 A stress current. `signoff/pending`, which CI prints, lists the parts
+still open. The laiclamp design notes hold the sizing runs, the crossings, the
+model's records, the design failures met so far and the layout.
 
 ## 3. Usage
 
@@ -186,7 +185,7 @@ The sources are laid out as follows.
 | Folder | Contents |
 |---|---|
 | `src/` | one SPICE subcircuit a block, the top level, the rail metal wrapper and the rail resistance that the layout script writes |
-| `layout/` | the Magic script that draws the leaves and the clamp |
+| `layout/` | the Magic scripts: one a leaf (the two arrays share one), their shared drawing procedures, and `laiclamp.tcl`, which sources them and draws the clamp |
 | `bench/` | one ngspice testbench a bench of the sign-off, the model's block decks in `bench/model/`, and design sweeps in `bench/sweep/` |
 | `laiclamp/` | Python measures that turn bench waveforms into figures, the behavioural model with its block runs and fits, the model's long records, and the table of the crossings |
 | `signoff/` | the sign-off configurations (the whole clamp on extracted leaves, each leaf, and the whole extracted clamp), the locked limits, the pending list, the shared corners and benches in `include/` and the crossings in `sweep/` |
