@@ -38,6 +38,11 @@ TURN_OFF_STOP     = 250e-9     # s
 TURN_OFF_RAIL     = 2.2        # V, rail and the end of the RC ramp
 TIME_STEP         = 0.1e-9     # s, longest step of the transients
 
+HOLD_STEP         = 5e-3       # V, rail and RC step of the hold's sweeps
+HOLD_TOP          = 4.0        # V, top of the hold's rail sweep
+HOLD_RAIL         = 3.0        # V, held rail of the hold's RC sweep
+HOLD_ARMED        = 1.0        # V, least rail at which XPAR holds F at the rail
+
 IV_GATE           = np.round(np.arange(0.4, 3.6 + 1e-9, 0.2), 9)     # V
 IV_DRAIN          = np.round(np.arange(0.0, 3.6 + 1e-9, 0.05), 9)    # V
 
@@ -93,6 +98,7 @@ DECKS = {
     "nclamp_iv": ["nclamp_iv.dat"],
     "pclamp_iv": ["pclamp_iv.dat"],
     "arrays_ac": ["arrays_ac.out"],
+    "hold_pull": ["hold_law.dat", "hold_output.dat"],
     "leak":      [f"leak_{temp}.out" for temp in LEAK_TEMPS],
 }
 
@@ -395,6 +401,34 @@ def arrays_ac_data(path):
     return {"nclamp_c": farads["nclamp_susceptance"], "pclamp_c": farads["pclamp_susceptance"]}
 
 
+def check_armed(path, rail, flag):
+    """F within the standby margin of the rail wherever XPAR can hold it there"""
+    powered = rail >= HOLD_ARMED
+    if not np.any(powered) or np.any(flag[powered] < rail[powered] - STANDBY_MARGIN):
+        raise BlockError(f"{path}: F of the hold is not armed at the rail")
+
+
+def hold_law_data(path):
+    """The armed hold's pull out of RC, the rail swept with RC at half of it"""
+    table = read_table(path, "v-sweep", ["v(rail)", "v(rc)", "i(vrc)", "v(xlaw.f)"],
+                       round(HOLD_TOP / HOLD_STEP) + 1)
+    check_sweep(table["v(rail)"], 0.0, HOLD_TOP, HOLD_STEP, path, "the rail")
+    check_level(table["v(rc)"] - table["v(rail)"] / 2, 0.0, path, "RC less half the rail")
+    check_armed(path, table["v(rail)"], table["v(xlaw.f)"])
+    return {"rail": table["v(rail)"], "i": table["i(vrc)"]}
+
+
+def hold_output_data(path):
+    """The armed hold's pull out of RC, RC swept on a held rail"""
+    table = read_table(path, "v-sweep", ["v(orail)", "v(orc)", "i(vorc)", "v(xout.f)"],
+                       round(HOLD_RAIL / HOLD_STEP) + 1)
+    check_level(table["v(orail)"], HOLD_RAIL, path, "the rail")
+    check_sweep(table["v(orc)"], 0.0, HOLD_RAIL, HOLD_STEP, path, "RC")
+    check_armed(path, table["v(orail)"], table["v(xout.f)"])
+    # the pull leaves the source's positive node
+    return {"rail": HOLD_RAIL, "rc": table["v(orc)"], "i": -table["i(vorc)"]}
+
+
 LEAK_BLOCKS = {"nclamp_leak": "vn", "pclamp_leak": "vp", "driver_leak": "vd", "timer_leak": "vt"}
 
 
@@ -464,6 +498,8 @@ def collect(folder, vdd, temp):
     leaks = [folder / f"leak_{degrees}.out" for degrees in LEAK_TEMPS]
     data.update(leak_data(leaks, folder / "leak.log"))
     data.update(arrays_ac_data(folder / "arrays_ac.out"))
+    data["hold_law"] = hold_law_data(folder / "hold_law.dat")
+    data["hold_output"] = hold_output_data(folder / "hold_output.dat")
     data["vdd"] = float(vdd)
     data["temp"] = float(temp)
     return data
@@ -528,6 +564,7 @@ def summary(data):
         ("pclamp_id_2v4",   data["pclamp_iv"]["id"][gate, drain],                "A"),
         ("nclamp_id_max",   np.max(data["nclamp_iv"]["id"]),                     "A"),
         ("pclamp_id_max",   np.max(data["pclamp_iv"]["id"]),                     "A"),
+        ("hold_pull_3v",    np.interp(3.0, data["hold_law"]["rail"], data["hold_law"]["i"]) * 1e6, "uA"),
         ("leak_1v8_27",     clamp[row[0], column[0]] * 1e9,                      "nA"),
         ("leak_1v98_70",    clamp[row[1], column[1]] * 1e9,                      "nA"),
         ("nclamp_1v98_70",  hot["nclamp_leak"] * 1e9,                            "nA"),

@@ -9,7 +9,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from laiclamp import model
-from laiclamp.model import Array, Clamp, Leakage, Trigger
+from laiclamp.model import Array, Clamp, Holding, Leakage, Trigger
 
 
 class FitError(Exception):
@@ -26,6 +26,7 @@ TRANSFER_ENDS  = (0.001, 0.999)  # of the rail, T1 at the ends of the transfer c
 TRANSFER_STEP  = 0.002           # of the rail, RC step of the transfer curve
 TRANSFER_NOISE = 1e-6            # of the rail, least rise of T1 counted
 DETECTOR_ENDS  = (0.1, 0.9)      # of the rail, a detector's output at the ends of its sweep
+HOLDING_FLOOR  = 1e-8            # A, least pull of a point in the hold's fit
 FIT_TOLERANCE = 1e-10
 
 
@@ -266,6 +267,63 @@ def fit_turn_on(name, wave, pullup):
 
 
 #------------------------------------------------------------------------------
+# Holding mode
+#------------------------------------------------------------------------------
+
+def fit_holding(name, law, output):
+    """The armed hold's pull out of RC. The stack's law comes from the sweep
+    of the rail with RC at half of it, least squares in the logarithm of the
+    pull over the points above 10 nA. XNO's output conductance and its edge
+    of saturation come from the sweep of RC on a held rail, as shares of the
+    pull at half that rail."""
+    rail, current = (np.asarray(law[key], dtype=float) for key in ("rail", "i"))
+    if rail.shape != current.shape or np.any(np.diff(rail) <= 0):
+        raise FitError(f"{name}: rail sweep is not increasing or its pull has another length")
+    chosen = current > HOLDING_FLOOR
+    if np.count_nonzero(chosen) < 20:
+        raise FitError(f"{name}: only {np.count_nonzero(chosen)} points with a pull above {HOLDING_FLOOR} A")
+    rail, current = rail[chosen], current[chosen]
+
+    def stack(values):
+        return Holding(*values, output=0.0, vdsat=1e-3)
+
+    def law_residual(values):
+        return np.log(model.holding_current(stack(values), rail, rail / 2) + 1e-30) - np.log(current)
+
+    knee, slope, power = 3.0, 0.2, 2.0
+    start = [current[-1] / math.log1p(math.exp((rail[-1] - knee) / slope)) ** power, knee, slope, power]
+    result = least_squares(law_residual, start, bounds=([1e-12, 0.0, 0.01, 0.5], [1.0, 10.0, 2.0, 4.0]),
+                           x_scale=[start[0], 1.0, 0.1, 1.0], xtol=FIT_TOLERANCE, ftol=FIT_TOLERANCE)
+    if not result.success:
+        raise FitError(f"{name}: {result.message}")
+    finite(name, result.x)
+    scale, knee, slope, power = map(float, result.x)
+    residual = float(np.sqrt(np.mean(result.fun ** 2)))
+
+    held = float(output["rail"])
+    rc, pull = (np.asarray(output[key], dtype=float) for key in ("rc", "i"))
+    if rc.shape != pull.shape or rc.size < 10 or np.any(np.diff(rc) <= 0):
+        raise FitError(f"{name}: RC sweep is short, not increasing or its pull has another length")
+    if not rc[0] <= held / 2 <= rc[-1]:
+        raise FitError(f"{name}: RC sweep does not pass half the {held:g} V rail")
+    middle = float(np.interp(held / 2, rc, pull))
+    if middle <= HOLDING_FLOOR:
+        raise FitError(f"{name}: no pull at half the {held:g} V rail")
+
+    def output_residual(values):
+        holding = Holding(scale, knee, slope, power, *values)
+        return model.holding_current(holding, held, rc) / model.holding_current(holding, held, held / 2) \
+            - pull / middle
+
+    result = least_squares(output_residual, [0.05, 0.1], bounds=([0.0, 1e-3], [1.0, 1.0]),
+                           xtol=FIT_TOLERANCE, ftol=FIT_TOLERANCE)
+    if not result.success:
+        raise FitError(f"{name}: {result.message}")
+    finite(name, result.x)
+    return Holding(scale, knee, slope, power, *map(float, result.x)), residual
+
+
+#------------------------------------------------------------------------------
 # Rail metal
 #------------------------------------------------------------------------------
 
@@ -285,7 +343,7 @@ def fit_clamp(raw, rail_ohm):
     """Every parameter of the model from one corner's block simulations.
     Returns the clamp and the fit residuals, by name."""
     needed = ["nclamp_iv", "pclamp_iv", "trip_1v8", "trip_2v98", "latch_1v8", "latch_2v98", "turn_on", "timer_r", "timer_c", "gate_c",
-              "couple_c", "nclamp_c", "pclamp_c", "driver_c",
+              "couple_c", "nclamp_c", "pclamp_c", "driver_c", "hold_law", "hold_output",
               *(f"{name}_leak" for name in ("timer", "driver", "nclamp", "pclamp"))]
     if missing := [name for name in needed if name not in raw]:
         raise FitError(f"block results lack {', '.join(missing)}")
@@ -302,6 +360,7 @@ def fit_clamp(raw, rail_ohm):
     detectors = {node: tuple(fit_detector(f"{node} at {rail} V", sweep, rail, node) for rail, sweep in latches)
                  for node in ("s0", "rb")}
     delays = fit_turn_on("turn-on", raw["turn_on"], pullup)
+    holding, residuals["holding_rms_log"] = fit_holding("hold", raw["hold_law"], raw["hold_output"])
     for name in ("timer_r", "timer_c", "gate_c", "couple_c", "nclamp_c", "pclamp_c", "driver_c"):
         if not (math.isfinite(raw[name]) and raw[name] > 0):
             raise FitError(f"{name} is {raw[name]}, not a positive number")
@@ -310,6 +369,7 @@ def fit_clamp(raw, rail_ohm):
                       trip=tuple(trip for trip, _ in trips), transfer=tuple(curve for _, curve in trips),
                       set_trip=detectors["s0"], reset_trip=detectors["rb"], **delays)
     leakage = {name: fit_leakage(name, raw[f"{name}_leak"]) for name in ("timer", "driver", "nclamp", "pclamp")}
-    clamp = Clamp(nclamp=arrays["nclamp"], pclamp=arrays["pclamp"], pullup=pullup, trigger=trigger, leakage=leakage,
+    clamp = Clamp(nclamp=arrays["nclamp"], pclamp=arrays["pclamp"], pullup=pullup, trigger=trigger,
+                  holding=holding, leakage=leakage,
                   c_rail=raw["nclamp_c"] + raw["pclamp_c"] + raw["driver_c"], rail_ohm=rail_ohm)
     return clamp, residuals

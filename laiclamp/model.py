@@ -33,6 +33,8 @@ TLP_STOP        = 300e-9
 GLITCH_RISE     = 10e-9
 GLITCH_WIDTH    = 100e-9     # flat top
 
+HOLDING_WIDTH   = 1e-6       # flat top of the stress that outlasts the timer
+
 TRIP_RAILS      = (1.8, 2.98)   # V, rails of the two trip fits
 TRIGGER_HIGH    = 0.9           # of the rail, T1 counted as on
 HOLD_SPAN       = (0.25, 0.75)  # of the rail, T2 with XPH fully on and fully off
@@ -40,6 +42,7 @@ DETECTOR_WIDTH  = 0.01          # of the rail, RC per e-fold of a detector's dri
 SET_WIDTH       = 0.05          # V, rail per e-fold of the set path's drive
 REFERENCE_VOLTS = 1.8           # V, of the leakage laws
 REFERENCE_TEMP  = 27.0          # C
+ARM_TIME        = 1e-9          # s, XPAR's charge of F once T2 is low
 
 
 #------------------------------------------------------------------------------
@@ -83,11 +86,22 @@ class Trigger:
 
 
 @dataclasses.dataclass(frozen=True)
+class Holding:
+    current:    float    # A, scale of the pull out of RC
+    knee:       float    # V, rail at the stack's knee
+    slope:      float    # V, rail per e-fold of the pull below the knee
+    power:      float    # index of the pull far above the knee
+    output:     float    # 1/V, rise of the pull with RC, from half the rail
+    vdsat:      float    # V, RC below which XNO leaves saturation
+
+
+@dataclasses.dataclass(frozen=True)
 class Clamp:
     nclamp:     Array
     pclamp:     Array
     pullup:     Array    # inv1's PMOS, RC to T1
     trigger:    Trigger
+    holding:    Holding
     leakage:    dict     # block name to Leakage
     c_rail:     float    # F, standby capacitance of driver and arrays
     rail_ohm:   float    # ohm, VDD plus VSS rail metal
@@ -103,6 +117,7 @@ def from_json(text):
         return Clamp(nclamp=Array(**data["nclamp"]),
                      pclamp=Array(**data["pclamp"]),
                      pullup=Array(**data["pullup"]),
+                     holding=Holding(**data["holding"]),
                      trigger=Trigger(**{**data["trigger"],
                                         **{name: tuple(data["trigger"][name])
                                            for name in ("trip", "set_trip", "reset_trip")},
@@ -280,20 +295,57 @@ def stress_rail(clamp, volts):
 
 
 def on_time(clamp, volts=TLP_VOLTS):
-    """t_on = tau ln((1 - gamma) / (1 - ku(V))) + t2r ln 2 + t1f ln(1/0.9),
-    V the rail under the stress with both arrays on.
+    """t_on = tau ln((1 - d - gamma) / (1 - d - ku(V))) + t2r ln 2 + t1f ln(1/0.9),
+    d = R Ih(V, ku V) / V, V the rail under the stress with both arrays on.
 
-    RC steps to gamma V with the rail, then charges toward V. The latch holds
-    T1 at the rail until RC reaches ku(V) V, then T2 rises to half the rail,
-    XPH lets go, and inv1, well past its trip, pulls T1 below 0.9 of the rail.
+    RC steps to gamma V with the rail, then charges toward V less the drop
+    that the armed hold's pull makes across the timer resistor. The latch
+    holds T1 at the rail until RC reaches ku(V) V, then T2 rises to half the
+    rail, XPH lets go, and inv1, well past its trip, pulls T1 below 0.9 of
+    the rail.
     """
     trigger = clamp.trigger
     rail = stress_rail(clamp, volts)
     reset = float(reset_fraction(trigger, rail))
-    if not coupling(trigger) < reset < 1:
-        raise ModelError(f"reset fraction {reset:.3f} leaves no on-time")
-    return (time_constant(trigger) * math.log((1 - coupling(trigger)) / (1 - reset))
+    drop = trigger.r * holding_current(clamp.holding, rail, reset * rail) / rail
+    if not coupling(trigger) < reset < 1 - drop:
+        raise ModelError(f"reset fraction {reset:.3f} leaves no on-time with the hold's drop of {drop:.3f}")
+    return (time_constant(trigger) * math.log((1 - drop - coupling(trigger)) / (1 - drop - reset))
             + trigger.t2_rise * math.log(2) + trigger.t1_fall * math.log(1 / TRIGGER_HIGH))
+
+
+#------------------------------------------------------------------------------
+# Holding mode
+#------------------------------------------------------------------------------
+
+def holding_current(holding, rail, rc):
+    """Pull of the armed hold out of RC:
+    Ih = Is ln^m(1 + exp((V - Vh) / Vs)) (1 + lambda (RC - V/2)) (2 - x) x,
+    x = RC / Vdsat held within 0 and 1
+
+    The first factor is the stack's current against the rail, mirrored by
+    XNO and measured with RC at half the rail; the others are XNO's output
+    conductance and its edge of saturation."""
+    rail, rc = np.asarray(rail, dtype=float), np.asarray(rc, dtype=float)
+    stack = holding.current * np.logaddexp(0.0, (rail - holding.knee) / holding.slope) ** holding.power
+    ratio = np.clip(rc / holding.vdsat, 0.0, 1.0)
+    pull = stack * np.maximum(1 + holding.output * (rc - rail / 2), 0.0) * (2 - ratio) * ratio
+    return float(pull) if pull.ndim == 0 else pull
+
+
+def holding_level(clamp):
+    """V_hold: Ih(V, k(V) V) = (1 - k(V)) V / R, where the armed hold's pull
+    takes all of the timer resistor's current with RC at inv1's trip"""
+    trigger = clamp.trigger
+
+    def excess(rail):
+        trip = float(trip_fraction(trigger, rail))
+        return holding_current(clamp.holding, rail, trip * rail) - (1 - trip) * rail / trigger.r
+
+    low, high = TRIP_RAILS[0], 3 * TRIP_RAILS[1]
+    if not excess(low) < 0 < excess(high):
+        raise ModelError(f"the hold's pull does not meet the timer's current between {low:g} and {high:g} V")
+    return brentq(excess, low, high, xtol=1e-6)
 
 
 #------------------------------------------------------------------------------
@@ -333,14 +385,28 @@ def hold_share(core, t2):
     return min(max((high - t2 / max(core, 1e-6)) / (high - low), 0.0), 1.0)
 
 
-def trigger_rates(clamp, core, rail_rate, rc, t1, t2):
-    """dRC/dt = (V - RC)/tau + gamma dV/dt
+def arming_rate(trigger, core, t2, armed):
+    """dA/dt = h L((V - Vs) / wv) (1 - A) / ta, h the share of XPAR's drive
+    set by T2 as XPH's is, on a rail past the one that sets the latch.
+
+    T2 starts at VSS on an unpowered rail, which is not a set latch, hence
+    the rail's term. The hold releases only once the clamp is idle and the
+    rail has fallen below V_off, which no stress of the model reaches while
+    it is held, so A never falls."""
+    powered = logistic((core - trigger.set_volts) / SET_WIDTH)
+    return hold_share(core, t2) * powered * (1 - armed) / ARM_TIME
+
+
+def trigger_rates(clamp, core, rail_rate, rc, t1, t2, armed):
+    """dRC/dt = (V - RC)/tau + gamma dV/dt - A Ih(V, RC) / (C + Cg)
     dT1/dt = (u1 - T1) G / C1 rising, (u1 - T1) / t1f falling,
              u1 = T1(RC, V) + h (V - T1(RC, V)), XPH's hold h set by T2
     dT2/dt = c2 dV/dt + r (V - T2) / t2r - s T2 / t2f, the keeper holding
-             T2 where neither path drives it"""
+             T2 where neither path drives it
+    dA/dt = arming by the latch's set state"""
     trigger = clamp.trigger
-    rc_rate = (core - rc) / time_constant(trigger) + coupling(trigger) * rail_rate
+    pull = armed * holding_current(clamp.holding, core, rc) / (trigger.c + trigger.c_gate)
+    rc_rate = (core - rc) / time_constant(trigger) + coupling(trigger) * rail_rate - pull
     inverter = float(inverter_output(trigger, rc, core))
     target = inverter + hold_share(core, t2) * (core - inverter)
     if target > t1:
@@ -351,7 +417,7 @@ def trigger_rates(clamp, core, rail_rate, rc, t1, t2):
 
     reset, latch_set = latch_drives(trigger, core, rc)
     t2_rate = reset * (core - t2) / trigger.t2_rise - latch_set * t2 / trigger.t2_fall
-    return rc_rate, t1_rate, trigger.t2_couple * rail_rate + t2_rate
+    return rc_rate, t1_rate, trigger.t2_couple * rail_rate + t2_rate, arming_rate(trigger, core, t2, armed)
 
 
 def rail_transient(clamp, source, source_ohm, stop, edges, start, max_step):
@@ -364,7 +430,8 @@ def rail_transient(clamp, source, source_ohm, stop, edges, start, max_step):
     The rail follows the decoupling within a few ps, so the clamp's own
     capacitance and the coupling terms take the decoupling node's slope.
     `source` gives the source voltage at a time, `start` the decoupling, RC,
-    T1 and T2 at time 0. Returns the nodes and the clamp current.
+    T1, T2 and the hold's arming at time 0. Returns the nodes and the clamp
+    current.
     """
     trigger = clamp.trigger
 
@@ -386,10 +453,10 @@ def rail_transient(clamp, source, source_ohm, stop, edges, start, max_step):
         return (*currents(core), core)
 
     def rates(time, state):
-        decap, rc, t1, t2 = state
+        decap, rc, t1, t2, armed = state
         rail, _, core = rail_of(time, decap, rc, t1, t2)
         decap_rate = (rail - decap) / (DECAP_OHM * DECAP_F)
-        return [decap_rate, *trigger_rates(clamp, core, decap_rate, rc, t1, t2)]
+        return [decap_rate, *trigger_rates(clamp, core, decap_rate, rc, t1, t2, armed)]
 
     # Solved one stretch of the source at a time. A step across a corner of
     # the source, taken stiff once T2's fast set joined, read the decoupling
@@ -408,22 +475,29 @@ def rail_transient(clamp, source, source_ohm, stop, edges, start, max_step):
         pieces.append((solution.t, solution.y) if not pieces else (solution.t[1:], solution.y[:, 1:]))
 
     time = np.concatenate([piece[0] for piece in pieces])
-    decap, rc, t1, t2 = np.concatenate([piece[1] for piece in pieces], axis=1)
+    decap, rc, t1, t2, armed = np.concatenate([piece[1] for piece in pieces], axis=1)
     nodes = np.array([rail_of(*point) for point in zip(time, decap, rc, t1, t2)])
     return {"time": time, "rail": nodes[:, 0], "current": nodes[:, 1], "core": nodes[:, 2],
-            "rc": rc, "t1": t1, "t2": t2}
+            "rc": rc, "t1": t1, "t2": t2, "armed": armed}
 
 
 def stress(clamp, volts=TLP_VOLTS, rise=TLP_RISE, width=TLP_WIDTH, stop=TLP_STOP):
     """Stress from 50 ohm on an unpowered rail"""
     edges = [0, rise, rise + width, 2 * rise + width, stop]
     return rail_transient(clamp, lambda time: pulse(time, volts, rise, width), SOURCE_OHM, stop, edges,
-                          (0.0, 0.0, 0.0, 0.0), rise / 50)
+                          (0.0, 0.0, 0.0, 0.0, 0.0), rise / 50)
 
 
 def tlp_peak(clamp):
     """Highest rail voltage over the TLP pulse and its fall"""
     return float(np.max(stress(clamp)["rail"]))
+
+
+def holding_peak(clamp, width=HOLDING_WIDTH):
+    """Highest rail voltage while the stress that outlasts the timer is held"""
+    response = stress(clamp, width=width, stop=TLP_RISE + width)
+    held = response["time"] >= TLP_RISE
+    return float(np.max(response["rail"][held]))
 
 
 #------------------------------------------------------------------------------
@@ -435,7 +509,7 @@ def ramp_peak_current(clamp, ramp_time, vdd, temp):
     ramp_time through 1 ohm, leakage included"""
     stop = 2 * ramp_time
     response = rail_transient(clamp, lambda time: vdd * min(time / ramp_time, 1.0), SUPPLY_OHM, stop,
-                              [ramp_time], (0.0, 0.0, 0.0, 0.0), ramp_time / 200)
+                              [ramp_time], (0.0, 0.0, 0.0, 0.0, 0.0), ramp_time / 200)
     return float(np.max(response["current"] + leakage(clamp, response["rail"], temp)))
 
 
@@ -446,7 +520,7 @@ def glitch_peak_current(clamp, step, vdd, temp):
     edges = [0, GLITCH_RISE, GLITCH_RISE + GLITCH_WIDTH, 2 * GLITCH_RISE + GLITCH_WIDTH]
     powered = vdd * LOAD_OHM / (LOAD_OHM + SUPPLY_OHM)
     response = rail_transient(clamp, lambda time: vdd + pulse(time, step, GLITCH_RISE, GLITCH_WIDTH), SUPPLY_OHM,
-                              stop, edges, (powered, powered, 0.0, powered), GLITCH_RISE / 50)
+                              stop, edges, (powered, powered, 0.0, powered, 0.0), GLITCH_RISE / 50)
     return float(np.max(response["current"] + leakage(clamp, response["rail"], temp)))
 
 

@@ -68,6 +68,10 @@ def parameter_lines(clamp, residuals):
              ("t2_couple", trigger.t2_couple), ("t2_fall_ns", 1e9 * trigger.t2_fall),
              ("t2_rise_ns", 1e9 * trigger.t2_rise), ("set_volts", trigger.set_volts),
              ("c_rail", clamp.c_rail), ("rail_ohm", clamp.rail_ohm)]
+    holding = clamp.holding
+    lines += [("hold_current_ua", 1e6 * holding.current), ("hold_knee", holding.knee),
+              ("hold_slope", holding.slope), ("hold_power", holding.power), ("hold_output", holding.output),
+              ("hold_vdsat", holding.vdsat), ("hold_rms_log", residuals["holding_rms_log"])]
     for name in ("nclamp", "pclamp", "pullup"):
         array = getattr(clamp, name)
         lines += [(f"{name}_{field}", getattr(array, field)) for field in ("beta", "vt", "alpha", "slope", "vdsat", "dibl", "theta")]

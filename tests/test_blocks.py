@@ -161,6 +161,52 @@ def test_latch_rejects_other_rail(tmp_path):
 
 
 #------------------------------------------------------------------------------
+# Hold sweeps
+#------------------------------------------------------------------------------
+
+def hold_law_file(path, armed=True, share=0.5):
+    rail = np.arange(0, round(blocks.HOLD_TOP / blocks.HOLD_STEP) + 1) * blocks.HOLD_STEP
+    flag = rail if armed else np.where(rail < 2.0, rail, 0.0)
+    return write_table(path, ["v-sweep", "v(rail)", "v(rc)", "i(vrc)", "v(xlaw.f)"],
+                       rail, rail, share * rail, 1e-6 * rail ** 2, flag)
+
+
+def hold_output_file(path, rail=blocks.HOLD_RAIL):
+    rc = np.arange(0, round(blocks.HOLD_RAIL / blocks.HOLD_STEP) + 1) * blocks.HOLD_STEP
+    return write_table(path, ["v-sweep", "v(orail)", "v(orc)", "i(vorc)", "v(xout.f)"],
+                       rc, np.full_like(rc, rail), rc, -1e-5 * np.minimum(rc / 0.1, 1.0), np.full_like(rc, rail))
+
+
+def test_hold_law_known_answer(tmp_path):
+    data = blocks.hold_law_data(hold_law_file(tmp_path / "hold_law.dat"))
+    assert len(data["rail"]) == 801
+    assert data["rail"][-1] == pytest.approx(4.0)
+    assert data["i"][-1] == pytest.approx(16e-6)
+
+
+def test_hold_law_rejects_unarmed_hold(tmp_path):
+    with pytest.raises(BlockError, match="not armed"):
+        blocks.hold_law_data(hold_law_file(tmp_path / "hold_law.dat", armed=False))
+
+
+def test_hold_law_rejects_rc_off_half_rail(tmp_path):
+    with pytest.raises(BlockError, match="RC less half the rail"):
+        blocks.hold_law_data(hold_law_file(tmp_path / "hold_law.dat", share=0.45))
+
+
+def test_hold_output_known_answer(tmp_path):
+    data = blocks.hold_output_data(hold_output_file(tmp_path / "hold_output.dat"))
+    assert data["rail"] == blocks.HOLD_RAIL
+    assert data["i"][-1] == pytest.approx(1e-5)
+    assert data["i"][2] == pytest.approx(1e-6)
+
+
+def test_hold_output_rejects_other_rail(tmp_path):
+    with pytest.raises(BlockError, match="rail is not held"):
+        blocks.hold_output_data(hold_output_file(tmp_path / "hold_output.dat", rail=2.98))
+
+
+#------------------------------------------------------------------------------
 # I-V grids
 #------------------------------------------------------------------------------
 

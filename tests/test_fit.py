@@ -9,7 +9,7 @@ import pytest
 
 from laiclamp import fit, model
 from laiclamp.fit import FitError
-from laiclamp.model import Array, Leakage
+from laiclamp.model import Array, Holding, Leakage
 
 
 NS = 1e-9
@@ -246,6 +246,55 @@ def test_detector_short_sweep_fails():
     short = {key: values[:1500] for key, values in curve.items()}
     with pytest.raises(FitError, match="does not span"):
         fit.fit_detector("u", short, 1.8, "rb")
+
+
+#------------------------------------------------------------------------------
+# Holding mode
+#------------------------------------------------------------------------------
+
+HOLDING = Holding(current=1.6e-5, knee=3.0, slope=0.23, power=1.6, output=0.08, vdsat=0.13)
+
+
+def hold_sweeps(holding):
+    rail = np.linspace(0, 4, 801)
+    rc = np.linspace(0, 3, 601)
+    return ({"rail": rail, "i": model.holding_current(holding, rail, rail / 2)},
+            {"rail": 3.0, "rc": rc, "i": model.holding_current(holding, 3.0, rc)})
+
+
+def test_holding_fit_recovers_law():
+    fitted, rms = fit.fit_holding("hold", *hold_sweeps(HOLDING))
+    assert rms < 1e-3
+    assert fitted.knee == pytest.approx(HOLDING.knee, abs=0.01)
+    assert fitted.slope == pytest.approx(HOLDING.slope, rel=0.01)
+    assert fitted.power == pytest.approx(HOLDING.power, rel=0.01)
+    assert fitted.output == pytest.approx(HOLDING.output, rel=0.01)
+    assert fitted.vdsat == pytest.approx(HOLDING.vdsat, rel=0.01)
+    for rail, rc in [(2.5, 1.4), (3.1, 1.8), (3.5, 0.05)]:
+        assert model.holding_current(fitted, rail, rc) == pytest.approx(model.holding_current(HOLDING, rail, rc),
+                                                                         rel=1e-3)
+
+
+def test_holding_fit_scales_with_the_pull():
+    law, output = hold_sweeps(HOLDING)
+    law["i"] = 2 * law["i"]
+    fitted, _ = fit.fit_holding("hold", law, output)
+    assert model.holding_current(fitted, 3.0, 1.5) == pytest.approx(2 * model.holding_current(HOLDING, 3.0, 1.5),
+                                                                     rel=1e-3)
+
+
+def test_holding_fit_without_pull_fails():
+    law, output = hold_sweeps(HOLDING)
+    law["i"] = np.zeros_like(law["i"])
+    with pytest.raises(FitError, match="only 0 points"):
+        fit.fit_holding("hold", law, output)
+
+
+def test_holding_fit_without_half_rail_fails():
+    law, output = hold_sweeps(HOLDING)
+    short = {"rail": 3.0, "rc": output["rc"][:200], "i": output["i"][:200]}
+    with pytest.raises(FitError, match="does not pass half"):
+        fit.fit_holding("hold", law, short)
 
 
 #------------------------------------------------------------------------------

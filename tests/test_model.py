@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from laiclamp import model
-from laiclamp.model import Array, Clamp, Leakage, ModelError, Trigger
+from laiclamp.model import Array, Clamp, Holding, Leakage, ModelError, Trigger
 
 
 NS = 1e-9
@@ -20,6 +20,12 @@ SQUARE = Array(beta=0.1, vt=0.5, alpha=2.0, slope=1e-3, vdsat=1.0, dibl=0.0, the
 OFF = Array(beta=1e-15, vt=10.0, alpha=2.0, slope=1e-3, vdsat=1.0, dibl=0.0, theta=0.0)
 # a pull-up that drives T1 within a ps and is off below 0.8 V of gate
 STRONG = Array(beta=1.0, vt=0.8, alpha=1.0, slope=1e-3, vdsat=1.0, dibl=0.0, theta=0.0)
+# a pull-up that drives T1 within a few ns and carries a few mA at most
+MODEST = dataclasses.replace(STRONG, beta=1e-3)
+# a hold that pulls nothing
+NO_HOLD = Holding(current=0.0, knee=3.0, slope=0.2, power=2.0, output=0.0, vdsat=0.1)
+# a pull of 0.1 mA/V above 3 V, in saturation from RC of 10 mV
+LINEAR_HOLD = Holding(current=1e-6, knee=3.0, slope=0.01, power=1.0, output=0.0, vdsat=0.01)
 
 def logistic(trip, width):
     """Transfer curve T1/V = 1 / (1 + exp((x - k) / w)), as fit.fit_trip gives it"""
@@ -41,9 +47,10 @@ TRIGGER = Trigger(r=100e3, c=1e-12, c_gate=0.0, c_couple=0.0, trip=(0.5, 0.5),
                   set_volts=0.5)
 
 
-def clamp(nclamp=SQUARE, pclamp=OFF, pullup=OFF, trigger=TRIGGER, rail_ohm=0.0, c_rail=0.0, leakage=None):
-    return Clamp(nclamp=nclamp, pclamp=pclamp, pullup=pullup, trigger=trigger, c_rail=c_rail, rail_ohm=rail_ohm,
-                 leakage=leakage or {"nclamp": Leakage(1e-9, 0.2, 10.0)})
+def clamp(nclamp=SQUARE, pclamp=OFF, pullup=OFF, trigger=TRIGGER, holding=NO_HOLD, rail_ohm=0.0, c_rail=0.0,
+          leakage=None):
+    return Clamp(nclamp=nclamp, pclamp=pclamp, pullup=pullup, trigger=trigger, holding=holding, c_rail=c_rail,
+                 rail_ohm=rail_ohm, leakage=leakage or {"nclamp": Leakage(1e-9, 0.2, 10.0)})
 
 
 #------------------------------------------------------------------------------
@@ -206,6 +213,91 @@ def test_sustained_stress_matches_on_time():
     assert t2[early] < 0.01 * rail[early]
     later = np.searchsorted(time, time[timeout] + 10 * NS)
     assert t2[later] > 0.5 * rail[later]
+
+
+def test_on_time_with_the_hold_drop():
+    # 10 uA/V above 3 V on the 3.3 V rail of an array with Vt = 1 V, about a
+    # tenth of the rail dropped across the 100 kohm timer: RC charges toward
+    # 0.9 of the rail
+    weak = dataclasses.replace(SQUARE, vt=1.0)
+    held = clamp(nclamp=weak, holding=dataclasses.replace(LINEAR_HOLD, current=1e-7))
+    rail = model.stress_rail(held, 29.0)
+    drop = 1e-5 * (rail - 3.0) * 100e3 / rail
+    assert drop == pytest.approx(0.1, abs=0.02)
+    delays = 1 * NS * math.log(2) + 0.1 * NS * math.log(1 / 0.9)
+    assert model.on_time(held) == pytest.approx(100 * NS * math.log((1 - drop) / (0.5 - drop)) + delays, rel=1e-3)
+    assert model.on_time(clamp(nclamp=weak)) == pytest.approx(100 * NS * math.log(2) + delays, rel=1e-3)
+
+
+def test_on_time_with_the_hold_above_the_reset_fails():
+    weak = dataclasses.replace(SQUARE, vt=1.0)
+    with pytest.raises(ModelError, match="hold"):
+        model.on_time(clamp(nclamp=weak, holding=dataclasses.replace(LINEAR_HOLD, current=1e-6)))
+
+
+#------------------------------------------------------------------------------
+# Holding mode
+#------------------------------------------------------------------------------
+
+def test_holding_current_known_points():
+    holding = Holding(current=1e-5, knee=3.0, slope=0.2, power=2.0, output=0.1, vdsat=0.2)
+    assert model.holding_current(holding, 3.0, 1.5) == pytest.approx(1e-5 * math.log(2) ** 2, rel=1e-9)
+    assert model.holding_current(holding, 4.0, 2.0) == pytest.approx(1e-5 * math.log1p(math.exp(5)) ** 2, rel=1e-9)
+    assert model.holding_current(holding, 3.0, 2.5) == pytest.approx(1.1 * 1e-5 * math.log(2) ** 2, rel=1e-9)
+    assert model.holding_current(holding, 3.0, 0.1) == pytest.approx(0.75 * 0.86 * 1e-5 * math.log(2) ** 2,
+                                                                     rel=1e-9)
+    assert model.holding_current(holding, 3.0, 0.0) == 0
+    assert model.holding_current(holding, 3.0, -0.1) == 0
+
+
+def test_holding_current_vector_form():
+    rails = np.array([2.0, 3.0, 3.5])
+    pulls = model.holding_current(LINEAR_HOLD, rails, rails / 2)
+    assert list(pulls) == [pytest.approx(model.holding_current(LINEAR_HOLD, rail, rail / 2)) for rail in rails]
+
+
+def test_holding_level_balances_the_timer():
+    # 0.1 mA (V - 3 V) = (1 - 0.4) V / 100 kohm at V = 300/94 V
+    held = clamp(trigger=trigger(trip=(0.4, 0.4)), holding=LINEAR_HOLD)
+    assert model.holding_level(held) == pytest.approx(300 / 94, rel=1e-5)
+
+
+def test_holding_level_without_pull_fails():
+    with pytest.raises(ModelError, match="does not meet"):
+        model.holding_level(clamp())
+
+
+def held_stress(holding, **changes):
+    """Rail and nodes while the stress is held 500 ns, up to the start of its fall"""
+    both = clamp(pclamp=SQUARE, pullup=MODEST, trigger=trigger(trip=(0.4, 0.4), width=0.02, **changes),
+                 holding=holding)
+    return both, model.stress(both, width=500 * NS, stop=510 * NS)
+
+
+def test_hold_regulates_the_rail():
+    held, response = held_stress(LINEAR_HOLD)
+    time, rail = response["time"], response["rail"]
+    assert np.min(response["armed"][time > 20 * NS]) > 0.999
+    assert rail[-1] == pytest.approx(model.holding_level(held), rel=0.01)
+    assert np.ptp(rail[time > 400 * NS]) < 2e-3
+    _, free = held_stress(NO_HOLD)
+    assert free["rail"][-1] > rail[-1] + 1.0
+
+
+def test_hold_is_armed_only_by_the_latch():
+    # with no rail that sets the latch, the hold stays unarmed and the rail
+    # climbs as it does without the hold
+    _, response = held_stress(LINEAR_HOLD, set_volts=100.0)
+    _, free = held_stress(NO_HOLD, set_volts=100.0)
+    assert np.max(response["armed"]) < 1e-6
+    assert response["rail"][-1] == pytest.approx(free["rail"][-1], rel=1e-6)
+
+
+def test_holding_peak_reads_the_held_source():
+    held = clamp(pclamp=SQUARE, pullup=STRONG, trigger=trigger(trip=(0.4, 0.4), width=0.02), holding=LINEAR_HOLD)
+    response = model.stress(held, width=300 * NS, stop=310 * NS)
+    window = response["time"] >= model.TLP_RISE
+    assert model.holding_peak(held, width=300 * NS) == pytest.approx(np.max(response["rail"][window]), rel=1e-6)
 
 
 #------------------------------------------------------------------------------
