@@ -1,5 +1,5 @@
 #==============================================================================
-# model_bench.py   model fitted at one corner, against the TLP bench
+# model_bench.py   model fitted at one corner, against the stress benches
 #==============================================================================
 
 import re
@@ -14,11 +14,12 @@ from laiclamp.blocks import environment
 ROOT = Path(__file__).resolve().parent.parent
 TLP_DECK = ROOT / "bench" / "tlp.sp"
 ONTIME_DECK = ROOT / "bench" / "ontime.sp"
+HOLD_DECK = ROOT / "bench" / "hold.sp"
 TOP_FILES = [ROOT / "src" / "laiclamp_rail.spice", ROOT / "src" / "laiclamp_metal.spice", ROOT / "src" / "laiclamp.spice"]
 
 
 #------------------------------------------------------------------------------
-# Transistor TLP run
+# Transistor stress runs
 #------------------------------------------------------------------------------
 
 def without_includes(text):
@@ -43,6 +44,12 @@ def run_stress(name, bench, header, netlist, folder, temp, names):
 def transistor_tlp_peak(header, netlist, folder, temp):
     data = run_stress("tlp", TLP_DECK, header, netlist, folder, temp, [measure.SOURCE, measure.RAIL])
     (_, peak), = measure.stress_figures(data)
+    return peak
+
+
+def transistor_holding_peak(header, netlist, folder, temp):
+    data = run_stress("hold", HOLD_DECK, header, netlist, folder, temp, [measure.SOURCE, measure.RAIL])
+    (_, peak), = measure.hold_figures(data)
     return peak
 
 
@@ -99,7 +106,13 @@ def run(header, netlist, folder, vdd, temp):
     lines += [("vmax_model", predicted), ("vmax_transistor", simulated),
               ("tlp_error", model.error_percent(predicted, simulated)),
               ("t_on", 1e9 * model.on_time(clamp)),
-              ("t_on_transistor", transistor_on_time(header, netlist, folder, temp)),
+              ("t_on_transistor", transistor_on_time(header, netlist, folder, temp))]
+
+    predicted = model.holding_peak(clamp)
+    simulated = transistor_holding_peak(header, netlist, folder, temp)
+    lines += [("hold_level_model", model.holding_level(clamp)),
+              ("hold_vmax_model", predicted), ("hold_vmax_transistor", simulated),
+              ("hold_error", model.error_percent(predicted, simulated)),
               ("leak_model_na", 1e9 * float(model.leakage(clamp, vdd, temp))),
               ("ramp_ipeak_model_ua", 1e6 * model.ramp_peak_current(clamp, 10e-6, 1.98, temp)),
               ("glitch_ipeak_model_ma", 1e3 * model.glitch_peak_current(clamp, 1.0, 1.98, temp)),
