@@ -257,17 +257,6 @@ def peak_voltage(time, source, rail):
     return float(np.max(rail))
 
 
-def held_peak_voltage(time, source, rail):
-    """Highest rail from the end of the source's rise to the start of its fall"""
-    check_pulse_complete(time, source)
-    held = crossing(time, source, STRESS_TOP * np.max(source), rising=True)
-    released = pulse_end(time, source)
-    if held is None or held >= released:
-        raise MeasureError("the source is never held at its top")
-    _, values = segment(time, rail, held, released)
-    return float(np.max(values))
-
-
 def ramp_peak_current(time, supply, current):
     final = supply[-1]
     if final <= 0:
@@ -671,10 +660,6 @@ def stress_figures(data):
     return [("vmax", peak_voltage(data["time"], data[SOURCE], data[RAIL]))]
 
 
-def hold_figures(data):
-    return [("vmax", held_peak_voltage(data["time"], data[SOURCE], data[RAIL]))]
-
-
 def ramp_figures(data):
     return [("ipeak", 1e6 * ramp_peak_current(data["time"], data[SUPPLY], data[SENSE]))]
 
@@ -761,7 +746,6 @@ BENCHES = {
     "tlp":    ([SOURCE, RAIL],        stress_figures, "time"),
     "vftlp":  ([SOURCE, RAIL],        stress_figures, "time"),
     "vftlp_powered": ([SOURCE, RAIL], stress_figures, "time"),
-    "hold":   ([SOURCE, RAIL],        hold_figures,   "time"),
     "ramp":   ([SUPPLY, SENSE],       ramp_figures,   "time"),
     "glitch": ([SUPPLY, RAIL, SENSE, T2], glitch_figures, "time"),
     "ontime": ([RAIL, T1],            ontime_figures, "time"),

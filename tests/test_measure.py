@@ -142,43 +142,6 @@ def test_peak_voltage_fails_without_pulse():
 
 
 #------------------------------------------------------------------------------
-# Held stress peak
-#------------------------------------------------------------------------------
-
-SOURCE_HOLD = [(0, 0), (10 * NS, 29), (1010 * NS, 29), (1020 * NS, 0), (1200 * NS, 0)]
-
-
-def hold_case(early=3.0, late=3.2):
-    """Rail overshooting to 3.5 V on the source's rise, then at 2.0 V through
-    the on-time, then at two levels of the hold, and at 3.8 V as the source
-    falls."""
-    rail = [(0, 0), (8 * NS, 3.5), (12 * NS, 2.0), (200 * NS, 2.1), (300 * NS, early), (600 * NS, 2.9),
-            (900 * NS, late), (1010 * NS, 3.0), (1014 * NS, 3.8), (1030 * NS, 0), (1200 * NS, 0)]
-    return sample(np.linspace(0, 1200 * NS, 1201), SOURCE_HOLD, rail)
-
-
-@pytest.mark.parametrize("early, late", [(3.0, 3.2), (3.2, 3.0)])
-def test_held_peak_reads_only_the_held_source(early, late):
-    time, source, rail = hold_case(early, late)
-    assert measure.held_peak_voltage(time, source, rail) == pytest.approx(3.2, rel=1e-9)
-    assert measure.hold_figures({"time": time, measure.SOURCE: source, measure.RAIL: rail}) == [
-        ("vmax", pytest.approx(3.2, rel=1e-9))]
-
-
-def test_held_peak_fails_on_unfinished_pulse():
-    time, source, rail = hold_case()
-    keep = time <= 1015 * NS
-    with pytest.raises(MeasureError, match="does not"):
-        measure.held_peak_voltage(time[keep], source[keep], rail[keep])
-
-
-def test_held_peak_fails_without_pulse():
-    time, _, rail = hold_case()
-    with pytest.raises(MeasureError, match="never rises"):
-        measure.held_peak_voltage(time, np.zeros_like(time), rail)
-
-
-#------------------------------------------------------------------------------
 # Power-up ramp
 #------------------------------------------------------------------------------
 
@@ -738,35 +701,6 @@ def test_cli_stability_fails_on_garbled_value(tmp_path):
     lines[middle] = lines[middle].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     result = run_cli("stability", path)
-    assert result.returncode != 0
-    assert "not a number" in result.stderr
-
-
-def hold_file(path, columns):
-    time, source, rail = hold_case()
-    data = {"time": time, measure.SOURCE: source, measure.RAIL: rail}
-    return write(path, ["time", *columns], time, *(data[name] for name in columns))
-
-
-def test_cli_hold(tmp_path):
-    result = run_cli("hold", hold_file(tmp_path / "hold.dat", [measure.SOURCE, measure.RAIL]))
-    assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == {"vmax": pytest.approx(3.2, rel=1e-6)}
-
-
-def test_cli_hold_fails_on_missing_rail(tmp_path):
-    result = run_cli("hold", hold_file(tmp_path / "hold.dat", [measure.SOURCE]))
-    assert result.returncode != 0
-    assert measure.RAIL in result.stderr
-    assert result.stdout == ""
-
-
-def test_cli_hold_fails_on_garbled_value(tmp_path):
-    path = hold_file(tmp_path / "hold.dat", [measure.SOURCE, measure.RAIL])
-    lines = path.read_text().splitlines()
-    lines[600] = lines[600].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
-    result = run_cli("hold", path)
     assert result.returncode != 0
     assert "not a number" in result.stderr
 
