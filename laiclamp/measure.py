@@ -41,6 +41,8 @@ RIPPLE_MEAN    = 20e-9    # s, running mean taken off the rail
 RIPPLE_ARMED   = 0.5      # V, the clamp holds a 2.5 V source's rail near 0.9 V
 RIPPLE_SETTLE  = 50e-9    # s after the timeout, see rail_ripple
 RELEASE_LEVEL  = 0.5      # of the rail, T2 counted as released
+HOLD_SHARE     = 0.5      # of the rail, inv1's trip at tt and F's switching level
+HOLD_ARMED     = 0.9      # of the rail, F counted as armed
 
 
 class MeasureError(Exception):
@@ -293,6 +295,34 @@ def glitch_peak_current(time, supply, current):
     rise, start, _ = glitch_window(time, supply)
     _, values = segment(time, current, rise, start)
     return float(np.max(values))
+
+
+def stress_window(time, source):
+    """Start of the stress and the window 2 to 3 us after it ends."""
+    top = float(np.max(source))
+    if top <= 0:
+        raise MeasureError("the source never rises")
+    peak = time[int(np.argmax(source))]
+    rise = last_crossing(time, source, EDGE_FRACTION * top, rising=True, before=peak)
+    end = crossing(time, source, EDGE_FRACTION * top, rising=False, after=peak)
+    if rise is None or end is None:
+        raise MeasureError("the stress edges were not found")
+    return rise, end + GLITCH_START, end + GLITCH_STOP
+
+
+def release_current_delta(time, supply, source, current):
+    rise, start, stop = stress_window(time, source)
+    check_flat(time, supply, rise - STEADY_SPAN, rise, "the supply before the stress")
+    steady = mean(time, current, rise - STEADY_SPAN, rise)
+    _, values = segment(time, current, start, stop)
+    return float(np.max(np.abs(values - steady)))
+
+
+def release_rail_delta(time, supply, source, rail):
+    _, start, stop = stress_window(time, source)
+    level = check_flat(time, supply, start, stop, "the supply after the stress")
+    _, values = segment(time, rail, start, stop)
+    return float(np.max(np.abs(values - level)))
 
 
 def trigger_timeout(time, rail, trigger, level=RAIL_ARMED):
@@ -567,6 +597,43 @@ def glitch_latch_low(time, supply, rail, latch):
     return float(np.min(values / np.interp(times, time, rail)))
 
 
+def sweep_turn(time, rail):
+    """Time of the lowest rail of a sweep that falls from its top and rises again."""
+    bottom = int(np.argmin(rail))
+    if not 0 < bottom < len(rail) - 1:
+        raise MeasureError("the rail is not swept down from its top and up again")
+    highest = np.max(rail[:bottom])
+    top = int(np.nonzero(rail[:bottom] >= highest - EDGE_FRACTION * abs(highest))[0][-1])
+    if rail[bottom] >= rail[top] or np.max(rail[bottom:]) <= rail[bottom]:
+        raise MeasureError("the rail is not swept down from its top and up again")
+    return time[top], time[bottom]
+
+
+def sweep_level(time, rail, wave, fraction, rising, start, stop):
+    """Rail at the first crossing of wave, as a fraction of the rail, between start and stop."""
+    times, share = segment(time, wave / rail, start, stop)
+    at = crossing(times, share, fraction, rising)
+    if at is None:
+        raise MeasureError(f"the node never crosses {fraction:g} of the rail on the sweep")
+    return float(np.interp(at, time, rail))
+
+
+def hold_levels(time, rail, rc, armed):
+    """V_hold, where RC rises through half the falling rail, and V_off, where F falls through it."""
+    top, bottom = sweep_turn(time, rail)
+    if np.interp(top, time, armed) < HOLD_ARMED * np.max(rail):
+        raise MeasureError("the hold is not armed at the top of the sweep")
+    return (sweep_level(time, rail, rc, HOLD_SHARE, True, top, bottom),
+            sweep_level(time, rail, armed, HOLD_SHARE, False, top, bottom))
+
+
+def unarmed_current(time, rail, current):
+    """Largest supply current on the rising half of the sweep."""
+    _, bottom = sweep_turn(time, rail)
+    _, values = segment(time, current, bottom, time[-1])
+    return float(np.max(np.abs(values)))
+
+
 #------------------------------------------------------------------------------
 # Loop gain
 #------------------------------------------------------------------------------
@@ -643,6 +710,9 @@ SOURCE = "v(src)"
 T1     = "v(xdut.xclamp.t1)"
 T2     = "v(xdut.xclamp.t2)"
 RC     = "v(xdut.xclamp.rc)"
+HOLD_RAIL       = "v(vdd)"
+HOLD_RC         = "v(rc)"
+HOLD_ARMED_NODE = "v(xdut.f)"
 
 # stability bench, one copy of the clamp for each bias point
 LOOPS = [("os_low", "a", False), ("os_high", "b", False), ("os_powered", "c", True)]
@@ -672,6 +742,20 @@ def glitch_figures(data):
             ("t2_low", 100 * glitch_latch_low(time, supply, data[RAIL], data[T2]))]
 
 
+def release_figures(data):
+    time, supply, source = data["time"], data[SUPPLY], data[SOURCE]
+    return [("idelta", 1e9 * release_current_delta(time, supply, source, data[SENSE])),
+            ("vdelta", 1e3 * release_rail_delta(time, supply, source, data[RAIL])),
+            ("vmax",   peak_voltage(time, source, data[RAIL]))]
+
+
+def hold_alone_figures(data):
+    time, rail = data["time"], data[HOLD_RAIL]
+    hold, off = hold_levels(time, rail, data[HOLD_RC], data[HOLD_ARMED_NODE])
+    return [("vhold", hold), ("voff", off), ("gap", 1e3 * (hold - off)),
+            ("iunarmed", 1e9 * unarmed_current(time, rail, data[SENSE]))]
+
+
 def ontime_figures(data):
     return [("t_on", 1e9 * on_time(data["time"], data[RAIL], data[T1]))]
 
@@ -693,16 +777,17 @@ def ripple_nodes(level):
 
 
 def ripple_figures(data):
-    """Ripple and end level of T2 at each source level.
+    """Ripple and end level of T2 at each source level, and the highest rail.
 
     A trigger that never times out while its source is held leaves no span
     for the ripple. That level's ripple, and the worst over the levels, are
     then returned as the error that stopped them, so that T2's figures are
     still printed and the ripple row fails for want of a value.
     """
-    ripples, latches = [], []
+    ripples, latches, peaks = [], [], []
     for level in RIPPLE_LEVELS:
         source, rail, trigger, latch = (data[node] for node in ripple_nodes(level))
+        peaks.append(peak_voltage(data["time"], source, rail))
         try:
             ripple = 1e3 * rail_ripple(data["time"], source, rail, trigger, latch)
         except MeasureError as error:
@@ -714,7 +799,8 @@ def ripple_figures(data):
     worst = MeasureError(f"{len(missing)} of {len(ripples)} levels have no ripple") if missing \
         else max(value for _, value in ripples)
     return (ripples + [("ripple", worst)]
-            + latches + [("t2_end", min(value for _, value in latches))])
+            + latches + [("t2_end", min(value for _, value in latches))]
+            + [("vmax", max(peaks))])
 
 
 # loop-gain bench, one operating point a copy
@@ -746,9 +832,13 @@ BENCHES = {
     "tlp":    ([SOURCE, RAIL],        stress_figures, "time"),
     "vftlp":  ([SOURCE, RAIL],        stress_figures, "time"),
     "vftlp_powered": ([SOURCE, RAIL], stress_figures, "time"),
+    "hold":   ([SOURCE, RAIL],        stress_figures, "time"),
     "ramp":   ([SUPPLY, SENSE],       ramp_figures,   "time"),
     "glitch": ([SUPPLY, RAIL, SENSE, T2], glitch_figures, "time"),
     "ontime": ([RAIL, T1],            ontime_figures, "time"),
+    "hold_release": ([SUPPLY, SOURCE, RAIL, SENSE], release_figures, "time"),
+    "hold_alone": ([HOLD_RAIL, HOLD_RC, HOLD_ARMED_NODE, SENSE], hold_alone_figures, "time"),
+    "hold_leak": ([SUPPLY, SENSE],   leak_figures,   "time"),
     "timer":  ([SUPPLY, RC],          timer_figures,  "time"),
     "ripple": ([node for level in RIPPLE_LEVELS for node in ripple_nodes(level)], ripple_figures, "time"),
     "stability": ([node for _, copy, _ in LOOPS for node in loop_nodes(copy)], stability_figures, "time"),
