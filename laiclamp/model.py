@@ -34,6 +34,7 @@ GLITCH_RISE     = 10e-9
 GLITCH_WIDTH    = 100e-9     # flat top
 
 HOLDING_WIDTH   = 1e-6       # flat top of the stress that outlasts the timer
+HOLDING_STOP    = 1.2e-6
 
 TRIP_RAILS      = (1.8, 2.98)   # V, rails of the two trip fits
 TRIGGER_HIGH    = 0.9           # of the rail, T1 counted as on
@@ -493,11 +494,9 @@ def tlp_peak(clamp):
     return float(np.max(stress(clamp)["rail"]))
 
 
-def holding_peak(clamp, width=HOLDING_WIDTH):
-    """Highest rail voltage while the stress that outlasts the timer is held"""
-    response = stress(clamp, width=width, stop=TLP_RISE + width)
-    held = response["time"] >= TLP_RISE
-    return float(np.max(response["rail"][held]))
+def holding_peak(clamp, width=HOLDING_WIDTH, stop=HOLDING_STOP):
+    """Highest rail voltage over the stress that outlasts the timer and its fall"""
+    return float(np.max(stress(clamp, width=width, stop=stop)["rail"]))
 
 
 #------------------------------------------------------------------------------

@@ -48,9 +48,9 @@ def transistor_tlp_peak(header, netlist, folder, temp):
 
 
 def transistor_holding_peak(header, netlist, folder, temp):
-    data = run_stress("hold", HOLD_DECK, header, netlist, folder, temp, [measure.SOURCE, measure.RAIL])
-    (_, peak), = measure.hold_figures(data)
-    return peak
+    names, figures, _ = measure.BENCHES["hold"]
+    data = run_stress("hold", HOLD_DECK, header, netlist, folder, temp, names)
+    return dict(figures(data))["vmax"]
 
 
 def transistor_on_time(header, netlist, folder, temp):

@@ -293,11 +293,11 @@ def test_hold_is_armed_only_by_the_latch():
     assert response["rail"][-1] == pytest.approx(free["rail"][-1], rel=1e-6)
 
 
-def test_holding_peak_reads_the_held_source():
-    held = clamp(pclamp=SQUARE, pullup=STRONG, trigger=trigger(trip=(0.4, 0.4), width=0.02), holding=LINEAR_HOLD)
-    response = model.stress(held, width=300 * NS, stop=310 * NS)
-    window = response["time"] >= model.TLP_RISE
-    assert model.holding_peak(held, width=300 * NS) == pytest.approx(np.max(response["rail"][window]), rel=1e-6)
+def test_holding_peak_is_the_regulated_rail():
+    held, response = held_stress(LINEAR_HOLD)
+    peak = model.holding_peak(held, width=500 * NS, stop=600 * NS)
+    assert peak == pytest.approx(np.max(response["rail"]), rel=1e-6)
+    assert peak == pytest.approx(model.holding_level(held), rel=0.01)
 
 
 #------------------------------------------------------------------------------
