@@ -1355,9 +1355,18 @@ The following table gives the equations and where each parameter comes from.
        blocks' standby capacitance Cr times the rail's slope
      - Cr at 10 MHz (``arrays_ac.sp``, ``driver_ac.sp``)
    * - On-time
-     - tau ln((1 - Cc/(C + Cg)) / (1 - x(V))) + t1, x(V) where T1 leaves
-       0.9 of the rail V under a sustained 29 V, 50 ohm stress
+     - tau ln((1 - d - Cc/(C + Cg)) / (1 - d - x(V))) + t1, x(V) where T1
+       leaves 0.9 of the rail V under a sustained 29 V, 50 ohm stress, d =
+       R Ih / V the armed hold's drop across the timer resistor
      - the above
+   * - Holding mode
+     - armed once T2 falls on a rail past the set path's; pulls Ih = Is
+       ln^m(1 + exp((V - Vh)/Vs)) (1 + lambda (RC - V/2)) (2 - x) x, x =
+       RC/Vdsat, out of RC, which holds the rail near V_hold, where Ih =
+       (1 - k) V / R
+     - the leaf armed (T2 at VSS, T1 at the rail), the rail swept from 0 to
+       4 V with RC at half of it, and RC swept from 0 to 3 V on a 3 V rail
+       (``hold_pull.sp``)
    * - Stress, ramp and glitch
      - one rail transient, source through its resistance into the rail
        with 100 pF + 0.5 ohm and 10 kohm, integrated with LSODA
@@ -1444,6 +1453,36 @@ sign-off's other runs beside it.
 The planted fault ``short_timer_resistor`` takes the model's on-time to
 18.2 to 45.5 ns (``make test``, signoff's fault check), and fails
 ``model_ontime`` at every corner.
+
+The model bench also runs ``bench/hold.sp`` (29 V behind 50 ohm, 10 ns
+rise, held 1 us, from an unpowered rail) on the same leaves, reads its
+highest rail with the ``hold`` measure, and prints model.hold_error, which
+the project's row ``model_hold`` holds to 10 %. The hold is not drawn yet, so
+the figures below come from the schematic leaves (``signoff sim
+signoff/laiclamp.toml model --schematic``). V_hold is the static balance of
+the table's equation.
+
+::
+
+   ===========  =================  ===============  =====================  =========
+   corner       V_hold, model (V)  peak, model (V)  peak, transistors (V)  error (%)
+   ===========  =================  ===============  =====================  =========
+   tt           3.041              3.070            3.085                  0.48
+   ss_cold      3.169              3.201            3.211                  0.30
+   ss_hot       2.870              2.901            2.927                  0.90
+   ff_cold      3.147              3.168            3.184                  0.49
+   sf_cold_low  3.269              3.298            3.310                  0.38
+   fs_hot_high  2.734              2.763            2.849                  2.99
+   ===========  =================  ===============  =====================  =========
+
+The model reads 0.3 to 3.0 % low. At fs_hot_high the transistors' rail
+overshoots by about 45 mV as the latch resets and settles at 2.805 V. The
+model's latch leaves T2 part way once RC falls back below invu's trip, so
+XPH still lifts T1, and the model settles 42 mV lower with no overshoot. A
+keeper that completes the reset in the model takes its peak to 2.990 V, 5 %
+high, so it is not used. At tt the armed hold's 19 nA at the 2.0 V rail of
+the TLP moves the model's on-time from 192.6 to 192.9 ns and leaves its TLP
+peak as it was.
 
 9.1 Records
 -----------
