@@ -1,5 +1,5 @@
 #==============================================================================
-# model_bench.py   model fitted at one corner, against the TLP bench
+# model_bench.py   model fitted at one corner, against the stress benches
 #==============================================================================
 
 import re
@@ -14,11 +14,12 @@ from laiclamp.blocks import environment
 ROOT = Path(__file__).resolve().parent.parent
 TLP_DECK = ROOT / "bench" / "tlp.sp"
 ONTIME_DECK = ROOT / "bench" / "ontime.sp"
+HOLD_DECK = ROOT / "bench" / "hold.sp"
 TOP_FILES = [ROOT / "src" / "laiclamp_rail.spice", ROOT / "src" / "laiclamp_metal.spice", ROOT / "src" / "laiclamp.spice"]
 
 
 #------------------------------------------------------------------------------
-# Transistor TLP run
+# Transistor stress runs
 #------------------------------------------------------------------------------
 
 def without_includes(text):
@@ -46,6 +47,12 @@ def transistor_tlp_peak(header, netlist, folder, temp):
     return peak
 
 
+def transistor_holding_peak(header, netlist, folder, temp):
+    names, figures, _ = measure.BENCHES["hold"]
+    data = run_stress("hold", HOLD_DECK, header, netlist, folder, temp, names)
+    return dict(figures(data))["vmax"]
+
+
 def transistor_on_time(header, netlist, folder, temp):
     data = run_stress("ontime", ONTIME_DECK, header, netlist, folder, temp, [measure.RAIL, measure.T1])
     (_, value), = measure.ontime_figures(data)
@@ -68,6 +75,10 @@ def parameter_lines(clamp, residuals):
              ("t2_couple", trigger.t2_couple), ("t2_fall_ns", 1e9 * trigger.t2_fall),
              ("t2_rise_ns", 1e9 * trigger.t2_rise), ("set_volts", trigger.set_volts),
              ("c_rail", clamp.c_rail), ("rail_ohm", clamp.rail_ohm)]
+    holding = clamp.holding
+    lines += [("hold_current_ua", 1e6 * holding.current), ("hold_knee", holding.knee),
+              ("hold_slope", holding.slope), ("hold_power", holding.power), ("hold_output", holding.output),
+              ("hold_vdsat", holding.vdsat), ("hold_rms_log", residuals["holding_rms_log"])]
     for name in ("nclamp", "pclamp", "pullup"):
         array = getattr(clamp, name)
         lines += [(f"{name}_{field}", getattr(array, field)) for field in ("beta", "vt", "alpha", "slope", "vdsat", "dibl", "theta")]
@@ -95,7 +106,13 @@ def run(header, netlist, folder, vdd, temp):
     lines += [("vmax_model", predicted), ("vmax_transistor", simulated),
               ("tlp_error", model.error_percent(predicted, simulated)),
               ("t_on", 1e9 * model.on_time(clamp)),
-              ("t_on_transistor", transistor_on_time(header, netlist, folder, temp)),
+              ("t_on_transistor", transistor_on_time(header, netlist, folder, temp))]
+
+    predicted = model.holding_peak(clamp)
+    simulated = transistor_holding_peak(header, netlist, folder, temp)
+    lines += [("hold_level_model", model.holding_level(clamp)),
+              ("hold_vmax_model", predicted), ("hold_vmax_transistor", simulated),
+              ("hold_error", model.error_percent(predicted, simulated)),
               ("leak_model_na", 1e9 * float(model.leakage(clamp, vdd, temp))),
               ("ramp_ipeak_model_ua", 1e6 * model.ramp_peak_current(clamp, 10e-6, 1.98, temp)),
               ("glitch_ipeak_model_ma", 1e3 * model.glitch_peak_current(clamp, 1.0, 1.98, temp)),
