@@ -18,13 +18,15 @@ RAIL   = ROOT / "src" / "laiclamp_rail.spice"
 TITLE      = "laiclamp loop gain bench, whole extracted clamp"
 SPLIT_FILE = "laiclamp_split.spice"
 LATCH_NET  = "xdriver_lb"
+HOLD_NETS  = ("xhold_f", "xhold_idle", "xhold_fb")
 
 # loop_clamp of the shared points, on the split netlist, where the flat
-# extraction names the driver's latch node xdriver_lb
+# extraction names the driver's latch node xdriver_lb and the hold's nodes
+# xhold_f, xhold_idle and xhold_fb
 CLAMP = f"""\
-.subckt loop_clamp VDD VSS RC T1D T1N T2 latch=3
+.subckt loop_clamp VDD VSS RC T1D T1N T2 latch=3 hold=3
 XSPLIT  VDD  VSS  RC  T1D  T1N  T2  laiclamp_split
-.nodeset v(xsplit.{LATCH_NET})={{latch}}
+.nodeset v(xsplit.{LATCH_NET})={{latch}} v(xsplit.{HOLD_NETS[0]})={{hold}} v(xsplit.{HOLD_NETS[1]})=0 v(xsplit.{HOLD_NETS[2]})=0
 .ends loop_clamp
 """
 
@@ -49,6 +51,9 @@ def write_deck(header, netlist, folder):
     result = split.split_t1(text)
     if LATCH_NET not in result.nets:
         raise BenchError(f"{netlist} has no net {LATCH_NET}, so the T2 latch cannot be started reset")
+    for net in HOLD_NETS:
+        if net not in result.nets:
+            raise BenchError(f"{netlist} has no net {net}, so the hold cannot be started armed")
     (folder / SPLIT_FILE).write_text(f"* {netlist} with t1 split at the NMOS array's gates, "
                                      f"written by laiclamp.loopgain_bench\n{result.text}")
 

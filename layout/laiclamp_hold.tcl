@@ -15,7 +15,7 @@ array set ::laiclamp_hold_size {
     nm                  {2     1     1}
     no                  {8     1     1}
     nen                 {4     0.18  1}
-    pm                  {8     1     1}
+    pm                  {5     1     1}
     par                 {4     0.18  1}
     prt                 {0.5   15    1}
     nrd                 {4     1     1}

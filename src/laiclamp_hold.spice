@@ -20,8 +20,8 @@ XNEN  Y    F    VSS  VSS  sky130_fd_pr__nfet_01v8  L=0.18  W=4  nf=1
 + ad=1.16  pd=8.58  as=1.16  ps=8.58
 
 * F held by the stack above V_off
-XPM   F    N1   VDD  VDD  sky130_fd_pr__pfet_01v8  L=1  W=8  nf=1
-+ ad=2.32  pd=16.58 as=2.32  ps=16.58
+XPM   F    N1   VDD  VDD  sky130_fd_pr__pfet_01v8  L=1  W=5  nf=1
++ ad=1.45  pd=10.58 as=1.45  ps=10.58
 
 * arm
 XPAR  F    T2   VDD  VDD  sky130_fd_pr__pfet_01v8  L=0.18  W=4  nf=1

@@ -11,6 +11,8 @@ from laiclamp import loopgain_bench, split
 
 CLAMP = (Path(__file__).resolve().parent / "cases" / "split_clamp.spice").read_text()
 WITH_LATCH = CLAMP.replace("Cw2 VDD VSS", "Cw3 t1 xdriver_lb 2.4e-15\nCw2 VDD VSS")
+WITH_HOLD = WITH_LATCH.replace("Cw2 VDD VSS", "Cw4 xhold_f VSS 1e-15\nCw5 xhold_idle VSS 1e-15\n"
+                               "Cw6 xhold_fb VSS 1e-15\nCw2 VDD VSS")
 
 
 @pytest.fixture
@@ -18,7 +20,7 @@ def files(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n")
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(WITH_LATCH)
+    netlist.write_text(WITH_HOLD)
     folder = tmp_path / "run"
     folder.mkdir()
     return header, netlist, folder
@@ -32,7 +34,7 @@ def test_deck_takes_the_shared_points_and_the_split_clamp(files):
     assert text.splitlines()[0] == loopgain_bench.TITLE
     assert f'.include "{loopgain_bench.POINTS}"' in text
     assert f'.include "{loopgain_bench.SPLIT_FILE}"' in text
-    assert ".nodeset v(xsplit.xdriver_lb)={latch}" in text
+    assert ".nodeset v(xsplit.xdriver_lb)={latch} v(xsplit.xhold_f)={hold}" in text
     assert text.index(".subckt loop_clamp") < text.index(f'.include "{loopgain_bench.POINTS}"')
 
     ports, _ = split.read_cell((folder / loopgain_bench.SPLIT_FILE).read_text(), "laiclamp_split")
@@ -44,6 +46,13 @@ def test_deck_needs_the_latch_node(files):
     header, netlist, folder = files
     netlist.write_text(CLAMP)
     with pytest.raises(loopgain_bench.BenchError, match="no net xdriver_lb"):
+        loopgain_bench.write_deck(header, netlist, folder)
+
+
+def test_deck_needs_the_hold_nodes(files):
+    header, netlist, folder = files
+    netlist.write_text(WITH_LATCH)
+    with pytest.raises(loopgain_bench.BenchError, match="no net xhold_f"):
         loopgain_bench.write_deck(header, netlist, folder)
 
 
