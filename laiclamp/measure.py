@@ -804,23 +804,27 @@ def ripple_figures(data):
 
 
 # loop-gain bench, one operating point a copy
-LOOP_POINTS = ["20ma", "50ma", "100ma", "260ma", "520ma", "powered",
-               "h20ma", "h50ma", "h100ma", "h260ma", "h520ma"]
+LOOP_POINTS = ["20ma", "50ma", "100ma", "260ma", "520ma", "powered"]
+HELD_POINTS = ["h20ma", "h50ma", "h100ma", "h260ma", "h520ma"]
 
 
 def loopgain_nodes(point):
     return [f"tv_re_{point}", f"tv_im_{point}", f"ti_re_{point}", f"ti_im_{point}"]
 
 
-def loopgain_figures(data):
+def loopgain_figures(data, points=LOOP_POINTS):
     frequency, figures = data["frequency"], []
-    for point in LOOP_POINTS:
+    for point in points:
         tv_re, tv_im, ti_re, ti_im = (data[name] for name in loopgain_nodes(point))
         gain = middlebrook(tv_re + 1j * tv_im, ti_re + 1j * ti_im)
         phase, margin = loop_margins(frequency, gain)
         figures += [(f"pm_{point}", phase), (f"gm_{point}", margin)]
     return figures + [("pm", min(value for name, value in figures if name.startswith("pm_"))),
                       ("gm", min(value for name, value in figures if name.startswith("gm_")))]
+
+
+def held_figures(data):
+    return loopgain_figures(data, HELD_POINTS)
 
 
 def timer_figures(data):
@@ -845,6 +849,8 @@ BENCHES = {
     "stability": ([node for _, copy, _ in LOOPS for node in loop_nodes(copy)], stability_figures, "time"),
     "loopgain": ([name for point in LOOP_POINTS for name in loopgain_nodes(point)], loopgain_figures,
                  "frequency"),
+    "loopgain_held": ([name for point in HELD_POINTS for name in loopgain_nodes(point)], held_figures,
+                      "frequency"),
 }
 
 

@@ -154,11 +154,13 @@ def holds_channel(element, net):
 # Split
 #------------------------------------------------------------------------------
 
-def split_t1(text, cell="laiclamp", name="laiclamp_split", rc="rc", t1="t1", t2="t2"):
-    """The cell as subcircuit NAME with ports (its own) RC T1D T1N T2: the
-    array fingers' gates on T1N, every other element on T1 at T1D."""
+def split_t1(text, cell="laiclamp", name="laiclamp_split", rc="rc", t1="t1", t2="t2", armed="xhold_f"):
+    """The cell as subcircuit NAME with ports (its own) RC T1D T1N T2 ARM: the
+    array fingers' gates on T1N, every other element on T1 at T1D, and the
+    gate of the hold's arming device, on T2 with its channel on the armed
+    node, at ARM."""
     ports, elements = read_cell(text, cell)
-    rc, t1, t2 = rc.lower(), t1.lower(), t2.lower()
+    rc, t1, t2, armed = rc.lower(), t1.lower(), t2.lower(), armed.lower()
     nets = {node.lower() for element in elements for node in element.nodes}
 
     for net in (rc, t1, t2):
@@ -166,8 +168,8 @@ def split_t1(text, cell="laiclamp", name="laiclamp_split", rc="rc", t1="t1", t2=
             raise SplitError(f"no net {net} in {cell}")
     if {port.lower() for port in ports} & {rc, t1, t2}:
         raise SplitError(f"{cell} has RC, T1 or T2 as a port, so it cannot be split inside")
-    if {"t1d", "t1n"} & (nets | {port.lower() for port in ports}):
-        raise SplitError(f"{cell} already has a net T1D or T1N")
+    if {"t1d", "t1n", "arm"} & (nets | {port.lower() for port in ports}):
+        raise SplitError(f"{cell} already has a net T1D, T1N or ARM")
 
     fingers = {element.name for element in elements if is_finger(element, t1)}
     driver = [element.name for element in elements if holds_channel(element, t1)]
@@ -176,13 +178,20 @@ def split_t1(text, cell="laiclamp", name="laiclamp_split", rc="rc", t1="t1", t2=
                          f"drain and source on the rails)")
     if not driver:
         raise SplitError(f"no driver device in {cell} with its drain or source on {t1}")
+    arming = [element.name for element in elements
+              if is_mosfet(element) and element.nodes[1].lower() == t2 and holds_channel(element, armed)]
+    if len(arming) != 1:
+        raise SplitError(f"{len(arming)} devices in {cell} have their gate on {t2} and their "
+                         f"drain or source on {armed}, not one")
 
     names = {rc: "RC", t1: "T1D", t2: "T2"}
-    lines = [f".subckt {name} {' '.join(ports)} RC T1D T1N T2"]
+    lines = [f".subckt {name} {' '.join(ports)} RC T1D T1N T2 ARM"]
     for element in elements:
         nodes = [names.get(node.lower(), node) for node in element.nodes]
         if element.name in fingers:
             nodes[1] = "T1N"
+        if element.name in arming:
+            nodes[1] = "ARM"
         lines.append(" ".join([element.name, *nodes, element.model, *element.rest]))
     lines.append(f".ends {name}")
     split = "\n".join(lines) + "\n"

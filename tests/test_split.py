@@ -70,7 +70,21 @@ def test_split_keeps_every_element_and_its_parameters():
 
 def test_split_ports():
     ports, _ = split.read_cell(split.split_t1(CLAMP).text, "laiclamp_split")
-    assert ports == ["VDD", "VSS", "RC", "T1D", "T1N", "T2"]
+    assert ports == ["VDD", "VSS", "RC", "T1D", "T1N", "T2", "ARM"]
+
+
+def test_the_arming_gate_moves_to_arm():
+    nodes = elements(split.split_t1(CLAMP).text)
+    assert [node.lower() for node in nodes["X20"][:3]] == ["xhold_f", "arm", "vdd"]
+    assert nodes["X2"][1] == "T2"
+    assert nodes["X21"][1].lower() == "xhold_f"
+
+
+@pytest.mark.parametrize("change, count", [(("X20 xhold_f t2", "X20 xhold_f rc"), 0),
+                                           (("X21 xhold_y xhold_f", "X21 xhold_f t2"), 2)])
+def test_one_arming_device_or_fail(change, count):
+    with pytest.raises(split.SplitError, match=f"{count} devices in laiclamp have their gate on t2"):
+        split.split_t1(replaced(*change))
 
 
 def test_nets_are_matched_without_case():

@@ -11,6 +11,8 @@ X6 VDD t2 t1 VDD sky130_fd_pr__pfet_01v8 ad=0.75 pd=5.3 as=0.75 ps=5.3 w=5 l=0.1
 X7 xdriver_tz t1 VSS sky130_fd_pr__res_high_po_2p85 l=4
 X8 xdriver_tz VSS sky130_fd_pr__cap_mim_m3_1 l=17 w=25
 X9 rc VSS sky130_fd_pr__cap_mim_m3_1 l=15.32 w=15.32
+X20 xhold_f t2 VDD VDD sky130_fd_pr__pfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.18
+X21 xhold_y xhold_f VSS VSS sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.18
 Cw0 VSS t1 6.27159e-14
 Cw1 rc t1 6.94672e-15
 Cw2 VDD VSS 6.9816e-13
