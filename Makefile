@@ -72,6 +72,7 @@ sim: $(VENV)/done layout
 plots: $(VENV)/done layout
 	$(PY) doc/plots/plot_waveforms.py
 	$(PY) doc/plots/plot_waveforms.py --bench vftlp --corner ss_cold
+	$(PY) doc/plots/plot_waveforms.py --bench hold --corner ss_cold
 	klayout -zz -r doc/plots/plot_layout.py
 
 sweep-arrays: $(VENV)/done

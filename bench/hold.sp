@@ -21,12 +21,12 @@ XDUT    vddp  0     laiclamp_metal
 
 .control
 set num_threads=1
-save v(src) v(rail) v(xdut.xclamp.t1) v(xdut.xclamp.t2)
+save v(src) v(rail) v(xdut.xclamp.rc) v(xdut.xclamp.t1) v(xdut.xclamp.t2) i(vsense)
 tran 0.1n 1200n 0 0.2n
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata hold.dat v(src) v(rail) v(xdut.xclamp.t1) v(xdut.xclamp.t2)
+wrdata hold.dat v(src) v(rail) v(xdut.xclamp.rc) v(xdut.xclamp.t1) v(xdut.xclamp.t2) i(vsense)
 .endc
 
 .end

@@ -23,6 +23,7 @@ LABELS = ["rail", "RC", "T1", "T2"]
 PLOTS = {
     "tlp":   ("TLP, 29 V behind 50 ohm, unpowered rail", 1e9, "ns"),
     "vftlp": ("VF-TLP, 16.5 V behind 50 ohm, unpowered rail", 1e9, "ns"),
+    "hold":  ("29 V behind 50 ohm held 1 us, unpowered rail", 1e9, "ns"),
 }
 
 
