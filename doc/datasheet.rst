@@ -15,7 +15,8 @@ supply pad group and close to the pads. An R-C timer triggers the clamp on
 the fast edge of a stress and leaves it off at the slow edges of normal
 operation, so the cell draws only leakage while the chip runs: 1.05 nA at
 1.8 V, 27 C, tt, and at most 368 nA at 1.98 V, 70 C. Under a 0.54 A, 100 ns
-stress on an unpowered rail it holds the rail at 2.13 V or below. The cell is
+stress on an unpowered rail it holds the rail at 2.13 V or below, and a
+stress that outlasts its timer at 3.31 V or below. The cell is
 153.3 um by 38.95 um, with VDD and VSS on metal5.
 
 2. Pins
@@ -114,9 +115,12 @@ a low holding voltage, about 1.7 V (P-SCR) and 1.5 V (N-SCR) in the reference
 snapback and do not latch. The clamp conducts only while T1 and T2 are
 driven, and the rail voltage follows the arrays' I-V (Figure 3): 2.0 V at
 0.54 A and 3.1 V at 1.04 A at tt, on the flat top of TLP pulses. When the
-trigger times out, 138.6 ns into a sustained stress at the earliest
-(sf_cold_low), the PMOS array lets go, inv1 regulates the NMOS array, and
-the rail climbs with the stress as RC charges. The gain
+trigger times out, 149.5 ns into a sustained stress at the earliest
+(sf_cold_low), the PMOS array lets go and inv1 regulates the NMOS array.
+Without more, the rail would then climb with the stress as RC charges, at
+about 5 V/us. The hold of section 9 stops that climb at V_hold, 2.8 to
+3.3 V, which restores the SCR's holding behaviour, armed only by a real
+trigger. The gain
 is freedom from latch-up at the supply. An SCR on this rail would need a
 holding voltage above 1.1 to 1.2 times VDD (reference, section I), 2.2 to
 2.4 V at 1.98 V, while the arrays turn off whenever T1 falls.
@@ -177,9 +181,9 @@ from one run of ``make test``. The column "whole clamp" comes from
 corners. The column "leaves" comes from ``signoff/laiclamp.toml``, the
 extracted leaves joined as in the schematic of the top level, at those
 corners and the project's two. Extraction gives capacitance only, and the
-rail metal resistance is added in every bench. The two model rows compare
+rail metal resistance is added in every bench. The three model rows compare
 the model, fitted at each corner from block runs on the extracted leaves,
-with the transistors (section 10). Every figure meets its limit. The loop
+with the transistors (section 11). Every figure meets its limit. The loop
 rows judge the regulation of inv1 and the NMOS array after the latch's
 reset: a Middlebrook probe at T1 at 20 mA to 0.52 A and with RC at a 1.98 V
 supply's level, and the ripple of the rail less its 20 ns running mean while
@@ -199,64 +203,89 @@ loop that decays alike.
 Row                    Condition              Limit            Whole clamp       Leaves
 =====================  =====================  ===============  ================  ==================
 *Binding*
-leak_typ               1.8 V, 27 C, tt        at most 50 nA    not run           1.05 nA, tt
+leak_typ               1.8 V, 27 C, tt        at most 50 nA    not run           1.10 nA, tt
 leak_hot               1.98 V, 70 C           at most 5 uA     368 nA, ff_cold   368 nA, ff_cold
 tlp_vmax               TLP                    at most 3.6 V    2.128 V, ss_hot   2.128 V, ss_hot
-vftlp_vmax             VF-TLP                 at most 3.6 V    1.892 V, ss_cold  1.891 V, ss_cold
-ramp_ipeak             10 us ramp to 1.98 V   at most 100 uA   1.01 uA, ss_cold  0.99 uA, ss_cold
-glitch_idelta          2 us after glitch      at most 100 nA   2.85 nA, ss_hot   2.95 nA,
+vftlp_vmax             VF-TLP                 at most 3.6 V    1.905 V, ss_hot   1.904 V, ss_hot
+ramp_ipeak             10 us ramp to 1.98 V   at most 100 uA   1.07 uA, ss_cold  1.05 uA, ss_cold
+glitch_idelta          2 us after glitch      at most 100 nA   2.90 nA, ss_hot   2.99 nA,
                                                                                  fs_hot_high
 glitch_vdelta          2 us after glitch      at most 10 mV    0.198 mV, ss_hot  0.198 mV,
                                                                                  fs_hot_high
 func_tlp_tt            TLP, tt                at most 3.6 V    not run           2.006 V, tt
-func_ontime            29 V held 500 ns       at least 100 ns  not run           138.6 ns,
+func_ontime            29 V held 500 ns       at least 100 ns  not run           149.5 ns,
                                                                                  sf_cold_low
-ramp_mismatch          ramp, 20 samples       at most 100 uA   not run           0.976 uA, ss_hot
-model_tlp              TLP peak, model error  at most 10 %     not run           1.92 %, ff_cold
+ramp_mismatch          ramp, 20 samples       at most 100 uA   not run           1.01 uA, ss_hot
+model_tlp              TLP peak, model error  at most 10 %     not run           1.58 %, ff_cold
                                                                                  (model)
 *Stretch*
 tlp_vmax_stretch       TLP                    at most 3.0 V    2.128 V, ss_hot   2.128 V, ss_hot
-leak_typ_stretch       1.8 V, 27 C, tt        at most 20 nA    not run           1.05 nA, tt
+leak_typ_stretch       1.8 V, 27 C, tt        at most 20 nA    not run           1.10 nA, tt
 *Project*
-glitch_ipeak           during glitch          at most 5 mA     1.263 mA, ss_hot  1.847 mA,
+glitch_ipeak           during glitch          at most 5 mA     1.225 mA, ss_hot  1.858 mA,
                                                                                  fs_hot_high
-glitch_ipeak_mismatch  glitch, 20 samples     at most 5 mA     not run           1.862 mA,
+glitch_ipeak_mismatch  glitch, 20 samples     at most 5 mA     not run           1.890 mA,
                                                                                  fs_hot_high
-ramp_3us               3 us ramp, 0, 27 and   at most 100 uA   5.04 uA, ss_cold  6.16 uA,
-                       70 C                                    at 70 C           fs_hot_high at 0 C
-ramp_3us_mismatch      3 us ramp, 20 samples  at most 100 uA   not run           3.47 uA,
+ramp_3us               3 us ramp, 0, 27 and   at most 100 uA   4.81 uA, ss_cold  5.70 uA,
+                       70 C                                    at 27 C           fs_hot_high at 0 C
+ramp_3us_mismatch      3 us ramp, 20 samples  at most 100 uA   not run           3.40 uA,
                                                                                  fs_hot_high
 glitch_t2              T2 during glitch       at least 90 %    99.7 %, ss_hot    99.7 %, ss_hot
-loop_overshoot         three bias points      at most 20 %     15.6 %, ss_cold   15.5 %, ss_cold
-loop_pm                20 mA to 0.52 A        at least 45 deg  53.9 deg,         53.6 deg, ss_cold
+loop_overshoot         three bias points      at most 20 %     15.7 %, ss_cold   15.6 %, ss_cold
+loop_pm                20 mA to 0.52 A        at least 45 deg  53.6 deg,         53.5 deg, ss_cold
                                                                ss_cold
-loop_pm_mismatch       loop_pm, 20 samples    at least 45 deg  not run           53.4 deg, ss_cold
-loop_gm                loop gain at 100 GHz   at least 10 dB   40.2 dB, ss_hot   42.3 dB, ss_hot
-loop_ripple            2.5 to 29 V, 800 ns    at most 20 mV    7.4 mV, ff_cold   8.7 mV,
+loop_pm_mismatch       loop_pm, 20 samples    at least 45 deg  not run           53.3 deg, ss_cold
+loop_gm                loop gain at 100 GHz   at least 10 dB   39.6 dB, ss_hot   41.7 dB, ss_hot
+loop_pm_hold           hold regulating, 20    at least 45 deg  53.7 deg, ss_hot  53.5 deg, ss_hot
+                       mA to 0.52 A
+loop_pm_hold_mismatch  loop_pm_hold, 20       at least 45 deg  not run           53.6 deg, ss_cold
+                       samples
+loop_gm_hold           hold regulating, loop  at least 10 dB   39.2 dB, ff_cold  44.3 dB, ff_cold
+                       gain at 100 GHz
+loop_ripple            2.5 to 29 V, 800 ns    at most 20 mV    6.1 mV, ff_cold   7.1 mV,
                                                                                  sf_cold_low
-loop_t2_off            T2 at end of sources   at least 90 %    99.8 %, ss_hot    99.8 %,
+loop_t2_off            T2 at end of sources   at least 90 %    99.6 %, ss_hot    99.6 %,
                                                                                  fs_hot_high
-timer_tau              four locked corners    150 to 300 ns    not run           168.8 ns ff_cold
-                                                                                 to 290.3 ns ss_hot
-ontime_pulse           29 V held 500 ns       at least 118 ns  not run           138.6 ns,
+timer_tau              four locked corners    150 to 300 ns    not run           169.2 ns ff_cold
+                                                                                 to 291.0 ns ss_hot
+ontime_pulse           29 V held 500 ns       at least 118 ns  not run           149.5 ns,
                                                                                  sf_cold_low
-ontime_mismatch        on-time, 20 samples    at least 118 ns  not run           136.7 ns,
+ontime_mismatch        on-time, 20 samples    at least 118 ns  not run           146.3 ns,
                                                                                  sf_cold_low
-model_ontime           model.t_on             at least 100 ns  not run           123.6 ns,
-                                                                                 sf_cold_low (model)
+model_ontime           model.t_on             at least 100 ns  not run           123.7 ns,
+                                                                                 sf_cold_low
+                                                                                 (model)
+hold_vmax              29 V held 1 us         at most 3.6 V    3.211 V, ss_cold  3.311 V,
+                                                                                 sf_cold_low
+hold_ripple            2.5 to 29 V, 1 us      at most 20 mV    6.1 mV, ff_cold   7.1 mV,
+                                                                                 sf_cold_low
+hold_levels_vmax       2.5 to 29 V, 1 us      at most 3.6 V    3.211 V, ss_cold  3.311 V,
+                                                                                 sf_cold_low
+hold_release_idelta    2 us after 1 us        at most 100 nA   12.5 nA, tt       11.8 nA,
+                       stress, 1.98 V                                            fs_hot_high
+hold_release_vdelta    2 us after 1 us        at most 10 mV    0.198 mV, ss_hot  0.198 mV,
+                       stress, 1.98 V                                            fs_hot_high
+hold_static            ramp to 2.98 V, held   at most 100 uA   1.66 uA, ss_cold  1.66 uA,
+                                                                                 fs_hot_high
+hold_static_mismatch   hold_static, 20        at most 100 uA   not run           1.67 uA,
+                       samples                                                   fs_hot_high
+model_hold             1 us stress, model     at most 10 %     not run           3.52 %,
+                       error                                                     fs_hot_high
+                                                                                 (model)
 =====================  =====================  ===============  ================  ==================
 
 Each leaf also has a row of its own, run by ``make test`` on its own
 extraction at the four locked corners (``signoff/laiclamp_timer.toml``,
-``_driver``, ``_nclamp`` and ``_pclamp``), as the following table gives.
+``_driver``, ``_nclamp`` and ``_pclamp``), as the following table gives. The
+hold's own rows are in section 9.
 
 ===============  ==================================  ===============  ==========================
 Leaf             Row                                 Limit            Worst
 ===============  ==================================  ===============  ==========================
-laiclamp_timer   time constant of the timer alone    146 to 294 ns    166.2 ns ff_cold to
-                                                                      289.3 ns ss_hot
-laiclamp_driver  T1 rise under VF-TLP, arrays load   at most 1 ns     0.557 ns, ss_cold
-laiclamp_driver  T2 fall under VF-TLP, arrays load   at most 1 ns     0.566 ns, ss_cold
+laiclamp_timer   time constant of the timer alone    146 to 294 ns    161.2 ns ff_cold to
+                                                                      280.8 ns ss_hot
+laiclamp_driver  T1 rise under VF-TLP, arrays load   at most 1 ns     0.575 ns, ss_cold
+laiclamp_driver  T2 fall under VF-TLP, arrays load   at most 1 ns     0.621 ns, ss_cold
 laiclamp_nclamp  drain current at 3.0 V, gate on     at least 0.35 A  0.634 A, ss_hot
 laiclamp_pclamp  source current at 3.0 V, gate on    at least 0.2 A   0.314 A, ss_hot
 ===============  ==================================  ===============  ==========================
@@ -327,12 +356,16 @@ following table gives (``make test``).
 =====================  ===========  =======  =====================
 Row                    Corner       Samples  Range
 =====================  ===========  =======  =====================
-ramp_mismatch          ss_hot       20       0.896 to 0.976 uA
-ontime_mismatch        sf_cold_low  20       136.7 to 140.2 ns
-glitch_ipeak_mismatch  fs_hot_high  20       1.826 to 1.862 mA
-ramp_3us_mismatch      fs_hot_high  20       3.01 to 3.47 uA
-loop_pm_mismatch       ss_cold      20       53.4 to 53.8 deg
+ramp_mismatch          ss_hot       20       0.892 to 1.008 uA
+ontime_mismatch        sf_cold_low  20       146.3 to 152.3 ns
+glitch_ipeak_mismatch  fs_hot_high  20       1.838 to 1.890 mA
+ramp_3us_mismatch      fs_hot_high  20       3.07 to 3.40 uA
+loop_pm_mismatch       ss_cold      20       53.3 to 53.6 deg
+loop_pm_hold_mismatch  ss_cold      20       53.6 to 54.1 deg
+hold_static_mismatch   fs_hot_high  20       1.648 to 1.668 uA
 =====================  ===========  =======  =====================
+
+The hold's own mismatch rows are given in section 9.
 
 The trip fraction of inv1 spreads by a standard deviation of 0.001 over 20
 samples at sf_cold_low and at ff_hot_high (schematic, first version of
@@ -386,8 +419,87 @@ fs_hot_low   0.563      0.625       0.558
 ff_hot_low   0.539      0.614       0.530
 ===========  =========  ==========  ======================
 
-9. Layout
-=========
+9. Holding mode
+===============
+
+A stress that outlasts the on-time is held by laiclamp_hold. The hold is
+armed only while the latch holds T2 low, so only a real trigger arms it, and
+never the glitch, a slow ramp or a supply held at 2.98 V. Once armed, a stack
+of two PMOS diodes over an NMOS mirror conducts a current that rises about
+0.15 V a doubling with the rail, and the mirror pulls four times that current
+out of RC. Below inv1's trip RC turns T1 up, so after the timeout the NMOS
+array regulates the rail at V_hold, where the hold's pull matches the timer
+resistor's current at inv1's trip. The loop is linear, with no hysteresis in
+it. The hold disarms when T1 shows the clamp idle (below about 0.4 V) while
+the rail stands below V_off, so a rail held at 1.98 V always lets it go. Its
+armed node F powers up at VSS at every rail and only the latch's set lifts
+it.
+
+The following table gives V_hold and V_off from the hold's own bench
+(``bench/hold_alone.sp``, the hold alone with RC fed from the rail through
+110.8 kohm, rail swept from 3.6 V down to 1.8 V at 18 mV/us), on the
+extracted hold (``signoff/laiclamp_hold.toml``, ``make test``). V_hold is the
+rail at which RC falls through half the rail, inv1's trip at tt, and V_off
+the rail at which F falls through half the rail.
+
+===========  ========  ========  ========
+Corner       V_hold    V_off     Gap
+===========  ========  ========  ========
+tt           3.090 V   2.743 V   347 mV
+ss_cold      3.234 V   2.907 V   328 mV
+ss_hot       2.965 V   2.477 V   488 mV
+ff_cold      3.152 V   2.900 V   252 mV
+sf_cold_low  3.270 V   3.032 V   238 mV
+fs_hot_high  2.844 V   2.328 V   516 mV
+===========  ========  ========  ========
+
+Over 20 mismatch samples at sf_cold_low and at fs_hot_high, V_hold lies
+between 2.835 and 3.286 V, V_off is 2.207 V at the lowest and the gap 180 mV
+at the least. With the hold disarmed, a rail swept from 1.8 to 3.6 V draws at
+most 4.3 nA, and the hold's own leakage is 0.024 nA at 1.8 V, 27 C, tt and at
+most 0.27 nA at 1.98 V, 70 C.
+
+The following table gives the whole clamp under a 29 V stress behind 50 ohm
+with a 10 ns rise, held 1 us from an unpowered rail (``bench/hold.sp``), and
+after the same stress on a rail held at 1.98 V through 1 ohm
+(``bench/hold_release.sp``), from ``make test``. The whole clamp column is
+the whole extracted clamp, the leaves column the extracted leaves.
+
+===========  ===============  ================  ===============
+Corner       Highest rail,    Current 2 us      Ramp to 2.98 V,
+             1 us stress      after, powered    peak current
+===========  ===============  ================  ===============
+tt           3.085 V          12.5 nA           1.51 uA
+ss_cold      3.211 V          12.4 nA           1.66 uA
+ss_hot       2.933 V          12.4 nA           1.57 uA
+ff_cold      3.184 V          12.3 nA           1.36 uA
+sf_cold_low  3.311 V          11.8 nA           1.33 uA
+             (leaves)         (leaves)          (leaves)
+fs_hot_high  2.861 V          11.8 nA           1.66 uA
+             (leaves)         (leaves)          (leaves)
+===========  ===============  ================  ===============
+
+In Figure 7 the rail reaches V_hold about 0.2 us after the timeout and
+stays flat to the end of the stress. The ripple is at most 7.1 mV at source
+levels from 2.5 to 29 V, the hold's engagement included, and every source
+level is held at 3.31 V or below. The longest stress run is 1 us, over whose
+last 0.55 us the rail is flat at ss_cold. The cell's rows say nothing of the
+arrays' heating under a longer stress. On a rail held at 1.98 V through 1 ohm the 1 us stress lifts
+the rail to 2.51 V, below V_hold, and 2 us after it ends the clamp current
+is within 12.5 nA of its value before and the rail within 0.2 mV of the
+supply. The loop's phase margin with the hold regulating is 53.5 degrees at
+worst (extracted leaves, ss_hot) and 53.7 degrees on the whole extracted
+clamp, 20 mA to 0.52 A. Figure 7 shows the 1 us stress at ss_cold.
+
+.. figure:: plots/hold_ss_cold.png
+   :width: 80%
+
+   Figure 7. Rail, RC, T1, T2 and clamp current under 29 V behind 50 ohm
+   held 1 us on an unpowered rail, at ss_cold, on the whole extracted
+   clamp. Made by ``doc/plots/plot_waveforms.py`` through ``make plots``.
+
+10. Layout
+==========
 
 The cell is drawn in Magic from the kit's device generators by ``make layout``
 and passes DRC and LVS in ``make test``, as do its five leaves. Antenna and
@@ -428,7 +540,7 @@ of rail width per ampere of the 0.52 A stress current.
    made by ``doc/plots/plot_layout.py`` in KLayout through ``make plots``
    from the GDS that ``make layout`` writes.
 
-10. Model and its agreement
+11. Model and its agreement
 ===========================
 
 ``laiclamp/model.py`` holds the clamp as a few equations, and the command
@@ -450,20 +562,28 @@ glitch. Leakage is a sum of block leakages, each exponential in supply and
 temperature. The laiclamp design notes (section 9) give each equation, the
 run that fits it and the failures met on the way.
 
-The model is held to the transistors on two rows, at the six sign-off
-corners, as the following table gives (``make test``).
+The hold is a fitted law of its pull out of RC against the rail and RC,
+armed by the latch's set state; the model does not disarm it, since no
+stress it runs reaches V_off while the source is held. The model is held to
+the transistors on three rows, at the six sign-off corners, as the following
+table gives (``make test``).
 
 =============================  ===============  ============================
 Row                            Limit            Worst
 =============================  ===============  ============================
-model_tlp, TLP peak error      at most 10 %     1.92 %, ff_cold (0.20 to 1.92 %)
-model_ontime, model.t_on       at least 100 ns  123.6 ns, sf_cold_low
+model_tlp, TLP peak error      at most 10 %     1.58 %, ff_cold (0.20 to 1.58 %)
+model_ontime, model.t_on       at least 100 ns  123.7 ns, sf_cold_low
+model_hold, 1 us stress peak   at most 10 %     3.52 %, fs_hot_high (0.36 to
+error                                           3.52 %)
 =============================  ===============  ============================
 
-The model's on-time reads up to 11 % below the transistors' (138.6 ns at
-sf_cold_low) and 1.6 % above them at fs_hot_high, mostly short because XPH
-holds T1 slightly below the rail and the rail climbs during the hold
-(laiclamp design notes, section 4.23). The records of ``make model-records`` compare the model with
+The model's on-time reads 3 to 17 % below the transistors' (149.5 ns at
+sf_cold_low), mostly short because XPH holds T1 slightly below the rail and
+the rail climbs during the hold (laiclamp design notes, section 4.23), and
+because RC runs lower in the on-time with the hold armed than the model's
+pull of the hold gives (laiclamp design notes, section 4.36). Under the 1 us stress the model reads the peak 0.36 to
+3.52 % low, lowest at fs_hot_high, where its latch reset leaves T2 part way
+and it has no overshoot at the reset. The records of ``make model-records`` compare the model with
 further transistor runs, as the following table gives.
 
 =========================================  ====================================
@@ -480,10 +600,10 @@ Near the point where the clamp fires       up to three times the current,
 
 The model is therefore a good predictor of the stress and of normal
 operation, and a guide, not a bound, where a ramp or glitch is near the
-point at which the clamp fires. The figures of section 11 on faster ramps
+point at which the clamp fires. The figures of section 12 on faster ramps
 and larger glitches come from transistor runs.
 
-11. Integration
+12. Integration
 ===============
 
 One cell is placed per supply pad group of the 1.8 V core domain, close to
@@ -529,9 +649,9 @@ and 70 C (row ramp_3us, ``make test``), and one that ramps in 1 us at most
 from 1.62 V and 1.98 V and at ss_hot from 1.62 V, up to 111 mA, and a
 1.5 V glitch fires inv1 and the NMOS array at every corner, up to 292 mA,
 while the latch stays reset (section 9 of the laiclamp design notes). A
-stress that lasts longer than the on-time, 136.7 ns at the earliest over
-mismatch, is not covered, and on a powered rail the limit of section 8
-applies.
+stress that lasts longer than the on-time, 146.3 ns at the earliest over
+mismatch, is held at V_hold (section 9), and on a powered rail the limit of
+section 8 applies.
 
 .. figure:: plots/ramp_time.png
    :width: 80%

@@ -73,6 +73,28 @@ given beside the device in its subcircuit.
    * - laiclamp_pclamp
      - pfet_01v8, 10 units of nf = 8
      - 800 um in 80 fingers of 10 um, L = 0.17 um
+   * - laiclamp_hold
+     - level stack, two PMOS diodes and the mirror's NMOS diode
+     - PMOS 8 um, NMOS 2 um, L = 1 um
+   * - laiclamp_hold
+     - pull on RC, NMOS mirror output
+     - 8 um, L = 1 um, four times the stack's current
+   * - laiclamp_hold
+     - stack enable (gate F) and arming PMOS (gate T2)
+     - 4 um each, L = 0.18 um
+   * - laiclamp_hold
+     - F's mirror from the stack
+     - PMOS 5 um, L = 1 um
+   * - laiclamp_hold
+     - idle sink: reference PMOS, NMOS diode, mirror and gate on IDLE
+     - 0.5 um at L = 15 um; 4 um and 0.42 um at L = 1 um; 1 um at L = 0.18 um
+   * - laiclamp_hold
+     - idle detector on T1
+     - PMOS 0.42 um at L = 4 um, NMOS 4 um at L = 0.18 um
+   * - laiclamp_hold
+     - keeper, skewed to disarm
+     - F to FB: PMOS 0.42 um at L = 1 um, NMOS 1 um at L = 0.18 um;
+       FB to F: NMOS 0.42 um at L = 1 um; F's gate capacitor 2 um x 2 um
 
 2. Array channel length
 =======================
@@ -176,8 +198,8 @@ schematic).
 The time constant is the timer bench's ``tau``: the time for RC to cover
 63.2 % of a 50 mV supply step on the powered clamp. The following table gives
 the trigger figures of the present design at the four corners and the two
-corners of the project, from a clean-clone run of ``.ci/run``
-(``signoff/laiclamp.toml``, extracted leaves). The rows of tau and the loop
+corners of the project, from a run of ``make test``'s sign-off of
+``signoff/laiclamp.toml`` (extracted leaves), holding block included. The rows of tau and the loop
 ring do not run at the project's corners, so those cells are empty.
 
 .. list-table::
@@ -191,46 +213,54 @@ ring do not run at the project's corners, so those cells are empty.
      - sf_cold_low
      - fs_hot_high
    * - tau (ns)
-     - 224.3
-     - 280.3
-     - 290.3
-     - 168.8
+     - 224.9
+     - 281.0
+     - 291.0
+     - 169.2
      -
      -
    * - t_on (ns)
-     - 214.1
-     - 251.5
-     - 291.5
-     - 150.4
-     - 138.6
-     - 319.4
+     - 228.3
+     - 268.1
+     - 312.8
+     - 159.5
+     - 149.5
+     - 341.7
    * - glitch ipeak (mA)
-     - 1.13
-     - 0.49
-     - 1.29
-     - 1.21
-     - 0.36
-     - 1.85
+     - 1.12
+     - 0.50
+     - 1.23
+     - 1.20
+     - 0.37
+     - 1.86
    * - loop ring (%)
-     - 12.5
-     - 15.5
-     - 14.8
-     - 11.6
+     - 13.1
+     - 15.6
+     - 15.1
+     - 11.1
      -
      -
    * - loop_pm (deg)
-     - 55.0
-     - 53.6
-     - 54.1
-     - 57.3
-     - 54.1
-     - 55.0
+     - 54.8
+     - 53.5
+     - 53.9
+     - 57.1
+     - 53.8
+     - 54.8
+   * - loop_pm, hold regulating (deg)
+     - 55.9
+     - 53.9
+     - 53.5
+     - 60.6
+     - 57.8
+     - 54.4
 
 Over 20 mismatch samples in the same run, the on-time at sf_cold_low lies
-between 136.7 and 140.2 ns, the glitch current at fs_hot_high between 1.83
-and 1.86 mA, the ramp current at ss_hot between 0.90 and 0.98 uA, the
-current on the 3 us ramp at fs_hot_high between 3.01 and 3.47 uA, and the
-phase margin at ss_cold between 53.4 and 53.8 degrees.
+between 146.3 and 152.3 ns, the glitch current at fs_hot_high between 1.84
+and 1.89 mA, the ramp current at ss_hot between 0.89 and 1.01 uA, the
+current on the 3 us ramp at fs_hot_high between 3.07 and 3.40 uA, and the
+phase margin at ss_cold between 53.3 and 53.6 degrees, 53.6 and 54.1 degrees
+with the hold regulating.
 
 4. Design failures
 ==================
@@ -837,6 +867,95 @@ now holds T2 at each rail with a source, as the model's own trip deck does,
 so XPH stays off and the sweep reads inv1 alone. The rerun gives the same k
 at every corner and crossing as the run on the driver before the latch.
 
+4.30 Hold disarmed at the timeout
+---------------------------------
+
+The first hold disarmed as soon as the rail stood below V_off and the latch
+had let T2 go. At the latch's reset the rail jumps only to the level where
+inv1 takes over, 2.0 to 2.7 V under 29 V and 1.0 to 1.5 V under weaker
+sources, and then climbs at the timer's rate, up to 0.5 us to V_off at
+hot corners. The hold bench (29 V held 1 us, ``signoff sim
+signoff/laiclamp.toml hold --schematic``, six corners) read the rail at
+5.7 to 9.2 V at the end of the stress. A disarm detector that tested RC
+against the rail could not help, since a PMOS on RC conducts only
+0.48 to 0.81 V below the rail (1 uA, W = 2 um, five processes), and it
+tripped at 0.57 of a 2.1 V rail, before invu. The sink on F now runs only
+while T1 shows the clamp idle (IDLE), so the hold cannot disarm while the
+clamp regulates, whatever the rail.
+
+4.31 Hold lost while the rail climbed from a weak stress
+---------------------------------------------------------
+
+With a fixed sink on F and a keeper whose trip followed the rail, F armed
+at the on-time's rail, 1.0 V under a 5 V source, fell below the keeper's
+trip as the rail climbed after the timeout, and the 5 V and 8 V sources
+carried the rail to 4.2 to 8.7 V (ripple bench held 1 us, schematic, run
+outside signoff without the kit's start-up file). The keeper's inverter
+is now N-strong, so FB trips near 0.4 V whatever the rail, and it has no
+pull-up on F, so the disarmed state needs no skew to hold at low rails.
+At ff, 0 C a 5 V source leaves the rail at 1.0 V in the on-time, and there
+XNKB at L = 0.18 um held F at 0.2 V against XPAR; it is now 0.42 um at
+L = 1 um. The idle detector, first a 1 um NMOS against a 0.42 um PMOS at
+L = 1 um, read T1 at 0.8 V as idle on a 2.5 V rail; it is now 4 um against
+L = 4 um. Every source level of the ripple bench now holds the rail at
+3.31 V or below on the schematic (same runs).
+
+4.32 V_off near its floor over mismatch
+---------------------------------------
+
+With XPM as wide as the stack's diodes, V_off fell to 2.136 V over 20
+mismatch samples at fs_hot_high (hold's configuration, extracted hold),
+36 mV above the 2.1 V floor that a rail held at 1.98 V needs. XPM is now
+5 um, which moves V_off up by about 0.1 V at the cost of its gap to V_hold:
+2.25 V at worst and a gap of at least 149 mV over the same samples
+(schematic).
+
+4.33 Loop gain with the hold at the wrong operating point
+---------------------------------------------------------
+
+With RC left to the timer and the hold, the operating point has two
+solutions, the hold armed and regulating, and the hold disarmed with the
+rail at the source's level. The timed-out points of the loop-gain deck need
+gmin stepping, which drops every nodeset and finds the disarmed solution,
+and with the kit's start-up file (``ngbehavior=hsa``) the held points alone
+still fell to it at ss_cold and fs_hot_high. ngspice also keeps only the
+last ``.nodeset`` line of a subcircuit. The held points now run as a deck
+of their own, with the hold's arming gate brought out of the clamp and held
+at VSS, which leaves one solution; on the whole extracted clamp the command
+bench moves that gate to a port of its own.
+
+4.34 Tester's source loaded the supply after the stress
+--------------------------------------------------------
+
+The release bench first left the 29 V tester's 50 ohm on the rail at 0 V
+after the pulse, which loads a 1.98 V supply behind 1 ohm by 40 mA and
+read the rail 39 mV below the supply at every corner. The tester is now
+switched in only around its pulse, and the rail reads 0.2 mV from the
+supply, the drop of the rail load.
+
+4.35 Sense current spike at the turn of the hold's sweep
+---------------------------------------------------------
+
+The hold's one-block bench read 2.4 uA of supply current on the disarmed
+rising half of its sweep at ss_cold, at the sample where the sweep turns.
+It was trapezoidal ringing in the sense current, and the bench now uses
+Gear integration, as the leak bench does; the figure reads 1.3 to 4.4 nA.
+
+4.36 On-time lengthened by the armed hold
+-----------------------------------------
+
+With the hold in the clamp the on-time at sf, 0 C, low passives rose from
+138.6 to 149.5 ns on the extracted leaves (``make test``), and from 132.7 to
+141.4 ns on the schematic (``signoff sim signoff/laiclamp.toml ontime
+--corner sf_cold_low --schematic``, with and without the hold). With RC
+saved in the same schematic runs, RC runs about 47 mV lower with the hold
+from 100 ns on, while the latch is set and the hold armed, so it reaches
+invu's trip about 9 ns later. The stack's own current at the 2.0 V rail,
+about 19 nA in the model's fit, accounts for only 2 mV of it, and the rest
+was not traced to a device. The longer on-time only adds margin to the
+on-time rows, and the glitch, the ramps and the held 2.98 V do not arm the
+hold.
+
 5. Waveforms
 ============
 
@@ -871,14 +990,16 @@ VF-TLP (vftlp bench, extracted clamp)
 
 On-time (ontime bench, extracted leaves)
    The rail settles at 2.00 V by 50 ns and holds there while T1 follows it.
-   T1 is 50 mV below the rail at 150 ns and falls below 0.9 of the rail at
-   216 ns, an on-time of 214.1 ns from the rail's crossing of 1 V. The bench
-   saves neither T2 nor RC, so the latch's reset is not read here. inv1 then
-   regulates the NMOS array alone, T1
-   settles from 2.4 V at 250 ns to 1.9 V at 500 ns, and the rail climbs with
-   RC, through 3.6 V at 378 ns to 4.47 V at 500 ns, outside the
-   specification's 100 ns TLP pulse and outside the range in which the MOS
-   models are valid.
+   T1 is 36 mV below the rail at 150 ns and falls below 0.9 of the rail at
+   230 ns, an on-time of 228.3 ns from the rail's crossing of 1 V. The bench
+   saves neither T2 nor RC, so the latch's reset is not read here. The rail
+   then jumps to 2.6 V, where inv1 takes the NMOS array alone, and climbs
+   with RC to 3.0 V at 345 ns, where the armed hold takes over. It holds
+   3.07 to 3.085 V from 400 ns to the end of the 500 ns stress, with T1 at
+   2.32 V. The run of this paragraph is the sign-off of ``make test`` on the
+   clamp with the hold. The other paragraphs of this section come from the
+   clean-clone run before the hold was added; under the TLP and VF-TLP
+   pulses the hold is armed but the rail stays below V_hold.
 
 Glitch (glitch bench, 1.98 V, extracted clamp)
    The clamp current peaks at 0.97 mA at the end of the 10 ns rising edge,
@@ -1466,32 +1587,32 @@ The planted fault ``short_timer_resistor`` takes the model's on-time to
 The model bench also runs ``bench/hold.sp`` (29 V behind 50 ohm, 10 ns
 rise, held 1 us, from an unpowered rail) on the same leaves, reads its
 highest rail with the ``hold`` measure, and prints model.hold_error, which
-the project's row ``model_hold`` holds to 10 %. The hold is not drawn yet, so
-the figures below come from the schematic leaves (``signoff sim
-signoff/laiclamp.toml model --schematic``). V_hold is the static balance of
-the table's equation.
+the project's row ``model_hold`` holds to 10 %. The figures below come from
+the extracted leaves in the sign-off run of ``make test``, the hold drawn.
+V_hold is the static balance of the table's equation.
 
 ::
 
    ===========  =================  ===============  =====================  =========
    corner       V_hold, model (V)  peak, model (V)  peak, transistors (V)  error (%)
    ===========  =================  ===============  =====================  =========
-   tt           3.041              3.070            3.085                  0.48
-   ss_cold      3.169              3.201            3.211                  0.30
-   ss_hot       2.870              2.901            2.927                  0.90
-   ff_cold      3.147              3.168            3.184                  0.49
-   sf_cold_low  3.269              3.298            3.310                  0.38
-   fs_hot_high  2.734              2.763            2.849                  2.99
+   tt           3.041              3.068            3.085                  0.56
+   ss_cold      3.169              3.199            3.211                  0.36
+   ss_hot       2.871              2.900            2.933                  1.13
+   ff_cold      3.147              3.166            3.184                  0.56
+   sf_cold_low  3.270              3.296            3.311                  0.46
+   fs_hot_high  2.733              2.760            2.861                  3.52
    ===========  =================  ===============  =====================  =========
 
-The model reads 0.3 to 3.0 % low. At fs_hot_high the transistors' rail
-overshoots by about 45 mV as the latch resets and settles at 2.805 V. The
-model's latch leaves T2 part way once RC falls back below invu's trip, so
-XPH still lifts T1, and the model settles 42 mV lower with no overshoot. A
-keeper that completes the reset in the model takes its peak to 2.990 V, 5 %
-high, so it is not used. At tt the armed hold's 19 nA at the 2.0 V rail of
-the TLP moves the model's on-time from 192.6 to 192.9 ns and leaves its TLP
-peak as it was.
+The model reads 0.36 to 3.52 % low. At fs_hot_high the transistors' rail
+overshoots as the latch resets, by about 45 mV on the schematic leaves, and
+settles near 2.80 V. The model's latch leaves T2 part way once RC falls back
+below invu's trip, so XPH still lifts T1, and the model settles about 42 mV
+lower with no overshoot (schematic leaves, ``signoff sim
+signoff/laiclamp.toml model --schematic``). A keeper that completes the reset
+in the model took its peak there 5 % high, so it is not used. At tt the armed
+hold's 19 nA at the 2.0 V rail of the TLP moved the model's on-time from
+192.6 to 192.9 ns on the schematic leaves and left its TLP peak as it was.
 
 9.1 Records
 -----------

@@ -23,8 +23,9 @@ read its netlists, benches and measures and reran single benches at crossings
 outside the four sign-off corners. Findings 13 to 26 come from later
 reviews of the drawn clamp, of the plan beyond the specification and of the
 latch driver, which also drove the extracted clamp with stresses outside the
-project's benches. Findings 17 to 19 and 22 concern the holding mode and the
-pad diodes, which are not built, and are not listed here yet.
+project's benches. Findings 17 to 19 concern the holding mode, which is now
+built, and finding 22 the pad diodes, which are not built and are not
+listed here yet.
 
 2. Findings
 ===========
@@ -225,6 +226,28 @@ The following table lists every case that held for the plan or the first cut.
        glitch meets.
      - Rows ``ontime_pulse`` (at least 118 ns) at every corner and
        ``ontime_mismatch`` raised to 118 ns.
+   * - 17 to 19
+     - A stress held past the timeout carried the rail past 3.6 V near
+       265 ns and to 5.57 V at 500 ns, since the MOS port only limits the
+       rail's slew after its timer. No free-standing level fits between the
+       glitch's 2.98 V and 3.4 V over corners, and a release level above the
+       clamp's own on-voltage makes a sawtooth.
+     - serious
+     - laiclamp_hold is armed only by the latch's set state, through T2. Once
+       armed, a stack pulls current out of RC that grows with the rail, so
+       inv1 and the NMOS array regulate the rail linearly at V_hold (2.83 to
+       3.29 V over corners and mismatch on the extracted hold), with no
+       hysteresis in the loop. It disarms once T1 shows the clamp idle and
+       the rail is below V_off (2.21 V at the lowest), so a rail held at
+       1.98 V lets it go (laiclamp design notes, 4.30 to 4.36). The 1 us,
+       29 V stress holds the rail at 3.31 V at worst.
+     - Rows ``hold_vmax``, ``hold_ripple``, ``hold_levels_vmax``,
+       ``hold_release_idelta`` and ``_vdelta``, ``hold_static`` with its
+       mismatch row, ``loop_pm_hold`` and ``loop_gm_hold`` on both
+       configurations of the clamp, the hold's own rows in
+       ``signoff/laiclamp_hold.toml``, ``model_hold``, and the planted fault
+       ``hold_armed_by_rail``, which ties the stack's enable to VDD and is
+       caught by ``hold_static``.
    * - 20
      - Hysteresis in inv1 would sit inside the regulation loop.
      - serious
@@ -269,10 +292,11 @@ The following table lists every case that held for the plan or the first cut.
      - With XPH, T1 at the rail means the latch is set, false sets
        included, so a hold armed by T1 would arm on them.
      - low
-     - The holding mode, not built, is to be armed by the latch's set
-       state, which the keeper's skew now keeps for a real trigger.
+     - The holding mode is armed by the latch's set state through T2, which
+       the keeper's skew keeps for a real trigger.
      - Rows ``ramp_3us`` and ``glitch_t2`` hold the latch reset on a slow
-       ramp and a glitch; the holding mode's own rows are not built.
+       ramp and a glitch, ``hold_static`` holds the supply at 2.98 V, and
+       ``hold_unarmed`` sweeps the disarmed hold's rail to 3.6 V.
    * - 26
      - The block diagram, the datasheet's figures and the sizing table
        described the earlier driver.

@@ -7,8 +7,10 @@
 laiclamp is a low-leakage RC-triggered power-rail ESD clamp for the 1.8 V core
 domain of SKY130, delivered as a hard IP cell. It sits between VDD and VSS,
 draws about 1 nA at 1.8 V and 27 C in normal operation, and holds the rail
-near 2.0 V while it shunts a 0.5 A, 100 ns stress. The cell is drawn, 217 um
-by 39 um, with VDD and VSS on metal5.
+near 2.0 V while it shunts a 0.5 A, 100 ns stress. A stress that outlasts its
+timer is held at 2.9 to 3.3 V, through the 1 us stresses that the benches
+apply. The cell is drawn,
+153 um by 39 um, with VDD and VSS on metal5.
 
 The trigger is the dual-polarity trigger of the low-leakage fast turn-on SCR
 clamp (Ker, Lin, Wu and Wang, *ESD Protection Design with Low-Leakage
@@ -16,13 +18,14 @@ Consideration for Silicon Chips of IoT Applications*, section III). An R-C
 timer (res_high_po and cap_mim_m3_1) and two inverters give a rising trigger T1
 and a falling trigger T2. The kit has no SCR model, so T1 drives an NMOS clamp
 array (nfet_01v8) and T2 drives a PMOS clamp array (pfet_01v8) in place of the
-gates embedded in the SCR. The cell therefore has the area of two MOS arrays
-and none of the SCR's holding-voltage behaviour. The MOS models are not valid
-in snapback or breakdown, so no HBM or CDM level is claimed.
+gates embedded in the SCR. The cell therefore has the area of two MOS arrays,
+and a holding block restores the SCR's holding behaviour without its
+latch-up hazard. The MOS models are not valid in snapback or breakdown, so no
+HBM or CDM level is claimed.
 
 ## 1. Block diagram
 
-The clamp contains four leaf blocks, which the figure below shows with their
+The clamp contains five leaf blocks, which the figure below shows with their
 nets.
 
 ```
@@ -39,8 +42,11 @@ nets.
         │      │    ┌──────┐ RS  │       │             │          │
         │      └───►│ invu ├────►│       │             │          │
         │           └──────┘     └───────┘             │          │
-  VSS ──┴──────────────────────────────────────────────┴──────────┴──── VSS
-    laiclamp_timer        laiclamp_driver         laiclamp_nclamp, _pclamp
+        │      ▲    ┌─────────────────────┐   T2, T1   │          │
+        │      └────┤ hold: stack, F, IDLE│◄───────────┘          │
+        │           └─────────────────────┘                       │
+  VSS ──┴─────────────────────────────────────────────────────────┴──── VSS
+    laiclamp_timer   laiclamp_driver, laiclamp_hold   laiclamp_nclamp, _pclamp
 ```
 
 A fast rise of VDD leaves RC low, so inv1 drives T1 to the rail and a low-trip
@@ -56,13 +62,22 @@ which T1 regulates. The latch's keeper is skewed to reset, so that on a slow
 supply ramp, where both detectors sit in weak inversion below about 0.8 V,
 the latch stays reset and only the set detector can set it.
 
+The hold is armed only while the latch holds T2 low, that is by a real
+trigger. Once armed, a stack of two PMOS diodes over an NMOS mirror pulls a
+current out of RC that grows steeply with the rail, so inv1 keeps T1 up and
+the NMOS array regulates the rail at V_hold, 2.8 to 3.3 V over the corners,
+while the stress goes on. It disarms once T1 shows the clamp idle
+and the rail stands below V_off, 0.24 to 0.52 V under V_hold, so a rail held
+at 1.98 V always lets it go. Its own state powers up disarmed at every rail.
+
 | Cell | Ports | Contents |
 |---|---|---|
 | laiclamp_timer | VDD VSS RC | res_high_po_1p41 in 17 segments, 110.8 kohm, and cap_mim_m3_1 in four units, 1.87 pF |
 | laiclamp_driver | VDD VSS RC T1 T2 | inv1 (RC to T1), the T1 hold device, the two RC detectors, the T2 latch and its buffer, and the T1 snubber |
 | laiclamp_nclamp | VDD VSS T1 | nfet_01v8, 640 um in 8 units, L = 0.15 um |
 | laiclamp_pclamp | VDD VSS T2 | pfet_01v8, 800 um in 10 units, L = 0.17 um |
-| laiclamp | VDD VSS | the four leaves |
+| laiclamp_hold | VDD VSS RC T1 T2 | the level stack and its pull on RC, the armed node F with its arming PMOS, keeper and idle sink, and the idle detector on T1 |
+| laiclamp | VDD VSS | the five leaves |
 | laiclamp_metal | VDD VSS | laiclamp behind its rail metal resistance, computed from the layout |
 
 ## 2. Results
@@ -78,53 +93,75 @@ every bench adds the rail metal resistance that the layout script computes.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Leakage, 1.8 V, 27 C, tt | at most 50 nA | 1.05 nA | tt | extracted leaves |
+| Leakage, 1.8 V, 27 C, tt | at most 50 nA | 1.10 nA | tt | extracted leaves |
 | Leakage, 1.98 V, 70 C | at most 5 uA | 368 nA | ff_cold | whole extracted clamp |
 | Rail during the TLP pulse | at most 3.6 V | 2.13 V | ss_hot | whole extracted clamp |
-| Rail peak under the VF-TLP pulse | at most 3.6 V | 1.89 V | ss_cold | whole extracted clamp |
-| Peak clamp current, 10 us ramp to 1.98 V | at most 100 uA | 1.01 uA | ss_cold | whole extracted clamp |
-| Same, 20 mismatch samples at ss_hot | at most 100 uA | 0.98 uA | ss_hot | extracted leaves |
+| Rail peak under the VF-TLP pulse | at most 3.6 V | 1.91 V | ss_hot | whole extracted clamp |
+| Peak clamp current, 10 us ramp to 1.98 V | at most 100 uA | 1.07 uA | ss_cold | whole extracted clamp |
+| Same, 20 mismatch samples at ss_hot | at most 100 uA | 1.01 uA | ss_hot | extracted leaves |
 | Clamp current 2 us after the 1 V glitch, from its steady value | at most 100 nA | 2.9 nA | ss_hot | whole extracted clamp |
 | Rail 2 us after the 1 V glitch, from the supply | at most 10 mV | 0.20 mV | every corner | whole extracted clamp |
 | Rail during the TLP pulse, whole clamp at tt | at most 3.6 V | 2.01 V | tt | extracted leaves |
-| Trigger on-time under a sustained stress | at least 100 ns | 138.6 ns | sf_cold_low | extracted leaves |
-| On-time to the end of the TLP's fall | at least 118 ns | 138.6 ns | sf_cold_low | extracted leaves |
-| Same, 20 mismatch samples at sf_cold_low | at least 118 ns | 136.7 ns | sf_cold_low | extracted leaves |
-| Highest clamp current during the 1 V glitch | at most 5 mA | 1.26 mA | ss_hot | whole extracted clamp |
-| Same, at the project's corners and 20 mismatch samples at fs_hot_high | at most 5 mA | 1.86 mA | fs_hot_high | extracted leaves |
-| Peak clamp current, 3 us ramp to 1.98 V, at 0, 27 and 70 C | at most 100 uA | 5.04 uA | ss_cold at 70 C | whole extracted clamp |
-| Same, at the project's corners and 20 mismatch samples at fs_hot_high | at most 100 uA | 6.16 uA | fs_hot_high at 0 C | extracted leaves |
+| Trigger on-time under a sustained stress | at least 100 ns | 149.5 ns | sf_cold_low | extracted leaves |
+| On-time to the end of the TLP's fall | at least 118 ns | 149.5 ns | sf_cold_low | extracted leaves |
+| Same, 20 mismatch samples at sf_cold_low | at least 118 ns | 146.3 ns | sf_cold_low | extracted leaves |
+| Highest clamp current during the 1 V glitch | at most 5 mA | 1.23 mA | ss_hot | whole extracted clamp |
+| Same, at the project's corners and 20 mismatch samples at fs_hot_high | at most 5 mA | 1.89 mA | fs_hot_high | extracted leaves |
+| Peak clamp current, 3 us ramp to 1.98 V, at 0, 27 and 70 C | at most 100 uA | 4.81 uA | ss_cold at 27 C | whole extracted clamp |
+| Same, at the project's corners and 20 mismatch samples at fs_hot_high | at most 100 uA | 5.70 uA | fs_hot_high at 0 C | extracted leaves |
 | Lowest T2 during the 1 V glitch, of the rail | at least 90 % | 99.7 % | ss_hot | whole extracted clamp |
-| Loop phase margin at T1, 20 mA to 0.52 A and a powered rail | at least 45 deg | 53.9 deg | ss_cold | whole extracted clamp |
-| Same, at the project's corners | at least 45 deg | 54.1 deg | sf_cold_low | extracted leaves |
-| Same, 20 mismatch samples at ss_cold | at least 45 deg | 53.4 deg | ss_cold | extracted leaves |
-| Loop gain at T1 at 100 GHz, same points, a bound on the gain margin | at least 10 dB | 40.2 dB | ss_hot | whole extracted clamp |
-| Rail ripple after the timeout, sources of 2.5 to 29 V held 800 ns | at most 20 mV | 7.4 mV | ff_cold | whole extracted clamp |
-| Same, at the project's corners | at most 20 mV | 8.7 mV | sf_cold_low | extracted leaves |
-| Lowest T2 at the end of those sources, of the rail | at least 90 % | 99.8 % | ss_hot | whole extracted clamp |
-| Same, at the project's corners | at least 90 % | 99.8 % | fs_hot_high | extracted leaves |
-| Ring of the clamp loop, as a step overshoot | at most 20 % | 15.6 % | ss_cold | whole extracted clamp |
-| Timer time constant | 150 to 300 ns | 168.8 to 290.3 ns | ff_cold, ss_hot | extracted leaves |
-| Model against transistors, TLP peak | at most 10 % | 1.9 % | ff_cold | model, fitted from the extracted leaves |
-| Model's own on-time under a sustained stress | at least 100 ns | 123.6 ns | sf_cold_low | model, fitted from the extracted leaves |
+| Loop phase margin at T1, 20 mA to 0.52 A and a powered rail | at least 45 deg | 53.6 deg | ss_cold | whole extracted clamp |
+| Same, at the project's corners | at least 45 deg | 53.5 deg | ss_cold | extracted leaves |
+| Same, 20 mismatch samples at ss_cold | at least 45 deg | 53.3 deg | ss_cold | extracted leaves |
+| Loop gain at T1 at 100 GHz, same points, a bound on the gain margin | at least 10 dB | 39.6 dB | ss_hot | whole extracted clamp |
+| Loop phase margin with the hold regulating, 20 mA to 0.52 A | at least 45 deg | 53.7 deg | ss_hot | whole extracted clamp |
+| Same, at the project's corners and 20 mismatch samples at ss_cold | at least 45 deg | 53.5 deg | ss_hot | extracted leaves |
+| Loop gain at 100 GHz with the hold regulating, a bound on the gain margin | at least 10 dB | 39.2 dB | ff_cold | whole extracted clamp |
+| Rail ripple after the timeout, sources of 2.5 to 29 V held 800 ns | at most 20 mV | 6.1 mV | ff_cold | whole extracted clamp |
+| Same, at the project's corners | at most 20 mV | 7.1 mV | sf_cold_low | extracted leaves |
+| Lowest T2 at the end of those sources, of the rail | at least 90 % | 99.6 % | ss_hot | whole extracted clamp |
+| Same, at the project's corners | at least 90 % | 99.6 % | fs_hot_high | extracted leaves |
+| Ring of the clamp loop, as a step overshoot | at most 20 % | 15.7 % | ss_cold | whole extracted clamp |
+| Timer time constant | 150 to 300 ns | 169.2 to 291.0 ns | ff_cold, ss_hot | extracted leaves |
+| Highest rail, 29 V behind 50 ohm held 1 us | at most 3.6 V | 3.21 V | ss_cold | whole extracted clamp |
+| Same, at the project's corners | at most 3.6 V | 3.31 V | sf_cold_low | extracted leaves |
+| Rail ripple, sources of 2.5 to 29 V held 1 us, the hold's engagement included | at most 20 mV | 6.1 mV | ff_cold | whole extracted clamp |
+| Same, at the project's corners | at most 20 mV | 7.1 mV | sf_cold_low | extracted leaves |
+| Highest rail at each of those sources | at most 3.6 V | 3.21 V | ss_cold | whole extracted clamp |
+| Same, at the project's corners | at most 3.6 V | 3.31 V | sf_cold_low | extracted leaves |
+| Clamp current 2 us after the 1 us stress on a rail held at 1.98 V | at most 100 nA | 12.5 nA | tt | whole extracted clamp |
+| Rail 2 us after the same stress, from the supply | at most 10 mV | 0.20 mV | every corner | whole extracted clamp |
+| Peak clamp current, supply ramped to 2.98 V in 10 us and held 10 us | at most 100 uA | 1.66 uA | ss_cold | whole extracted clamp |
+| Same, at the project's corners and 20 mismatch samples at fs_hot_high | at most 100 uA | 1.67 uA | fs_hot_high | extracted leaves |
+| V_hold, hold alone, every corner and 20 mismatch samples at sf_cold_low and fs_hot_high | 2.3 to 3.4 V | 2.83 to 3.29 V | fs_hot_high, sf_cold_low | extracted hold |
+| V_off, same | above 2.1 V | 2.21 V | fs_hot_high | extracted hold |
+| V_hold less V_off, same | above 0 mV | 180 mV | sf_cold_low | extracted hold |
+| Current of the disarmed hold, rail alone from 1.8 to 3.6 V | at most 100 nA | 4.3 nA | fs_hot_high | extracted hold |
+| Leakage of the hold, 1.8 V, 27 C, tt | at most 5 nA | 0.024 nA | tt | extracted hold |
+| Leakage of the hold, 1.98 V, 70 C | at most 1 uA | 0.27 nA | fs_hot_high | extracted hold |
+| Model against transistors, TLP peak | at most 10 % | 1.6 % | ff_cold | model, fitted from the extracted leaves |
+| Model's own on-time under a sustained stress | at least 100 ns | 123.7 ns | sf_cold_low | model, fitted from the extracted leaves |
+| Model against transistors, highest rail of the 1 us stress | at most 10 % | 3.5 % | fs_hot_high | model, fitted from the extracted leaves |
 
 Both stretch rows are met: 2.13 V against 3.0 V under the TLP pulse, and
-1.05 nA against 20 nA of leakage at tt. The timer's tau at ss_hot is 10 ns
-below the top of its window, and 5 ns below it at the worst crossing,
-ff_hot_high, since the MIM was drawn smaller for the load of the two
-detectors' gates on RC. Each leaf's own row is met at the four
-corners on its extraction: timer tau alone 161.6 to 281.4 ns (146 to 294 ns),
-T1 rise and T2 fall into the arrays at most 0.57 ns (each at most 1 ns), and
-0.63 A and 0.31 A of NMOS and PMOS array current at 3 V (at least 0.35 A and
-0.2 A). The four planted circuit faults and the layout fault are caught. The
-loop's phase never reaches -180 degrees below 100 GHz, the top of the
-loop-gain sweep, so the gain margin row reads the loop gain there, a bound
-that holds while the gain keeps falling.
+1.10 nA against 20 nA of leakage at tt. The timer's tau at ss_hot is 9 ns
+below the top of its window. The crossings (`make crossings`) were last run
+before the hold was added, when the worst crossing, ff_hot_high, was 5 ns
+below it. Each leaf's own row is met at the four corners on its extraction:
+timer tau alone 161.2 to 280.8 ns (146 to 294 ns), T1 rise and T2 fall into
+the arrays at most 0.62 ns (each at most 1 ns), and 0.63 A and 0.31 A of NMOS
+and PMOS array current at 3 V (at least 0.35 A and 0.2 A). The hold's own
+rows run on its extraction at the four corners and the project's two. The
+five planted circuit faults and the layout fault are caught. The loop's phase
+never reaches -180 degrees below 100 GHz, the top of the loop-gain sweep, so
+the gain margin rows read the loop gain there, a bound that holds while the
+gain keeps falling.
 
-The two model rows come from the command bench `model`, which simulates the
-timer, the driver and both arrays at the corner it is given, fits the
-behavioural model of `laiclamp/model.py` from those runs, and compares its
-TLP peak with `bench/tlp.sp` on the same extracted leaves. The laiclamp
+The three model rows come from the command bench `model`, which simulates the
+timer, the driver, the hold and both arrays at the corner it is given, fits
+the behavioural model of `laiclamp/model.py` from those runs, and compares its
+TLP peak and its highest rail under the 1 us stress with `bench/tlp.sp` and
+`bench/hold.sp` on the same extracted leaves. The laiclamp
 datasheet (`doc/datasheet.rst`) gives the cell's electrical table, its
 curves and its integration notes.
 
