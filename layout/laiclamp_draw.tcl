@@ -275,6 +275,18 @@ proc laiclamp_draw::link_stub {from_x x1 y} {
 # Outline report
 #------------------------------------------------------------------------------
 
+# Rail straps across a leaf of the given width, on metal2 with a via2 row
+# under the metal3 port, the first net from y = 0 and the second from top_y
+# to height, each rail wide
+proc laiclamp_draw::straps {width rail first second top_y height} {
+    foreach {net y1 y2} [list $first 0 $rail $second $top_y $height] {
+        rect metal2 0 $y1 $width $y2
+        via via2 0.2 [expr {$y1 + 0.3}] [expr {$width - 0.2}] [expr {$y2 - 0.3}]
+        port_rect $net metal3 0 $y1 $width $y2
+    }
+}
+
+
 proc laiclamp_draw::report {cell {notes {}}} {
     variable ports
     select top cell

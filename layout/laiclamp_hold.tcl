@@ -273,11 +273,7 @@ proc draw_laiclamp_hold {} {
     # Straps
     #--------------------------------------------------------------------------
 
-    foreach {net y1 y2} [list VDD 0 $rail VSS $vss_y $height] {
-        laiclamp_draw::rect metal2 0 $y1 $width $y2
-        laiclamp_draw::via via2 0.2 [expr {$y1 + 0.3}] [expr {$width - 0.2}] [expr {$y2 - 0.3}]
-        laiclamp_draw::port_rect $net metal3 0 $y1 $width $y2
-    }
+    laiclamp_draw::straps $width $rail VDD VSS $vss_y $height
 
     return [laiclamp_draw::report $cell [list \
         "straps VDD and VSS on metal2 and metal3, [format %.3f $rail] um wide each"]]

@@ -170,11 +170,7 @@ proc draw_laiclamp_timer {} {
     set height [expr {$vdd_y + $rail}]
     laiclamp_draw::rect metal2 [expr {$x_vdd - 0.18}] $top_via_y \
         [expr {$x_vdd + 0.18}] $vdd_y
-    foreach {net y1 y2} [list VSS 0 $rail VDD $vdd_y $height] {
-        laiclamp_draw::rect metal2 0 $y1 $width $y2
-        laiclamp_draw::via via2 0.2 [expr {$y1 + 0.3}] [expr {$width - 0.2}] [expr {$y2 - 0.3}]
-        laiclamp_draw::port_rect $net metal3 0 $y1 $width $y2
-    }
+    laiclamp_draw::straps $width $rail VSS VDD $vdd_y $height
 
     return [laiclamp_draw::report $cell [list \
         "straps VDD and VSS on metal2 and metal3, [format %.3f $rail] um wide each"]]

@@ -933,17 +933,24 @@ def test_ripple_figures_take_worst(first, second):
     assert values["ripple_3v"] == pytest.approx(1e3 * first, rel=0.05)
 
 
-@pytest.mark.parametrize("low, high", [(1.2, 1.5), (1.5, 1.2)])
-def test_ripple_figures_take_highest_rail(low, high):
+def ripple_levels(change):
+    """Data of every source level, the ripple case changed by change(index, time, *waves)."""
     data = {}
     for index, level in enumerate(measure.RIPPLE_LEVELS):
-        time, source, rail, trigger, latch = ripple_case(1e-3)
-        bump = low if index == 0 else high if index == 5 else 0.0
-        rail = rail + np.where((time > 400 * NS) & (time < 401 * NS), bump, 0.0)
+        time, *waves = ripple_case(1e-3)
         data["time"] = time
-        data.update(zip(measure.ripple_nodes(level), (source, rail, trigger, latch)))
+        data.update(zip(measure.ripple_nodes(level), change(index, time, *waves)))
+    return data
+
+
+@pytest.mark.parametrize("low, high", [(1.2, 1.5), (1.5, 1.2)])
+def test_ripple_figures_take_highest_rail(low, high):
+    def bumped(index, time, source, rail, trigger, latch):
+        bump = low if index == 0 else high if index == 5 else 0.0
+        return source, rail + np.where((time > 400 * NS) & (time < 401 * NS), bump, 0.0), trigger, latch
+
     at_bump = 2.6 + 5e6 * (400 * NS - RELEASE_AT)
-    values = dict(measure.ripple_figures(data))
+    values = dict(measure.ripple_figures(ripple_levels(bumped)))
     assert values["vmax"] == pytest.approx(at_bump + max(low, high), abs=0.01)
 
 
@@ -997,13 +1004,11 @@ def test_cli_fails_on_ripple_without_source(tmp_path):
 
 @pytest.mark.parametrize("first, second", [(0.3, 0.8), (0.8, 0.3)])
 def test_ripple_figures_take_lowest_latch(first, second):
-    data = {}
-    for index, level in enumerate(measure.RIPPLE_LEVELS):
-        time, source, rail, trigger, latch = ripple_case(1e-3)
+    def scaled(index, time, source, rail, trigger, latch):
         share = first if index == 0 else second if index == 5 else 1.0
-        data["time"] = time
-        data.update(zip(measure.ripple_nodes(level), (source, rail, trigger, share * latch)))
-    values = dict(measure.ripple_figures(data))
+        return source, rail, trigger, share * latch
+
+    values = dict(measure.ripple_figures(ripple_levels(scaled)))
     assert values["t2_end"] == pytest.approx(100 * min(first, second), abs=0.1)
     assert values["t2_end_2v5"] == pytest.approx(100 * first, abs=0.1)
     assert values["t2_end_29v"] == pytest.approx(100 * second, abs=0.1)
