@@ -6,12 +6,11 @@ laiclamp ripple bench
 .include ../src/laiclamp_metal.spice
 .include ../src/laiclamp.spice
 
-* Each copy holds its source behind 50 ohm on an unpowered rail, from about
+* Each copy holds its source 1 us behind 50 ohm on an unpowered rail, from about
 * 20 mA at 2.5 V to 0.54 A at 29 V, well past the timeout at every corner.
 * The rail load is the specification's on every copy.
-.param hold_time = 800n
 .subckt ripple_stage SRC RAIL level=1
-VSRC    SRC   0     pwl(0 0  10n {level}  {hold_time+10n} {level}  {hold_time+20n} 0)
+VSRC    SRC   0     pwl(0 0  10n {level}  1010n {level}  1020n 0)
 RSRC    SRC   RAIL  50
 RDEC    RAIL  DEC   0.5
 CDEC    DEC   0     100p

@@ -187,7 +187,7 @@ with the transistors (section 11). Every figure meets its limit. The loop
 rows judge the regulation of inv1 and the NMOS array after the latch's
 reset: a Middlebrook probe at T1 at 20 mA to 0.52 A and with RC at a 1.98 V
 supply's level, and the ripple of the rail less its 20 ns running mean while
-sources of 2.5 to 29 V are held 800 ns (``bench/ripple.sp``), with T2's level
+sources of 2.5 to 29 V are held 1 us (``bench/ripple.sp``), with T2's level
 at the end of each source. On the leaves the probe sits between the driver
 and the NMOS array (``bench/loopgain.sp``). On the whole clamp the command
 bench ``loopgain`` splits the flat extraction's T1 at the array's 64 gate
@@ -242,7 +242,7 @@ loop_pm_hold_mismatch  loop_pm_hold, 20       at least 45 deg  not run          
                        samples
 loop_gm_hold           hold regulating, loop  at least 10 dB   39.2 dB, ff_cold  44.3 dB, ff_cold
                        gain at 100 GHz
-loop_ripple            2.5 to 29 V, 800 ns    at most 20 mV    6.1 mV, ff_cold   7.1 mV,
+loop_ripple            2.5 to 29 V, 1 us      at most 20 mV    6.1 mV, ff_cold   7.1 mV,
                                                                                  sf_cold_low
 loop_t2_off            T2 at end of sources   at least 90 %    99.6 %, ss_hot    99.6 %,
                                                                                  fs_hot_high

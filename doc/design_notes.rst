@@ -696,8 +696,9 @@ apparent ripple of up to 0.3 V. At low rails XPH cannot hold T1 above 0.9 of
 the rail until the release, so the T1 timeout can come before the step. The
 ripple span therefore starts 50 ns after the later of the T1 timeout and the
 rise of T2 through half the rail. At ss_cold the release at 2.5 V came too
-late for a 600 ns hold to leave any span, so the ripple bench holds its
-sources 800 ns.
+late for a 600 ns hold to leave any span, so the ripple bench held its
+sources 800 ns. Since the holding mode it holds them 1 us, and the loop rows
+and the hold's ripple rows read the same run.
 
 4.21 Running-mean detrend of the ring measure
 ---------------------------------------------

@@ -117,7 +117,7 @@ every bench adds the rail metal resistance that the layout script computes.
 | Loop phase margin with the hold regulating, 20 mA to 0.52 A | at least 45 deg | 53.7 deg | ss_hot | whole extracted clamp |
 | Same, at the project's corners and 20 mismatch samples at ss_cold | at least 45 deg | 53.5 deg | ss_hot | extracted leaves |
 | Loop gain at 100 GHz with the hold regulating, a bound on the gain margin | at least 10 dB | 39.2 dB | ff_cold | whole extracted clamp |
-| Rail ripple after the timeout, sources of 2.5 to 29 V held 800 ns | at most 20 mV | 6.1 mV | ff_cold | whole extracted clamp |
+| Rail ripple after the timeout, sources of 2.5 to 29 V held 1 us | at most 20 mV | 6.1 mV | ff_cold | whole extracted clamp |
 | Same, at the project's corners | at most 20 mV | 7.1 mV | sf_cold_low | extracted leaves |
 | Lowest T2 at the end of those sources, of the rail | at least 90 % | 99.6 % | ss_hot | whole extracted clamp |
 | Same, at the project's corners | at least 90 % | 99.6 % | fs_hot_high | extracted leaves |
