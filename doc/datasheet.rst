@@ -79,7 +79,7 @@ laiclamp_pclamp  pfet_01v8, 800 um in 80 fingers, L = 0.17 um
 On an unpowered rail both arrays take the stress within a nanosecond. On the
 driver's own extraction with the arrays as load (``signoff run
 signoff/laiclamp_driver.toml``), T1 reaches 0.9 of the rail and T2 falls below
-0.3 of it within 0.57 ns of the rail crossing 1 V at every locked corner,
+0.3 of it within 0.63 ns of the rail crossing 1 V at every locked corner,
 although the PMOS array's gate coupling to its well first lifts T2 towards
 the rail. Figure 1 shows the turn-on under the VF-TLP pulse and Figure 2 the
 TLP pulse, in which both arrays conduct from the first nanosecond.
@@ -331,24 +331,25 @@ gives the worst figure of each bench over the crossings.
 ==============  ===============  =========  ======================
 Figure          Limit            Worst      Crossing
 ==============  ===============  =========  ======================
-timer tau       150 to 300 ns    294.8 ns   ff_hot_high
-on-time         at least 100 ns  138.6 ns   sf_cold_low
-TLP peak        at most 3.6 V    2.14 V     ss_hot_low
-VF-TLP peak     at most 3.6 V    1.92 V     ss_cold_low
+timer tau       150 to 300 ns    295.4 ns   ff_hot_high
+on-time         at least 100 ns  149.5 ns   sf_cold_low
+TLP peak        at most 3.6 V    2.13 V     ss_hot_low
+VF-TLP peak     at most 3.6 V    1.93 V     ss_cold_low
 hot leakage     at most 5 uA     368 nA     ff_hot_low
-ramp ipeak      at most 100 uA   1.10 uA    ff_hot_high
-3 us ramp       at most 100 uA   6.16 uA    fs_cold_high at 0 C
-glitch ipeak    at most 5 mA     1.85 mA    fs_hot_high
-glitch idelta   at most 100 nA   3.07 nA    ff_hot_high
-loop overshoot  at most 20 %     15.0 %     sf_cold_high
+ramp ipeak      at most 100 uA   1.12 uA    ff_hot_high
+3 us ramp       at most 100 uA   5.70 uA    fs_cold_high at 0 C
+glitch ipeak    at most 5 mA     1.86 mA    fs_hot_high
+glitch idelta   at most 100 nA   3.12 nA    ff_hot_high
+loop overshoot  at most 20 %     15.2 %     fs_cold_high
 ==============  ===============  =========  ======================
 
-That run was made on the present design. Every row of the specification
-and of the project that it holds was met at every crossing. The timer's tau
-is highest at ff_hot_high, 5.2 ns below the top of its window, and lowest at
-ss_cold_low (166.0 ns); the first run on the latch driver read 302.7 ns at
-ff_hot_high, which the timer's smaller MIM units put right (laiclamp design
-notes, section 4.28).
+That run was made on the present design, holding block included. Every
+row of the specification and of the project that it holds was met at every
+crossing. The timer's tau is highest at ff_hot_high, 4.6 ns below the top of
+its window, and lowest at ss_cold_low (166.6 ns); the first run on the latch
+driver read 302.7 ns at ff_hot_high, which the timer's smaller MIM units put
+right (laiclamp design notes, section 4.28). The hold's rows are not run at
+the crossings.
 
 The mismatch rows run 20 samples each at the corner that limits them, as the
 following table gives (``make test``).
@@ -388,18 +389,18 @@ the result of its run on the present design.
 Corner   VF-TLP peak      VF-TLP peak      Glitch from     Glitch from
          from 1.62 V      from 1.98 V      1.62 V, ipeak   1.62 V, idelta
 =======  ===============  ===============  ==============  ===============
-tt       3.323 V          3.697 V          0.94 mA         0.57 nA
-ss_cold  3.413 V          3.796 V          0.44 mA         2.38 nA
-ss_hot   3.353 V          3.731 V          1.04 mA         2.82 nA
-ff_cold  3.263 V          3.639 V          0.99 mA         0.06 nA
+tt       3.333 V          3.707 V          0.94 mA         0.61 nA
+ss_cold  3.423 V          3.804 V          0.45 mA         2.44 nA
+ss_hot   3.361 V          3.739 V          1.13 mA         2.88 nA
+ff_cold  3.270 V          3.645 V          0.98 mA         0.08 nA
 =======  ===============  ===============  ==============  ===============
 
-From 1.98 V the VF-TLP peak passes 3.6 V at every corner, by 39 to 196 mV. From
-1.62 V it stays at or below 3.41 V. The glitch from 1.62 V does not fire the
+From 1.98 V the VF-TLP peak passes 3.6 V at every corner, by 45 to 204 mV. From
+1.62 V it stays at or below 3.43 V. The glitch from 1.62 V does not fire the
 clamp at any corner. The rule for the user is that the 3.6 V figure of
 section 6 holds for a stress on an unpowered rail and, on a powered rail, for
 a supply of 1.62 V. Circuits on a domain that can take a fast stress while
-powered at up to 1.98 V must withstand 3.80 V.
+powered at up to 1.98 V must withstand 3.81 V.
 
 ``make trip`` gives the trip fraction k of inv1 at each corner and crossing,
 read by the trip bench with the driver alone on fixed rails. The passives do

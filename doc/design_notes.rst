@@ -1026,10 +1026,8 @@ Ramp (ramp bench, read at ss_hot, 1.98 V, extracted clamp)
 ``make powered-rail`` runs the VF-TLP pulse on a rail held at 1.62 V and at
 1.98 V behind 1 ohm and 100 nH, and the 1 V glitch from 1.62 V, at the four
 corners (``signoff/laiclamp.toml``, extracted leaves). The following table
-gives the run of its two commands on the present design: the latch driver
-with the snubber of section 4.24, the keeper of section 4.27 and the timer
-of section 4.28. The glitch run shares its folder with the model's glitch
-runs, so it was made after ``make model-records``.
+gives the run of its two commands on the present design, holding block
+included.
 
 .. list-table::
    :header-rows: 1
@@ -1040,34 +1038,34 @@ runs, so it was made after ``make model-records``.
      - Glitch from 1.62 V, ipeak (mA)
      - Glitch from 1.62 V, idelta (nA)
    * - tt
-     - 3.323
-     - 3.697
+     - 3.333
+     - 3.707
      - 0.94
-     - 0.57
+     - 0.61
    * - ss_cold
-     - 3.413
-     - 3.796
-     - 0.44
-     - 2.38
+     - 3.423
+     - 3.804
+     - 0.45
+     - 2.44
    * - ss_hot
-     - 3.353
-     - 3.731
-     - 1.04
-     - 2.82
+     - 3.361
+     - 3.739
+     - 1.13
+     - 2.88
    * - ff_cold
-     - 3.263
-     - 3.639
-     - 0.99
-     - 0.06
+     - 3.270
+     - 3.645
+     - 0.98
+     - 0.08
 
 On a powered rail inv1 cannot switch until the rail reaches the supply over
 its trip fraction, so the peak is set by the turn-on and not by the loop,
 which now settles within a cycle. From 1.98 V the peak passes 3.6 V at every
-corner, by 39 to 196 mV. The first cut's run gave 3.53 to 3.68 V there, and
+corner, by 45 to 204 mV. The first cut's run gave 3.53 to 3.68 V there, and
 the first T1 snubber, which slowed T1's first rise, cost 0.08 to 0.09 V; the
 run before the snubber of section 4.24 gave 3.60 to 3.77 V, so the larger
-snubber costs a further 0.03 V. From 1.62 V the peak stays at or below
-3.41 V. No row of the specification covers
+snubber costs a further 0.03 V. The hold and the redrawn driver add up to
+another 0.01 V. From 1.62 V the peak stays at or below 3.43 V. No row of the specification covers
 a powered rail, so no row is missed, but from 1.98 V the peak is above the
 3.6 V of the unpowered VF-TLP row at all four corners, and the laiclamp
 datasheet states this limit (section 8). The glitch from 1.62 V does not fire the clamp at any of
@@ -1083,188 +1081,319 @@ schematic of the top level). The crossings run at 1.62 V but for tt at 1.8 V
 and ff, 0 C, high passives and fs, 70 C, high passives (a sign-off corner of
 the project) at 1.98 V. The rows with a supply of their own set it, and the
 stress benches start unpowered. The following table gives the figures of
-that run on the present design, the latch driver with the snubber of
-section 4.24, the keeper of section 4.27 and the timer of section 4.28,
-worst of the bench where a bench prints more than one (hot leakage at
+that run on the present design, with the holding block and the drawing of
+the driver of section 8, worst of the bench where a bench prints more than one (hot leakage at
 1.98 V and 70 C, ramp and glitch at 1.98 V).
 
 .. list-table::
    :header-rows: 1
 
-   * - Crossing
-     - tau (ns)
-     - t_on (ns)
-     - TLP (V)
-     - VF-TLP (V)
-     - hot leak (nA)
-     - ramp (uA)
-     - glitch (mA)
-     - idelta (nA)
-     - ring (%)
-   * - ff_hot_low
-     - 174.8
-     - 173.9
-     - 1.95
-     - 1.73
-     - 368
-     - 0.99
-     - 1.60
-     - 0.08
-     - 8.5
-   * - sf_cold_high
-     - 282.5
-     - 232.4
-     - 1.99
+   * - Row
+     - Unit
+     - ff_hot_low
+     - sf_cold_high
+     - sf_cold_low
+     - sf_hot_high
+     - sf_hot_low
+     - fs_cold_high
+     - fs_cold_low
+     - fs_hot_high
+     - fs_hot_low
+     - tt_high
+     - tt_low
+     - ss_cold_low
+     - ss_hot_low
+     - ff_cold_high
+     - ff_hot_high
+   * - timer_tau
+     - ns
+     - 175.3
+     - 283
+     - 167.8
+     - 293.1
+     - 173.8
+     - 283.2
+     - 167.9
+     - 293.3
+     - 174
+     - 286.6
+     - 170
+     - 166.6
+     - 172.6
+     - 285.3
+     - 295.4
+   * - leak_hot (temp=70.0 vdd=1.98)
+     - nA
+     - 368.4
+     - 8.295
+     - 8.295
+     - 8.295
+     - 8.295
+     - 129.1
+     - 129.1
+     - 129.1
+     - 129.1
+     - 25.8
+     - 25.8
+     - 4.175
+     - 4.175
+     - 368.4
+     - 368.4
+   * - ramp_ipeak (vdd=1.98)
+     - uA
+     - 1.017
+     - 0.9808
+     - 0.8878
+     - 0.9553
+     - 0.8369
+     - 0.9636
+     - 0.8414
+     - 0.9199
+     - 0.8245
+     - 1.008
+     - 0.8918
+     - 0.9359
+     - 0.8333
+     - 1.001
+     - 1.121
+   * - glitch_idelta (vdd=1.98)
+     - nA
+     - 0.09679
+     - 2.541
+     - 0.08265
+     - 2.99
+     - 0.09679
+     - 2.534
+     - 0.09448
+     - 2.988
+     - 0.07672
+     - 2.687
+     - 0.09183
+     - 0.09193
+     - 0.09941
+     - 2.628
+     - 3.124
+   * - glitch_vdelta (vdd=1.98)
+     - mV
+     - 0.1983
+     - 0.198
+     - 0.198
+     - 0.198
+     - 0.198
+     - 0.198
+     - 0.198
+     - 0.1981
+     - 0.1981
+     - 0.198
+     - 0.198
+     - 0.198
+     - 0.198
+     - 0.198
+     - 0.1983
+   * - glitch_ipeak (vdd=1.98)
+     - mA
+     - 1.614
+     - 0.4229
+     - 0.3681
+     - 1.165
+     - 1.042
+     - 1.387
+     - 1.235
+     - 1.858
+     - 1.713
+     - 1.182
+     - 1.041
+     - 0.4331
+     - 1.105
+     - 1.353
+     - 1.763
+   * - tlp_vmax
+     - V
+     - 1.942
+     - 1.987
+     - 2.003
+     - 2.037
+     - 2.047
+     - 1.984
+     - 1.988
+     - 2.034
+     - 2.036
+     - 2.006
+     - 2.013
+     - 2.083
+     - 2.133
+     - 1.831
+     - 1.938
+   * - vftlp_vmax
+     - V
+     - 1.741
+     - 1.835
+     - 1.868
      - 1.83
-     - 8
-     - 0.91
-     - 0.41
-     - 2.49
-     - 15.0
-   * - sf_cold_low
-     - 167.4
-     - 138.6
-     - 2.02
-     - 1.86
-     - 8
-     - 0.82
-     - 0.36
-     - 0.06
-     - 9.8
-   * - sf_hot_high
-     - 292.5
-     - 265.2
-     - 2.04
-     - 1.82
-     - 8
-     - 0.90
-     - 1.17
-     - 2.94
-     - 14.3
-   * - sf_hot_low
-     - 173.4
-     - 156.9
-     - 2.06
-     - 1.84
-     - 8
-     - 0.79
-     - 1.05
-     - 0.08
-     - 8.4
-   * - fs_cold_high
-     - 282.5
-     - 281.9
-     - 1.98
-     - 1.79
-     - 129
-     - 0.94
-     - 1.39
-     - 2.46
-     - 14.9
-   * - fs_cold_low
-     - 167.4
-     - 168.1
-     - 1.99
-     - 1.81
-     - 129
-     - 0.81
-     - 1.24
-     - 0.06
-     - 9.9
-   * - fs_hot_high
-     - 292.6
-     - 319.4
-     - 2.03
-     - 1.79
-     - 129
-     - 0.93
-     - 1.85
-     - 2.95
-     - 14.4
-   * - fs_hot_low
-     - 173.4
-     - 189.3
-     - 2.04
-     - 1.81
-     - 129
-     - 0.82
-     - 1.69
-     - 0.08
-     - 9.4
-   * - tt_high
-     - 286.0
-     - 273.4
-     - 2.01
-     - 1.80
-     - 26
-     - 0.95
-     - 1.19
-     - 2.62
-     - 14.6
-   * - tt_low
-     - 169.5
-     - 161.8
-     - 2.02
-     - 1.83
-     - 26
-     - 0.83
-     - 1.05
-     - 0.06
-     - 9.5
-   * - ss_cold_low
-     - 166.0
-     - 150.3
-     - 2.09
-     - 1.92
-     - 4
-     - 0.87
-     - 0.42
-     - 0.05
-     - 9.0
-   * - ss_hot_low
-     - 172.0
-     - 172.5
-     - 2.14
-     - 1.91
-     - 4
-     - 0.80
-     - 1.11
-     - 0.07
-     - 9.0
-   * - ff_cold_high
-     - 284.8
-     - 254.4
-     - 1.83
-     - 1.66
-     - 368
-     - 0.95
-     - 1.36
-     - 2.57
-     - 13.9
-   * - ff_hot_high
-     - 294.8
-     - 293.7
-     - 1.94
-     - 1.70
-     - 368
-     - 1.10
-     - 1.75
-     - 3.07
-     - 13.4
+     - 1.857
+     - 1.803
+     - 1.825
+     - 1.812
+     - 1.832
+     - 1.816
+     - 1.841
+     - 1.93
+     - 1.928
+     - 1.668
+     - 1.719
+   * - func_ontime
+     - ns
+     - 187
+     - 246.9
+     - 149.5
+     - 283.3
+     - 170.1
+     - 298.1
+     - 180.1
+     - 341.7
+     - 204.6
+     - 289.8
+     - 173.7
+     - 162.8
+     - 187.6
+     - 267.1
+     - 311.9
+   * - loop_os_low (vdd=1.98)
+     - %
+     - 7.262
+     - 14.59
+     - 10
+     - 12.73
+     - 8.408
+     - 13.36
+     - 9.603
+     - 9.471
+     - 7.65
+     - 13.33
+     - 9.315
+     - 9.971
+     - 8.082
+     - 13.32
+     - 10.05
+   * - loop_os_high (vdd=1.98)
+     - %
+     - 0.8722
+     - 12.17
+     - 7.348
+     - 4.66
+     - 3.894
+     - 9.044
+     - 5.941
+     - 0
+     - 0.02251
+     - 8.941
+     - 5.529
+     - 7.252
+     - 0.08441
+     - 9.212
+     - 1.66e-11
+   * - loop_os_powered (vdd=1.98)
+     - %
+     - 7.396
+     - 15.14
+     - 10.3
+     - 14.52
+     - 7.919
+     - 15.22
+     - 9.779
+     - 14.58
+     - 7.273
+     - 14.89
+     - 9.427
+     - 8.946
+     - 7.251
+     - 14.13
+     - 13.55
+   * - loop_overshoot (vdd=1.98)
+     - %
+     - 7.396
+     - 15.14
+     - 10.3
+     - 14.52
+     - 8.408
+     - 15.22
+     - 9.779
+     - 14.58
+     - 7.65
+     - 14.89
+     - 9.427
+     - 9.971
+     - 8.082
+     - 14.13
+     - 13.55
+   * - trip_k_1v8
+     - 
+     - 0.5387
+     - 0.4552
+     - 0.4552
+     - 0.4961
+     - 0.4961
+     - 0.5211
+     - 0.5211
+     - 0.5626
+     - 0.5626
+     - 0.5039
+     - 0.5039
+     - 0.4831
+     - 0.523
+     - 0.4893
+     - 0.5387
+   * - trip_k_2v98
+     - 
+     - 0.614
+     - 0.5495
+     - 0.5495
+     - 0.5808
+     - 0.5808
+     - 0.5939
+     - 0.5939
+     - 0.6249
+     - 0.6249
+     - 0.5841
+     - 0.5841
+     - 0.5669
+     - 0.5966
+     - 0.5689
+     - 0.614
+   * - trip_k_vdd
+     - 
+     - 0.5301
+     - 0.4453
+     - 0.4453
+     - 0.4859
+     - 0.4859
+     - 0.5159
+     - 0.5159
+     - 0.5702
+     - 0.5581
+     - 0.5039
+     - 0.5039
+     - 0.4778
+     - 0.5168
+     - 0.5004
+     - 0.5301
 
 Every row of the specification and of the project that the run holds is
 met at every crossing. The run prints ``leak_typ`` and ``leak_typ_stretch``
 as missed at seven and nine crossings, because it forces these rows of the
 typical corner at 27 C onto the crossings at 70 C. They are met in the
-sign-off. The timer's tau lies between 166.0 ns (ss_cold_low) and 294.8 ns
-(ff_hot_high), 5.2 ns below the top of its window (section 4.28). The loop
-ring is highest at sf, 0 C, high passives, 15.0 % after the timeout at
-29 V. The TLP peak is highest at ss_hot_low (2.14 V) and the VF-TLP peak at
-ss_cold_low (1.92 V). The 3 us ramp of row ``ramp_3us``, which the run also
-takes at 0, 27 and 70 C at each crossing, draws 6.16 uA at most
-(fs_cold_high at 0 C). The shortest on-time, 138.6 ns at sf_cold_low, is
-kept as a corner of the sign-off, and the highest glitch current, 1.85 mA
-at fs_hot_high, too, each with a row over 20 mismatch samples. ``make
+sign-off. The timer's tau lies between 166.6 ns and 295.4 ns
+(ff_hot_high), 4.6 ns below the top of its window and 0.6 ns above the
+run before the hold (section 4.28). The loop ring is highest at fs,
+0 C, high passives, 15.2 %. The TLP peak is
+highest at ss_hot_low (2.13 V) and the VF-TLP peak at ss_cold_low (1.93 V).
+The 3 us ramp of row ``ramp_3us``, which the run also takes at 0, 27 and
+70 C at each crossing, draws 5.70 uA at most (fs_cold_high at 0 C). The
+shortest on-time, 149.5 ns at sf_cold_low, is kept as a corner of the
+sign-off, and the highest glitch current, 1.86 mA at fs_hot_high, too, each
+with a row over 20 mismatch samples. The run forces the supply to 1.98 V on
+the ramp bench, so it reads ``hold_static`` at 1.98 V and not at its 2.98 V;
+that row runs in the sign-off. ``make
 crossings`` exits non-zero for the two ``leak_typ`` rows alone.
 
 ``make trip`` runs the trip bench at the sign-off corners and every crossing.
