@@ -19,6 +19,11 @@ RLOAD  rail  0     10k
 VSENSE  rail  vddp  0
 XDUT    vddp  0     laiclamp_metal
 
+* Gear integration, since with the trapezoidal rule a clamp whose arrays
+* stay off (the swapped-trigger fault, 16 V on the rail) stalls at 5.6 ns.
+* It moves the peak of the clamp as drawn by under 0.1 mV.
+.options method=gear
+
 .control
 set num_threads=1
 
