@@ -584,7 +584,8 @@ the rail climbs during the hold (laiclamp design notes, section 4.23), and
 because RC runs lower in the on-time with the hold armed than the model's
 pull of the hold gives (laiclamp design notes, section 4.36). Under the 1 us stress the model reads the peak 0.36 to
 3.52 % low, lowest at fs_hot_high, where its latch reset leaves T2 part way
-and it has no overshoot at the reset. The records of ``make model-records`` compare the model with
+and it has no overshoot at the reset. The records of ``make model-records``, last run
+before the holding block was added, compare the model with
 further transistor runs, as the following table gives.
 
 =========================================  ====================================
@@ -631,7 +632,8 @@ The latch that drives T2 is reset at every rail from 0 V up unless its set
 detector acts, so a slow ramp does not set it. The following table gives
 the peak clamp current on a power-up ramp to 1.98 V, from the ramp bench
 on the extracted leaves at the six sign-off corners (``make
-model-records``), and Figure 6 gives the model between.
+model-records``, run before the holding block was added, which a ramp does
+not arm), and Figure 6 gives the model between.
 
 ============  ===================================================
 Ramp time     Peak clamp current, transistors

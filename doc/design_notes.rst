@@ -1751,8 +1751,9 @@ hold's 19 nA at the 2.0 V rail of the TLP moved the model's on-time from
 project's two, runs the transistor benches that it is compared with, prints
 the tables below and writes ``doc/plots/iv.png``,
 ``doc/plots/leakage_temperature.png`` and ``doc/plots/ramp_time.png``. The
-figures are those of its run on the design as drawn now, with the keeper
-skewed to reset (note 4.27). Its transistor runs
+figures are those of its run on the design with the keeper skewed to reset
+(note 4.27), before the holding block was added; it was not rerun with the
+hold, which a ramp or a glitch does not arm. Its transistor runs
 are all on the extracted leaves joined as in the schematic of the top level:
 ``tlp_iv`` (TLP pulses of 5 to 55 V, rail and clamp current averaged over 80
 to 100 ns), ``leak`` at 1.98 V and 70 C, ``ramp`` at 10, 3.16 and 1 us and
