@@ -645,10 +645,10 @@ Ramp time     Peak clamp current, transistors
               0.34 A elsewhere (fires)
 ============  ===================================================
 
-A supply that ramps in 3 us draws at most 6.2 uA at every corner at 0, 27
+A supply that ramps in 3 us draws at most 5.7 uA at every corner at 0, 27
 and 70 C (row ramp_3us, ``make test``), and one that ramps in 1 us at most
 48.9 uA at the six corners. The specification's 1 V glitch draws at most
-1.85 mA (fs_hot_high). A 1.25 V glitch draws more than 5 mA at fs_hot_high
+1.86 mA (fs_hot_high). A 1.25 V glitch draws more than 5 mA at fs_hot_high
 from 1.62 V and 1.98 V and at ss_hot from 1.62 V, up to 111 mA, and a
 1.5 V glitch fires inv1 and the NMOS array at every corner, up to 292 mA,
 while the latch stays reset (section 9 of the laiclamp design notes). A
