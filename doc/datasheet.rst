@@ -48,7 +48,8 @@ T2 to VSS. While the latch is set, a PMOS (XPH) holds T1 at the rail. Both
 stay there until RC charges past a high-trip detector (invu), 0.55 to 0.67 of
 a 2.2 V rail, which resets the latch. T2 then returns to the rail and stays
 there, and inv1 regulates the NMOS array alone, holding the rail near RC/k,
-with k the trip fraction of inv1 near 0.5. In normal operation RC sits at
+with k the trip fraction of inv1 near 0.5, until the hold of section 9 stops
+the rail at V_hold. In normal operation RC sits at
 VDD, T1 at VSS, the latch is reset and T2 at VDD. The latch and its detectors
 read RC only, so T2 does not depend on the value at which T1 regulates, and
 the trip that ends the on-time is not the one that a supply glitch meets.
@@ -74,6 +75,10 @@ laiclamp_driver  inv1 (RC to T1, 80 um PMOS over two stacked NMOS),
                  0.36 kohm and 1.83 pF snubber from T1 to VSS
 laiclamp_nclamp  nfet_01v8, 640 um in 64 fingers, L = 0.15 um
 laiclamp_pclamp  pfet_01v8, 800 um in 80 fingers, L = 0.17 um
+laiclamp_hold    level stack (two 8 um PMOS diodes over a 2 um NMOS
+                 mirror), 8 um pull on RC, armed node F with its
+                 arming PMOS on T2, keeper, idle sink and idle
+                 detector on T1 (section 9)
 ===============  ==================================================
 
 On an unpowered rail both arrays take the stress within a nanosecond. On the
