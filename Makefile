@@ -45,24 +45,12 @@ build/layout/laiclamp.gds: $(wildcard layout/*.tcl)
 #------------------------------------------------------------------------------
 
 # A configuration that ends SIGNOFF FAIL or ERROR fails the target, but
-# every configuration still runs so that the whole table is printed. The
-# configurations run side by side, since the planted faults of the clamp's
-# own leave most cores idle for minutes, and each one's log is printed
-# when all are done.
-SIGNOFF_LOGS := build/signoff-logs
-
+# every configuration still runs so that the whole table is printed.
 signoff: $(VENV)/done layout
-	@status=0; rm -rf $(SIGNOFF_LOGS); mkdir -p $(SIGNOFF_LOGS); \
+	@status=0; \
 	for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
 	    name=$$(basename $$config .toml); \
-	    { signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
-	      echo $$? > $(SIGNOFF_LOGS)/$$name.status; } & \
-	done; \
-	wait; \
-	for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    cat $(SIGNOFF_LOGS)/$$name.log; \
-	    [ "$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	    echo; echo "Specification table of $$name"; \
 	    cat build/signoff/$$name/spec/table.md || status=1; \
 	done; \
