@@ -276,19 +276,30 @@ def glitch_window(time, supply):
     return rise, fall + GLITCH_START, fall + GLITCH_STOP
 
 
-def glitch_current_delta(time, supply, current):
-    rise, start, stop = glitch_window(time, supply)
-    check_flat(time, supply, rise - STEADY_SPAN, rise, "the supply before the glitch")
+def current_delta(time, supply, current, window, event):
+    """Largest distance of the current in the window from its steady mean
+    before the event, window being (event start, window start, window stop)"""
+    rise, start, stop = window
+    check_flat(time, supply, rise - STEADY_SPAN, rise, f"the supply before the {event}")
     steady = mean(time, current, rise - STEADY_SPAN, rise)
     _, values = segment(time, current, start, stop)
     return float(np.max(np.abs(values - steady)))
 
 
-def glitch_rail_delta(time, supply, rail):
-    _, start, stop = glitch_window(time, supply)
-    level = check_flat(time, supply, start, stop, "the supply after the glitch")
+def rail_delta(time, supply, rail, window, event):
+    """Largest distance of the rail in the window from the supply there"""
+    _, start, stop = window
+    level = check_flat(time, supply, start, stop, f"the supply after the {event}")
     _, values = segment(time, rail, start, stop)
     return float(np.max(np.abs(values - level)))
+
+
+def glitch_current_delta(time, supply, current):
+    return current_delta(time, supply, current, glitch_window(time, supply), "glitch")
+
+
+def glitch_rail_delta(time, supply, rail):
+    return rail_delta(time, supply, rail, glitch_window(time, supply), "glitch")
 
 
 def glitch_peak_current(time, supply, current):
@@ -311,18 +322,11 @@ def stress_window(time, source):
 
 
 def release_current_delta(time, supply, source, current):
-    rise, start, stop = stress_window(time, source)
-    check_flat(time, supply, rise - STEADY_SPAN, rise, "the supply before the stress")
-    steady = mean(time, current, rise - STEADY_SPAN, rise)
-    _, values = segment(time, current, start, stop)
-    return float(np.max(np.abs(values - steady)))
+    return current_delta(time, supply, current, stress_window(time, source), "stress")
 
 
 def release_rail_delta(time, supply, source, rail):
-    _, start, stop = stress_window(time, source)
-    level = check_flat(time, supply, start, stop, "the supply after the stress")
-    _, values = segment(time, rail, start, stop)
-    return float(np.max(np.abs(values - level)))
+    return rail_delta(time, supply, rail, stress_window(time, source), "stress")
 
 
 def trigger_timeout(time, rail, trigger, level=RAIL_ARMED):
