@@ -41,15 +41,10 @@ def run_stress(name, bench, header, netlist, folder, temp, names):
     return measure.read_wrdata(folder / f"{name}.dat", names)
 
 
-def transistor_tlp_peak(header, netlist, folder, temp):
-    data = run_stress("tlp", TLP_DECK, header, netlist, folder, temp, [measure.SOURCE, measure.RAIL])
-    (_, peak), = measure.stress_figures(data)
-    return peak
-
-
-def transistor_holding_peak(header, netlist, folder, temp):
-    names, figures, _ = measure.BENCHES["hold"]
-    data = run_stress("hold", HOLD_DECK, header, netlist, folder, temp, names)
+def transistor_peak(bench, deck, header, netlist, folder, temp):
+    """Highest rail of a stress bench, read by the bench's own measure"""
+    names, figures, _ = measure.BENCHES[bench]
+    data = run_stress(bench, deck, header, netlist, folder, temp, names)
     return dict(figures(data))["vmax"]
 
 
@@ -102,14 +97,14 @@ def run(header, netlist, folder, vdd, temp):
               ("reset_ramp_model", float(model.reset_fraction(clamp.trigger, rail)))]
 
     predicted = model.tlp_peak(clamp)
-    simulated = transistor_tlp_peak(header, netlist, folder, temp)
+    simulated = transistor_peak("tlp", TLP_DECK, header, netlist, folder, temp)
     lines += [("vmax_model", predicted), ("vmax_transistor", simulated),
               ("tlp_error", model.error_percent(predicted, simulated)),
               ("t_on", 1e9 * model.on_time(clamp)),
               ("t_on_transistor", transistor_on_time(header, netlist, folder, temp))]
 
     predicted = model.holding_peak(clamp)
-    simulated = transistor_holding_peak(header, netlist, folder, temp)
+    simulated = transistor_peak("hold", HOLD_DECK, header, netlist, folder, temp)
     lines += [("hold_level_model", model.holding_level(clamp)),
               ("hold_vmax_model", predicted), ("hold_vmax_transistor", simulated),
               ("hold_error", model.error_percent(predicted, simulated)),
