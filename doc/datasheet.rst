@@ -491,9 +491,11 @@ levels from 2.5 to 29 V, the hold's engagement included, and every source
 level is held at 3.31 V or below. The longest stress run is 1 us, over whose
 last 0.55 us the rail is flat at ss_cold. The cell's rows say nothing of the
 arrays' heating under a longer stress. On a rail held at 1.98 V through 1 ohm the 1 us stress lifts
-the rail to 2.51 V, below V_hold, and 2 us after it ends the clamp current
-is within 12.5 nA of its value before and the rail within 0.2 mV of the
-supply. The loop's phase margin with the hold regulating is 53.5 degrees at
+the rail to 2.51 V, below V_hold and below the trigger's VDD/k, so the
+trigger does not fire and the hold does not arm. 2 us after the stress ends
+the clamp current is within 12.5 nA of its value before and the rail within
+0.2 mV of the supply. An armed hold's release on a falling rail is given by
+V_off above (laiclamp design notes, section 4.37). The loop's phase margin with the hold regulating is 53.5 degrees at
 worst (extracted leaves, ss_hot) and 53.7 degrees on the whole extracted
 clamp, 20 mA to 0.52 A. Figure 7 shows the 1 us stress at ss_cold.
 

@@ -957,6 +957,23 @@ was not traced to a device. The longer on-time only adds margin to the
 on-time rows, and the glitch, the ramps and the held 2.98 V do not arm the
 hold.
 
+4.37 Release row that never arms the hold
+-----------------------------------------
+
+Read with the rail and the clamp current saved, the release bench's 1 us,
+29 V stress on a rail held at 1.98 V through 1 ohm lifts the rail only to
+2.51 V, below the trigger's VDD/k and below V_hold. The clamp draws 90 uA
+on the edge and less than 1 uA after 1 us, the latch does not set, and the
+hold does not arm (extracted leaves, fs_hot_high, ``make test``). With
+100 nH in the supply and a 0.2 ns edge the rail peaks at 3.8 to 4.0 V, T2
+falls to VSS for about a nanosecond, and F reaches 0.3 V at most before the
+latch resets, so the hold stays disarmed there too (schematic, tt, ss_cold
+and fs_hot_high, run outside signoff without the kit's start-up file). The
+rows ``hold_release_idelta`` and ``_vdelta`` therefore show that the
+stress leaves nothing behind on a powered rail, not the disarm of an armed
+hold; that path is shown by the hold's own V_off rows, where the armed hold
+lets go on a falling rail with T1 at VSS.
+
 5. Waveforms
 ============
 
