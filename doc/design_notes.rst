@@ -1527,7 +1527,13 @@ links and outputs, since the MIM's bottom plate is metal3 and no via2 may
 lie under it; this adds about 24 fF to T1 and 0.05 ns to T2's fall in the
 driver's own bench at ss_cold. The hold is one row of single-finger devices
 between a VDD strap under the VSS stripe and a VSS strap against the
-driver's, with its nets on metal3 tracks over the devices.
+driver's, with its nets on metal3 tracks over the devices. Magic's
+extraction of the hold reports one device missing a terminal, which it
+connects to VSS: XCF, the MOS capacitor on F, whose source and drain are
+both VSS. LVS matches and F keeps the gate capacitance, but the extracted
+device carries a source junction of 5.3 um2 where the schematic has
+0.58 um2, all of it on VSS (extraction log of ``signoff/laiclamp_hold.toml``,
+read with Magic's feedback). The cause in the drawing was not traced.
 
 The script computes the rail metal resistance from the drawn widths and
 lengths with the typical sheet and via resistances of the kit's Magic
